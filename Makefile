@@ -1,0 +1,32 @@
+# OGLE: every view is rebuilt from source into build/; committed LEF and Liberty
+# are compared with the rebuilt ones by the tests.
+#   make all    library views, Liberty and the routed block
+#   make test   the test stages (tests/run), stopping at the first that fails
+SHELL   := /bin/bash
+ROOT    := $(abspath .)
+BUILD   ?= $(ROOT)/build
+CELLS   := og_sdfso_4
+CORNERS := $(shell awk '$$1=="corner"{print $$2}' corners.rules)
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc
+export ROOT BUILD
+
+.PHONY: all test views lef lib block stage1 stage2 kit clean
+all: views lib block
+
+# Stage 1 of the tests: the central cell's physical views and the routed block.
+stage1: views block
+# Stage 2: sequential cells with their Liberty arcs.
+stage2: lib
+
+test:
+	tests/run
+
+kit:
+	@tclsh common/kit.tcl
+
+clean:
+	rm -rf $(BUILD)
+
+include magic/views.mk
+include char/lib.mk
+include block/block.mk

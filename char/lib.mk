@@ -1,0 +1,1 @@
+# filled in by its stage
