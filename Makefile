@@ -14,8 +14,9 @@ export ROOT BUILD
 all: views lib block
 
 # Stage 1 of the tests: the central cell's physical views and the routed block.
-stage1: views block
 # Stage 2: sequential cells with their Liberty arcs.
+# Each fragment below adds what its tests need to stage1 or stage2.
+stage1: views
 stage2: lib
 
 test:
@@ -27,6 +28,4 @@ kit:
 clean:
 	rm -rf $(BUILD)
 
-include magic/views.mk
-include char/lib.mk
-include block/block.mk
+include $(sort $(wildcard magic/*.mk char/*.mk block/*.mk checks/*.mk checks/*/*.mk))

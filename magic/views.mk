@@ -1,1 +1,2 @@
-# filled in by its stage
+# views of each cell, rebuilt by Magic
+views:
