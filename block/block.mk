@@ -1,1 +1,45 @@
-# filled in by its stage
+# The routed test block (og_block): 64 og_sdfso_4 in 4 scan chains with hd logic,
+# placed and routed by OpenROAD, extracted per corner, timed by OpenSTA.
+#   make block                   everything below into build/block/
+#   make block OGLE_LEF=... OGLE_LIBDIR=...   other OGLE views
+# OGLE views: the committed lef/ogle.lef and lib/ogle__<corner>.lib when they exist,
+# otherwise stand-ins written by block/standin.tcl into build/standin/block/.
+BLOCK_OUT    := $(BUILD)/block
+BLOCK_STANDIN := $(BUILD)/standin/block
+BLOCK_CHAINS := 4
+BLOCK_LEN    := 16
+OGLE_LEF     ?= $(if $(wildcard lef/ogle.lef),$(ROOT)/lef/ogle.lef,$(BLOCK_STANDIN)/ogle.lef)
+OGLE_LIBDIR  ?= $(if $(strip $(foreach c,$(CORNERS),$(if $(wildcard lib/ogle__$(c).lib),,x))),$(BLOCK_STANDIN),$(ROOT)/lib)
+BLOCK_LIBS   := $(foreach c,$(CORNERS),$(OGLE_LIBDIR)/ogle__$(c).lib)
+BLOCK_ENV    := OG_LEF=$(OGLE_LEF) OG_LIBDIR=$(OGLE_LIBDIR) OG_OUT=$(BLOCK_OUT) OG_TOP=og_block
+BLOCK_SRC    := block/setup.tcl block/og_block.sdc common/rules.tcl template.rules corners.rules
+
+.PHONY: block block-force-views
+stage1: block
+block: $(BLOCK_OUT)/sta/summary.txt
+
+$(BLOCK_STANDIN)/ogle.lef $(foreach c,$(CORNERS),$(BLOCK_STANDIN)/ogle__$(c).lib) &: block/standin.tcl common/rules.tcl template.rules corners.rules
+	tclsh block/standin.tcl $(BLOCK_STANDIN)
+
+# records which OGLE views the block is built from; rewritten only when that changes,
+# so switching from stand-ins to the committed views rebuilds the block
+$(BLOCK_OUT)/views.txt: block-force-views
+	@mkdir -p $(@D)
+	@echo "lef $(OGLE_LEF) libdir $(OGLE_LIBDIR)" | cmp -s - $@ || echo "lef $(OGLE_LEF) libdir $(OGLE_LIBDIR)" > $@
+
+$(BLOCK_OUT)/og_block_top.v: block/gen_top.tcl block/block.mk
+	@mkdir -p $(@D)
+	tclsh block/gen_top.tcl $(BLOCK_CHAINS) $(BLOCK_LEN) $@
+
+$(BLOCK_OUT)/og_block.synth.v: $(BLOCK_OUT)/og_block_top.v block/og_block_logic.v block/synth.tcl $(BLOCK_OUT)/views.txt $(BLOCK_LIBS) $(BLOCK_SRC)
+	$(BLOCK_ENV) OG_BLOCK=$(BLOCK_OUT) yosys -q -l $(BLOCK_OUT)/synth.log -c block/synth.tcl
+
+$(BLOCK_OUT)/og_block.odb: $(BLOCK_OUT)/og_block.synth.v block/flow.tcl block/pdn.tcl block/rails.tcl $(OGLE_LEF) $(BLOCK_LIBS) $(BLOCK_SRC)
+	rm -f $@
+	$(BLOCK_ENV) OG_NETLIST=$< OG_THREADS=2 openroad -no_init -exit -log $(BLOCK_OUT)/flow.log block/flow.tcl > /dev/null
+
+$(BLOCK_OUT)/og_block.%.spef: $(BLOCK_OUT)/og_block.odb block/rcx.tcl $(BLOCK_SRC)
+	$(BLOCK_ENV) OG_CORNER=$* openroad -no_init -exit -log $(BLOCK_OUT)/rcx.$*.log block/rcx.tcl > /dev/null
+
+$(BLOCK_OUT)/sta/summary.txt: $(foreach c,$(CORNERS),$(BLOCK_OUT)/og_block.$(c).spef) block/sta.tcl $(BLOCK_LIBS) $(BLOCK_SRC)
+	$(BLOCK_ENV) sta -no_init -exit block/sta.tcl > $(BLOCK_OUT)/sta.log 2>&1 || { tail $(BLOCK_OUT)/sta.log; exit 1; }

@@ -1,0 +1,138 @@
+# Place and route of the test block with OpenROAD: floorplan with the OGLE double
+# rows, taps, power grid, placement, CTS, routing; writes the views the sign-off
+# engineer reads and a figures file (OG_OUT/OG_TOP.metrics, "name value" lines).
+# Run: openroad -no_init -exit -log LOG block/flow.tcl (environment: see setup.tcl)
+#   OG_UNTIL  floorplan | place | route (default): stop after that step, saving OG_TOP.odb
+#   OG_PDN_KEEP_ROWS 1  run pdngen with the double rows in (the known hazard; tests only)
+#   OG_THREADS  thread count (default 2; fixed, so runs repeat exactly)
+set here [file dirname [info script]]
+source [file join $here setup.tcl]
+source [file join $here pdn.tcl]
+source [file join $here rails.tcl]
+
+set top   [og::env OG_TOP og_block]
+set out   [file normalize [og::env OG_OUT]]
+set until [og::env OG_UNTIL route]
+file mkdir $out
+set t0 [clock milliseconds]
+set metrics {}
+proc metric {name value} { lappend ::metrics $name $value; puts "metric $name $value" }
+proc save_metrics {} {
+    set fh [open [file join $::out $::top.metrics] w]
+    foreach {k v} $::metrics { puts $fh "$k $v" }
+    close $fh
+}
+proc step {name} { puts "== step $name ([expr {([clock milliseconds] - $::t0) / 1000.0}] s)" }
+
+set_thread_count [og::env OG_THREADS 2]
+og::read_lefs
+og::read_libs
+read_verilog [og::env OG_NETLIST]
+link_design $top
+read_sdc [og::sdc]
+# layer RC for the estimates during placement and CTS: the ORFS platform's, where it lies
+source [file join $::env(FLOW_HOME) platforms sky130hd setRC.tcl]
+
+# the kit's list of cells to keep out of designs (DRC-excluded, low-power, probes)
+set fh [open [file join $og::kit libs.tech openlane $og::hd drc_exclude.cells]]
+set_dont_use [lsearch -all -inline -not [split [read $fh] \n] {}]
+close $fh
+
+# ---------------------------------------------------------------- floorplan
+step floorplan
+initialize_floorplan -utilization [og::env OG_UTIL 70] -aspect_ratio 1 \
+    -core_space [og::r cell_height] -site [og::r hd_site] -additional_sites [og::r site]
+set fh [open [file join $og::kit [og::r tracks_file]]]
+while {[gets $fh l] >= 0} {
+    if {[llength $l] == 4} { set trk([lindex $l 0],[lindex $l 1]) [lrange $l 2 3] }
+}
+close $fh
+foreach layer {li1 met1 met2 met3 met4 met5} {
+    lassign $trk($layer,X) xo xp
+    lassign $trk($layer,Y) yo yp
+    make_tracks $layer -x_offset $xo -x_pitch $xp -y_offset $yo -y_pitch $yp
+}
+# taps every 14 um in a checkerboard: the kit's latch-up distance (15 um) less margin
+tapcell -distance 14 -tapcell_master [og::r tap_cell]
+set block [ord::get_db_block]
+metric double_rows_restored [og::pdn [og::env OG_PDN_KEEP_ROWS 0]]
+set core [$block getCoreArea]
+metric core_um2 [format %.1f [expr {[$core dx] * [$core dy] / 1e6}]]
+metric die_um [format "%.3fx%.3f" [expr {[[$block getDieArea] dx] / 1000.0}] [expr {[[$block getDieArea] dy] / 1000.0}]]
+if {$until eq "floorplan"} { write_db [file join $out $top.odb]; save_metrics; exit 0 }
+
+# ---------------------------------------------------------------- placement
+step place
+set density [expr {[og::env OG_UTIL 70] / 100.0 + 0.1}]
+global_placement -skip_io -density $density
+place_pins -hor_layers met3 -ver_layers met2
+global_placement -density $density
+estimate_parasitics -placement
+repair_design
+detailed_placement
+step cts
+clock_tree_synthesis -root_buf ${og::hd}__clkbuf_8 -buf_list [list ${og::hd}__clkbuf_4 ${og::hd}__clkbuf_8] \
+    -sink_clustering_enable -dont_use_dummy_load
+set_propagated_clock [all_clocks]
+estimate_parasitics -placement
+repair_clock_nets
+detailed_placement
+estimate_parasitics -placement
+repair_timing -setup -hold -max_passes 20
+detailed_placement
+metric check_placement [catch {check_placement -verbose} msg]
+filler_placement [list ${og::hd}__fill_8 ${og::hd}__fill_4 ${og::hd}__fill_2 ${og::hd}__fill_1]
+global_connect
+if {$until eq "place"} { write_db [file join $out $top.odb]; save_metrics; exit 0 }
+
+# ---------------------------------------------------------------- routing
+step groute
+set_routing_layers -signal met1-met5 -clock met1-met5
+global_route -congestion_iterations 50 -verbose
+step droute
+# an unreachable pin stops pin access with a Tcl error (DRT-0073), once per master
+if {[catch {detailed_route -output_drc [file join $out $top.drc.rpt] -droute_end_iter 64 \
+                -or_seed 42 -verbose 1} err]} {
+    puts "detailed_route failed: $err"
+    metric detailed_route_error 1
+    save_metrics
+    exit 1
+}
+metric detailed_route_error 0
+
+step checks
+metric check_placement_routed [catch {check_placement -verbose} msg]
+set rails [og::rail_check]
+og::report_rails $rails
+metric rail_pins [dict get $rails pins]
+metric rail_bad [dict get $rails bad]
+
+set n 0; set og 0; set std 0; set area 0.0
+foreach inst [$block getInsts] {
+    set m [$inst getMaster]
+    incr n
+    if {[$m getName] eq "og_sdfso_4"} { incr og }
+    if {![string match ${og::hd}__fill_* [$m getName]] && ![string match ${og::hd}__tap* [$m getName]]} {
+        set area [expr {$area + [$m getWidth] * [$m getHeight] / 1e6}]
+    }
+}
+metric instances $n
+metric og_sdfso_4 $og
+metric cell_area_um2 [format %.1f $area]
+metric utilisation_pct [format %.1f [expr {100.0 * $area / ([$core dx] * [$core dy] / 1e6)}]]
+# signal pins left unconnected (DRT checks only connected pins)
+set open 0
+foreach inst [$block getInsts] {
+    foreach it [$inst getITerms] {
+        if {[[$it getMTerm] getSigType] in {POWER GROUND}} continue
+        if {[$it getNet] eq "NULL"} { incr open; puts "unconnected: [$inst getName]/[[$it getMTerm] getName]" }
+    }
+}
+metric unconnected_pins $open
+
+write_db  [file join $out $top.odb]
+write_def [file join $out $top.def]
+write_verilog [file join $out $top.v]
+write_verilog -include_pwr_gnd [file join $out $top.pwr.v]
+metric runtime_s [expr {([clock milliseconds] - $t0) / 1000.0}]
+save_metrics

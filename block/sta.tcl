@@ -1,0 +1,39 @@
+# Sign-off timing of the routed block with OpenSTA at every corner of corners.rules:
+# hd and OGLE Liberty of the corner, the block's SDC (its spec), clocks propagated,
+# SPEF of the corner from rcx.tcl. Reports go to OG_OUT/sta/.
+# Env: OG_OUT, OG_TOP, OG_LIBDIR (and OG_SDC to try other constraints).
+source [file join [file dirname [info script]] setup.tcl]
+
+# loads the design the way sign-off sees it; the spec test calls this too
+proc og::sta_load {} {
+    set top [og::env OG_TOP og_block]
+    set out [og::env OG_OUT]
+    og::read_libs
+    read_verilog [file join $out $top.v]
+    link_design $top
+    read_sdc [og::sdc]
+    set_propagated_clock [all_clocks]
+    foreach c [og::corner_names] { read_spef -corner $c [file join $out $top.$c.spef] }
+}
+
+if {[info exists ::og_sta_no_run]} return
+og::sta_load
+set dir [file join [og::env OG_OUT] sta]
+file mkdir $dir
+set sum [open [file join $dir summary.txt] w]
+puts $sum "# corner setup_wns_ns hold_wns_ns setup_tns_ns max_slew_viol max_fanout_viol max_cap_viol"
+foreach c [og::corner_names] {
+    set f [file join $dir $c.rpt]
+    report_checks -scenes $c -path_delay max -group_path_count 3 -format full_clock_expanded \
+        -fields {slew capacitance fanout input_pin net} -digits 3 > $f
+    report_checks -scenes $c -path_delay min -group_path_count 3 -format full_clock_expanded \
+        -fields {slew capacitance fanout input_pin net} -digits 3 >> $f
+    report_check_types -scenes $c -max_slew -max_fanout -max_capacitance -violators >> $f
+    report_parasitic_annotation -report_unannotated >> $f
+    set setup [sta::worst_slack -max -scene $c]
+    set hold  [sta::worst_slack -min -scene $c]
+    puts $sum [format "%s %.3f %.3f %.3f %d %d %d" $c $setup $hold [sta::total_negative_slack -max -scene $c] \
+                   [sta::max_slew_violation_count] [sta::max_fanout_violation_count] [sta::max_capacitance_violation_count]]
+}
+close $sum
+puts [read [open [file join $dir summary.txt]]]
