@@ -223,16 +223,28 @@ def main():
             sq = db.Region(db.Box(x - h, y - h, x + h, y + h))
             if (sq - shape).is_empty() and (sq & met1).is_empty():
                 good.append((x, y))
+        # clearance of the best square: how far it could grow (grid steps, up to one track pitch)
+        clear = -1
+        for x, y in good:
+            lo, hi = 0, min(xp, yp) // 5
+            while lo < hi:
+                mid = (lo + hi + 1) // 2
+                d = 5 * mid
+                if (db.Region(db.Box(x - h - d, y - h - d, x + h + d, y + h + d)) - shape).is_empty():
+                    lo = mid
+                else:
+                    hi = mid - 1
+            clear = max(clear, 5 * lo)
         lbl = [p for t, p, n in nets.all_texts if t == s and n.startswith("li1")]
         pins = db.Region([q for q in pinshapes.each() if any(q.inside(p) for p in lbl)])
         offli = pins - li1
         ok = names == [s] and good and offli.is_empty()
         rep.check("pin." + s, bool(ok),
-                  "%s: net labels %s; li1 %.4f um2; %d crossings take an mcon square (%s%s); "
-                  "%d crossings inside; li1.pin shape at label %s"
+                  "%s: net labels %s; li1 %.4f um2; %d crossings take an mcon square (%s%s), "
+                  "best clearance %s um; %d crossings inside; li1.pin shape at label %s"
                   % (s, ",".join(names), shape.area() / 1e6, len(good),
                      " ".join("(%s,%s)" % (fmt(x), fmt(y)) for x, y in good[:3]), " ..." if len(good) > 3 else "",
-                     inside, "none" if pins.is_empty() else ("on li1" if offli.is_empty() else
+                     fmt(clear) if good else "-", inside, "none" if pins.is_empty() else ("on li1" if offli.is_empty() else
                                                               "OFF li1 by %.4f um2" % (offli.area() / 1e6))))
 
     # --- devices -------------------------------------------------------------------------

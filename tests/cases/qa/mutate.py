@@ -11,13 +11,13 @@ Usage: $PYTHON_EXE mutate.py KIND FILE CELL OP ARGS...   (FILE is edited in plac
   gds  clear LAYER                 delete every shape of a kit layer
   gds  kitcopy KITCELL HALF X FLIP NUDGE
                                    replace diff, poly, met1 of the window at X (um) of row HALF
-                                   (bottom|top, top mirrored about its centre) by the kit cell's;
+                                   (bottom|top|whole, top mirrored about its centre) by the kit cell's;
                                    FLIP 1 mirrors the kit cell in x; NUDGE 1 moves one of its poly
-                                   shapes one database unit right
+                                   shapes one grid step (0.005 um) right
   net  devw INDEX W                set W of the INDEX-th device
   net  devmodel INDEX MODEL        set the model of the INDEX-th device
   lef  pinmove PIN DX DY           move every rect of PIN
-  lef  pinrect PIN K X0 Y0 X1 Y1   set rect K of PIN
+  lef  pinedges PIN K DL DB DR DT move the edges of rect K of PIN (K 'east': its rect reaching furthest right)
   lef  set BLOCK KEY WORDS...      set statement KEY in the MACRO CELL (BLOCK=macro) or SITE (BLOCK=site)
   lef  sub OLD NEW                 replace the first occurrence of the text OLD
   lef  noobs                       delete the macro's OBS
@@ -118,18 +118,18 @@ def gds(path, cell, op, a):
         kly, ktop = qalib.load_cell(os.path.join(rules.kit(), "libs.ref", rules.r("hd_lib"), "gds",
                                                  rules.r("hd_lib") + ".gds"), kcell)
         wb = qalib.region(kly, ktop, rules.r("stdcell_layer")).bbox()
-        H, rh = um(rules.r("cell_height")), um(rules.r("row_height"))
+        H, kh = um(rules.r("cell_height")), wb.height()
         t = db.Trans(x, 0)
         if flip:
             t = t * db.Trans(db.Trans.M90, wb.width(), 0)
         if half == "top":
             t = db.Trans(db.Trans.M0, 0, H) * t
-        win = db.Box(x, 0, x + wb.width(), rh) if half == "bottom" else db.Box(x, H - rh, x + wb.width(), H)
+        win = db.Box(x, H - kh, x + wb.width(), H) if half == "top" else db.Box(x, 0, x + wb.width(), kh)
         for n in ("diff.drawing", "poly.drawing", "met1.drawing"):
-            k = qalib.region(kly, ktop, n) & db.Region(db.Box(0, 0, wb.width(), rh))
+            k = qalib.region(kly, ktop, n).moved(-wb.left, -wb.bottom) & db.Region(db.Box(0, 0, wb.width(), kh))
             if nudge and n == "poly.drawing":
                 first = db.Region(k[0])
-                k = (k - first) + first.moved(1, 0)
+                k = (k - first) + first.moved(5, 0)
             ours = qalib.region(ly, top, n) - db.Region(win)
             put(top, li(ly, n), ours + k.transformed(t))
     else:
@@ -162,22 +162,28 @@ def lef(path, cell, op, a):
     if not m:
         sys.exit("no MACRO %s in %s" % (cell, path))
     mac = text[m.start():m.end()]
-    if op in ("pinmove", "pinrect"):
+    if op in ("pinmove", "pinedges"):
         pm = re.search(r"^\s*PIN %s\b.*?^\s*END %s\b" % (a[0], a[0]), mac, re.S | re.M)
         if not pm:
             sys.exit("no PIN %s" % a[0])
         pin, k = pm.group(0), [0]
+        rx = r"(RECT\s+)([-0-9. ]+?)(\s*;)"
+        rects = [[float(x) for x in r.group(2).split()] for r in re.finditer(rx, pin)]
+        if op == "pinedges":
+            want = max(range(len(rects)), key=lambda j: max(rects[j][0], rects[j][2])) if a[1] == "east" else int(a[1])
+            d = [float(x) for x in a[2:6]]
 
         def rect(r):
             v = [float(x) for x in r.group(2).split()]
             if op == "pinmove":
                 dx, dy = float(a[1]), float(a[2])
                 v = [v[0] + dx, v[1] + dy, v[2] + dx, v[3] + dy]
-            elif k[0] == int(a[1]):
-                v = [float(x) for x in a[2:6]]
+            elif k[0] == want:
+                x0, y0, x1, y1 = min(v[0], v[2]), min(v[1], v[3]), max(v[0], v[2]), max(v[1], v[3])
+                v = [x0 + d[0], y0 + d[1], x1 + d[2], y1 + d[3]]
             k[0] += 1
             return r.group(1) + " ".join("%.3f" % x for x in v) + r.group(3)
-        pin2 = re.sub(r"(RECT\s+)([-0-9. ]+?)(\s*;)", rect, pin)
+        pin2 = re.sub(rx, rect, pin)
         mac = mac.replace(pin, pin2)
     elif op == "set":
         if a[0] == "macro":

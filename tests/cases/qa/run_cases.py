@@ -3,14 +3,15 @@
 Usage: $PYTHON_EXE run_cases.py CHECK CASES OUT BASE=DIR...
   CHECK  template | lef | xor
   CASES  case file: 'name base expect op args [| op args]...' a line, '#' comments;
-         expect is 'pass', 'pass/RULE' (a twin: prints that rule's measured line) or
+         expect is 'pass', 'pass/RULE[,RULE]' (a twin: prints those rules' measured lines; '*' all) or
          'RULE[,RULE]' (exactly these rules must fail); op '-' is none.
   BASE   a folder holding CELL.gds, CELL.lvs.spice, CELL.lef, lib.lef (rebuilt library LEF)
          and lib_committed.lef (committed library LEF)
 Ops are mutate.py operations prefixed with the view they edit: gds:, net:, lef: (all LEF
-copies) or lefc: (the committed library LEF only). Exit 1 on any case whose outcome differs.
+copies), lefl: (both library LEFs) or lefc: (the committed library LEF only). Exit 1 on any case whose outcome differs.
 """
 import os
+import shlex
 import shutil
 import subprocess
 import sys
@@ -56,11 +57,11 @@ def main():
             if os.path.exists(src):
                 shutil.copyfile(src, os.path.join(d, fn))
         err = ""
-        for op in [o.split() for o in rest.split("|") if o.strip() not in ("", "-")]:
+        for op in [shlex.split(o) for o in rest.split("|") if o.strip() not in ("", "-")]:
             kind, opname = op[0].split(":", 1)
             targets = {"gds": [CELL + ".gds"], "net": [CELL + ".lvs.spice"],
                        "lef": [CELL + ".lef", "lib.lef", "lib_committed.lef"],
-                       "lefc": ["lib_committed.lef"]}[kind]
+                       "lefl": ["lib.lef", "lib_committed.lef"], "lefc": ["lib_committed.lef"]}[kind]
             for t in targets:
                 if not os.path.exists(os.path.join(d, t)):
                     continue
@@ -78,7 +79,7 @@ def main():
             f.write(r.stdout + r.stderr)
         lines = r.stdout.splitlines()
         failed = sorted(ln.split()[1] for ln in lines if ln.startswith("FAIL "))
-        show = expect.split("/", 1)[1] if expect.startswith("pass/") else None
+        show = expect.split("/", 1)[1].split(",") if expect.startswith("pass/") else []
         want = [] if expect.startswith("pass") else sorted(expect.split(","))
         sane = (r.returncode == 0) == (not failed) and r.returncode in (0, 1)
         ok = not err and sane and failed == want
@@ -86,7 +87,7 @@ def main():
         print("%s %-22s %-8s expect %-22s got %-22s (%.1f s)" % ("ok      " if ok else "MISMATCH", name, base,
               ",".join(want) or "pass", ",".join(failed) or ("pass" if r.returncode == 0 else "exit %d" % r.returncode), dt))
         for ln in lines:
-            if ln.startswith("FAIL ") or (show and ln.split()[1:2] == [show]) or ln.startswith("ERROR"):
+            if ln.startswith("FAIL ") or (ln.split()[1:2] and (ln.split()[1] in show or "*" in show)) or ("*" in show and ln.startswith("     ")) or ln.startswith("ERROR"):
                 print("         | " + ln)
         if not ok:
             for ln in (err + r.stderr).splitlines()[-8:]:

@@ -44,6 +44,14 @@ def draw(sites):
                 box("mcon.drawing", x - m // 2, y - m // 2, x + m // 2, y + m // 2)
     ov = um(rules.r("nwell_overhang"))
     box("nwell.drawing", -ov, um(rules.r("nwell_y0")), W + ov, um(rules.r("nwell_y1")))
+    # body pins as the hd cells mark them: a label and a small pin box on the well
+    rh = um(rules.r("row_height"))
+    box("nwell.pin", W // 2 - m // 2, rh - m // 2, W // 2 + m // 2, rh + m // 2)
+    text("nwell.label", "VPB", W // 2, rh)
+    for y0, y1 in ((-rw, um(rules.r("nwell_y0"))), (um(rules.r("nwell_y1")), H + rw)):
+        box("pwell.drawing", 0, y0, W, y1)
+    box("pwell.pin", W // 2 - m // 2, -m // 2, W // 2 + m // 2, m // 2)
+    text("pwell.label", "VNB", W // 2, 0)
 
     pins = [("CLK", 0), ("D", 1380), ("SE", 2760), ("SI", 460), ("Q", 1840), ("SO", 3220)]
     for k, (name, x0) in enumerate(pins):
