@@ -17,7 +17,8 @@ Rules (ids as printed):
   nwell       nwell is one box: nwell_y0..nwell_y1, overhanging the frame by nwell_overhang
   pin.NAME    every signal port of the schematic (ports minus rail and body nets) is labelled
               on li1, alone on its net, and reachable on the hd li1 track grid (below)
-  device.type every device is the template's nfet or pfet
+  device.type every device (X, M, D, Q element; plain R, C, L are taken as parasitics) is
+              the template's nfet or pfet
   device.w    every device W >= fet_min_w
   tap         no tap layer in the cell
 
@@ -87,8 +88,11 @@ def read_netlist(path):
             pos = [t for t in w[1:] if "=" not in t]
             par = dict(t.split("=", 1) for t in w[1:] if "=" in t)
             elems.append((w[0], k[0], pos, par))
-    devs = []
+    devs, parasitics = [], 0
     for name, kind, pos, par in elems:
+        if kind in "rcl":
+            parasitics += 1                  # extracted R, C, L elements: not devices
+            continue
         model = pos[-1] if pos else "?"
         if kind == "x" and model in subckts:
             continue                         # a subcircuit instance, its devices are listed
@@ -98,7 +102,7 @@ def read_netlist(path):
                 if key.lower() == p:
                     vals[p] = to_um(par[key], scale)
         devs.append((name, model if kind in "xm" else kind.upper() + "-element", vals))
-    return devs
+    return devs, parasitics
 
 
 def si(s):
@@ -248,16 +252,17 @@ def main():
                                                               "OFF li1 by %.4f um2" % (offli.area() / 1e6))))
 
     # --- devices -------------------------------------------------------------------------
-    devs = read_netlist(a.netlist)
+    devs, parasitics = read_netlist(a.netlist)
     fets = {rules.r("nfet"), rules.r("pfet")}
     other = [d for d in devs if d[1] not in fets]
     counts = {}
     for d in devs:
         counts[d[1]] = counts.get(d[1], 0) + 1
     rep.check("device.type", devs and not other,
-              "%d devices: %s%s" % (len(devs), ", ".join("%s x%d" % kv for kv in sorted(counts.items())),
-                                    (" ; not allowed: " + " ".join("%s(%s)" % (d[0], d[1]) for d in other[:5]))
-                                    if other else ""))
+              "%d devices: %s%s; %d plain R/C/L elements ignored"
+              % (len(devs), ", ".join("%s x%d" % kv for kv in sorted(counts.items())),
+                 (" ; not allowed: " + " ".join("%s(%s)" % (d[0], d[1]) for d in other[:5])) if other else "",
+                 parasitics))
     ws = [(d[2].get("w"), d[0]) for d in devs]
     miss = [n for w, n in ws if w is None]
     wmin = min((w, n) for w, n in ws if w is not None) if len(miss) < len(ws) else (None, "-")

@@ -1,0 +1,30 @@
+# Library QA checks
+
+Three KLayout-Python checks of a built cell; each prints one `PASS`/`FAIL rule  measured…` line
+a rule and exits 0 (all pass), 1 (a rule failed) or 2 (unusable input). Template numbers come
+from `template.rules` (`common/rules.py`); GDS layer numbers from the kit's `sky130A.lyp`, by name.
+
+| script | compares | rules |
+| --- | --- | --- |
+| `template_check.py --gds --netlist --cell` | GDS and LVS netlist with the template | frame, height, width.grid, width.max, areaid, rail0-2, railnet0-2, met1.other, nwell, pin.NAME, device.type, device.w, tap |
+| `lef_check.py --lef --built --gds --cell [--cell-lef]` | committed library LEF with the rebuilt one, the template and the GDS | lef.equal, lef.macro, site, macro.class/site/symmetry/size, pins.set, pin.NAME, obs |
+| `xor_kit.py --gds --cell` | diff, poly, met1 with every hd kit cell, per row and whole | xor.bottom, xor.top, xor.whole |
+
+Run: `make qa` (reports in `build/qa/`), or the stage-1 tests `tests/1_physical/20_qa_template.sh`,
+`21_qa_lef.sh`, `22_qa_xor.sh`, which also run the cases of `tests/cases/qa/*.cases` (a drawn
+stand-in and edited copies of it and of the built cell; each case must fail exactly its rules).
+
+Pin criterion (template `pin.NAME`): some crossing of an li1 X track and an li1 Y track (kit
+`tracks.info`) has an mcon-sized square, centred on it, inside the li1 of the pin's net and off
+met1. That is an on-grid access a router can use: sky130 li1 encloses mcon by 0, and the
+square off the rails keeps the access clear of VPWR/VGND. The pin's li1 is all li1 connected to
+its label (through li1, licon, poly, source/drain, mcon), the shape Magic writes as the LEF pin.
+For scale, of the 1740 li1 signal pins of the kit's single-height hd cells, 1555 meet this
+criterion and 1717 contain a bare crossing point (`inv_1` A and Y meet neither): it is stricter
+than the kit, on purpose, since the cell is drawn to the grid from the start.
+
+Limits: the XOR slides kit cells in x only (rows are fixed in y): at every site step, and at
+any grid step where a poly shape of the row is the kit cell's first poly shape moved; kit cells
+without diffusion and poly (fill, tap) are skipped. The narrowest double-height kit cells are
+6.44 um wide, so `xor.whole` compares nothing for a cell of 13 sites or fewer (its case uses a
+14-site stand-in).
