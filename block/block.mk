@@ -34,12 +34,15 @@ $(BLOCK_OUT)/og_block_top.v: block/gen_top.tcl block/block.mk
 $(BLOCK_OUT)/og_block.synth.v: $(BLOCK_OUT)/og_block_top.v block/og_block_logic.v block/synth.tcl $(BLOCK_OUT)/views.txt $(BLOCK_LIBS) $(BLOCK_SRC)
 	$(BLOCK_ENV) OG_BLOCK=$(BLOCK_OUT) yosys -q -l $(BLOCK_OUT)/synth.log -c block/synth.tcl
 
-$(BLOCK_OUT)/og_block.odb: $(BLOCK_OUT)/og_block.synth.v block/flow.tcl block/pdn.tcl block/rails.tcl $(OGLE_LEF) $(BLOCK_LIBS) $(BLOCK_SRC)
+$(BLOCK_OUT)/og_block.odb: $(BLOCK_OUT)/og_block.synth.v block/flow.tcl block/pdn.tcl block/rails.tcl block/gates.tcl $(OGLE_LEF) $(BLOCK_LIBS) $(BLOCK_SRC)
 	rm -f $@
 	$(BLOCK_ENV) OG_NETLIST=$< OG_THREADS=2 openroad -no_init -exit -log $(BLOCK_OUT)/flow.log block/flow.tcl > /dev/null
+
+$(BLOCK_OUT)/og_block.v: $(BLOCK_OUT)/og_block.odb block/netlists.tcl
+	$(BLOCK_ENV) openroad -no_init -exit -log $(BLOCK_OUT)/netlists.log block/netlists.tcl > /dev/null
 
 $(BLOCK_OUT)/og_block.%.spef: $(BLOCK_OUT)/og_block.odb block/rcx.tcl $(BLOCK_SRC)
 	$(BLOCK_ENV) OG_CORNER=$* openroad -no_init -exit -log $(BLOCK_OUT)/rcx.$*.log block/rcx.tcl > /dev/null
 
-$(BLOCK_OUT)/sta/summary.txt: $(foreach c,$(CORNERS),$(BLOCK_OUT)/og_block.$(c).spef) block/sta.tcl $(BLOCK_LIBS) $(BLOCK_SRC)
+$(BLOCK_OUT)/sta/summary.txt: $(BLOCK_OUT)/og_block.v $(foreach c,$(CORNERS),$(BLOCK_OUT)/og_block.$(c).spef) block/sta.tcl $(BLOCK_LIBS) $(BLOCK_SRC)
 	$(BLOCK_ENV) sta -no_init -exit block/sta.tcl > $(BLOCK_OUT)/sta.log 2>&1 || { tail $(BLOCK_OUT)/sta.log; exit 1; }

@@ -9,6 +9,7 @@ set here [file dirname [info script]]
 source [file join $here setup.tcl]
 source [file join $here pdn.tcl]
 source [file join $here rails.tcl]
+source [file join $here gates.tcl]
 
 set top   [og::env OG_TOP og_block]
 set out   [file normalize [og::env OG_OUT]]
@@ -80,34 +81,43 @@ detailed_placement
 estimate_parasitics -placement
 repair_timing -setup -hold -max_passes 20
 detailed_placement
-metric check_placement [catch {check_placement -verbose} msg]
-filler_placement [list ${og::hd}__fill_8 ${og::hd}__fill_4 ${og::hd}__fill_2 ${og::hd}__fill_1]
+# power pins of the cells added since the power grid (buffers, clock tree)
 global_connect
+metric placement_fail_before_fill [dict get [og::gate_placement] fail]
 if {$until eq "place"} { write_db [file join $out $top.odb]; save_metrics; exit 0 }
 
 # ---------------------------------------------------------------- routing
+set fillers [list ${og::hd}__fill_8 ${og::hd}__fill_4 ${og::hd}__fill_2 ${og::hd}__fill_1]
+filler_placement $fillers
+global_connect
 step groute
 set_routing_layers -signal met1-met5 -clock met1-met5
 global_route -congestion_iterations 50 -verbose
 step droute
-# an unreachable pin stops pin access with a Tcl error (DRT-0073), once per master
-if {[catch {detailed_route -output_drc [file join $out $top.drc.rpt] -droute_end_iter 64 \
-                -or_seed 42 -verbose 1} err]} {
-    puts "detailed_route failed: $err"
-    metric detailed_route_error 1
+set drc_rpt [file join $out $top.drc.rpt]
+file delete $drc_rpt
+set pa [og::gate_pin_access [list detailed_route -output_drc $drc_rpt -droute_end_iter 64 \
+                                 -or_seed 42 -verbose 1]]
+og::report_gate pin_access $pa
+metric stdCellPinNoAp [dict get $pa stdCellPinNoAp]
+metric drt0073 [dict get $pa drt0073]
+if {[dict get $pa error]} {
+    # no routed views without pin access
     save_metrics
     exit 1
 }
-metric detailed_route_error 0
+metric drt_violations [og::drc_markers $drc_rpt]
 
 step checks
-metric check_placement_routed [catch {check_placement -verbose} msg]
-set rails [og::rail_check]
-og::report_rails $rails
-metric rail_pins [dict get $rails pins]
-metric rail_bad [dict get $rails bad]
+set g [og::gate_placement]
+og::report_gate placement $g
+metric placement_fail [dict get $g fail]
+set g [og::gate_rails]
+og::report_gate rails $g
+metric rail_pins [dict get $g pins]
+metric rail_bad [dict get $g bad]
 
-set n 0; set og 0; set std 0; set area 0.0
+set n 0; set og 0; set area 0.0
 foreach inst [$block getInsts] {
     set m [$inst getMaster]
     incr n
@@ -132,7 +142,7 @@ metric unconnected_pins $open
 
 write_db  [file join $out $top.odb]
 write_def [file join $out $top.def]
-write_verilog [file join $out $top.v]
-write_verilog -include_pwr_gnd [file join $out $top.pwr.v]
+# the netlists are written by netlists.tcl from the saved database: written here,
+# the logic netlist would list the power pins made by pdngen as ports
 metric runtime_s [expr {([clock milliseconds] - $t0) / 1000.0}]
 save_metrics

@@ -25,15 +25,20 @@ proc og::pdn {{keep_double_rows 0}} {
     add_global_connection -net VGND -inst_pattern .* -pin_pattern {^VNB$}
     global_connect
     set_voltage_domain -name CORE -power VPWR -ground VGND
-    define_pdn_grid -name core -voltage_domains CORE -pins met5
+    # straps: met4 every 30 met4 tracks, met5 every 5 double rows; a core smaller
+    # than a strap pitch (the tests' small cases) gets the rails only
+    set core [$block getCoreArea]
+    set straps [expr {[$core dx] > 27600 && [$core dy] > 27200}]
+    define_pdn_grid -name core -voltage_domains CORE {*}[expr {$straps ? {-pins met5} : {}}]
     # rails: the template's rail width on every row boundary (pitch = two rows)
     add_pdn_stripe -grid core -layer [og::r rail_layer] -width [og::r rail_width] \
         -pitch [og::r cell_height] -offset 0 -followpins
-    # straps: met4 every 30 met4 tracks, met5 every 5 double rows
-    add_pdn_stripe -grid core -layer met4 -width 1.6 -pitch 27.6 -offset 13.8
-    add_pdn_stripe -grid core -layer met5 -width 1.6 -pitch 27.2 -offset 13.6
-    add_pdn_connect -grid core -layers [list [og::r rail_layer] met4]
-    add_pdn_connect -grid core -layers {met4 met5}
+    if {$straps} {
+        add_pdn_stripe -grid core -layer met4 -width 1.6 -pitch 27.6 -offset 13.8
+        add_pdn_stripe -grid core -layer met5 -width 1.6 -pitch 27.2 -offset 13.6
+        add_pdn_connect -grid core -layers [list [og::r rail_layer] met4]
+        add_pdn_connect -grid core -layers {met4 met5}
+    }
     pdngen
 
     foreach r $saved {
