@@ -2,20 +2,22 @@
 # netgen LVS, met2 net area ratios (reported, not a pass mark). Everything lands in $(SO_DIR);
 # tests/1_physical/4[0-4]_*.sh read it and run the failing cases. `make signoff_report` rewrites
 # the committed block/signoff/report.md from the last run.
+# The only input from the block flow is its database (og_block.odb) with the OGLE LEF it was
+# built with (OGLE_LEF of block.mk); DEF and power-pin Verilog are written from the database.
 # The SO_* inputs can be pointed at another routed design (the gcd of ORFS served to develop this).
 SO_DIR     ?= $(BUILD)/signoff/og_block
 SO_TOP     ?= og_block
-SO_DEF     ?= $(BUILD)/block/og_block.def
 SO_ODB     ?= $(BUILD)/block/og_block.odb
-SO_OGLEF   ?= $(ROOT)/lef/ogle.lef
+SO_OGLEF   ?= $(OGLE_LEF)
 SO_OGGDS   ?= $(foreach c,$(CELLS),$(BUILD)/cells/$c/$c.gds)
 SO_OGSPICE ?= $(foreach c,$(CELLS),$(ROOT)/cells/$c/$c.spice)
 SO_THREADS ?= 1
 SO_HDNAME  := $(shell awk '$$1=="hd_lib"{print $$2}' $(ROOT)/template.rules)
 SO_HD      := $(PDK_ROOT)/$(PDK)/libs.ref/$(SO_HDNAME)
-SO_LEFS    := $(SO_HD)/techlef/$(SO_HDNAME)__nom.tlef $(SO_HD)/lef/$(SO_HDNAME).lef $(SO_OGLEF)
-SO_GDSLIBS := $(SO_HD)/gds/$(SO_HDNAME).gds $(SO_OGGDS)
-SO_LIBS    := $(SO_HD)/spice/$(SO_HDNAME).spice $(SO_OGSPICE)
+SO_LEFS     = $(SO_HD)/techlef/$(SO_HDNAME)__nom.tlef $(SO_HD)/lef/$(SO_HDNAME).lef $(SO_OGLEF)
+SO_GDSLIBS  = $(SO_HD)/gds/$(SO_HDNAME).gds $(SO_OGGDS)
+SO_LIBS     = $(SO_HD)/spice/$(SO_HDNAME).spice $(SO_OGSPICE)
+SO_DEF      = $(SO_DIR)/block.def
 SO_SRC     := $(ROOT)/block/signoff
 SO_PY      := $(PYTHON_EXE)
 
@@ -23,15 +25,18 @@ SO_PY      := $(PYTHON_EXE)
 so_timed = @mkdir -p $(SO_DIR)/time; s=$$(date +%s.%N); $(2) && \
     awk -v a=$$s -v b=$$(date +%s.%N) 'BEGIN{printf "%.1f\n", b-a}' > $(SO_DIR)/time/$(1)
 
-.PHONY: signoff signoff_report
+.PHONY: signoff signoff_report so-force
 stage1: signoff
 signoff: $(SO_DIR)/block.drc.txt $(SO_DIR)/block.lvs.txt $(SO_DIR)/block.ar.txt
 
-# what the tests need to run their cases the same way
-$(SO_DIR)/inputs.env: $(ROOT)/block/signoff.mk
+# what the tests need to run their cases the same way; rewritten only when it changes, so that
+# other inputs (another OGLE LEF, another design) rebuild what depends on it
+$(SO_DIR)/inputs.env: so-force
 	@mkdir -p $(@D)
 	@{ echo "SO_TOP='$(SO_TOP)'"; echo "SO_DEF='$(SO_DEF)'"; echo "SO_LEFS='$(SO_LEFS)'"; \
-	   echo "SO_GDSLIBS='$(SO_GDSLIBS)'"; echo "SO_LIBS='$(SO_LIBS)'"; } > $@
+	   echo "SO_GDSLIBS='$(SO_GDSLIBS)'"; echo "SO_LIBS='$(SO_LIBS)'"; \
+	   echo "SO_ODB='$(SO_ODB)'"; echo "SO_THREADS='$(SO_THREADS)'"; } > $@.tmp
+	@cmp -s $@.tmp $@ && rm $@.tmp || mv $@.tmp $@
 
 $(SO_DIR)/block.gds: $(SO_DEF) $(SO_LEFS) $(SO_GDSLIBS) $(SO_SRC)/merge_gds.py $(SO_DIR)/inputs.env
 	$(call so_timed,merge,$(SO_PY) $(SO_SRC)/merge_gds.py $@ $(SO_DEF) \
@@ -40,9 +45,10 @@ $(SO_DIR)/block.gds: $(SO_DEF) $(SO_LEFS) $(SO_GDSLIBS) $(SO_SRC)/merge_gds.py $
 $(SO_DIR)/block.drc.txt: $(SO_DIR)/block.gds $(SO_SRC)/drc.sh $(SO_SRC)/drc_count.py
 	$(call so_timed,drc,$(SO_SRC)/drc.sh $< $(SO_DIR)/block.lyrdb $(SO_THREADS) > $@.tmp) && mv $@.tmp $@
 
-$(SO_DIR)/block_pwr.v: $(SO_ODB) $(SO_SRC)/pwr_verilog.tcl
-	@mkdir -p $(@D)
-	OG_ODB=$(SO_ODB) OG_OUT=$@ openroad -no_init -exit $(SO_SRC)/pwr_verilog.tcl > $(SO_DIR)/pwr_verilog.log 2>&1
+$(SO_DEF) $(SO_DIR)/block_pwr.v &: $(SO_ODB) $(SO_SRC)/from_odb.tcl
+	@mkdir -p $(SO_DIR)
+	OG_ODB=$(SO_ODB) OG_DEF=$(SO_DEF) OG_VERILOG=$(SO_DIR)/block_pwr.v \
+	    openroad -no_init -exit $(SO_SRC)/from_odb.tcl > $(SO_DIR)/from_odb.log 2>&1
 
 $(SO_DIR)/block_ref.v: $(SO_DIR)/block_pwr.v $(SO_SRC)/unescape.tcl
 	tclsh $(SO_SRC)/unescape.tcl $< $@ > $(SO_DIR)/unescape.log
@@ -62,4 +68,4 @@ $(SO_DIR)/block.ar.txt: $(SO_DIR)/block.gds $(SO_SRC)/ar_met2.py
 	$(call so_timed,ar_met2,$(SO_PY) $(SO_SRC)/ar_met2.py $< $(SO_DIR)/block.ar.tsv > $@.tmp) && mv $@.tmp $@
 
 signoff_report: signoff
-	tclsh $(SO_SRC)/report.tcl $(SO_DIR) $(SO_DEF) > $(ROOT)/block/signoff/report.md
+	tclsh $(SO_SRC)/report.tcl $(SO_DIR) > $(ROOT)/block/signoff/report.md

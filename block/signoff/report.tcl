@@ -1,6 +1,6 @@
 # The committed sign-off report (block/signoff/report.md) from one run folder of signoff.mk.
-# usage: tclsh report.tcl SO_DIR DEF > report.md
-lassign $argv dir def
+# usage: tclsh report.tcl SO_DIR > report.md
+lassign $argv dir
 proc slurp {p} { set f [open $p]; set t [read $f]; close $f; return [string trimright $t] }
 proc secs {step} {
     global dir
@@ -16,12 +16,13 @@ set rpt [slurp $dir/block.lvs.rpt]
 set counts [regexp -all -inline {Number of devices: (\d+)\s*\|Number of devices: (\d+)\s*\nNumber of nets: (\d+)\s*\|Number of nets: (\d+)} $rpt]
 lassign [lrange $counts end-4 end] - d1 d2 n1 n2
 regexp {top (\S+)} $merge -> top
-set sha [lindex [exec sha256sum $def] 0]
+set sha [lindex [exec sha256sum $dir/block.def] 0]
+regexp {SO_THREADS='(\d+)'} [slurp $dir/inputs.env] -> threads
 
 puts "# Block sign-off report ($top)"
 puts ""
 puts "Written by `make signoff_report` (block/signoff.mk) from one run: DEF sha256 [string range $sha 0 15],"
-puts "kit $::env(PDK), [exec klayout -v], [lindex [split [exec magic --version] \n] 0] (Magic), one thread a tool."
+puts "kit $::env(PDK), [exec klayout -v], Magic [lindex [split [exec magic --version] \n] 0], DRC threads $threads."
 puts "Gates (tests/1_physical/40-43): DRC items = 0, LVS unique match. AR_met2 is reported only."
 puts ""
 puts "| step | result | wall time (s) |"
