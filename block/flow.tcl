@@ -31,6 +31,12 @@ og::read_libs
 read_verilog [og::env OG_NETLIST]
 link_design $top
 read_sdc [og::sdc]
+# what this run holds of the spec, read back from OpenROAD (checked by the spec test)
+set og_spec_no_run 1
+source [file join $here spec.tcl]
+set fh [open [file join $out $top.spec_flow.txt] w]
+puts $fh [join [og::spec_readback 0] \n]
+close $fh
 # layer RC for the estimates during placement and CTS: the ORFS platform's, where it lies
 source [file join $::env(FLOW_HOME) platforms sky130hd setRC.tcl]
 

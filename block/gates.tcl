@@ -85,6 +85,6 @@ proc og::report_gate {name d} {
     set figs {}
     dict for {k v} $d { if {$k ni {msgs message}} { lappend figs "$k=$v" } }
     puts "gate $name [expr {[dict get $d fail] ? {FAIL} : {pass}}] [join $figs { }]"
-    if {[dict exists $d msgs]} { foreach m [dict get $d msgs] { puts "  $m" } }
-    if {[dict exists $d message] && [dict get $d message] ne ""} { puts "  [dict get $d message]" }
+    if {[dict exists $d msgs]} { foreach m [dict get $d msgs] { puts "  > $m" } }
+    if {[dict exists $d message] && [dict get $d message] ne ""} { puts "  > [dict get $d message]" }
 }

@@ -82,5 +82,5 @@ proc og::rail_shape_fault {s net boxes} {
 
 proc og::report_rails {r} {
     puts "rail check: [dict get $r pins] pin terminals, [dict get $r shapes] shapes, [dict get $r bad] bad"
-    foreach m [dict get $r msgs] { puts "  $m" }
+    foreach m [dict get $r msgs] { puts "  > $m" }
 }

@@ -20,10 +20,6 @@ proc og::env {name {default ""}} {
 
 proc og::hd_path {args} { variable kit; variable hd; file join $kit libs.ref $hd {*}$args }
 proc og::tech_lef {} { variable hd; og::hd_path techlef ${hd}__nom.tlef }
-proc og::rc_rules {corner} {
-    variable kit
-    file join $kit libs.tech openlane rules.openrcx.sky130A.[dict get [og::corner $corner] rc].calibre
-}
 proc og::hd_lib {corner} { og::hd_path lib [dict get [og::corner $corner] hd_liberty] }
 proc og::ogle_lib {corner} { file join [og::env OG_LIBDIR] ogle__$corner.lib }
 proc og::sdc {} { variable blockdir; og::env OG_SDC [file join $blockdir og_block.sdc] }

@@ -1,7 +1,8 @@
 # Sign-off timing of the routed block with OpenSTA at every corner of corners.rules:
 # hd and OGLE Liberty of the corner, the block's SDC (its spec), clocks propagated,
 # SPEF of the corner from rcx.tcl. Reports go to OG_OUT/sta/.
-# Env: OG_OUT, OG_TOP, OG_LIBDIR (and OG_SDC to try other constraints).
+# Env: OG_OUT, OG_TOP, OG_LIBDIR (and OG_SDC to try other constraints, OG_STA_OUT
+# for another report folder).
 source [file join [file dirname [info script]] setup.tcl]
 
 # loads the design the way sign-off sees it; the spec test calls this too
@@ -18,10 +19,10 @@ proc og::sta_load {} {
 
 if {[info exists ::og_sta_no_run]} return
 og::sta_load
-set dir [file join [og::env OG_OUT] sta]
+set dir [og::env OG_STA_OUT [file join [og::env OG_OUT] sta]]
 file mkdir $dir
 set sum [open [file join $dir summary.txt] w]
-puts $sum "# corner setup_wns_ns hold_wns_ns setup_tns_ns max_slew_viol max_fanout_viol max_cap_viol"
+puts $sum "# corner setup_wns_ns hold_wns_ns setup_tns_ns max_slew_viol max_fanout_viol max_cap_viol unannotated_drivers"
 foreach c [og::corner_names] {
     set f [file join $dir $c.rpt]
     report_checks -scenes $c -path_delay max -group_path_count 3 -format full_clock_expanded \
@@ -29,11 +30,16 @@ foreach c [og::corner_names] {
     report_checks -scenes $c -path_delay min -group_path_count 3 -format full_clock_expanded \
         -fields {slew capacitance fanout input_pin net} -digits 3 >> $f
     report_check_types -scenes $c -max_slew -max_fanout -max_capacitance -violators >> $f
-    report_parasitic_annotation -report_unannotated >> $f
+    sta::redirect_string_begin
+    report_parasitic_annotation -report_unannotated
+    set ann [sta::redirect_string_end]
+    set fh [open $f a]; puts $fh $ann; close $fh
+    set unann -1
+    regexp {Found (\d+) unannotated drivers} $ann -> unann
     set setup [sta::worst_slack -max -scene $c]
     set hold  [sta::worst_slack -min -scene $c]
-    puts $sum [format "%s %.3f %.3f %.3f %d %d %d" $c $setup $hold [sta::total_negative_slack -max -scene $c] \
-                   [sta::max_slew_violation_count] [sta::max_fanout_violation_count] [sta::max_capacitance_violation_count]]
+    puts $sum [format "%s %.3f %.3f %.3f %d %d %d %d" $c $setup $hold [sta::total_negative_slack -max -scene $c] \
+                   [sta::max_slew_violation_count] [sta::max_fanout_violation_count] [sta::max_capacitance_violation_count] $unann]
 }
 close $sum
-puts [read [open [file join $dir summary.txt]]]
+set fh [open [file join $dir summary.txt]]; puts [read $fh]; close $fh
