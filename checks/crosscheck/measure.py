@@ -1,0 +1,238 @@
+#!/usr/bin/env python3
+"""Re-simulate og_sdfso_4 at the index points of a Liberty and write measured.json.
+
+usage: measure.py CORNER NETLIST LIBERTY OUT.json [--quick]
+
+The Liberty only tells which points to simulate (its table indices, thresholds and units);
+every number in OUT.json comes from this bench. compare.py then reads any Liberty at those
+points. What is simulated (one ngspice session, one core):
+  Q  <- CLK  every point of cell_rise, cell_fall, rise_transition, fall_transition, and the
+             event energy (rise+fall) at every point of Q's internal_power
+  SO <- CLK  the four tables at their middle point
+  D  setup and hold, rise and fall constraints, at the middle point (10% push-out)
+  CLK min pulse width high and low at the smallest clock transition
+  CLK internal power (Q quiet) at every slew; pin capacitance of CLK, D, SE, SI (max over
+  the states of the other inputs); leakage of every when-state and the cell mean.
+"""
+import itertools
+import json
+import os
+import sys
+import time
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.join(HERE, "..", "..", "common"))
+import bench                    # noqa: E402
+import entries as E             # noqa: E402
+import liberty as L             # noqa: E402
+import rules                    # noqa: E402
+
+CELL = "og_sdfso_4"
+# Tolerances (see README.md next to this file for why).
+TOL = {"time": (0.05, 2e-12), "cap": (0.10, 0.05e-15), "energy": (0.10, 0.5e-15), "leak": (0.10, 0.1e-12)}
+PUSH_OUT = 0.10
+VIN = "input_net_transition"
+VLOAD = "total_output_net_capacitance"
+VPIN = "input_transition_time"
+VREL, VCON = "related_pin_transition", "constrained_pin_transition"
+CAP_SLEW = 0.1e-9
+
+
+def main():
+    corner, netlist, libpath, out = sys.argv[1:5]
+    quick = "--quick" in sys.argv
+    t_start = time.time()
+    kit = rules.kit()
+    cor = rules.CORNERS[corner]
+    lib = L.read(libpath)
+    cell = E.cell_of(lib, CELL)
+    u = E.units(lib)
+    th = bench.Thresholds(lib)
+    vdd = float(cor["vdd"])
+    work = os.path.join(os.path.dirname(os.path.abspath(out)), "spice")
+    sp = bench.Spice(work, kit, cor["section"], vdd, float(cor["temp"]), netlist)
+    bc = bench.Cell(sp, th, vdd)
+    checks = []
+    sections = {}
+    lap = [time.time(), bc.runs]
+
+    def section(name):
+        sections[name] = {"seconds": round(time.time() - lap[0], 1), "runs": bc.runs - lap[1]}
+        lap[:] = [time.time(), bc.runs]
+
+    def add(name, kind, loc, si_value, extra_abs=0.0):
+        rel, ab = TOL[kind]
+        checks.append({"name": name, "kind": kind, "loc": loc, "measured": si_value / u[kind],
+                       "tol_rel": rel, "tol_abs": (ab + extra_abs) / u[kind]})
+
+    def idx(loc):
+        return E.table_index(lib, cell, loc)
+
+    mid = lambda xs: xs[len(xs) // 2]
+    T = lambda v: v * u["time"]                 # Liberty units to SI
+    C = lambda v: v * u["cap"]
+
+    # --- clock to Q and SO --------------------------------------------------------------
+    qarc = {"pin": "Q", "related": "CLK", "timing_type": "rising_edge"}
+    soarc = {"pin": "SO", "related": "CLK", "timing_type": "rising_edge"}
+    qpow = {"pin": "Q", "related": "CLK", "state": {"CLK": 1, "D": 1, "SE": 0, "SI": 0, "Q": 1}}
+    sopow = {"pin": "SO", "related": "CLK", "state": qpow["state"]}
+    clkpow = {"pin": "CLK", "related": None, "state": {"CLK": 0, "D": 0, "SE": 0, "SI": 0, "Q": 0}}
+    so_idx = idx(dict(soarc, table="cell_rise"))
+    so_load = min(so_idx[VLOAD])
+    q_load_min = min(idx(dict(qarc, table="cell_rise"))[VLOAD])
+    has_sopow = _has(lib, cell, dict(sopow, power="rise_power"))
+    pts = set()
+    for tab in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        ix = idx(dict(qarc, table=tab))
+        pts |= set(itertools.product(ix[VIN], ix[VLOAD]))
+    pix = idx(dict(qpow, power="rise_power"))
+    ppts = set(itertools.product(pix[VPIN], pix[VLOAD]))
+    pts |= ppts
+    if quick:                                   # development only: a corner and the middle
+        pts = {min(pts), max(pts), sorted(pts)[len(pts) // 2]}
+        ppts &= pts
+    arcs = {}
+    for s, c in sorted(pts):
+        arcs[(s, c)] = bc.arc(T(s), C(c), C(so_load))
+    names = {"cell_rise": "q_rise_delay", "cell_fall": "q_fall_delay",
+             "rise_transition": "q_rise_slew", "fall_transition": "q_fall_slew"}
+    for tab, key in names.items():
+        for (s, c), r in sorted(arcs.items()):
+            add("Q<-CLK %s (%g, %g)" % (tab, s, c), "time", dict(qarc, table=tab, at={VIN: s, VLOAD: c}), r[key])
+
+    section("clock to Q")
+    # the clock pin alone, at every slew of its power table and of Q's power table
+    cix = idx(dict(clkpow, power="rise_power"))
+    clk_runs = {}
+    for s in sorted(set(cix[VPIN]) | {p[0] for p in ppts}):
+        clk_runs[s] = bc.clock_only(T(s))
+    for s in cix[VPIN]:
+        for edge in ("rise", "fall"):
+            add("CLK internal %s_power (%g)" % (edge, s), "energy",
+                dict(clkpow, power="%s_power" % edge, at={VPIN: s}), clk_runs[s]["energy_" + edge])
+
+    # event energy: CLK pin + Q arc + SO arc as a timing tool adds them, against the supply
+    # energy less the load energy (half C V^2 each edge; the other split, C V^2 on the rising
+    # edge only, is within the extra tolerance of the single-edge checks)
+    half = lambda c: 0.5 * c * vdd * vdd
+    for (s, c) in sorted(ppts):
+        r = arcs[(s, c)]
+        e_load = half(C(c)) + half(C(so_load))
+        parts = {}
+        for edge in ("rise", "fall"):
+            p = [[1.0, dict(clkpow, power="rise_power", at={VPIN: s})],
+                 [1.0, dict(qpow, power="%s_power" % edge, at={VPIN: s, VLOAD: c})]]
+            if has_sopow:
+                p.append([1.0, dict(sopow, power="%s_power" % edge, at={VPIN: s, VLOAD: so_load})])
+            parts[edge] = p
+        add("CLK->Q event energy rise+fall (%g, %g)" % (s, c), "energy",
+            {"sum": parts["rise"] + parts["fall"]}, r["energy_rise"] + r["energy_fall"] - 2 * e_load)
+        if c == q_load_min:
+            for edge in ("rise", "fall"):
+                add("CLK->Q event energy %s (%g, %g)" % (edge, s, c), "energy", {"sum": parts[edge]},
+                    r["energy_" + edge] - e_load, extra_abs=e_load)
+
+    # SO at the middle of its tables
+    s, c = mid(so_idx[VIN]), mid(so_idx[VLOAD])
+    r = bc.arc(T(s), C(q_load_min), C(c))
+    for tab, key in names.items():
+        add("SO<-CLK %s (%g, %g)" % (tab, s, c), "time", dict(soarc, table=tab, at={VIN: s, VLOAD: c}),
+            r[key.replace("q_", "so_")])
+
+    section("clock pin, event energy, SO")
+    # --- constraints ----------------------------------------------------------------------
+    cons = {}
+    for ttype, tab, kind in (("setup_rising", "rise_constraint", "setup_rise"),
+                             ("setup_rising", "fall_constraint", "setup_fall"),
+                             ("hold_rising", "rise_constraint", "hold_rise"),
+                             ("hold_rising", "fall_constraint", "hold_fall")):
+        loc = {"pin": "D", "related": "CLK", "timing_type": ttype, "table": tab}
+        ix = idx(loc)
+        sck, sd = mid(ix[VREL]), mid(ix[VCON])
+        v, ref, n = bc.constraint(kind, T(sck), T(sd), C(q_load_min), PUSH_OUT)
+        cons[kind] = {"value": v, "ref_delay": ref, "runs": n}
+        add("D %s %s (%g, %g)" % (ttype, tab, sck, sd), "time", dict(loc, at={VREL: sck, VCON: sd}), v)
+    for kind, tab, attr in (("mpw_high", "rise_constraint", "min_pulse_width_high"),
+                            ("mpw_low", "fall_constraint", "min_pulse_width_low")):
+        loc = {"pin": "CLK", "timing_type": "min_pulse_width", "table": tab}
+        if _has(lib, cell, loc):
+            ix = idx(loc)
+            sck = min(ix[VREL])
+            at = {VREL: sck}
+            if VCON in ix:
+                at[VCON] = min(ix[VCON])
+            loc = dict(loc, at=at)
+        else:
+            sck, loc = min(cix[VPIN]), {"pin": "CLK", "attr": attr}
+        v, ref, n = bc.constraint(kind, T(sck), T(sck), C(q_load_min), PUSH_OUT)
+        cons[kind] = {"value": v, "ref_delay": ref, "runs": n}
+        add("CLK %s (%g)" % (kind, sck), "time", loc, v)
+
+    section("setup, hold, pulse width")
+    # --- pin capacitance: full-swing charge / VDD, largest over the other inputs' states ------
+    caps = {}
+    for pin in bench.PINS_IN:
+        others = [p for p in bench.PINS_IN if p != pin]
+        rise, fall, both = [], [], []
+        for st in itertools.product((0, 1), repeat=3):
+            state = dict(zip(others, st))
+            if pin == "CLK":
+                q = bc.clock_only(CAP_SLEW, state)
+            else:
+                state[pin] = 0
+                q = bc.pin_charge(pin, CAP_SLEW, state)
+            rise.append(q["charge_rise"] / vdd)
+            fall.append(q["charge_fall"] / vdd)
+            both.append((rise[-1] + fall[-1]) / 2)
+        caps[pin] = {"rise": rise, "fall": fall}
+        for attr, vals in (("rise_capacitance", rise), ("fall_capacitance", fall), ("capacitance", both)):
+            add("%s %s" % (pin, attr), "cap", {"pin": pin, "attr": attr}, max(vals))
+
+    section("pin capacitance")
+    # --- leakage (gear integration, gmin far below the leakage, stack nodes settled) -------
+    sp.cmd(["option method=gear", "option gmin=1e-18"])
+    leak = {}
+    pins5 = ("CLK", "D", "SE", "SI", "Q")
+    for st in itertools.product((0, 1), repeat=5):
+        state = dict(zip(pins5, st))
+        leak[st] = bc.leakage(state)[0]
+    groups = cell.groups("leakage_power")
+    for g in groups:
+        w = g.attr("when")
+        if w is None:
+            continue
+        sts = [st for st in leak if L.when_true(w, dict(zip(pins5, st)))]
+        if not sts:
+            raise SystemExit("leakage condition %s holds in no state" % w)
+        add("leakage when %s" % L.unquote(w), "leak", {"leakage": dict(zip(pins5, sts[0]))},
+            sum(leak[st] for st in sts) / len(sts))
+    if cell.attr("cell_leakage_power") is not None:
+        add("cell_leakage_power (mean of 32 states)", "leak", {"cell_attr": "cell_leakage_power"},
+            sum(leak.values()) / len(leak))
+    section("leakage")
+    sp.close()
+
+    res = {"corner": corner, "netlist": os.path.abspath(netlist), "liberty": os.path.abspath(libpath),
+           "cell": CELL, "runs": bc.runs, "seconds": round(time.time() - t_start, 1), "sections": sections,
+           "settings": {"push_out": PUSH_OUT, "constraint_load": q_load_min, "so_load": so_load,
+                        "cap_slew_s": CAP_SLEW, "tolerances": TOL},
+           "constraints_si": cons, "caps_F": caps,
+           "leakage_W": {"".join(map(str, k)): v for k, v in leak.items()},
+           "checks": checks}
+    with open(out, "w") as f:
+        json.dump(res, f, indent=1, sort_keys=True)
+    print("%s: %d checks from %d runs in %.0f s" % (corner, len(checks), bc.runs, time.time() - t_start))
+
+
+def _has(lib, cell, loc):
+    try:
+        E.table_group(cell, loc)
+        return True
+    except KeyError:
+        return False
+
+
+if __name__ == "__main__":
+    main()
