@@ -98,12 +98,15 @@ filler_placement $fillers
 global_connect
 step groute
 set_routing_layers -signal met1-met5 -clock met1-met5
+# fixed seeds for the routers, limits by count
+set seed 42
+grt::set_seed $seed
 global_route -congestion_iterations 50 -verbose
 step droute
 set drc_rpt [file join $out $top.drc.rpt]
 file delete $drc_rpt
 set pa [og::gate_pin_access [list detailed_route -output_drc $drc_rpt -droute_end_iter 64 \
-                                 -or_seed 42 -verbose 1]]
+                                 -or_seed $seed -verbose 1]]
 og::report_gate pin_access $pa
 metric stdCellPinNoAp [dict get $pa stdCellPinNoAp]
 metric drt0073 [dict get $pa drt0073]
