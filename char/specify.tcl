@@ -239,15 +239,13 @@ proc source_of {corner overrides} {
         set file $committed
     } else {
         set file [file join $build standin ogle__$corner.lib]
-        if {![file exists $file]} { error "no lib/ogle__$corner.lib and no stand-in $file (make standin)" }
+        if {![file exists $file]} { error "no lib/ogle__$corner.lib and no stand-in $file (make liberty-standin)" }
     }
     set f [open $file]; set first [gets $f]; close $f
     if {[string match "/\* STAND-IN*" $first]} {
         set label "STAND-IN Liberty [file tail $file] (kit sdfxtp_4 numbers, not this cell's)"
-    } elseif {[file normalize $file] eq [file normalize $committed]} {
-        set label "lib/[file tail $file]"
     } else {
-        set label [file tail $file]
+        set label "lib/[file tail $file]"
     }
     return [list $file $label]
 }

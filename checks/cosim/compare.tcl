@@ -3,11 +3,12 @@
 # cosim_vlo_frac and cosim_vhi_frac thresholds is X, and X never matches.
 # Also measures the SPICE CLK->Q and CLK->SO delays (50 % to 50 %) for the report.
 # Writes REPORT (mismatches by cycle, then a 'summary' line) and prints the summary.
-# Usage: tclsh checks/cosim/compare.tcl DIR STIMDIR VLOG CORNER LABEL
-#   DIR holds wave.txt (and receives report.txt, samples.txt); STIMDIR holds stim.txt, events.txt
+# Usage: tclsh checks/cosim/compare.tcl DIR STIMDIR VLOG CORNER LABEL [MODEL]
+#   DIR holds wave.txt (and receives report.txt, samples.txt); STIMDIR holds stim.txt, events.txt;
+#   MODEL: the .v whose CORNER delays are listed next to the SPICE ones (not compared)
 source [file join [file dirname [info script]] .. .. common rules.tcl]
 og::read_rules [file join [file dirname [info script]] cosim.rules]
-lassign $argv dir stimdir vlog corner label
+lassign $argv dir stimdir vlog corner label modelfile
 set vdd [dict get [og::corner $corner] vdd]
 set vhi [expr {[og::r cosim_vhi_frac] * $vdd}]
 set vlo [expr {[og::r cosim_vlo_frac] * $vdd}]
@@ -116,14 +117,29 @@ foreach key {Q,r Q,f SO,r SO,f} {
     lappend dtext [format "%s %d min %.3f mean %.3f max %.3f" $key [llength $l] [lindex $l 0] [expr {$sum / [llength $l]}] [lindex $l end]]
 }
 
+set mtext {}
+if {$modelfile ne ""} {
+    set f [open $modelfile]; set on 0
+    while {[gets $f line] >= 0} {
+        if {[regexp "^\\s*// $corner from (.*)" $line - src]} { set on 1; continue }
+        if {$on && [regexp {specparam\s+tpd_clk_(q|so)_(r|f)\s*=\s*([0-9.]+);} $line - p e v]} {
+            lappend mtext "[string toupper $p],$e $v"
+        } elseif {$on && ![regexp {specparam} $line]} { break }
+    }
+    close $f
+    if {$mtext ne ""} { set mtext "model delays (ns, from $src): [join $mtext {; }]" }
+}
+
 set summary "summary: corner $corner netlist $label cycles [llength $samples] model_samples [dict size $model] mismatches_Q $mq mismatches_SO $mso"
 set f [open [file join $dir report.txt] w]
 puts $f "# og_sdfso_4 Verilog model vs ngspice, corner $corner, netlist $label"
 foreach l $lines { puts $f $l }
 puts $f "spice delays (ns, CLK 50 % to output 50 %): [join $dtext {; }]"
+if {$mtext ne ""} { puts $f $mtext }
 puts $f $summary
 close $f
 foreach l [lrange $lines 0 9] { puts $l }
 if {[llength $lines] > 10} { puts "... [expr {[llength $lines] - 10}] more in $dir/report.txt" }
 puts "spice delays (ns): [join $dtext {; }]"
+if {$mtext ne ""} { puts $mtext }
 puts $summary

@@ -1,5 +1,5 @@
 # Verilog model of og_sdfso_4 against ngspice (checks/cosim); read by tests/2_timing/2[0-9]_*.
-#   make standin   stand-in Liberty per corner under build/standin/ (until lib/ogle__*.lib exist)
+#   make liberty-standin stand-in Liberty per corner under build/standin/ (until lib/ogle__*.lib exist)
 #   make specify   regenerate the model's specify section from the Liberty (edits the .v)
 #   make cosim     co-simulation runs: intact netlist at every corner, damaged copies at the
 #                  first corner; reports in build/cosim/<net>/<corner>/<variant>/report.txt
@@ -16,14 +16,14 @@ CO_DAMAGE     := swap_d_si cut_so
 CO_REPORTS    := $(foreach c,$(CORNERS),$(CO)/$(c)/intact/report.txt) \
                  $(foreach v,$(CO_DAMAGE),$(CO)/$(CO_CORNER1)/$(v)/report.txt)
 
-.PHONY: standin specify cosim
-stage2: standin cosim
+.PHONY: liberty-standin specify cosim
+stage2: liberty-standin cosim
 
-standin: $(foreach c,$(CORNERS),$(BUILD)/standin/ogle__$(c).lib)
-$(BUILD)/standin/ogle__%.lib: $(CO_DIR)/standin_lib.tcl $(CO_RULES)
+liberty-standin: $(foreach c,$(CORNERS),$(BUILD)/standin/ogle__$(c).lib)
+$(BUILD)/standin/ogle__%.lib: $(CO_DIR)/standin_lib.tcl $(ROOT)/corners.rules $(ROOT)/common/rules.tcl
 	tclsh $< $* $@
 
-specify: standin
+specify: liberty-standin
 	tclsh char/specify.tcl -update $(CO_MODEL)
 
 cosim: $(CO_REPORTS)
@@ -52,7 +52,7 @@ $(CO)/$(1)/$(2)/wave.txt: $(CO)/net/$(2).spice $(CO)/net/intact.spice $(CO)/stim
 	cd $$(@D) && s=$$$$(date +%s%N) && ngspice -b deck.spice > ngspice.log 2>&1 && \
 	  echo "$(1) $(2): ngspice $$$$(( ($$$$(date +%s%N) - s) / 1000000 )) ms" > runtime.txt
 	test -s $$@
-$(CO)/$(1)/$(2)/report.txt: $(CO)/$(1)/$(2)/wave.txt $(CO)/$(1)/vlog.txt $(CO_DIR)/compare.tcl
-	tclsh $(CO_DIR)/compare.tcl $$(@D) $(CO)/stim $(CO)/$(1)/vlog.txt $(1) $(COSIM_NET)/$(2) > $$(@D)/compare.log
+$(CO)/$(1)/$(2)/report.txt: $(CO)/$(1)/$(2)/wave.txt $(CO)/$(1)/vlog.txt $(CO_DIR)/compare.tcl $(CO_MODEL)
+	tclsh $(CO_DIR)/compare.tcl $$(@D) $(CO)/stim $(CO)/$(1)/vlog.txt $(1) $(COSIM_NET)/$(2) $(CO_MODEL) > $$(@D)/compare.log
 endef
 $(foreach c,$(CORNERS),$(foreach v,intact $(CO_DAMAGE),$(eval $(call CO_RUN,$(c),$(v)))))
