@@ -20,6 +20,7 @@ Rules (ids as printed), all on the committed LEF:
                  the net labelled NAME (connectivity as in template_check), one on nwell or
                  pwell inside that well (drawing or pin purpose); other layers are listed as not
                  checked; a pin needs a checked shape; signal pins need one on pin_layer
+  railpinN       rail N of 'rails' is covered by met1 shapes of its net's PIN
   obs            an OBS with at least one shape
 """
 import argparse
@@ -164,6 +165,19 @@ def main():
                   % (nsh - len(bad), ",".join(sorted(seen)) or "-", "; " + "; ".join(bad[:3]) if bad else "",
                      "; signal pin without %s shape" % pin_layer if need and pin_layer not in seen else "",
                      "; not checked: %s" % ",".join(sorted(skipped)) if skipped else ""))
+    # each rail of the template is a port of its net, so the router and pdngen see it as such
+    rw = um(rules.r("rail_width"))
+    rails = rules.r("rails")
+    for i, (net, y) in enumerate(zip(rails[0::2], rails[1::2])):
+        yc = um(y)
+        box = db.Region(db.Box(0, yc - rw // 2, F.right if F else 0, yc + rw // 2))
+        got = db.Region()
+        for lay, kind, nums in m["pins"].get(net, {"shapes": []})["shapes"]:
+            if lay == rules.r("rail_layer"):
+                got += qalib.lef_shape_region(kind, nums)
+        miss = box - got
+        rep.check("railpin%d" % i, miss.is_empty(), "%s rail at y=%s: %.4f um2 of the rail box not covered by "
+                  "PIN %s %s shapes" % (net, fmt(yc), miss.area() / 1e6, net, rules.r("rail_layer")))
     obs = m["obs"]
     rep.check("obs", len(obs) > 0, "OBS with %d shapes on %s" % (len(obs), ",".join(sorted({o[0] for o in obs})) or "-"))
     return rep.done()
