@@ -1,0 +1,77 @@
+# Cross-check of the og_sdfso_4 Liberty
+
+An ngspice bench written apart from the characteriser (`char/`): its own stimulus, its own
+measurements, no shared code except the rule readers in `common/`. It re-simulates the cell on
+the R+C extraction at the index points of the committed `lib/ogle__<corner>.lib` and compares.
+
+    make stage2                      # build/crosscheck/<corner>/measured.json (both corners)
+    tests/run 2_timing               # 30, 31: compare; 32: failing cases; 33, 34: report
+    python3 checks/crosscheck/compare.py build/crosscheck/tt_025C_1v80/measured.json lib/ogle__tt_025C_1v80.lib
+
+Development before the extraction and the Liberty exist:
+
+    make stage2 XC_NETLIST=cells/og_sdfso_4/og_sdfso_4.spice XC_STANDIN=1
+    OG_XC_STANDIN=1 tests/run 2_timing
+
+`XC_STANDIN=1` writes a skeleton Liberty (`standin.py skeleton`: every entry type, values 0),
+simulates at its points and fills it with the results (`standin.lib`); it only proves the
+reading, comparing and the cases. The tests refuse a measurement that was not made on
+`build/cells/og_sdfso_4/og_sdfso_4.rcx.spice` unless `OG_XC_STANDIN=1`.
+
+## Files
+
+| file | does |
+| --- | --- |
+| `bench.py` | ngspice over a pipe (one session a corner), PWL stimulus, crossings and integrals |
+| `measure.py` | chooses the points from the Liberty, runs the bench, writes `measured.json` |
+| `entries.py` | where a figure lives in a Liberty (locators), units |
+| `liberty.py` | Liberty reader/writer, tables at exact index values, `when` conditions |
+| `compare.py` | one Liberty against `measured.json`; exit 1 on any miss |
+| `mutate.py`, `cases.py` | the test cases of `tests/cases/crosscheck/*.case` |
+| `standin.py` | skeleton and stand-in Liberty (development only) |
+
+## What is simulated and how
+
+- Thresholds, slew derating and units are read from the Liberty being checked. Inputs are linear
+  ramps whose lower-to-upper threshold time is the table transition times the derate.
+- **Q <- CLK, every point** of cell_rise, cell_fall, rise_transition, fall_transition: one run a
+  (transition, load) point clocks Q up (edge 2) and down (edge 3); delay from CLK's input
+  threshold to Q's output threshold, transition between the slew thresholds / derate.
+  SO carries the smallest SO load. **SO <- CLK**: the four tables at their middle point.
+- **Setup and hold** of D (rise and fall constraints) at the middle point of each table, Q load
+  = the smallest Q load of the delay table: bisection to 0.25 ps of the D-to-CLK separation at
+  which Q still reaches the captured value with CLK->Q no more than 10% above its value with
+  a long margin. Setup: D moves before the edge; hold: D moves back after the edge.
+- **Minimum pulse width** high (rise_constraint) and low (fall_constraint) at the smallest CLK
+  transition, same 10% push-out criterion; a pulse narrower than the full ramp is not tried
+  (at slower transitions the result is the ramp itself, as in the kit's tables).
+- **Pin capacitance** of CLK, D, SE, SI: charge delivered by the pin's source over the full
+  swing / VDD at 0.1 ns, largest over the 8 states of the other inputs (CLK with D, SE, SI
+  static so that Q does not change). `capacitance` is compared with the largest (rise+fall)/2.
+- **Internal power**: energy drawn from VPWR and VPB (less the quiescent current times the
+  window). The CLK pin's own rise_power / fall_power: clock runs in which Q does not change,
+  at every slew of its table. The CLK->Q arc: the **event energy** as a timing tool adds it up,
+  CLK rise_power + Q rise/fall_power (+ SO's, if the Liberty has SO internal_power), against the
+  supply energy of the clock edge that moves Q, less the load energy. The sum of the rising and
+  falling events is compared at every point of Q's power table (it does not depend on how a
+  characteriser splits C V^2 between the edges); each edge alone at the smallest load, with
+  half C V^2 added to its tolerance for that split.
+- **Leakage** of all 32 states (CLK, D, SE, SI, Q; Q clocked in first), by a 1 ms transient with
+  gear integration and gmin = 1e-18 so that stack nodes settle and gmin does not count (at the
+  default gmin = 1e-12 the tt leakage comes out 3x too high; 1e-15 vs 1e-18 differ by 0.3%,
+  0.1 ms vs 1 ms by 0.05%). Each leakage_power group is compared with the mean of the states
+  its `when` holds for; cell_leakage_power with the mean of all 32.
+
+## Tolerances
+
+| kind | allowed difference | why |
+| --- | --- | --- |
+| delay, transition, setup, hold, pulse width | 5% or 2 ps, the larger | as the brief asks; catches a factor 2, swapped rise/fall where they differ by more, and min for max (hold of the other edge differs by 25 ps) |
+| capacitance | 10% or 0.05 fF | full-swing charge is independent of slew (0.01-0.5 ns: < 0.1%), rise and fall differ < 2%; a 20-80% window method would differ by 9% at 0.1 ns. States differ by up to 40% (D not selected: 0.80 fF against 1.33 fF), D and SE by 2x: both caught |
+| internal energy | 10% or 0.5 fJ (+ C V^2/2 for one edge alone) | two benches with one convention agree to ~1% (step 0.25x-40x changed energies < 1.5%); the margin is for window and leakage choices; CLK rise and fall differ by 50%, so a swap and a factor 2 are caught |
+| leakage | 10% or 0.1 pW | the DC value is converged to 0.3% (above); states differ by 2x (Q=0 against Q=1) |
+
+## Run time (schematic, one core)
+
+tt: 215 runs, 143 s (Q<-CLK 49 runs 98 s, constraints 94 runs 17 s, capacitance 14 s,
+leakage 2 s). The R+C extraction runs about 2.7x slower.
