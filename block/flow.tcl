@@ -44,6 +44,8 @@ source [file join $::env(FLOW_HOME) platforms sky130hd setRC.tcl]
 set fh [open [file join $og::kit libs.tech openlane $og::hd drc_exclude.cells]]
 set_dont_use [lsearch -all -inline -not [split [read $fh] \n] {}]
 close $fh
+# and clock delay cells as data buffers (the resizer picks them for fanout repair)
+set_dont_use [get_lib_cells */${og::hd}__clkdlybuf4s*]
 
 # ---------------------------------------------------------------- floorplan
 step floorplan

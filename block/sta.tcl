@@ -17,11 +17,33 @@ proc og::sta_load {} {
     foreach c [og::corner_names] { read_spef -corner $c [file join $out $top.$c.spef] }
 }
 
+# the most loads on one net (pins and output ports), counted from the netlist: the
+# spec's fanout limit means loads, whatever fanout_load a Liberty gives its pins
+proc og::max_net_fanout {} {
+    set worst 0; set where ""
+    foreach n [get_nets *] {
+        set k 0
+        foreach p [get_pins -quiet -of_objects $n] { if {[get_property $p direction] eq "input"} { incr k } }
+        foreach p [get_ports -quiet -of_objects $n] { if {[get_property $p direction] eq "output"} { incr k } }
+        if {$k > $worst} { set worst $k; set where [get_full_name $n] }
+    }
+    return [list $worst $where]
+}
+
 if {[info exists ::og_sta_no_run]} return
 og::sta_load
 set dir [og::env OG_STA_OUT [file join [og::env OG_OUT] sta]]
 file mkdir $dir
 set sum [open [file join $dir summary.txt] w]
+set og_spec_no_run 1
+source [file join [file dirname [info script]] spec.tcl]
+set tmp [file join $dir loaded.sdc]
+write_sdc -no_timestamp -digits 6 $tmp
+set limit missing
+foreach r [og::sdc_records $tmp] { if {[lindex $r 0] eq "set_max_fanout"} { set limit [lindex $r 2] } }
+lassign [og::max_net_fanout] fo fonet
+puts $sum "# max_net_fanout loads net limit"
+puts $sum "max_net_fanout $fo $fonet $limit"
 puts $sum "# corner setup_wns_ns hold_wns_ns setup_tns_ns max_slew_viol max_fanout_viol max_cap_viol unannotated_drivers"
 foreach c [og::corner_names] {
     set f [file join $dir $c.rpt]

@@ -110,7 +110,7 @@ foreach corner [og::corner_names] {
     append B "  nom_process : 1.0;\n  nom_temperature : $t;\n  nom_voltage : $v;\n"
     append B "  voltage_map (\"VPWR\", $v);\n  voltage_map (\"VPB\", $v);\n  voltage_map (\"VGND\", 0);\n  voltage_map (\"VNB\", 0);\n"
     append B "  operating_conditions (\"$corner\") { process : 1.0; temperature : $t; voltage : $v; }\n"
-    append B "  default_operating_conditions : \"$corner\";\n  default_max_transition : 1.5;\n"
+    append B "  default_operating_conditions : \"$corner\";\n  default_max_transition : 1.5;\n  default_fanout_load : 1.0;\n"
     append B "  input_threshold_pct_rise : 50; input_threshold_pct_fall : 50;\n"
     append B "  output_threshold_pct_rise : 50; output_threshold_pct_fall : 50;\n"
     append B "  slew_lower_threshold_pct_rise : 20; slew_upper_threshold_pct_rise : 80;\n"
