@@ -41,6 +41,6 @@ $(foreach c,$(CORNERS),$(eval $(call xc_corner,$(c))))
 stage2: $(BUILD)/cells/og_sdfso_4/og_sdfso_4.gds
 
 .PHONY: crosscheck xc-report
-crosscheck: $(foreach c,$(CORNERS),$(XC_DIR)/$(c)/measured.json)
+crosscheck: $(foreach c,$(CORNERS),$(XC_DIR)/$(c)/measured.json $(if $(XC_STANDIN),$(XC_DIR)/$(c)/standin.lib))
 xc-report: $(BUILD)/cells/og_sdfso_4/og_sdfso_4.gds
 	$(or $(PYTHON_EXE),python3) $(ROOT)/checks/report/report.py write

@@ -129,7 +129,26 @@ def _leak_group(cell, state):
     return found[0]
 
 
+def role(var):
+    """What a table variable stands for: 'load', 'data' (the constrained pin's transition) or
+    'tr' (the input or related pin's transition), whatever name the Liberty gives it."""
+    v = _var(var)
+    if "capacitance" in v:
+        return "load"
+    if v == "constrained_pin_transition":
+        return "data"
+    if "transition" in v:
+        return "tr"
+    raise KeyError("table variable %r is not a transition or a load" % v)
+
+
 def table_index(lib, cell, loc):
-    """{variable: index list} of a located table (used to choose the points to simulate)."""
+    """{role: index list} of a located table (used to choose the points to simulate)."""
     tab = L.Table(table_group(cell, loc), lib)
-    return {_var(v): list(ix) for v, ix in zip(tab.var, tab.index)}
+    return {role(v): list(ix) for v, ix in zip(tab.var, tab.index)}
+
+
+def at(lib, cell, loc, **vals):
+    """The locator with "at" set from role values, under the Liberty's own variable names."""
+    tab = L.Table(table_group(cell, loc), lib)
+    return dict(loc, at={_var(v): vals[role(v)] for v in tab.var})

@@ -32,10 +32,6 @@ CELL = "og_sdfso_4"
 # Tolerances (see README.md next to this file for why).
 TOL = {"time": (0.05, 2e-12), "cap": (0.10, 0.05e-15), "energy": (0.10, 0.5e-15), "leak": (0.10, 0.1e-12)}
 PUSH_OUT = 0.10
-VIN = "input_net_transition"
-VLOAD = "total_output_net_capacitance"
-VPIN = "input_transition_time"
-VREL, VCON = "related_pin_transition", "constrained_pin_transition"
 CAP_SLEW = 0.1e-9
 
 
@@ -69,6 +65,9 @@ def main():
     def idx(loc):
         return E.table_index(lib, cell, loc)
 
+    def A(loc, **vals):
+        return E.at(lib, cell, loc, **vals)
+
     mid = lambda xs: xs[len(xs) // 2]
     T = lambda v: v * u["time"]                 # Liberty units to SI
     C = lambda v: v * u["cap"]
@@ -80,15 +79,15 @@ def main():
     sopow = {"pin": "SO", "related": "CLK", "state": qpow["state"]}
     clkpow = {"pin": "CLK", "related": None, "state": {"CLK": 0, "D": 0, "SE": 0, "SI": 0, "Q": 0}}
     so_idx = idx(dict(soarc, table="cell_rise"))
-    so_load = min(so_idx[VLOAD])
-    q_load_min = min(idx(dict(qarc, table="cell_rise"))[VLOAD])
+    so_load = min(so_idx["load"])
+    q_load_min = min(idx(dict(qarc, table="cell_rise"))["load"])
     has_sopow = _has(lib, cell, dict(sopow, power="rise_power"))
     pts = set()
     for tab in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
         ix = idx(dict(qarc, table=tab))
-        pts |= set(itertools.product(ix[VIN], ix[VLOAD]))
+        pts |= set(itertools.product(ix["tr"], ix["load"]))
     pix = idx(dict(qpow, power="rise_power"))
-    ppts = set(itertools.product(pix[VPIN], pix[VLOAD]))
+    ppts = set(itertools.product(pix["tr"], pix["load"]))
     pts |= ppts
     if quick:                                   # development only: a corner and the middle
         pts = {min(pts), max(pts), sorted(pts)[len(pts) // 2]}
@@ -100,18 +99,18 @@ def main():
              "rise_transition": "q_rise_slew", "fall_transition": "q_fall_slew"}
     for tab, key in names.items():
         for (s, c), r in sorted(arcs.items()):
-            add("Q<-CLK %s (%g, %g)" % (tab, s, c), "time", dict(qarc, table=tab, at={VIN: s, VLOAD: c}), r[key])
+            add("Q<-CLK %s (%g, %g)" % (tab, s, c), "time", A(dict(qarc, table=tab), tr=s, load=c), r[key])
 
     section("clock to Q")
     # the clock pin alone, at every slew of its power table and of Q's power table
     cix = idx(dict(clkpow, power="rise_power"))
     clk_runs = {}
-    for s in sorted(set(cix[VPIN]) | {p[0] for p in ppts}):
+    for s in sorted(set(cix["tr"]) | {p[0] for p in ppts}):
         clk_runs[s] = bc.clock_only(T(s))
-    for s in cix[VPIN]:
+    for s in cix["tr"]:
         for edge in ("rise", "fall"):
             add("CLK internal %s_power (%g)" % (edge, s), "energy",
-                dict(clkpow, power="%s_power" % edge, at={VPIN: s}), clk_runs[s]["energy_" + edge])
+                A(dict(clkpow, power="%s_power" % edge), tr=s), clk_runs[s]["energy_" + edge])
 
     # event energy: CLK pin + Q arc + SO arc as a timing tool adds them, against the supply
     # energy less the load energy (half C V^2 each edge; the other split, C V^2 on the rising
@@ -122,10 +121,10 @@ def main():
         e_load = half(C(c)) + half(C(so_load))
         parts = {}
         for edge in ("rise", "fall"):
-            p = [[1.0, dict(clkpow, power="rise_power", at={VPIN: s})],
-                 [1.0, dict(qpow, power="%s_power" % edge, at={VPIN: s, VLOAD: c})]]
+            p = [[1.0, A(dict(clkpow, power="rise_power"), tr=s)],
+                 [1.0, A(dict(qpow, power="%s_power" % edge), tr=s, load=c)]]
             if has_sopow:
-                p.append([1.0, dict(sopow, power="%s_power" % edge, at={VPIN: s, VLOAD: so_load})])
+                p.append([1.0, A(dict(sopow, power="%s_power" % edge), tr=s, load=so_load)])
             parts[edge] = p
         add("CLK->Q event energy rise+fall (%g, %g)" % (s, c), "energy",
             {"sum": parts["rise"] + parts["fall"]}, r["energy_rise"] + r["energy_fall"] - 2 * e_load)
@@ -135,10 +134,10 @@ def main():
                     r["energy_" + edge] - e_load, extra_abs=e_load)
 
     # SO at the middle of its tables
-    s, c = mid(so_idx[VIN]), mid(so_idx[VLOAD])
+    s, c = mid(so_idx["tr"]), mid(so_idx["load"])
     r = bc.arc(T(s), C(q_load_min), C(c))
     for tab, key in names.items():
-        add("SO<-CLK %s (%g, %g)" % (tab, s, c), "time", dict(soarc, table=tab, at={VIN: s, VLOAD: c}),
+        add("SO<-CLK %s (%g, %g)" % (tab, s, c), "time", A(dict(soarc, table=tab), tr=s, load=c),
             r[key.replace("q_", "so_")])
 
     section("clock pin, event energy, SO")
@@ -150,22 +149,19 @@ def main():
                              ("hold_rising", "fall_constraint", "hold_fall")):
         loc = {"pin": "D", "related": "CLK", "timing_type": ttype, "table": tab}
         ix = idx(loc)
-        sck, sd = mid(ix[VREL]), mid(ix[VCON])
+        sck, sd = mid(ix["tr"]), mid(ix["data"])
         v, ref, n = bc.constraint(kind, T(sck), T(sd), C(q_load_min), PUSH_OUT)
         cons[kind] = {"value": v, "ref_delay": ref, "runs": n}
-        add("D %s %s (%g, %g)" % (ttype, tab, sck, sd), "time", dict(loc, at={VREL: sck, VCON: sd}), v)
+        add("D %s %s (%g, %g)" % (ttype, tab, sck, sd), "time", A(loc, tr=sck, data=sd), v)
     for kind, tab, attr in (("mpw_high", "rise_constraint", "min_pulse_width_high"),
                             ("mpw_low", "fall_constraint", "min_pulse_width_low")):
         loc = {"pin": "CLK", "timing_type": "min_pulse_width", "table": tab}
         if _has(lib, cell, loc):
             ix = idx(loc)
-            sck = min(ix[VREL])
-            at = {VREL: sck}
-            if VCON in ix:
-                at[VCON] = min(ix[VCON])
-            loc = dict(loc, at=at)
+            sck = min(ix.get("tr") or ix["data"])      # the one axis is CLK's transition
+            loc = A(loc, tr=sck, data=sck)
         else:
-            sck, loc = min(cix[VPIN]), {"pin": "CLK", "attr": attr}
+            sck, loc = min(cix["tr"]), {"pin": "CLK", "attr": attr}
         v, ref, n = bc.constraint(kind, T(sck), T(sck), C(q_load_min), PUSH_OUT)
         cons[kind] = {"value": v, "ref_delay": ref, "runs": n}
         add("CLK %s (%g)" % (kind, sck), "time", loc, v)
@@ -188,6 +184,8 @@ def main():
             both.append((rise[-1] + fall[-1]) / 2)
         caps[pin] = {"rise": rise, "fall": fall}
         for attr, vals in (("rise_capacitance", rise), ("fall_capacitance", fall), ("capacitance", both)):
+            if attr != "capacitance" and cell.group("pin", pin).attr(attr) is None:
+                continue
             add("%s %s" % (pin, attr), "cap", {"pin": pin, "attr": attr}, max(vals))
 
     section("pin capacitance")

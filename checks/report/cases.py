@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Cases of the report check: edited copies of the committed report and UNMET.md.
 
-usage: cases.py CASE_DIR WORK_DIR [report.py options...]
+usage: cases.py CASE_DIR WORK_DIR [--from DIR] [report.py options...]
 Each CASE_DIR/*.edit copies reports/og_sdfso_4_vs_sdfxtp_4.md and UNMET.md to WORK_DIR,
 applies its edits and runs 'report.py check' on the copies; 'expect pass' or 'expect fail'.
 Edits, one a line (FILE is report or unmet; each must change something):
@@ -26,6 +26,10 @@ import report   # noqa: E402
 def main():
     cdir, work = sys.argv[1:3]
     extra = sys.argv[3:]
+    src = {"report": os.path.join(ROOT, report.REPORT), "unmet": os.path.join(ROOT, "UNMET.md")}
+    if extra[:1] == ["--from"]:       # development: copies of the files from elsewhere
+        src = {"report": os.path.join(extra[1], "report.md"), "unmet": os.path.join(extra[1], "UNMET.md")}
+        extra = extra[2:]
     files = sorted(glob.glob(os.path.join(cdir, "*.edit")))
     if not files:
         sys.exit("no cases in %s" % cdir)
@@ -35,8 +39,8 @@ def main():
         d = os.path.join(work, name)
         os.makedirs(d, exist_ok=True)
         paths = {"report": os.path.join(d, "report.md"), "unmet": os.path.join(d, "UNMET.md")}
-        shutil.copy(os.path.join(ROOT, report.REPORT), paths["report"])
-        shutil.copy(os.path.join(ROOT, "UNMET.md"), paths["unmet"])
+        shutil.copy(src["report"], paths["report"])
+        shutil.copy(src["unmet"], paths["unmet"])
         expect, broken = None, None
         with open(case) as f:
             for line in f:

@@ -151,6 +151,7 @@ def build(gds_ours, libdir):
              "box, right for straight straps): og_sdfso_4 %.2f um, sdfxtp_4 %.2f um. The issue quotes "
              "about 15.6 um of internal met1 straps for sdfxtp_4; neither measure here gives that "
              "number." % (ocl, kcl)]
+    leak = {}
     for corner in rules.CORNERS:
         c = rules.CORNERS[corner]
         ours = lib_figures(os.path.join(libdir, "ogle__%s.lib" % corner), OURS)
@@ -170,6 +171,13 @@ def build(gds_ours, libdir):
                         "og_sdfso_4: %s; sdfxtp_4: %s" % (ours["leakage_how"], kitl["leakage_how"])))
         notes.append("%s: Liberty area attribute og_sdfso_4 %.4f um2, sdfxtp_4 %.4f um2."
                       % (corner, ours["area"], kitl["area"]))
+        leak[corner] = (ours["leakage"], kitl["leakage"])
+    lo, hi = sorted(leak, key=lambda k: leak[k][1])[0], sorted(leak, key=lambda k: leak[k][1])[-1]
+    if lo != hi:
+        notes.append("Leakage %s over %s: og_sdfso_4 x%.3g, sdfxtp_4 x%.3g: the two Liberty files "
+                     "scale very differently with the corner, so the leakage comparison says more about "
+                     "how each was characterised than about the cells."
+                     % (hi, lo, leak[hi][0] / leak[lo][0], leak[hi][1] / leak[lo][1]))
     return rows, notes, w1
 
 
