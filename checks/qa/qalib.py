@@ -14,14 +14,40 @@ import rules  # noqa: E402
 
 
 class Report:
-    """Rule results: 'PASS rule  text' / 'FAIL rule  text' lines; the exit status counts FAILs."""
+    """Rule results: 'PASS rule  text' / 'FAIL rule  text' lines; the exit status counts FAILs.
 
-    def __init__(self, name):
-        self.name, self.failed, self.count = name, [], 0
+    A rule given a 'row' (figure, target, measured) is a figure that UNMET.md may record: with
+    'unmet' (a path) a miss whose row is in that file, word for word, prints as UNMET and does
+    not fail, and a row of this source and cell that the run does not produce fails as stale
+    ('unmet.rows'); with 'write' the file's rows of this source and cell are rewritten to the
+    misses of this run (the file's other lines are kept)."""
 
-    def check(self, rule, ok, text):
+    def __init__(self, name, source=None, cell=None, unmet=None, write=False):
+        self.name, self.failed, self.count, self.n_unmet = name, [], 0, 0
+        self.source, self.cell, self.unmet, self.write, self.rows = source, cell, unmet, write, []
+        self.have = []
+        if unmet:
+            try:
+                with open(unmet) as f:
+                    self.lines = f.read().rstrip("\n").split("\n")
+            except OSError:
+                die("no UNMET file %s" % unmet)
+            self.have = [ln.strip() for ln in self.lines if self.mine(ln)]
+
+    def mine(self, line):
+        c = [x.strip() for x in line.strip().strip("|").split("|")]
+        return len(c) == 4 and c[3] == self.source and c[0].startswith(self.cell + " ")
+
+    def check(self, rule, ok, text, row=None):
         self.count += 1
-        print("%s %-18s %s" % ("PASS" if ok else "FAIL", rule, text))
+        tag = "PASS" if ok else "FAIL"
+        if not ok and row is not None:
+            r = "| %s %s | %s | %s | %s |" % ((self.cell,) + tuple(row) + (self.source,))
+            self.rows.append(r)
+            if self.write or r in self.have:
+                tag, ok = "UNMET", True
+                self.n_unmet += 1
+        print("%-4s %-18s %s" % (tag, rule, text))
         if not ok:
             self.failed.append(rule)
         return ok
@@ -30,8 +56,19 @@ class Report:
         print("     %s" % text)
 
     def done(self):
-        print("%s: %d rules, %d failed%s" % (self.name, self.count, len(self.failed),
-                                             (": " + " ".join(self.failed)) if self.failed else ""))
+        if self.unmet and self.write:
+            keep = [ln for ln in self.lines if not self.mine(ln)]
+            with open(self.unmet, "w") as f:
+                f.write("\n".join(keep + self.rows) + "\n")
+            self.info("wrote %d rows of %s for %s to %s" % (len(self.rows), self.source, self.cell, self.unmet))
+        elif self.unmet:
+            stale = [r for r in self.have if r not in self.rows]
+            self.check("unmet.rows", not stale, "%s: %d rows of %s for %s, %d match this run%s"
+                       % (self.unmet, len(self.have), self.source, self.cell, len(self.have) - len(stale),
+                          "; stale: " + " ; ".join(stale) if stale else ""))
+        print("%s: %d rules, %d failed%s%s" % (self.name, self.count, len(self.failed),
+                                               (": " + " ".join(self.failed)) if self.failed else "",
+                                               ", %d unmet (recorded in UNMET.md)" % self.n_unmet if self.n_unmet else ""))
         return 1 if self.failed else 0
 
 

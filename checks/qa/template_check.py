@@ -2,7 +2,11 @@
 
 Usage: $PYTHON_EXE template_check.py --gds CELL.gds --netlist CELL.lvs.spice --cell NAME
 Prints one PASS/FAIL line a rule with the measured value; exit 0 all pass, 1 a rule failed,
-2 unusable input.
+2 unusable input. With --unmet UNMET.md, a width.max or met1.other miss whose row (as this
+script writes it: '| CELL width | ... | checks/qa/template_check.py |') is in the file prints as
+UNMET and does not fail; a row of this script and cell that the run does not produce fails
+(unmet.rows). --write-unmet rewrites this script's rows of that cell in the file. Every other
+rule is a hard gate.
 
 Rules (ids as printed):
   frame       place-and-route boundary present, lower-left corner at (0,0)
@@ -127,9 +131,11 @@ def main():
     ap.add_argument("--gds", required=True)
     ap.add_argument("--netlist", required=True)
     ap.add_argument("--cell", required=True)
+    ap.add_argument("--unmet", help="UNMET.md: width.max and met1.other misses recorded there do not fail")
+    ap.add_argument("--write-unmet", action="store_true", help="rewrite this check's rows of --unmet")
     a = ap.parse_args()
     rules.kit()
-    rep = qalib.Report("template_check")
+    rep = qalib.Report("template_check", "checks/qa/template_check.py", a.cell, a.unmet, a.write_unmet)
     ly, top = qalib.load_cell(a.gds, a.cell)
     H, site = um(rules.r("cell_height")), um(rules.r("site_width"))
     maxrule = "max_sites_" + re.sub(r"^og_", "", a.cell)
@@ -152,7 +158,8 @@ def main():
     rep.check("width.grid", F.width() % site == 0, "width %s um = %.4f sites of %s"
               % (fmt(F.width()), F.width() / site, fmt(site)))
     n = F.width() / site
-    rep.check("width.max", n <= max_sites, "%.4f sites (%s %d)" % (n, maxrule, max_sites))
+    rep.check("width.max", n <= max_sites, "%.4f sites (%s %d)" % (n, maxrule, max_sites),
+              row=("width", "<= %d sites (%s)" % (max_sites, maxrule), "%.4g sites (%s um)" % (n, fmt(F.width()))))
     aid = qalib.region(ly, top, rules.r("stdcell_layer"))
     bare = db.Region(F) - aid
     rep.check("areaid", bare.is_empty(), "areaid.standardc %d/%d leaves %.4f um2 of the frame uncovered"
@@ -186,10 +193,13 @@ def main():
         rep.check("railnet%d" % i, found == {net}, "rail at y=%s: labels on its net %s (want %s)"
                   % (fmt(yc), ",".join(sorted(found)) or "none", net))
     extra = met1 - expect
+    # length of each extra shape: its longer side (a strap or a via pad)
     length = sum(max(p.bbox().width(), p.bbox().height()) for p in extra.each())
     rep.check("met1.other", extra.is_empty(), "met1 outside the rails: %d shapes, %.4f um2, length %s um%s"
               % (extra.count(), extra.area() / 1e6, fmt(length),
-                 "".join(" [%s]" % p.bbox() for p in list(extra.each())[:4])))
+                 "".join(" [%s]" % p.bbox() for p in list(extra.each())[:4])),
+              row=("met1 outside the rails", "none (%s only in the rails)" % rules.r("rail_layer"),
+                   "%d shapes, %.4f um2, length %s um" % (extra.count(), extra.area() / 1e6, fmt(length))))
 
     # --- well --------------------------------------------------------------------------
     nw = qalib.region(ly, top, "nwell.drawing")

@@ -3,12 +3,14 @@
 Usage: $PYTHON_EXE run_cases.py CHECK CASES OUT BASE=DIR...
   CHECK  template | lef | xor
   CASES  case file: 'name base expect op args [| op args]...' a line, '#' comments;
-         expect is 'pass', 'pass/RULE[,RULE]' (a twin: prints those rules' measured lines; '*' all) or
-         'RULE[,RULE]' (exactly these rules must fail); op '-' is none.
+         expect is 'pass' or 'RULE[,RULE]' (exactly these rules must fail), then optionally
+         '/RULE[,RULE]' (print those rules' measured lines; '*' all); a leading '+' adds the
+         rules that the base itself fails (run once, as it is); op '-' is none.
   BASE   a folder holding CELL.gds, CELL.lvs.spice, CELL.lef, lib.lef (rebuilt library LEF)
          and lib_committed.lef (committed library LEF)
 Ops are mutate.py operations prefixed with the view they edit: gds:, net:, lef: (all LEF
-copies), lefl: (both library LEFs) or lefc: (the committed library LEF only). Exit 1 on any case whose outcome differs.
+copies), lefl: (both library LEFs) or lefc: (the committed library LEF only); 'arg:' adds
+its words to the check's command line (@ROOT: the repository, @QA: this folder). Exit 1 on any case whose outcome differs.
 """
 import os
 import shlex
@@ -35,9 +37,20 @@ def command(check, d):
     sys.exit("unknown check " + check)
 
 
+def run(check, d, extra):
+    cmd = command(check, d)
+    t0 = time.time()
+    r = subprocess.run([sys.executable, os.path.join(CHECKS, cmd[0])] + cmd[1:] + extra, capture_output=True, text=True)
+    lines = r.stdout.splitlines()
+    failed = sorted(ln.split()[1] for ln in lines if ln.startswith("FAIL "))
+    return r, lines, failed, time.time() - t0
+
+
 def main():
     check, cases, out = sys.argv[1:4]
     bases = dict(b.split("=", 1) for b in sys.argv[4:])
+    root = os.path.normpath(os.path.join(HERE, "..", "..", ".."))
+    baseline = {}
     bad = n = 0
     for line in open(cases):
         line = line.split("#", 1)[0].strip()
@@ -56,9 +69,12 @@ def main():
             src = os.path.join(bases[base], fn)
             if os.path.exists(src):
                 shutil.copyfile(src, os.path.join(d, fn))
-        err = ""
+        err, extra = "", []
         for op in [shlex.split(o) for o in rest.split("|") if o.strip() not in ("", "-")]:
             kind, opname = op[0].split(":", 1)
+            if kind == "arg":
+                extra += [w.replace("@ROOT", root).replace("@QA", HERE) for w in [opname] + op[1:]]
+                continue
             targets = {"gds": [CELL + ".gds"], "net": [CELL + ".lvs.spice"],
                        "lef": [CELL + ".lef", "lib.lef", "lib_committed.lef"],
                        "lefl": ["lib.lef", "lib_committed.lef"], "lefc": ["lib_committed.lef"]}[kind]
@@ -71,16 +87,24 @@ def main():
                                    capture_output=True, text=True)
                 if r.returncode:
                     err += "mutation %s failed: %s%s" % (" ".join(op), r.stdout, r.stderr)
-        t0 = time.time()
-        cmd = command(check, d)
-        r = subprocess.run([sys.executable, os.path.join(CHECKS, cmd[0])] + cmd[1:], capture_output=True, text=True)
-        dt = time.time() - t0
+        r, lines, failed, dt = run(check, d, extra)
         with open(d + ".log", "w") as f:
             f.write(r.stdout + r.stderr)
-        lines = r.stdout.splitlines()
-        failed = sorted(ln.split()[1] for ln in lines if ln.startswith("FAIL "))
-        show = expect.split("/", 1)[1].split(",") if expect.startswith("pass/") else []
-        want = [] if expect.startswith("pass") else sorted(expect.split(","))
+        e, _, show = expect.lstrip("+").partition("/")
+        show = show.split(",") if show else []
+        want = set() if e == "pass" else set(e.split(","))
+        if expect.startswith("+"):
+            if base not in baseline:      # the base's own failures, run once as it is
+                bd = os.path.join(out, "_" + base)
+                shutil.rmtree(bd, ignore_errors=True)
+                os.makedirs(bd)
+                for fn in FILES:
+                    if os.path.exists(os.path.join(bases[base], fn)):
+                        shutil.copyfile(os.path.join(bases[base], fn), os.path.join(bd, fn))
+                baseline[base] = run(check, bd, [])[2]
+                print("baseline of %s: %s" % (base, ",".join(baseline[base]) or "no rule fails"))
+            want |= set(baseline[base])
+        want = sorted(want)
         sane = (r.returncode == 0) == (not failed) and r.returncode in (0, 1)
         ok = not err and sane and failed == want
         bad += not ok

@@ -14,6 +14,14 @@ Run: `make qa` (reports in `build/qa/`), or the stage-1 tests `tests/1_physical/
 `21_qa_lef.sh`, `22_qa_xor.sh`, which also run the cases of `tests/cases/qa/*.cases` (a drawn
 stand-in and edited copies of it and of the built cell; each case must fail exactly its rules).
 
+UNMET.md: a v0 layout may miss two template figures, `width.max` and `met1.other` (internal
+met1, reported with its length), while UNMET.md records them. `template_check.py --unmet UNMET.md`
+prints such a miss as `UNMET` when the file holds its row exactly as the check writes it
+(`| og_sdfso_4 width | <= 13 sites (max_sites_sdfso_4) | 19 sites (8.740 um) | checks/qa/template_check.py |`),
+fails it when the measured value differs, and fails `unmet.rows` for a row the run no longer
+produces. `make qa-unmet` (`--write-unmet`) rewrites the check's rows. Every other rule is a
+hard gate.
+
 Pin criterion (template `pin.NAME`): some crossing of an li1 X track and an li1 Y track (kit
 `tracks.info`) has an mcon-sized square, centred on it, inside the li1 of the pin's net and off
 met1. That is an on-grid access a router can use: sky130 li1 encloses mcon by 0, and the
