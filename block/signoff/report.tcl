@@ -17,13 +17,20 @@ set counts [regexp -all -inline {Number of devices: (\d+)\s*\|Number of devices:
 lassign [lrange $counts end-4 end] - d1 d2 n1 n2
 regexp {top (\S+)} $merge -> top
 set sha [lindex [exec sha256sum $dir/block.def] 0]
-regexp {SO_THREADS='(\d+)'} [slurp $dir/inputs.env] -> threads
+set inputs [slurp $dir/inputs.env]
+regexp {SO_THREADS='(\d+)'} $inputs -> threads
+regexp {SO_LEFS='([^']*)'} $inputs -> lefs
+regexp {SO_GDSLIBS='([^']*)'} $inputs -> gdslibs
+regexp {SO_LIBS='([^']*)'} $inputs -> spicelibs
 
 puts "# Block sign-off report ($top)"
 puts ""
 puts "Written by `make signoff_report` (block/signoff.mk) from one run: DEF sha256 [string range $sha 0 15],"
 puts "kit $::env(PDK), [exec klayout -v], Magic [lindex [split [exec magic --version] \n] 0], DRC threads $threads."
-puts "Gates (tests/1_physical/40-43): DRC items = 0, LVS unique match. AR_met2 is reported only."
+set root [file normalize [file join [file dirname [info script]] .. ..]]/
+puts [string map [list $root ""] \
+    "OGLE views: LEF [lindex $lefs end], GDS [lrange $gdslibs 1 end], schematic [lrange $spicelibs 1 end]."]
+puts "Gates (tests/1_physical/40, 42): DRC items = 0, LVS unique match. AR_met2 is reported only."
 puts ""
 puts "| step | result | wall time (s) |"
 puts "| --- | --- | --- |"
