@@ -89,6 +89,8 @@ def _axes(tab, at):
 
 def get(lib, cell, loc):
     """Value of the located entry in Liberty units."""
+    if "missing" in loc:
+        raise KeyError("missing when measured: " + loc["missing"])
     if "cell_attr" in loc:
         return float(cell.attr(loc["cell_attr"]))
     if "leakage" in loc:

@@ -62,6 +62,12 @@ def main():
         checks.append({"name": name, "kind": kind, "loc": loc, "measured": si_value / u[kind],
                        "tol_rel": rel, "tol_abs": (ab + extra_abs) / u[kind]})
 
+    def missing(what, err):
+        """An entry the Liberty lacks: a figure that compare.py reports as FAIL."""
+        checks.append({"name": "%s (missing)" % what, "kind": "time", "loc": {"missing": str(err)},
+                       "measured": 0.0, "tol_rel": 0.0, "tol_abs": 0.0})
+        print("missing in the Liberty: %s: %s" % (what, err))
+
     def idx(loc):
         return E.table_index(lib, cell, loc)
 
@@ -78,16 +84,29 @@ def main():
     qpow = {"pin": "Q", "related": "CLK", "state": {"CLK": 1, "D": 1, "SE": 0, "SI": 0, "Q": 1}}
     sopow = {"pin": "SO", "related": "CLK", "state": qpow["state"]}
     clkpow = {"pin": "CLK", "related": None, "state": {"CLK": 0, "D": 0, "SE": 0, "SI": 0, "Q": 0}}
-    so_idx = idx(dict(soarc, table="cell_rise"))
-    so_load = min(so_idx["load"])
-    q_load_min = min(idx(dict(qarc, table="cell_rise"))["load"])
+    q_load_min = min(idx(dict(qarc, table="cell_rise"))["load"])    # without it, nothing to do
+    try:
+        so_idx = idx(dict(soarc, table="cell_rise"))
+        so_load = min(so_idx["load"])
+    except KeyError as e:
+        so_idx, so_load = None, q_load_min
+        missing("SO<-CLK cell_rise", e)
     has_sopow = _has(lib, cell, dict(sopow, power="rise_power"))
     pts = set()
+    tabs = []
     for tab in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-        ix = idx(dict(qarc, table=tab))
-        pts |= set(itertools.product(ix["tr"], ix["load"]))
-    pix = idx(dict(qpow, power="rise_power"))
-    ppts = set(itertools.product(pix["tr"], pix["load"]))
+        try:
+            ix = idx(dict(qarc, table=tab))
+            pts |= set(itertools.product(ix["tr"], ix["load"]))
+            tabs.append(tab)
+        except KeyError as e:
+            missing("Q<-CLK " + tab, e)
+    try:
+        pix = idx(dict(qpow, power="rise_power"))
+        ppts = set(itertools.product(pix["tr"], pix["load"]))
+    except KeyError as e:
+        ppts = set()
+        missing("Q internal_power", e)
     pts |= ppts
     if quick:                                   # development only: a corner and the middle
         pts = {min(pts), max(pts), sorted(pts)[len(pts) // 2]}
@@ -97,13 +116,18 @@ def main():
         arcs[(s, c)] = bc.arc(T(s), C(c), C(so_load))
     names = {"cell_rise": "q_rise_delay", "cell_fall": "q_fall_delay",
              "rise_transition": "q_rise_slew", "fall_transition": "q_fall_slew"}
-    for tab, key in names.items():
+    for tab in tabs:
+        key = names[tab]
         for (s, c), r in sorted(arcs.items()):
             add("Q<-CLK %s (%g, %g)" % (tab, s, c), "time", A(dict(qarc, table=tab), tr=s, load=c), r[key])
 
     section("clock to Q")
     # the clock pin alone, at every slew of its power table and of Q's power table
-    cix = idx(dict(clkpow, power="rise_power"))
+    try:
+        cix = idx(dict(clkpow, power="rise_power"))
+    except KeyError as e:
+        cix = {"tr": []}
+        missing("CLK internal_power", e)
     clk_runs = {}
     for s in sorted(set(cix["tr"]) | {p[0] for p in ppts}):
         clk_runs[s] = bc.clock_only(T(s))
@@ -116,7 +140,7 @@ def main():
     # energy less the load energy (half C V^2 each edge; the other split, C V^2 on the rising
     # edge only, is within the extra tolerance of the single-edge checks)
     half = lambda c: 0.5 * c * vdd * vdd
-    for (s, c) in sorted(ppts):
+    for (s, c) in sorted(ppts) if cix["tr"] else []:
         r = arcs[(s, c)]
         e_load = half(C(c)) + half(C(so_load))
         parts = {}
@@ -134,11 +158,15 @@ def main():
                     r["energy_" + edge] - e_load, extra_abs=e_load)
 
     # SO at the middle of its tables
-    s, c = mid(so_idx["tr"]), mid(so_idx["load"])
-    r = bc.arc(T(s), C(q_load_min), C(c))
-    for tab, key in names.items():
-        add("SO<-CLK %s (%g, %g)" % (tab, s, c), "time", A(dict(soarc, table=tab), tr=s, load=c),
-            r[key.replace("q_", "so_")])
+    if so_idx:
+        s, c = mid(so_idx["tr"]), mid(so_idx["load"])
+        r = bc.arc(T(s), C(q_load_min), C(c))
+        for tab, key in names.items():
+            try:
+                add("SO<-CLK %s (%g, %g)" % (tab, s, c), "time", A(dict(soarc, table=tab), tr=s, load=c),
+                    r[key.replace("q_", "so_")])
+            except KeyError as e:
+                missing("SO<-CLK " + tab, e)
 
     section("clock pin, event energy, SO")
     # --- constraints ----------------------------------------------------------------------
@@ -148,7 +176,11 @@ def main():
                              ("hold_rising", "rise_constraint", "hold_rise"),
                              ("hold_rising", "fall_constraint", "hold_fall")):
         loc = {"pin": "D", "related": "CLK", "timing_type": ttype, "table": tab}
-        ix = idx(loc)
+        try:
+            ix = idx(loc)
+        except KeyError as e:
+            missing("D %s %s" % (ttype, tab), e)
+            continue
         sck, sd = mid(ix["tr"]), mid(ix["data"])
         v, ref, n = bc.constraint(kind, T(sck), T(sd), C(q_load_min), PUSH_OUT)
         cons[kind] = {"value": v, "ref_delay": ref, "runs": n}
@@ -160,8 +192,11 @@ def main():
             ix = idx(loc)
             sck = min(ix.get("tr") or ix["data"])      # the one axis is CLK's transition
             loc = A(loc, tr=sck, data=sck)
+        elif cell.group("pin", "CLK").attr(attr) is not None:
+            sck, loc = min(cix["tr"] or [min(pts)[0]]), {"pin": "CLK", "attr": attr}
         else:
-            sck, loc = min(cix["tr"]), {"pin": "CLK", "attr": attr}
+            missing("CLK %s" % kind, "no min_pulse_width table or %s" % attr)
+            continue
         v, ref, n = bc.constraint(kind, T(sck), T(sck), C(q_load_min), PUSH_OUT)
         cons[kind] = {"value": v, "ref_delay": ref, "runs": n}
         add("CLK %s (%g)" % (kind, sck), "time", loc, v)
@@ -206,6 +241,8 @@ def main():
             raise SystemExit("leakage condition %s holds in no state" % w)
         add("leakage when %s" % L.unquote(w), "leak", {"leakage": dict(zip(pins5, sts[0]))},
             sum(leak[st] for st in sts) / len(sts))
+    if not groups and cell.attr("cell_leakage_power") is None:
+        missing("leakage", "no leakage_power and no cell_leakage_power")
     if cell.attr("cell_leakage_power") is not None:
         add("cell_leakage_power (mean of 32 states)", "leak", {"cell_attr": "cell_leakage_power"},
             sum(leak.values()) / len(leak))

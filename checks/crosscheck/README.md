@@ -62,6 +62,11 @@ reading, comparing and the cases. The tests refuse a measurement that was not ma
   0.1 ms vs 1 ms by 0.05%). Each leakage_power group is compared with the mean of the states
   its `when` holds for; cell_leakage_power with the mean of all 32.
 
+An entry type the Liberty lacks (no SO arc, no CLK internal_power, no setup table, no pulse
+width, no leakage) becomes a figure "... (missing)" that compare.py reports as FAIL. Table
+variables are recognised by role (a transition, the constrained pin's transition, a load), and
+the pulse width may be a min_pulse_width table or the pin attributes min_pulse_width_high/low.
+
 ## Tolerances
 
 | kind | allowed difference | why |
