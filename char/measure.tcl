@@ -1,0 +1,418 @@
+# Measurements of one cell in one ngspice session: the deck, the stimuli, and the
+# searches. Internal units are SI (s, F, V, J, A); the Liberty writer converts.
+#
+# The stored state is not clocked in by a preamble: every simulation starts from a
+# DC solution with the latch nodes of char/cells.rules held by switches that open at
+# 1 ps, so each transient covers only the edge it measures.
+namespace eval m {
+    variable c            ;# cell name
+    variable V            ;# supply
+    variable th           ;# thresholds (fractions): in_r in_f out_r out_f lo_r hi_r lo_f hi_f
+    variable nodes {}     ;# forced nodes, deck order
+    variable t0 20e-12    ;# earliest ramp start (the hold switches open at 1 ps)
+    variable cache
+    array set cache {}
+}
+
+# --- deck ---------------------------------------------------------------------
+# Ports of SUBCKT in NETLIST, in order (the extracted netlist may order them otherwise).
+proc m::ports {netlist subckt} {
+    set f [open $netlist]; set text [read $f]; close $f
+    regsub -all {\n\+} $text " " text
+    foreach line [split $text \n] {
+        if {[string equal -nocase [lindex $line 0] .subckt]
+            && [string equal -nocase [lindex $line 1] $subckt]} {
+            return [lmap p [lrange $line 2 end] {if {[string match *=* $p]} continue; set p}]
+        }
+    }
+    error "$netlist has no .subckt $subckt"
+}
+
+proc m::deck {path netlist kit corner} {
+    variable c; variable V; variable nodes
+    set ins [concat [cells::get $c clock] [cells::inputs $c]]
+    set outs [cells::outputs $c]
+    set conn {}
+    foreach p [m::ports $netlist $c] {
+        switch -- [string toupper $p] {
+            VPWR - VPB { lappend conn vdd }
+            VGND - VNB { lappend conn 0 }
+            default {
+                if {[string toupper $p] ni [concat $ins $outs]} { error "$c: unknown port $p" }
+                lappend conn [string tolower $p]
+            }
+        }
+    }
+    set d "* OGLE characterisation of $c, corner [dict get $corner name]\n"
+    append d ".lib \"$kit/libs.tech/combined/sky130.lib.spice\" [dict get $corner section]\n"
+    append d ".include \"$netlist\"\n"
+    append d ".temp [dict get $corner temp]\n"
+    append d ".option reltol=1e-4 trtol=1 noinit\n"
+    append d "vdd vdd 0 $V\n"
+    append d "xdut $conn $c\n"
+    foreach p $ins  { append d "v_[string tolower $p] [string tolower $p] 0 pwl(0 0 1 0)\n" }
+    foreach p $outs { append d "c_[string tolower $p] [string tolower $p] 0 1f\n" }
+    append d ".model ogforce sw vt=0.5 vh=0.2 ron=1 roff=1e15\n"
+    append d "vforce force 0 pwl(0 1 1p 0)\n"
+    set nodes [dict keys [cells::nodes $c 1 1]]
+    set i 0
+    foreach n $nodes {
+        append d "s_f$i xdut.$n f$i force 0 ogforce\nv_f$i f$i 0 0\n"
+        incr i
+    }
+    append d ".end\n"
+    set f [open $path w]; puts -nonewline $f $d; close $f
+}
+
+# --- stimuli --------------------------------------------------------------------
+# Full ramp time of an input with 20-80 (kit thresholds) transition SLEW.
+proc m::full {slew dir} {
+    variable th
+    set s [expr {$dir eq "rise" ? "r" : "f"}]
+    return [expr {$slew / ([dict get $th hi_$s] - [dict get $th lo_$s])}]
+}
+# Start of a ramp crossing the input threshold at T.
+proc m::ramp_start {t dir slew} {
+    variable th
+    set frac [expr {$dir eq "rise" ? [dict get $th in_r] : 1.0 - [dict get $th in_f]}]
+    return [expr {$t - $frac * [m::full $slew $dir]}]
+}
+
+# PWL vector of an input starting at level V0 (0/1) with EDGES {t dir slew}...
+# (t: input-threshold crossing)
+proc m::pwl {v0 edges} {
+    variable V
+    set lvl $v0
+    set pts [list 0 [expr {$lvl * $V}]]
+    set last 0
+    foreach e $edges {
+        lassign $e t dir slew
+        set s [m::ramp_start $t $dir $slew]
+        # back-to-back ramps (a pulse as narrow as its edges) touch; keep times increasing
+        if {$s < $last - 1e-15} { error "stimulus: ramp at [format %.4g $s] s overlaps the one before" }
+        if {$s <= $last} { set s [expr {$last + 1e-14}] }
+        set lvl [expr {$dir eq "rise" ? 1 : 0}]
+        set e [expr {$s + [m::full $slew $dir]}]
+        lappend pts [format %.6e $s] [expr {(1 - $lvl) * $V}] [format %.6e $e] [expr {$lvl * $V}]
+        set last $e
+    }
+    return $pts
+}
+
+# One transient. IN: dict pin -> {v0 edges}; LOAD: dict out -> F; M, S: latch values;
+# MEAS: {name args}... Returns the dict of measures.
+proc m::sim {in load M S stop tmax meas} {
+    variable c; variable V; variable nodes
+    set alt {}
+    dict for {p w} $in {
+        lappend alt "alter @v_[string tolower $p]\[pwl\] = \[ [m::pwl {*}$w] \]"
+    }
+    dict for {p cl} $load { lappend alt [format "alter c_%s = %.6e" [string tolower $p] $cl] }
+    set lv [cells::nodes $c $M $S]
+    set i 0
+    foreach n $nodes { lappend alt "alter @v_f$i\[dc\] = [expr {[dict get $lv $n] * $V}]"; incr i }
+    return [ng::tran $alt $stop $tmax $meas]
+}
+
+# measures of output crossings: NAME20 NAME50 NAME80 for each output, direction DIR,
+# after TD
+proc m::out_meas {outs dirs td} {
+    variable th; variable V
+    set l {}
+    foreach o $outs dir $dirs {
+        set s [expr {$dir eq "rise" ? "r" : "f"}]
+        set lo [expr {$dir eq "rise" ? [dict get $th lo_r] : [dict get $th hi_f]}]
+        set hi [expr {$dir eq "rise" ? [dict get $th hi_r] : [dict get $th lo_f]}]
+        set mid [dict get $th out_$s]
+        set o [string tolower $o]
+        foreach {k f} [list a $lo b $mid c $hi] {
+            lappend l [list ${o}_$k [format "when v(%s)=%.6g %s=1 td=%.6e" $o [expr {$f * $V}] $dir $td]]
+        }
+    }
+    return $l
+}
+
+# input settings: constant levels for every input but those in EDGES (dict pin -> {v0 edges})
+proc m::inputs {assign clk edges} {
+    variable c
+    if {[llength $clk] == 1} { set clk [list $clk {}] }
+    set in [dict create [cells::get $c clock] $clk]
+    dict for {p v} $assign { dict set in $p [list $v {}] }
+    return [dict merge $in $edges]
+}
+
+# --- clock to output ---------------------------------------------------------------
+# One clock edge storing A into a flop holding !A. LOADS: dict out -> F. TMAX: largest
+# step; SPAN: time allowed after the clock ramp (doubled until every output has switched).
+# Returns dict: per output o: o.d (delay), o.t (transition); E (supply energy).
+proc m::arc {slew A loads tmax span} {
+    variable c; variable V; variable t0
+    set clk [cells::get $c clock]
+    set tc [expr {$t0 + [dict get $m::th in_r] * [m::full $slew rise]}]
+    set in [m::inputs [cells::assign_for $c $A] [list 0 [list [list $tc rise $slew]]] {}]
+    set outs [cells::outputs $c]
+    set dirs [lmap o $outs {expr {[cells::outval $c $o $A] ? "rise" : "fall"}}]
+    set stop [expr {$tc + [m::full $slew rise] + $span}]
+    for {set try 0} {$try < 4} {incr try} {
+        set meas [m::out_meas $outs $dirs $t0]
+        lappend meas [list e [format "integ i(vdd) from=0 to=%.6e" $stop]]
+        set r [m::sim $in $loads $A [expr {!$A}] $stop $tmax $meas]
+        set ok 1
+        foreach o $outs { if {![dict exists $r [string tolower $o]_c]} { set ok 0 } }
+        if {$ok && [dict exists $r e]} break
+        set stop [expr {2 * $stop}]
+    }
+    if {!$ok} { error "$c: no $dirs output transition at slew $slew loads $loads" }
+    set res [dict create E [expr {-$V * [dict get $r e]}] stop $stop]
+    foreach o $outs {
+        set l [string tolower $o]
+        dict set res $o.d [expr {[dict get $r ${l}_b] - $tc}]
+        dict set res $o.t [expr {abs([dict get $r ${l}_c] - [dict get $r ${l}_a])}]
+    }
+    return $res
+}
+
+# Energy drawn from VPWR by a clock pulse that changes nothing (stored A, data A):
+# {E_rise E_fall}
+proc m::clock_energy {slew A settle} {
+    variable c; variable V; variable t0
+    set t1 [expr {$t0 + [dict get $m::th in_r] * [m::full $slew rise]}]
+    set t2 [expr {$t1 + [m::full $slew rise] + $settle}]
+    set tb [m::ramp_start $t2 fall $slew]
+    set stop [expr {$t2 + [m::full $slew fall] + $settle}]
+    set in [m::inputs [cells::assign_for $c $A] [list 0 [list [list $t1 rise $slew] [list $t2 fall $slew]]] {}]
+    set loads [dict create]
+    foreach o [cells::outputs $c] { dict set loads $o [lindex $m::loads($o) 0] }
+    set meas [list [list er [format "integ i(vdd) from=0 to=%.6e" $tb]] \
+                  [list ef [format "integ i(vdd) from=%.6e to=%.6e" $tb $stop]] \
+                  [list q [format "find v(%s) at=%.6e" [string tolower [lindex [cells::outputs $c] 0]] $stop]]]
+    set tmax [m::step $slew]
+    set r [m::sim $in $loads $A $A $stop $tmax $meas]
+    m::check_level $r q [cells::outval $c [lindex [cells::outputs $c] 0] $A] "clock energy"
+    return [list [expr {-$V * [dict get $r er]}] [expr {-$V * [dict get $r ef]}]]
+}
+
+proc m::check_level {r name want what} {
+    variable V
+    if {![dict exists $r $name] || abs([dict get $r $name] - $want * $V) > 0.1 * $V} {
+        error "$m::c: $what: $name is [expr {[dict exists $r $name] ? [dict get $r $name] : {?}}], want [expr {$want * $V}]"
+    }
+}
+
+# Input pin capacitance: {rise fall} in F, from the charge a ramp of SLEW draws.
+proc m::pin_cap {pin slew settle} {
+    variable c; variable V; variable t0
+    set clkpin [cells::get $c clock]
+    if {$pin eq $clkpin} {
+        set assign [cells::assign_for $c 0]; set M 0
+    } else {
+        lassign [lindex [cells::sensitising $c $pin] 0] assign
+        dict set assign $pin 0
+        set M [cells::eval [cells::get $c next_state] $assign]
+    }
+    set t1 [expr {$t0 + [dict get $m::th in_r] * [m::full $slew rise]}]
+    set t2 [expr {$t1 + [m::full $slew rise] + $settle}]
+    set tb [m::ramp_start $t2 fall $slew]
+    set stop [expr {$t2 + [m::full $slew fall] + $settle}]
+    set edges [dict create $pin [list 0 [list [list $t1 rise $slew] [list $t2 fall $slew]]]]
+    set in [m::inputs $assign 0 $edges]
+    set loads [dict create]
+    foreach o [cells::outputs $c] { dict set loads $o [lindex $m::loads($o) 0] }
+    set src v_[string tolower $pin]
+    set meas [list [list qr [format "integ i(%s) from=0 to=%.6e" $src $tb]] \
+                  [list qf [format "integ i(%s) from=%.6e to=%.6e" $src $tb $stop]]]
+    set r [m::sim $in $loads $M 0 $stop [m::step $slew] $meas]
+    return [list [expr {abs([dict get $r qr]) / $V}] [expr {abs([dict get $r qf]) / $V}]]
+}
+
+# --- leakage ------------------------------------------------------------------------
+# Supply current (A, drawn) with inputs ASSIGN (clock included) and stored value Q.
+proc m::leakage {assign Q} {
+    variable c; variable V
+    set clk [dict get $assign [cells::get $c clock]]
+    set data [dict remove $assign [cells::get $c clock]]
+    # clock low: the master follows the inputs; clock high: it holds what the slave shows
+    set M [expr {$clk ? $Q : [cells::eval [cells::get $c next_state] $data]}]
+    set in [m::inputs $data [list $clk {}] {}]
+    set loads [dict create]
+    foreach o [cells::outputs $c] { dict set loads $o [lindex $m::loads($o) 0] }
+    set stop 2e-9
+    set meas [list [list il "avg i(vdd) from=1e-9 to=2e-9"]]
+    set want [cells::nodes $c $M $Q]
+    foreach o [cells::outputs $c] {
+        lappend meas [list o_[string tolower $o] "find v([string tolower $o]) at=2e-9"]
+    }
+    set i 0
+    foreach n [dict keys $want] { lappend meas [list n$i "find v(xdut.$n) at=2e-9"]; incr i }
+    set r [m::sim $in $loads $M $Q $stop 50e-12 $meas]
+    # the state must be the intended one after the hold switches have opened
+    foreach o [cells::outputs $c] {
+        m::check_level $r o_[string tolower $o] [cells::outval $c $o $Q] "leakage state $assign Q=$Q"
+    }
+    set i 0
+    foreach n [dict keys $want] {
+        m::check_level $r n$i [dict get $want $n] "leakage state $assign Q=$Q node $n"; incr i
+    }
+    return [expr {-[dict get $r il]}]
+}
+
+# --- constraints --------------------------------------------------------------------
+# Reference clock-to-output delay of the observed output (data long settled), and its
+# transition: {d0 t0}
+proc m::ref_delay {slew A} {
+    variable cache
+    set k ref,$slew,$A
+    if {![info exists cache($k)]} {
+        set o [lindex [cells::outputs $m::c] 0]
+        lassign [m::estimate $o $slew $A [dict get $m::refload $o]] de te
+        set r [m::arc $slew $A $m::refload [m::step $te] [expr {2 * $de + 3 * $te}]]
+        set cache($k) [list [dict get $r $o.d] [dict get $r $o.t]]
+    }
+    return $cache($k)
+}
+
+# One constraint trial. KIND setup|hold|pwhigh|pwlow; X: setup or hold time, or pulse
+# width (s). PIN/PDIR/ASSIGN/A: constrained pin, its edge, the other inputs, the value
+# the edge stores (setup) or must not disturb (hold). Returns {pass f}, f = delay/d0 - 1
+# when the observed output switched, "" otherwise.
+proc m::trial {kind x slew_c A pin pdir assign slew_d} {
+    variable c; variable t0; variable V
+    lassign [m::ref_delay $slew_c $A] d0 tr0
+    set o [lindex [cells::outputs $c] 0]
+    set odir [expr {[cells::outval $c $o $A] ? "rise" : "fall"}]
+    set clk [cells::get $c clock]
+    # A trial only times the output's 50 % crossing against d0: a step of 0.3 of its
+    # transition moved the push-out by at most 0.001 of d0 (0.3 ps) against 0.1 and
+    # halves the time of slow-ramp trials; the tables keep a tenth.
+    set tmax [expr {0.3 * $tr0}]
+    set fc [m::full $slew_c rise]
+    switch -- $kind {
+        setup - hold {
+            set newlvl [expr {$pdir eq "rise"}]
+            set pfull [m::full $slew_d $pdir]
+            # clock threshold time tc, data threshold time td
+            if {$kind eq "setup"} { set td [expr {-$x}] } else { set td $x }
+            set starts [list [expr {-[dict get $m::th in_r] * $fc}] [m::ramp_start $td $pdir $slew_d]]
+            set tc [expr {$t0 - min(0.0, [lindex $starts 0], [lindex $starts 1]) }]
+            set td [expr {$tc + $td}]
+            set clkw [list 0 [list [list $tc rise $slew_c]]]
+            set pw [list [expr {!$newlvl}] [list [list $td $pdir $slew_d]]]
+            set in [m::inputs $assign 0 [dict create $clk $clkw $pin $pw]]
+            # setup: the flop holds the old data everywhere; hold: the master has A
+            if {$kind eq "setup"} { set M [expr {!$A}] } else { set M $A }
+            set S [expr {!$A}]
+            # long enough to see push-outs to 60 % and a master upset by late data
+            set stop [expr {$tc + max(1.6 * $d0, 0.5 * $fc + 1.2 * $d0) + 0.5 * $tr0}]
+        }
+        pwhigh {
+            set tc [expr {$t0 + [dict get $m::th in_r] * $fc}]
+            set clkw [list 0 [list [list $tc rise $slew_c] [list [expr {$tc + $x}] fall $slew_c]]]
+            set in [m::inputs [cells::assign_for $c $A] 0 [dict create $clk $clkw]]
+            set M $A; set S [expr {!$A}]
+            set stop [expr {$tc + max(1.6 * $d0, $x + 0.5 * $fc + 1.2 * $d0) + 0.5 * $tr0}]
+        }
+        pwlow {
+            set tf [expr {$t0 + (1.0 - [dict get $m::th in_f]) * [m::full $slew_c fall]}]
+            set tc [expr {$tf + $x}]
+            set clkw [list 1 [list [list $tf fall $slew_c] [list $tc rise $slew_c]]]
+            set in [m::inputs [cells::assign_for $c $A] 0 [dict create $clk $clkw]]
+            set M [expr {!$A}]; set S [expr {!$A}]
+            set stop [expr {$tc + 1.6 * $d0 + 0.5 * $tr0}]
+        }
+    }
+    set meas [m::out_meas [list $o] [list $odir] [expr {$tc - [dict get $m::th in_r] * $fc}]]
+    lappend meas [list fin [format "find v(%s) at=%.6e" [string tolower $o] $stop]]
+    set r [m::sim $in $m::refload $M $S $stop $tmax $meas]
+    set want [cells::outval $c $o $A]
+    set l [string tolower $o]
+    set f ""
+    if {[dict exists $r ${l}_b]} { set f [expr {([dict get $r ${l}_b] - $tc) / $d0 - 1.0}] }
+    set settled [expr {abs([dict get $r fin] - $want * $V) < 0.1 * $V}]
+    set pass [expr {$f ne "" && $f <= $m::degrade && $settled}]
+    return [list $pass [expr {$settled ? $f : ""}]]
+}
+
+# Smallest passing X, at most LIMIT trials. Near the boundary the push-out f grows like
+# 1/(x - x0) (metastability), so u = -1/f is nearly linear in x, and a trial whose
+# output never switched is taken as u = 0 (f infinite). Walks from GUESS in doubling
+# steps (or along the line through two passing trials) until a pass and a fail are
+# known, then narrows by false position on u (Illinois) once an end has felt the
+# boundary, by bisection before. Stops when the bracket is
+# below TOL or a trial's push-out is within 3 % of the criterion. FLOOR: no smaller X
+# is tried; when it passes it is the answer.
+proc m::search {trial guess step tol limit {floor ""}} {
+    set ug [expr {-1.0 / $m::degrade}]
+    set x $guess
+    if {$floor ne "" && $x < $floor} { set x $floor }
+    set n 0; set side 0; set wl 1.0; set wh 1.0
+    set hi ""; set lo ""; set fhi ""; set flo ""; set hi2 ""; set fhi2 ""
+    while {1} {
+        lassign [{*}$trial $x] p f; incr n
+        m::dbg "  trial $n $x -> $p $f"
+        if {$p} {
+            if {$floor ne "" && $x <= $floor} { return $x }
+            if {$hi eq "" || $x < $hi} {
+                set hi2 $hi; set fhi2 $fhi; set hi $x; set fhi $f
+                if {$side == 1} { set wl [expr {$wl * 0.5}] }
+                set wh 1.0; set side 1
+            }
+        } elseif {$lo eq "" || $x > $lo} {
+            set lo $x; set flo $f
+            if {$side == -1} { set wh [expr {$wh * 0.5}] }
+            set wl 1.0; set side -1
+        }
+        if {$f ne "" && abs($f - $m::degrade) < 0.03 * $m::degrade} { return $x }
+        if {$hi ne "" && $lo ne "" && $hi - $lo <= $tol} break
+        if {$n >= $limit} {
+            if {$hi ne "" && $lo ne ""} break
+            error "search: no bracket after $n trials (last x $x)"
+        }
+        if {$hi ne "" && $lo ne "" && ($flo ne "" || $fhi ne "" && $fhi > 0.01)} {
+            set x [m::falsepos $lo $flo $hi $fhi $wl $wh]
+            set w [expr {$hi - $lo}]
+            set x [expr {min(max($x, $lo + 0.03 * $w), $hi - 0.03 * $w)}]
+        } elseif {$hi ne "" && $lo ne ""} {
+            # neither end felt the boundary: the line says nothing yet
+            set x [expr {0.5 * ($lo + $hi)}]
+        } elseif {$hi eq ""} {
+            set x [expr {$lo + $step}]; set step [expr {2 * $step}]
+        } elseif {$fhi ne "" && $fhi2 ne "" && $fhi > 0.01 && $fhi > $fhi2} {
+            # two passes that both felt the boundary: follow their line, a bit past it
+            set u1 [expr {-1.0 / $fhi}]; set u2 [expr {-1.0 / max($fhi2, 0.002)}]
+            set x [expr {$hi + ($ug - $u1) * ($hi2 - $hi) / ($u2 - $u1)}]
+            set x [expr {max($x - 0.5 * $tol, $hi - $step)}]
+            set step [expr {2 * $step}]
+        } else {
+            set x [expr {$hi - $step}]; set step [expr {2 * $step}]
+        }
+        if {$floor ne "" && $x < $floor} { set x $floor }
+    }
+    return [m::falsepos $lo $flo $hi $fhi 1.0 1.0]
+}
+
+# x where u reaches -1/degrade on the line between the bracket ends (u = 0 for an
+# end that never switched), the ends weighted by WL and WH
+proc m::falsepos {lo flo hi fhi wl wh} {
+    set ug [expr {-1.0 / $m::degrade}]
+    set ul [expr {$flo eq "" ? 0.0 : -1.0 / max($flo, 0.002)}]
+    set uh [expr {$fhi eq "" ? 0.0 : -1.0 / max($fhi, 0.002)}]
+    set a [expr {$wl * ($ul - $ug)}]; set b [expr {$wh * ($uh - $ug)}]
+    if {$a == $b || $a * $b > 0} { return [expr {0.5 * ($lo + $hi)}] }
+    return [expr {$lo + ($hi - $lo) * $a / ($a - $b)}]
+}
+
+# Expected {delay transition} of output O (kit cell of its loads) at SLEW and load CL.
+proc m::estimate {o slew A cl} {
+    set t [lib::timing $m::kitcell($o) Q CLK rising_edge]
+    set dir [expr {[cells::outval $m::c $o $A] ? "rise" : "fall"}]
+    set d [lib::interp [lib::table [lib::group $t cell_$dir]] [expr {$slew * 1e9}] [expr {$cl * 1e12}]]
+    set tr [lib::interp [lib::table [lib::group $t ${dir}_transition]] [expr {$slew * 1e9}] [expr {$cl * 1e12}]]
+    return [list [expr {max($d, 0.05) * 1e-9}] [expr {max($tr, 0.01) * 1e-9}]]
+}
+
+# Largest time step: a tenth of the expected transition of what is measured (FACTS:
+# coarser steps stretch transitions), never below 0.5 ps. Input ramps are exact at any
+# step (PWL corners are breakpoints).
+proc m::step {args} { expr "max(0.5e-12, 0.1 * min(1.0, [join $args ,]))" }
+
+proc m::dbg {s} { if {[info exists ::env(OG_CHAR_DEBUG)]} { puts $s } }
