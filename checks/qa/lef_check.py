@@ -17,9 +17,10 @@ Rules (ids as printed), all on the committed LEF:
                  ORIGIN 0 0
   pins.set       the LEF pins are the schematic's ports
   pin.NAME       every PORT shape on li1 or met1 lies inside the GDS shapes of that layer on
-                 the net labelled NAME (connectivity as in template_check), one on nwell or
-                 pwell inside that well (drawing or pin purpose); other layers are listed as not
-                 checked; a pin needs a checked shape; signal pins need one on pin_layer
+                 the net labelled NAME on li1 or met1 (connectivity as in template_check); one
+                 on nwell inside the GDS nwell; one on pwell (not drawn in the GDS: the
+                 substrate) within the frame's x range and off nwell; other layers are listed
+                 as not checked; a pin needs a checked shape; signal pins need one on pin_layer
   railpinN       rail N of 'rails' is covered by met1 shapes of its net's PIN
   obs            an OBS with at least one shape
 """
@@ -135,16 +136,20 @@ def main():
 
     nets = qalib.Nets(ly, top)
     pin_layer = rules.r("pin_layer")
+    nwell = qalib.region(ly, top, "nwell.drawing")
     for name in names:
         shapes = m["pins"][name]["shapes"]
+        named = nets.nets_named(name)
         bad, seen, skipped, nsh = [], set(), set(), 0
         for lay, kind, nums in shapes:
             cond = lay + ".drawing"
-            if lay in ("nwell", "pwell"):     # a well carries one body net: compare with the well
-                own = qalib.region(ly, top, cond) + qalib.region(ly, top, lay + ".pin")
+            if lay == "nwell":                # a well carries one body net: compare with the well
+                own = nwell
+            elif lay == "pwell":              # p substrate: anywhere in the cell's columns off nwell
+                own = db.Region(db.Box(0, -10 ** 6, F.right if F else 0, 10 ** 6)) - nwell
             elif cond in qalib.Nets.COND and cond != "poly.drawing":
                 own = db.Region()
-                for net in nets.nets_named(name, cond):
+                for net in named:
                     own += nets.shapes(net, cond)
             else:
                 skipped.add(lay)

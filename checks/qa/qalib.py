@@ -202,12 +202,12 @@ class Nets:
         r.merge()
         return r
 
-    def nets_named(self, name, cond):
-        """Nets on 'cond' that carry a label 'name' of that conductor's label layers."""
+    def nets_named(self, name, cond=None):
+        """Nets that carry a label 'name': on 'cond''s label layers only, or (cond None) on any."""
         out = {}
         for s, p, n in self.all_texts:
-            if s == name and self.textlayers[n] == cond:
-                net = self.probe(cond, p)
+            if s == name and cond in (None, self.textlayers[n]):
+                net = self.probe(self.textlayers[n], p)
                 if net is not None:
                     out[net.cluster_id] = net
         return list(out.values())

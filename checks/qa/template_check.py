@@ -231,12 +231,16 @@ def main():
         net = pn[0]
         names = nets.names(net)
         shape = nets.shapes(net, "li1.drawing")
-        good, inside = [], 0
-        for x, y in cross:
+        good, inside, near = [], 0, None
+        c = shape.bbox().center()
+        for x, y in sorted(cross, key=lambda q: abs(q[0] - c.x) + abs(q[1] - c.y)):
             inside += any(p.inside(db.Point(x, y)) for p in shape.each())
             sq = db.Region(db.Box(x - h, y - h, x + h, y + h))
-            if (sq - shape).is_empty() and (sq & met1).is_empty():
+            off = (sq - shape).area() + (sq & met1).area()
+            if off == 0:
                 good.append((x, y))
+            elif near is None or off < near[0]:
+                near = (off, x, y)
         # clearance of the best square: how far it could grow (grid steps, up to one track pitch)
         clear = -1
         for x, y in good:
@@ -260,6 +264,11 @@ def main():
                      " ".join("(%s,%s)" % (fmt(x), fmt(y)) for x, y in good[:3]), " ..." if len(good) > 3 else "",
                      fmt(clear) if good else "-", inside, "none" if pins.is_empty() else ("on li1" if offli.is_empty() else
                                                               "OFF li1 by %.4f um2" % (offli.area() / 1e6))))
+        if not good:
+            b = shape.bbox()
+            rep.info("%s li1 bbox (%s,%s;%s,%s); nearest crossing (%s,%s): %.0f%% of its square off the pin or on met1"
+                     % (s, fmt(b.left), fmt(b.bottom), fmt(b.right), fmt(b.top), fmt(near[1]), fmt(near[2]),
+                        100.0 * near[0] / (2 * h) ** 2) if near else "%s: no crossing in the frame" % s)
 
     # --- devices -------------------------------------------------------------------------
     devs, parasitics = read_netlist(a.netlist)
