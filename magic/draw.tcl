@@ -40,6 +40,8 @@ proc og::begin {name sites} {
     tech unlock scnmos
     tech unlock scpmoshvt
     snap internal
+    # start from an empty cell, never from a .mag left by an earlier run
+    file delete -force $name.mag
     load $name -force
     cellname filepath $name [pwd]
     set w $width
@@ -107,34 +109,46 @@ proc og::path {layer w pts} {
 proc og::libox {x0 y0 x1 y1} { paint_box locali $x0 $y0 $x1 $y1 }
 
 # Column of diffusion contacts at centre x over diffusion y0..y1, with its li1 strap.
-proc og::dcon {kind x y0 y1} {
+# 'lo' and 'hi' bound the strap (row-local) where it must stay clear of other li1,
+# such as the li1 strip of an outer rail; contacts that do not fit are left out.
+proc og::dcon {kind x y0 y1 {lo ""} {hi ""}} {
     set c [r licon_size]
     set h [expr {$c / 2.0}]
     set e [r licon_diff_enc1]
+    set le [r li_licon_enc1]
     set pitch [expr {$c + [r licon_space]}]
-    set n [expr {max(1, int(floor(($y1 - $y0 - 2*$e - $c) / $pitch + 1e-6)) + 1)}]
+    set cb [expr {$y0 + $e}]
+    set ct [expr {$y1 - $e}]
+    if {$lo ne "" && $cb < $lo + $le} { set cb [expr {$lo + $le}] }
+    if {$hi ne "" && $ct > $hi - $le} { set ct [expr {$hi - $le}] }
+    set n [expr {max(1, int(floor(($ct - $cb - $c) / $pitch + 1e-6)) + 1)}]
     set span [expr {($n - 1) * $pitch + $c}]
-    set yb [expr {($y0 + $y1 - $span) / 2.0}]
+    set yb [expr {($cb + $ct - $span) / 2.0}]
     set type [expr {$kind eq "n" ? "ndiffc" : "pdiffc"}]
     for {set i 0} {$i < $n} {incr i} {
         set yc [expr {$yb + $i * $pitch}]
         paint_box $type [expr {$x - $h}] $yc [expr {$x + $h}] [expr {$yc + $c}]
     }
-    set le [r li_licon_enc1]
     paint_box locali [expr {$x - $h}] [expr {$yb - $le}] [expr {$x + $h}] [expr {$yb + $span + $le}]
 }
 
-# Poly contact centred at x y; 'dir' h or v is the direction of the longer enclosures.
-proc og::pcon {x y {dir v}} {
+# Poly contact centred at x y. 'pdir' (h or v) is the direction of the poly pad's
+# longer enclosure, 'ldir' that of the li1 pad's; they are chosen apart so that a
+# contact fits between its neighbours.
+proc og::pcon {x y {pdir v} {ldir ""}} {
+    if {$ldir eq ""} { set ldir $pdir }
     set h [expr {[r licon_size] / 2.0}]
     set pe [r licon_poly_enc]
     set pe1 [r licon_poly_enc1]
     set le [r li_licon_enc1]
-    if {$dir eq "v"} {
+    if {$pdir eq "v"} {
         paint_box poly [expr {$x - $h - $pe}] [expr {$y - $h - $pe1}] [expr {$x + $h + $pe}] [expr {$y + $h + $pe1}]
-        paint_box locali [expr {$x - $h}] [expr {$y - $h - $le}] [expr {$x + $h}] [expr {$y + $h + $le}]
     } else {
         paint_box poly [expr {$x - $h - $pe1}] [expr {$y - $h - $pe}] [expr {$x + $h + $pe1}] [expr {$y + $h + $pe}]
+    }
+    if {$ldir eq "v"} {
+        paint_box locali [expr {$x - $h}] [expr {$y - $h - $le}] [expr {$x + $h}] [expr {$y + $h + $le}]
+    } else {
         paint_box locali [expr {$x - $h - $le}] [expr {$y - $h}] [expr {$x + $h + $le}] [expr {$y + $h}]
     }
     paint_box polycont [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
@@ -161,12 +175,19 @@ proc og::via {x y {dir h}} {
     mcon $x $y
 }
 
-# Tie an li1 strap at x to the rail at rail_y: a strip from y_from to the rail; the
-# centre rail has no li1 strip of its own, so it gets a contact there.
+# Tie an li1 strap at x to the rail at rail_y: a strip from y_from to the rail. The
+# centre rail has no li1 strip of its own, so the strap ends in a contact there, set
+# off toward its own row so that the two rows' straps never face each other across
+# the centre line.
 proc og::tie {x y_from rail_y} {
     set h [expr {[r li_width] / 2.0}]
-    paint_box locali [expr {$x - $h}] $y_from [expr {$x + $h}] $rail_y
-    if {$rail_y != 0 && $rail_y != [r cell_height]} { mcon $x $rail_y }
+    if {$rail_y != 0 && $rail_y != [r cell_height]} {
+        set yc [expr {$rail_y - [r rail_mcon_offset]}]
+        paint_box locali [expr {$x - $h}] $y_from [expr {$x + $h}] [expr {$yc + [r mcon_size] / 2.0}]
+        mcon $x $yc
+    } else {
+        paint_box locali [expr {$x - $h}] $y_from [expr {$x + $h}] $rail_y
+    }
 }
 
 # A port: label 'name' on li1 (or metal1 for rails) over the box, made a port.
