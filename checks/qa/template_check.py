@@ -195,11 +195,12 @@ def main():
     extra = met1 - expect
     # length of each extra shape: its longer side (a strap or a via pad)
     length = sum(max(p.bbox().width(), p.bbox().height()) for p in extra.each())
-    rep.check("met1.other", extra.is_empty(), "met1 outside the rails: %d shapes, %.4f um2, length %s um%s"
+    rep.check("met1.other", extra.is_empty(), "met1 outside the rails: %d shapes, %.4f um2, length %s um "
+              "(sum of each shape's longer side)%s"
               % (extra.count(), extra.area() / 1e6, fmt(length),
                  "".join(" [%s]" % p.bbox() for p in list(extra.each())[:4])),
               row=("met1 outside the rails", "none (%s only in the rails)" % rules.r("rail_layer"),
-                   "%d shapes, %.4f um2, length %s um" % (extra.count(), extra.area() / 1e6, fmt(length))))
+                   "%d shapes, %.4f um2, length %s um (longer sides)" % (extra.count(), extra.area() / 1e6, fmt(length))))
 
     # --- well --------------------------------------------------------------------------
     nw = qalib.region(ly, top, "nwell.drawing")
