@@ -10,6 +10,8 @@ SO_TOP     ?= og_block
 SO_ODB     ?= $(BUILD)/block/og_block.odb
 SO_OGLEF   ?= $(OGLE_LEF)
 SO_OGGDS   ?= $(foreach c,$(CELLS),$(BUILD)/cells/$c/$c.gds)
+# the cells' GDS come with their other Magic views (magic/views.mk), whose stamp is the target
+SO_OGDONE  ?= $(foreach c,$(CELLS),$(BUILD)/cells/$c/views.done)
 SO_OGSPICE ?= $(foreach c,$(CELLS),$(ROOT)/cells/$c/$c.spice)
 SO_THREADS ?= 1
 SO_HDNAME  := $(shell awk '$$1=="hd_lib"{print $$2}' $(ROOT)/template.rules)
@@ -38,7 +40,7 @@ $(SO_DIR)/inputs.env: so-force
 	   echo "SO_ODB='$(SO_ODB)'"; echo "SO_THREADS='$(SO_THREADS)'"; } > $@.tmp
 	@cmp -s $@.tmp $@ && rm $@.tmp || mv $@.tmp $@
 
-$(SO_DIR)/block.gds: $(SO_DEF) $(SO_LEFS) $(SO_GDSLIBS) $(SO_SRC)/merge_gds.py $(SO_DIR)/inputs.env
+$(SO_DIR)/block.gds: $(SO_DEF) $(SO_LEFS) $(SO_OGDONE) $(SO_SRC)/merge_gds.py $(SO_DIR)/inputs.env
 	$(call so_timed,merge,$(SO_PY) $(SO_SRC)/merge_gds.py $@ $(SO_DEF) \
 	    $(foreach l,$(SO_LEFS),--lef $l) $(foreach g,$(SO_GDSLIBS),--gds $g) > $(SO_DIR)/merge.log)
 

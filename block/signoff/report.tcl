@@ -28,7 +28,8 @@ puts ""
 puts "Written by `make signoff_report` (block/signoff.mk) from one run: DEF sha256 [string range $sha 0 15],"
 puts "kit $::env(PDK), [exec klayout -v], Magic [lindex [split [exec magic --version] \n] 0], DRC threads $threads."
 set root [file normalize [file join [file dirname [info script]] .. ..]]/
-puts [string map [list $root ""] \
+set build [file dirname [file dirname [file normalize $dir]]]/
+puts [string map [list $build {$(BUILD)/} $root ""] \
     "OGLE views: LEF [lindex $lefs end], GDS [lrange $gdslibs 1 end], schematic [lrange $spicelibs 1 end]."]
 puts "Gates (tests/1_physical/40, 42): DRC items = 0, LVS unique match. AR_met2 is reported only."
 puts ""
