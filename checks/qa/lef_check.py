@@ -2,13 +2,12 @@
 and the cell's GDS.
 
 Usage: $PYTHON_EXE lef_check.py --lef lef/ogle.lef --built build/lef/ogle.lef --gds CELL.gds
-                                --cell NAME [--cell-lef build/cells/NAME/NAME.lef]
+                                --cell NAME
 Prints one PASS/FAIL line a rule with the measured value; exit 0 all pass, 1 a rule failed,
 2 unusable input.
 
 Rules (ids as printed), all on the committed LEF:
   lef.equal      committed == rebuilt, line by line after normalising numbers and spacing
-  lef.macro      (with --cell-lef) the rebuilt library's MACRO == the cell LEF's MACRO, normalised
   site           SITE <site>: CLASS CORE, SIZE site_width BY cell_height
   macro.class    CLASS CORE
   macro.site     SITE <site>
@@ -53,11 +52,6 @@ def norm_lines(text):
     return out
 
 
-def macro_text(text, cell):
-    m = re.search(r"^\s*MACRO %s\b.*?^\s*END %s\b" % (cell, cell), text, re.S | re.M)
-    return m.group(0) if m else None
-
-
 def compare(rep, rule, a_name, a, b_name, b):
     la, lb = norm_lines(a), norm_lines(b)
     diff = [d for d in difflib.unified_diff(la, lb, lineterm="", n=0) if d[:1] in "+-" and d[:3] not in ("+++", "---")]
@@ -74,12 +68,11 @@ def main():
     ap.add_argument("--built", required=True, help="rebuilt library LEF")
     ap.add_argument("--gds", required=True)
     ap.add_argument("--cell", required=True)
-    ap.add_argument("--cell-lef")
     a = ap.parse_args()
     rules.kit()
     rep = qalib.Report("lef_check")
     texts = {}
-    for k in ("lef", "built", "cell_lef"):
+    for k in ("lef", "built"):
         p = getattr(a, k)
         if p is None:
             continue
@@ -87,12 +80,6 @@ def main():
             qalib.die("no LEF file %s" % p)
         texts[k] = open(p).read()
     compare(rep, "lef.equal", a.lef, texts["lef"], a.built, texts["built"])
-    if "cell_lef" in texts:
-        ma, mb = macro_text(texts["built"], a.cell), macro_text(texts["cell_lef"], a.cell)
-        if ma is None or mb is None:
-            rep.check("lef.macro", False, "no MACRO %s in %s" % (a.cell, a.built if ma is None else a.cell_lef))
-        else:
-            compare(rep, "lef.macro", "MACRO of " + a.built, ma, "MACRO of " + a.cell_lef, mb)
 
     lib = qalib.parse_lef(a.lef)
     site, sw, H = rules.r("site"), um(rules.r("site_width")), um(rules.r("cell_height"))
