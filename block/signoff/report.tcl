@@ -40,6 +40,12 @@ puts "| DRC, kit deck sky130A_mr.drc, feol beol offgrid | [join [split $drc \n] 
 puts "| Magic extraction of the merged GDS | [expr {[file size $dir/block.lvs.spice]}] bytes of SPICE | [secs extract] |"
 puts "| netgen LVS against the routed Verilog | $lvs; top: devices $d1/$d2, nets $n1/$n2 (layout/reference) | [secs lvs] |"
 puts "| AR_met2_A / AR_met2_B (ar_met2.py) | see below | [secs ar_met2] |"
+# the tests' own times, when tests/run left them beside this build
+foreach sec [lsort [glob -nocomplain $build/tests/1_physical/4\[0-4\]_*.sec]] {
+    set name [file rootname [file tail $sec]]
+    set rc [expr {[file exists [file rootname $sec].rc] ? [slurp [file rootname $sec].rc] : "?"}]
+    puts "| test $name | [expr {$rc eq "0" ? "pass" : "FAIL"}] | [slurp $sec] |"
+}
 puts ""
 puts "## Met2 net area ratios (not a pass mark)"
 puts ""
