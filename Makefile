@@ -22,8 +22,11 @@ stage2: lib
 test:
 	tests/run
 
+# Every build starts by naming the kit; an unknown one stops here ('nokit').
 kit:
-	@tclsh common/kit.tcl
+	@tclsh common/kit.tcl >/dev/null
+
+views lef lib block stage1 stage2: kit
 
 clean:
 	rm -rf $(BUILD)

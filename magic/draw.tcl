@@ -32,6 +32,15 @@ proc og::paint_box {layer x0 y0 x1 y1} {
     paint $layer
 }
 
+proc og::erase_box {layer x0 y0 x1 y1} {
+    set y0 [my $y0]
+    set y1 [my $y1]
+    if {$x0 > $x1} { lassign [list $x1 $x0] x0 x1 }
+    if {$y0 > $y1} { lassign [list $y1 $y0] y0 y1 }
+    box values [u $x0] [u $y0] [u $x1] [u $y1]
+    erase $layer
+}
+
 # A fresh cell, 'sites' sites wide, with its frame, rails, well and implant bands.
 proc og::begin {name sites} {
     variable cell $name

@@ -36,11 +36,11 @@ proc count_drc {ctx report} {
 if {[catch {
     set kit [og::kit]
     set cell $env(OG_CELL)
-    addpath $env(OG_MAG)
     addpath $kit/libs.ref/sky130_fd_sc_hd/mag
     file mkdir $env(OG_OUT)
     set report [open [file join $env(OG_OUT) $cell.drc.txt] w]
-    load $cell
+    # load by path: a stray .mag of the same name elsewhere must never be picked up
+    load [file join [file normalize $env(OG_MAG)] $cell]
     set w [expr {[lindex [property FIXED_BBOX] 2] / 200.0}]
     set h [og::r cell_height]
     set row [og::r row_height]

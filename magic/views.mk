@@ -11,7 +11,7 @@ lef: $(BUILD)/lef/ogle.lef
 drawn: $(foreach c,$(CELLS),$(BUILD)/cells/$(c)/drawn/$(c).mag)
 
 define CELL_RULES
-$(BUILD)/cells/$(1)/views.done: cells/$(1)/$(1).mag magic/views.tcl magic/cdl.tcl magic/gds_clean.py template.rules
+$(BUILD)/cells/$(1)/views.done: cells/$(1)/$(1).mag magic/views.tcl magic/extract.tcl magic/cdl.tcl magic/gds_clean.py template.rules
 	@mkdir -p $$(@D)
 	OG_CELL=$(1) OG_SRC=cells/$(1) OG_OUT=$$(@D) $(MAGIC) magic/views.tcl </dev/null >$$(@D)/views.log 2>&1 \
 	  || { tail -20 $$(@D)/views.log; exit 1; }
@@ -36,4 +36,4 @@ $(BUILD)/lef/ogle.lef: $(foreach c,$(CELLS),$(BUILD)/cells/$(c)/views.done) magi
 mag: drawn
 	$(foreach c,$(CELLS),cp $(BUILD)/cells/$(c)/drawn/$(c).mag cells/$(c)/$(c).mag;)
 
-stage1: views
+stage1: views drawn

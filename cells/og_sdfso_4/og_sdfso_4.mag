@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797452610
+timestamp 1797453045
 << checkpaint >>
 rect -1260 2087 3008 2396
 rect -1298 -999 3046 2087
@@ -30,8 +30,8 @@ rect 873 47 903 131
 rect 1017 47 1047 131
 rect 1133 47 1163 131
 rect 1225 47 1255 131
-rect 1481 47 1511 131
-rect 1573 47 1603 131
+rect 1503 47 1533 131
+rect 1595 47 1625 131
 << scpmoshvt >>
 rect 123 602 153 790
 rect 215 602 245 790
@@ -51,8 +51,8 @@ rect 873 424 903 508
 rect 1017 424 1047 508
 rect 1133 424 1163 508
 rect 1225 424 1255 508
-rect 1481 369 1511 497
-rect 1573 369 1603 497
+rect 1503 413 1533 497
+rect 1595 413 1625 497
 << ndiff >>
 rect 67 989 123 1041
 rect 67 955 75 989
@@ -130,18 +130,18 @@ rect 1255 110 1337 131
 rect 1255 76 1295 110
 rect 1329 76 1337 110
 rect 1255 47 1337 76
-rect 1399 110 1481 131
-rect 1399 76 1407 110
-rect 1441 76 1481 110
-rect 1399 47 1481 76
-rect 1511 110 1573 131
-rect 1511 76 1525 110
-rect 1559 76 1573 110
-rect 1511 47 1573 76
-rect 1603 110 1685 131
-rect 1603 76 1643 110
-rect 1677 76 1685 110
-rect 1603 47 1685 76
+rect 1421 110 1503 131
+rect 1421 76 1429 110
+rect 1463 76 1503 110
+rect 1421 47 1503 76
+rect 1533 110 1595 131
+rect 1533 76 1547 110
+rect 1581 76 1595 110
+rect 1533 47 1595 76
+rect 1625 110 1707 131
+rect 1625 76 1665 110
+rect 1699 76 1707 110
+rect 1625 47 1707 76
 << pdiff >>
 rect 67 747 123 790
 rect 67 713 75 747
@@ -245,31 +245,22 @@ rect 1255 480 1337 508
 rect 1255 446 1295 480
 rect 1329 446 1337 480
 rect 1255 424 1337 446
-rect 1399 484 1481 497
-rect 1399 450 1407 484
-rect 1441 450 1481 484
+rect 1421 472 1503 497
+rect 1421 438 1429 472
+rect 1463 438 1503 472
 rect 755 418 841 424
 rect 153 382 167 416
 rect 201 382 209 416
 rect 153 369 209 382
-rect 1399 416 1481 450
-rect 1399 382 1407 416
-rect 1441 382 1481 416
-rect 1399 369 1481 382
-rect 1511 484 1573 497
-rect 1511 450 1525 484
-rect 1559 450 1573 484
-rect 1511 416 1573 450
-rect 1511 382 1525 416
-rect 1559 382 1573 416
-rect 1511 369 1573 382
-rect 1603 484 1685 497
-rect 1603 450 1643 484
-rect 1677 450 1685 484
-rect 1603 416 1685 450
-rect 1603 382 1643 416
-rect 1677 382 1685 416
-rect 1603 369 1685 382
+rect 1421 413 1503 438
+rect 1533 472 1595 497
+rect 1533 438 1547 472
+rect 1581 438 1595 472
+rect 1533 413 1595 438
+rect 1625 472 1707 497
+rect 1625 438 1665 472
+rect 1699 438 1707 472
+rect 1625 413 1707 438
 << ndiffc >>
 rect 75 955 109 989
 rect 167 955 201 989
@@ -289,9 +280,9 @@ rect 799 76 833 110
 rect 943 76 977 110
 rect 1177 76 1211 110
 rect 1295 76 1329 110
-rect 1407 76 1441 110
-rect 1525 76 1559 110
-rect 1643 76 1677 110
+rect 1429 76 1463 110
+rect 1547 76 1581 110
+rect 1665 76 1699 110
 << pdiffc >>
 rect 75 713 109 747
 rect 75 645 109 679
@@ -319,13 +310,10 @@ rect 799 446 833 480
 rect 943 446 977 480
 rect 1177 446 1211 480
 rect 1295 446 1329 480
-rect 1407 450 1441 484
+rect 1429 438 1463 472
 rect 167 382 201 416
-rect 1407 382 1441 416
-rect 1525 450 1559 484
-rect 1525 382 1559 416
-rect 1643 450 1677 484
-rect 1643 382 1677 416
+rect 1547 438 1581 472
+rect 1665 438 1699 472
 << poly >>
 rect 123 1041 153 1067
 rect 215 1041 245 1067
@@ -402,9 +390,9 @@ rect 873 508 903 534
 rect 1017 508 1047 534
 rect 1133 508 1163 534
 rect 1225 508 1255 534
-rect 1481 497 1511 523
-rect 1573 497 1603 523
-rect 123 287 153 369
+rect 1503 497 1533 523
+rect 1595 497 1625 523
+rect 123 271 153 369
 rect 353 287 383 418
 rect 465 381 495 418
 rect 609 381 639 418
@@ -416,11 +404,10 @@ rect 591 371 657 381
 rect 591 337 607 371
 rect 641 337 657 371
 rect 591 327 657 337
-rect 111 271 165 287
-rect 111 237 121 271
-rect 155 237 165 271
-rect 111 221 165 237
 rect 341 271 395 287
+rect 111 255 165 271
+rect 111 221 121 255
+rect 155 221 165 255
 rect 341 237 351 271
 rect 385 237 395 271
 rect 465 285 495 327
@@ -433,7 +420,8 @@ rect 855 333 921 343
 rect 1017 291 1047 424
 rect 465 255 639 285
 rect 341 221 395 237
-rect 123 131 153 221
+rect 111 205 165 221
+rect 123 131 153 205
 rect 353 131 383 221
 rect 447 203 513 213
 rect 447 169 463 203
@@ -453,7 +441,14 @@ rect 1225 313 1255 424
 rect 1213 297 1267 313
 rect 1213 263 1223 297
 rect 1257 263 1267 297
+rect 1503 271 1533 413
+rect 1595 355 1625 413
+rect 1583 339 1637 355
+rect 1583 305 1593 339
+rect 1627 305 1637 339
+rect 1583 289 1637 305
 rect 1213 247 1267 263
+rect 1491 255 1545 271
 rect 861 203 915 219
 rect 861 169 871 203
 rect 905 169 915 203
@@ -470,18 +465,11 @@ rect 873 131 903 153
 rect 1017 131 1047 153
 rect 1133 131 1163 161
 rect 1225 131 1255 247
-rect 1481 227 1511 369
-rect 1573 323 1603 369
-rect 1561 307 1615 323
-rect 1561 273 1571 307
-rect 1605 273 1615 307
-rect 1561 257 1615 273
-rect 1469 211 1523 227
-rect 1469 177 1479 211
-rect 1513 177 1523 211
-rect 1469 161 1523 177
-rect 1481 131 1511 161
-rect 1573 131 1603 257
+rect 1491 221 1501 255
+rect 1535 221 1545 255
+rect 1491 205 1545 221
+rect 1503 131 1533 205
+rect 1595 131 1625 289
 rect 123 21 153 47
 rect 353 21 383 47
 rect 465 21 495 47
@@ -491,8 +479,8 @@ rect 873 21 903 47
 rect 1017 21 1047 47
 rect 1133 21 1163 47
 rect 1225 21 1255 47
-rect 1481 21 1511 47
-rect 1573 21 1603 47
+rect 1503 21 1533 47
+rect 1595 21 1625 47
 << polycont >>
 rect 619 838 653 872
 rect 871 877 905 911
@@ -503,17 +491,17 @@ rect 1079 751 1113 785
 rect 1223 751 1257 785
 rect 463 337 497 371
 rect 607 337 641 371
-rect 121 237 155 271
+rect 121 221 155 255
 rect 351 237 385 271
 rect 871 343 905 377
 rect 463 169 497 203
 rect 723 237 757 271
 rect 1223 263 1257 297
+rect 1593 305 1627 339
 rect 871 169 905 203
 rect 1015 169 1049 203
 rect 1131 177 1165 211
-rect 1571 273 1605 307
-rect 1479 177 1513 211
+rect 1501 221 1535 255
 << locali >>
 rect 0 1071 29 1105
 rect 63 1071 121 1105
@@ -536,19 +524,33 @@ rect 1535 1071 1593 1105
 rect 1627 1071 1685 1105
 rect 1719 1071 1748 1105
 rect 75 989 109 1005
-rect 75 747 109 955
+rect 75 867 109 955
 rect 167 989 201 1071
 rect 167 939 201 955
 rect 259 989 293 1005
-rect 259 845 293 955
+rect 29 833 109 867
+rect 75 747 109 833
+rect 259 867 293 955
 rect 351 989 385 1071
 rect 351 939 385 955
 rect 443 989 477 1005
-rect 443 845 477 955
+rect 443 867 477 955
 rect 535 989 569 1071
 rect 535 939 569 955
 rect 799 1012 833 1028
-rect 259 811 477 845
+rect 259 833 477 867
+rect 75 679 109 713
+rect 75 629 109 645
+rect 167 747 201 763
+rect 167 679 201 713
+rect 167 577 201 645
+rect 259 747 293 833
+rect 259 679 293 713
+rect 259 629 293 645
+rect 351 747 385 763
+rect 351 679 385 713
+rect 351 577 385 645
+rect 443 747 477 833
 rect 619 872 653 888
 rect 799 872 833 978
 rect 917 1012 951 1071
@@ -562,18 +564,6 @@ rect 1079 869 1113 885
 rect 619 822 653 838
 rect 799 827 833 838
 rect 963 827 997 843
-rect 75 679 109 713
-rect 75 629 109 645
-rect 167 747 201 763
-rect 167 679 201 713
-rect 167 577 201 645
-rect 259 747 293 811
-rect 259 679 293 713
-rect 259 629 293 645
-rect 351 747 385 763
-rect 351 679 385 713
-rect 351 577 385 645
-rect 443 747 477 811
 rect 799 793 963 827
 rect 443 679 477 713
 rect 443 629 477 645
@@ -606,25 +596,31 @@ rect 279 477 313 493
 rect 535 477 569 511
 rect 535 427 569 443
 rect 799 480 833 496
-rect 121 271 155 293
-rect 121 221 155 237
-rect 49 60 83 76
-rect 167 110 201 126
-rect 167 17 201 76
-rect 279 110 313 425
+rect 279 341 313 425
+rect 121 255 155 293
+rect 121 205 155 221
+rect 233 307 313 341
 rect 463 371 497 387
 rect 607 371 641 387
 rect 463 327 497 337
+rect 233 177 267 307
 rect 535 337 607 371
 rect 351 271 385 287
-rect 351 221 385 237
+rect 305 237 351 255
+rect 305 221 385 237
 rect 535 257 569 337
 rect 607 321 641 337
-rect 535 203 569 223
 rect 723 271 757 287
-rect 723 221 757 237
+rect 535 203 569 223
+rect 673 237 723 255
+rect 673 221 757 237
+rect 233 143 313 177
 rect 447 169 463 203
 rect 497 169 569 203
+rect 49 60 83 76
+rect 167 110 201 126
+rect 167 17 201 76
+rect 279 110 313 143
 rect 279 60 313 76
 rect 535 110 569 126
 rect 535 17 569 76
@@ -654,28 +650,25 @@ rect 1177 110 1211 126
 rect 1177 17 1211 76
 rect 1295 110 1329 177
 rect 1295 60 1329 76
-rect 1407 852 1441 1025
-rect 1407 484 1441 818
-rect 1643 1003 1677 1025
-rect 1643 663 1677 969
-rect 1407 416 1441 450
-rect 1407 307 1441 382
-rect 1525 484 1559 511
-rect 1525 416 1559 450
-rect 1525 366 1559 382
-rect 1643 484 1677 629
-rect 1643 416 1677 425
-rect 1571 307 1605 323
-rect 1407 273 1571 307
-rect 1407 119 1441 273
-rect 1571 257 1605 273
-rect 1479 211 1513 227
-rect 1479 161 1513 177
-rect 1407 60 1441 76
-rect 1525 110 1559 126
-rect 1525 17 1559 76
-rect 1643 110 1677 382
-rect 1643 60 1677 76
+rect 1429 852 1463 1025
+rect 1429 472 1463 818
+rect 1665 1003 1699 1025
+rect 1665 663 1699 969
+rect 1429 339 1463 438
+rect 1547 472 1581 511
+rect 1547 422 1581 438
+rect 1665 472 1699 629
+rect 1593 339 1627 355
+rect 1429 305 1593 339
+rect 1429 119 1463 305
+rect 1593 289 1627 305
+rect 1501 255 1535 271
+rect 1501 205 1535 221
+rect 1429 60 1463 76
+rect 1547 110 1581 126
+rect 1547 17 1581 76
+rect 1665 110 1699 425
+rect 1665 60 1699 76
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -716,11 +709,11 @@ rect 1409 1071 1443 1105
 rect 1501 1071 1535 1105
 rect 1593 1071 1627 1105
 rect 1685 1071 1719 1105
+rect 167 511 201 577
 rect 1151 978 1185 1003
 rect 1151 969 1185 978
 rect 871 877 905 911
 rect 1079 885 1113 919
-rect 167 511 201 577
 rect 351 543 385 577
 rect 1079 751 1113 785
 rect 535 511 569 577
@@ -731,23 +724,23 @@ rect 279 443 313 459
 rect 279 425 313 443
 rect 1177 511 1211 545
 rect 799 446 833 459
-rect 121 293 155 327
-rect 49 110 83 119
-rect 49 85 83 110
 rect 799 425 833 446
+rect 121 293 155 327
 rect 463 293 497 327
 rect 535 223 569 257
+rect 49 110 83 119
+rect 49 85 83 110
 rect 871 343 905 377
 rect 871 169 905 203
 rect 1015 169 1049 203
-rect 1407 818 1441 852
-rect 1643 969 1677 1003
-rect 1643 629 1677 663
-rect 1525 511 1559 545
-rect 1643 450 1677 459
-rect 1643 425 1677 450
-rect 1407 110 1441 119
-rect 1407 85 1441 110
+rect 1429 818 1463 852
+rect 1665 969 1699 1003
+rect 1665 629 1699 663
+rect 1547 511 1581 545
+rect 1665 438 1699 459
+rect 1665 425 1699 438
+rect 1429 110 1463 119
+rect 1429 85 1463 110
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -796,14 +789,14 @@ rect 874 972 1151 1000
 rect 874 917 902 972
 rect 1139 969 1151 972
 rect 1185 969 1197 1003
-rect 1631 1003 1689 1009
-rect 1631 1000 1643 1003
+rect 1653 1003 1711 1009
+rect 1653 1000 1665 1003
 rect 1139 963 1197 969
-rect 1226 972 1643 1000
+rect 1226 972 1665 1000
 rect 1226 925 1254 972
-rect 1631 969 1643 972
-rect 1677 969 1689 1003
-rect 1631 963 1689 969
+rect 1653 969 1665 972
+rect 1699 969 1711 1003
+rect 1653 963 1711 969
 rect 1067 919 1125 925
 rect 859 911 917 917
 rect 859 877 871 911
@@ -817,13 +810,13 @@ rect 1257 885 1269 919
 rect 1211 879 1269 885
 rect 859 871 917 877
 rect 1082 849 1110 879
-rect 1395 852 1453 858
-rect 1395 849 1407 852
-rect 1082 821 1407 849
+rect 1417 852 1475 858
+rect 1417 849 1429 852
+rect 1082 821 1429 849
 rect 1226 791 1254 821
-rect 1395 818 1407 821
-rect 1441 818 1453 852
-rect 1395 812 1453 818
+rect 1417 818 1429 821
+rect 1463 818 1475 852
+rect 1417 812 1475 818
 rect 1067 785 1125 791
 rect 1067 751 1079 785
 rect 1113 751 1125 785
@@ -833,12 +826,12 @@ rect 1211 751 1223 785
 rect 1257 751 1269 785
 rect 1211 745 1269 751
 rect 1082 660 1110 745
-rect 1631 663 1689 669
-rect 1631 660 1643 663
-rect 1082 632 1643 660
-rect 1631 629 1643 632
-rect 1677 629 1689 663
-rect 1631 623 1689 629
+rect 1653 663 1711 669
+rect 1653 660 1665 663
+rect 1082 632 1665 660
+rect 1653 629 1665 632
+rect 1699 629 1711 663
+rect 1653 623 1711 629
 rect 0 577 1748 592
 rect 0 511 167 577
 rect 201 543 351 577
@@ -848,8 +841,8 @@ rect 569 543 917 577
 rect 951 545 1748 577
 rect 951 543 1177 545
 rect 569 511 1177 543
-rect 1211 511 1525 545
-rect 1559 511 1748 545
+rect 1211 511 1547 545
+rect 1581 511 1748 545
 rect 0 496 1748 511
 rect 267 459 325 465
 rect 267 425 279 459
@@ -861,10 +854,10 @@ rect 313 425 325 428
 rect 267 419 325 425
 rect 787 425 799 428
 rect 833 425 845 459
-rect 1631 459 1689 465
-rect 1631 456 1643 459
+rect 1653 459 1711 465
+rect 1653 456 1665 459
 rect 787 419 845 425
-rect 874 428 1643 456
+rect 874 428 1665 456
 rect 874 383 902 428
 rect 859 377 917 383
 rect 859 343 871 377
@@ -890,9 +883,9 @@ rect 37 85 49 119
 rect 83 116 95 119
 rect 538 116 566 211
 rect 1018 209 1046 428
-rect 1631 425 1643 428
-rect 1677 425 1689 459
-rect 1631 419 1689 425
+rect 1653 425 1665 428
+rect 1699 425 1711 459
+rect 1653 419 1711 425
 rect 859 203 917 209
 rect 859 169 871 203
 rect 905 169 917 203
@@ -903,14 +896,14 @@ rect 1049 169 1061 203
 rect 1003 163 1061 169
 rect 83 88 566 116
 rect 874 116 902 163
-rect 1395 119 1453 125
-rect 1395 116 1407 119
-rect 874 88 1407 116
+rect 1417 119 1475 125
+rect 1417 116 1429 119
+rect 874 88 1429 116
 rect 83 85 95 88
 rect 37 79 95 85
-rect 1395 85 1407 88
-rect 1441 85 1453 119
-rect 1395 79 1453 85
+rect 1417 85 1429 88
+rect 1463 85 1475 119
+rect 1417 79 1475 85
 rect 0 17 1748 48
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -934,13 +927,13 @@ rect 1627 -17 1685 17
 rect 1719 -17 1748 17
 rect 0 -48 1748 -17
 << labels >>
-rlabel locali 351 238 385 270 0 D
+rlabel locali 305 221 339 255 0 D
 port 2 nsew signal input
-rlabel locali 723 238 757 270 0 SI
+rlabel locali 673 221 707 255 0 SI
 port 4 nsew signal input
-rlabel locali 121 238 155 270 0 SE
+rlabel locali 121 221 155 255 0 SE
 port 3 nsew signal input
-rlabel locali 1479 178 1513 210 0 CLK
+rlabel locali 1501 221 1535 255 0 CLK
 port 1 nsew clock input
 rlabel pwell 40 60 80 100 0 VNB
 port 6 nsew ground bidirectional
@@ -950,9 +943,9 @@ rlabel metal1 0 496 1748 592 0 VPWR
 port 8 nsew power bidirectional
 rlabel nwell 40 520 80 560 0 VPB
 port 7 nsew power bidirectional
-rlabel locali 259 848 293 888 0 Q
+rlabel locali 305 833 339 867 0 Q
 port 9 nsew signal output
-rlabel locali 75 848 109 888 0 SO
+rlabel locali 29 833 63 867 0 SO
 port 10 nsew signal output
 rlabel pwell 40 988 80 1028 0 VNB
 port 6 nsew ground bidirectional

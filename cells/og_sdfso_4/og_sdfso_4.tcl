@@ -51,8 +51,8 @@ foreach x [list $x_seb $x_v1] { cn $x $nb $n42 ; cp $x $p64 $pt }
 wall $x_seb $n42 $p64
 vtie $x_v1 $nb $n42 $p64 $pt
 fet2 $g_se $nb $n42 $p64 $pt
-og::pcon $g_se $L2 v v
-og::li $g_se $L2 $g_se 1.55
+og::pcon $g_se 1.19 v v
+og::li $g_se 1.19 $g_se 1.55
 
 # ---- mux, master and M2:
 #   [mx] D [nd] X [V] Y [ns] SI [mx] T1 [m1] F1c [nf1] F1d [V] M2 [m2]
@@ -76,11 +76,15 @@ foreach x [list $x_mx1 $x_v2] { cp $x $pmx $pmxt }
 foreach x [list $x_mx2 $x_m1 $x_v3 $x_m2] { cp $x $pm $pmxt }
 vtie $x_v2 $nb $n42 $pmx $pmxt
 vtie $x_v3 $nb $n42 $pm $pmt
-wall $x_mx1 $n42 $pmx
+# mx1's wall bulges left through the gap, clearing the track crossing for D's pin
+og::li $x_mx1 [expr {$n42-0.2}] $x_mx1 0.80 1.25 0.80 1.25 1.62 $x_mx1 1.62 $x_mx1 [expr {$pmx+0.2}]
 foreach x [list $x_mx2 $x_m1 $x_m2] { wall $x $n42 $pm }
 # D and SI: unsplit, their contacts are the pins
 fet2 $g_d $nb $n42 $pmx $pmxt ; og::pcon $g_d $L2 v v
 fet2 $g_si $nb $n42 $pmx $pmxt ; og::pcon $g_si $L2 v v
+# pin arms: D and SI reach the track crossings (1.61, 1.19) and (3.45, 1.19)
+og::libox 1.525 1.105 $g_d 1.275
+og::libox 3.365 1.105 $g_si 1.275
 # X (n seb, p SE) and Y (n SE, p seb): the SE parts are one poly, a diagonal under
 # the V column; the seb parts are joined by li over it
 og::gate n $g_x $nb $n42 "" $L1 ; og::pcon $g_x $L1 h h
@@ -106,17 +110,18 @@ og::li $x_m1 $Lm1 $g_m2 $Lm1
 og::li $x_m2 0.97 $g_f1d 0.97
 
 # ---- clock inverters: [ckb] CLK [V] ckb [ck] ----
-set x_ckb 7.12 ; set g_clk 7.48 ; set x_v4 7.71 ; set g_c2 7.94 ; set x_ck 8.30
+set x_ckb 7.23 ; set g_clk 7.59 ; set x_v4 7.82 ; set g_c2 8.05 ; set x_ck 8.41
+set p42 2.065
 og::diff n [expr {$x_ckb-$e}] $nb [expr {$x_ck+$e}] $n42
-og::diff p [expr {$x_ckb-$e}] $p64 [expr {$x_ck+$e}] $pt
-foreach x [list $x_ckb $x_v4 $x_ck] { cn $x $nb $n42 ; cp $x $p64 $pt }
-wall $x_ckb $n42 $p64
-wall $x_ck $n42 $p64
-vtie $x_v4 $nb $n42 $p64 $pt
-fet2 $g_clk $nb $n42 $p64 $pt ; og::pcon $g_clk 0.97 v v
-fet2 $g_c2 $nb $n42 $p64 $pt ; og::pcon $g_c2 $L3 v v
+og::diff p [expr {$x_ckb-$e}] $p42 [expr {$x_ck+$e}] $pt
+foreach x [list $x_ckb $x_v4 $x_ck] { cn $x $nb $n42 ; cp $x $p42 $pt }
+wall $x_ckb $n42 $p42
+wall $x_ck $n42 $p42
+vtie $x_v4 $nb $n42 $p42 $pt
+fet2 $g_clk $nb $n42 $p42 $pt ; og::pcon $g_clk 1.19 v v
+fet2 $g_c2 $nb $n42 $p42 $pt ; og::pcon $g_c2 1.61 v v
 # ckb to C2's gate over the CLK gate
-og::li $x_ckb $L3 $g_c2 $L3
+og::li $x_ckb 1.61 $g_c2 1.61
 # both clocks continue up through the centre into the top row
 og::li $x_ckb $pt $x_ckb [expr {5.44-0.40}]
 og::li $x_ck $pt $x_ck [expr {5.44-0.40}]
@@ -168,8 +173,9 @@ foreach g [list $g_so $g_q1 $g_q2 $g_q3 $g_q4] {
 # the comb: one poly joining the five s2 gates, out to a contact past the last V
 og::poly $g_so $Lq 3.18 $Lq
 og::pcon 3.18 $Lq v v
-# the two Q walls joined
-og::li $x_q1 1.30 $x_q2 1.30
+# the two Q walls joined on the track y 1.19 (the Q pin's crossings); SO's stub to x 0.23
+og::li $x_q1 1.19 $x_q2 1.19
+og::libox 0.145 1.105 $x_so 1.275
 
 # ---- slave and S2: [s2] S2 [V] F2d [nf2] F2c [s1] T2 [m2] ----
 set x_s2 4.08 ; set g_s2 4.44 ; set x_v8 4.67 ; set g_f2d 4.90 ; set x_nf2 5.19
@@ -220,18 +226,18 @@ og::li $x_m2 $pmt $x_m2 [expr {5.44-$tpt}]
 # ==================================================================================
 set W [expr {19 * [og::r site_width]}]
 og::row b
-og::pin D locali [expr {$g_d-0.085}] 1.19 [expr {$g_d+0.085}] 1.35 input signal 2
-og::pin SI locali [expr {$g_si-0.085}] 1.19 [expr {$g_si+0.085}] 1.35 input signal 4
-og::pin SE locali [expr {$g_se-0.085}] 1.19 [expr {$g_se+0.085}] 1.35 input signal 3
-og::pin CLK locali [expr {$g_clk-0.085}] 0.89 [expr {$g_clk+0.085}] 1.05 input clock 1
+og::pin D locali 1.525 1.105 1.695 1.275 input signal 2
+og::pin SI locali 3.365 1.105 3.535 1.275 input signal 4
+og::pin SE locali [expr {$g_se-0.085}] 1.105 [expr {$g_se+0.085}] 1.275 input signal 3
+og::pin CLK locali [expr {$g_clk-0.085}] 1.105 [expr {$g_clk+0.085}] 1.275 input clock 1
 og::paint_box pwell 0 0 $W 1.0
 og::pin VNB pwell 0.2 0.3 0.4 0.5 inout ground 6
 og::pin VGND metal1 0 -0.24 $W 0.24 inout ground 5
 og::pin VPWR metal1 0 2.48 $W 2.96 inout power 8
 og::pin VPB nwell 0.2 2.6 0.4 2.8 inout power 7
 og::row t
-og::pin Q locali [expr {$x_q1-0.085}] 1.0 [expr {$x_q1+0.085}] 1.2 output signal 9
-og::pin SO locali [expr {$x_so-0.085}] 1.0 [expr {$x_so+0.085}] 1.2 output signal 10
+og::pin Q locali 1.525 1.105 1.695 1.275 output signal 9
+og::pin SO locali 0.145 1.105 0.315 1.275 output signal 10
 og::paint_box pwell 0 0 $W 1.0
 og::pin VNB pwell 0.2 0.3 0.4 0.5 inout ground 6
 og::pin VGND metal1 0 -0.24 $W 0.24 inout ground 5

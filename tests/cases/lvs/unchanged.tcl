@@ -1,0 +1,2 @@
+# expect: pass
+# The cell as committed: the passing twin of the damaged copies below.
