@@ -16,9 +16,9 @@ XSEp seb SE VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
 
 * clock inverters
 XC1n ckb CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XC1p ckb CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+XC1p ckb CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XC2n ck ckb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XC2p ck ckb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+XC2p ck ckb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 
 * scan mux: mx low when (D and !SE) or (SI and SE); high when both branches are off
 XMDn  mx D   nd   VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
