@@ -1,0 +1,44 @@
+# OGLE — Oversize Gated-scan Library Extension
+
+Double-height (5.44 um, two `sky130_fd_sc_hd` rows) scan flip-flops for SkyWater SKY130 that
+drop into hd rows. Each cell has a separate scan-out pin SO, so the scan chain stays off the
+functional Q net, and its pins are spread over both rows. The central cell is `og_sdfso_4`:
+positive-edge scan flop, next state `SE ? SI : D`, Q of drive 4, SO a separate small buffer.
+
+## Two commands on a fresh machine
+
+    make all     # the library's views, its Liberty at every corner and the routed test block
+    make test    # the test stages (tests/run); the last line is "N passed, N failed"
+
+CI runs `.ci/run`, which installs what it needs, prints `UNMET.md` and calls `make test`.
+
+## What is where
+- `template.rules` — the one rule table (site, rails, wells, devices, drawing rules);
+  `corners.rules` — the corners and their RC. Every script reads them through
+  `common/rules.tcl` or `common/rules.py`; no number is retyped elsewhere.
+- `cells/<cell>/` — one folder a cell: the hand-placed `.mag` (the source), the drawing
+  script that reproduces it, the hand-written schematic `.spice`, the Verilog model `.v`,
+  the datasheet and design notes.
+- `magic/` — drawing procedures, views (GDS, LEF, CDL, LVS and R+C netlists), DRC contexts.
+- `char/` — ngspice characterisation into Liberty; `lib/` — the committed Liberty files.
+- `lef/ogle.lef` — the committed library LEF (site `ogle2h` and the macros).
+- `block/` — the test block: Yosys, OpenROAD (`initialize_floorplan -additional_sites`),
+  OpenSTA, sign-off (merged GDS, KLayout DRC, Magic/netgen LVS, AR_met2).
+- `checks/` — QA checks (template, LEF, XOR against the kit), LVS and DRC wrappers,
+  model/SPICE co-simulation, the independent cross-check bench and the comparison report.
+- `tests/` — the runner and its stages: `1_physical` (cells and routed block), then
+  `2_timing` (Liberty arcs, model, cross-check); `tests/cases/` holds inputs the project
+  writes itself, `tests/fixtures/` files taken from elsewhere.
+- `UNMET.md` — the one list of figures not yet met; no release while it holds a row.
+- `reports/` — short committed reports (comparison with `sky130_fd_sc_hd__sdfxtp_4`).
+
+## Tools
+Magic, netgen, KLayout (with `$PYTHON_EXE` holding its Python module), ngspice 45, Yosys,
+OpenROAD, OpenSTA and Icarus Verilog are used where the machine has them; the kit is
+`$PDK_ROOT/$PDK` (sky130A). Nothing of theirs is copied into the repository. A run against
+any other kit stops with a message naming it `nokit`.
+
+## Status
+See `UNMET.md`. The v0 layout of og_sdfso_4 is clean in DRC and LVS and routes in the
+block, but is wider than the 13-site target and still joins some stages with met1; the
+compact met1-free floorplan is the next step (`cells/og_sdfso_4/DESIGN.md`).
