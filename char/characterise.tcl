@@ -4,7 +4,7 @@
 # and templates come from the kit's hd Liberty of the corner, read at run time.
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. common rules.tcl]
-foreach f {liberty ngspice cells measure write_lib} { source [file join $here $f.tcl] }
+foreach f {liberty ngspice cells measure write_lib cell_width} { source [file join $here $f.tcl] }
 
 set opt [dict create -corner "" -out "" -run "" -netlist {} -reuse 0]
 foreach {k v} $argv {
@@ -54,24 +54,6 @@ proc idx {g k} { lib::numlist [lindex [lib::cattr $g $k] 0] }
 proc fl {l s} { lmap x $l {expr {$x * $s}} }
 proc elapsed {} { format %.1f [expr {([clock milliseconds] - $::t_start) / 1000.0}] }
 proc note {s} { puts "[elapsed] s  $s"; flush stdout }
-
-# Width (um): the layout's FIXED_BBOX, else a LEF SIZE, else the template's site budget.
-proc cell_width {c} {
-    set mag [file join $og::root cells $c $c.mag]
-    if {[file exists $mag]} {
-        set f [open $mag]; set t [read $f]; close $f
-        set a 1; set b 1
-        regexp {\nmagscale (\d+) (\d+)} $t -> a b
-        if {[regexp {FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $t -> x0 y0 x1 y1]} {
-            return [expr {($x1 - $x0) * 0.01 * $a / $b}]
-        }
-    }
-    foreach lef [lsort [glob -nocomplain [file join $og::root lef *.lef]]] {
-        set f [open $lef]; set t [read $f]; close $f
-        if {[regexp "MACRO $c\\s.*?SIZE (\[0-9.\]+) BY" $t -> w]} { return $w }
-    }
-    return [expr {[og::r [cells::get $c max_sites]] * [og::r site_width]}]
-}
 
 # --- one cell -------------------------------------------------------------------------
 proc characterise {c netlist} {
@@ -126,8 +108,8 @@ proc setup_cell {c netlist} {
     }
     set m::refload [dict create]
     foreach o $outs { dict set m::refload $o [lindex $m::loads($o) 0] }
-    # constraints and pulse widths are judged with the observed output at the middle load
-    dict set m::refload $prim [lindex $m::loads($prim) 3]
+    # constraints and pulse widths: push-out of the observed output, every output at its
+    # smallest load
 
     set deck [file join $rundir $c.cir]
     m::deck $deck [file normalize $netlist] $::kit $::corner
@@ -212,6 +194,20 @@ proc part_arcs {c} {
     }
 }
 
+# C at point (i, j) of the calibration array CALV for KEY: known, else from the
+# neighbours done (additively from three, else the left one, else the one above)
+proc calib {calv key i j} {
+    upvar $calv cal
+    set im [expr {$i - 1}]; set jm [expr {$j - 1}]
+    foreach {a b} [list $i $j] { if {[info exists cal($key,$a,$b)]} { return $cal($key,$a,$b) } }
+    if {[info exists cal($key,$i,$jm)] && [info exists cal($key,$im,$j)] && [info exists cal($key,$im,$jm)]} {
+        return [expr {$cal($key,$i,$jm) + $cal($key,$im,$j) - $cal($key,$im,$jm)}]
+    }
+    if {[info exists cal($key,$i,$jm)]} { return $cal($key,$i,$jm) }
+    if {[info exists cal($key,$im,$j)]} { return $cal($key,$im,$j) }
+    return ""
+}
+
 # setup and hold of every data input
 proc part_constraints {c} {
     upvar #0 R R
@@ -229,22 +225,29 @@ proc part_constraints {c} {
             set kt [lib::timing $kc $kp $clk ${kind}_rising]
             foreach pdir {rise fall} {
                 set ktab [lib::table [lib::group $kt ${pdir}_constraint]]
+                # Guesses: a base table (the first pin's results of this kind and edge,
+                # else the kit's values) moved by our offset from it at the nearest point
+                # done (left, else above, else none or the last kind's first offset).
+                set tmpl ""
+                foreach q [cells::inputs $c] {
+                    if {$q ne $p && [dict exists $R con $q $kind $pdir]} { set tmpl [dict get $R con $q $kind $pdir]; break }
+                }
                 set rows {}
-                # guess: the kit's value moved by our offset from it at the nearest
-                # point done (left, else above, else the last of this kind)
                 set offs {}
                 set i 0
                 foreach sc $ci1 {
                     set row {}
                     set j 0
                     foreach sd $ci2 {
-                        set kv [expr {[lib::interp $ktab $sc $sd] * 1e-9}]
+                        if {$tmpl ne ""} { set kv [lindex $tmpl $i $j]
+                        } else { set kv [expr {[lib::interp $ktab $sc $sd] * 1e-9}] }
                         if {$j > 0} { set o [lindex $offs end]
                         } elseif {$i > 0} { set o [lindex $offs [expr {($i - 1) * [llength $ci2]}]]
-                        } elseif {[info exists off($kind)]} { set o $off($kind)
+                        } elseif {$tmpl eq "" && [info exists off($kind)]} { set o $off($kind)
                         } else { set o 0.0 }
                         set worst ""
                         set guess [expr {$kv + $o}]
+                        m::dbg "$p $kind $pdir ($i,$j): base $kv offset $o"
                         foreach sens [cells::sensitising $c $p] {
                             lassign $sens assign a1
                             if {$kind eq "setup"} {
@@ -255,13 +258,21 @@ proc part_constraints {c} {
                             set fn [list apply {{kind s_c A p pdir assign s_d x} {
                                 m::trial $kind $x $s_c $A $p $pdir $assign $s_d}} \
                                 $kind [expr {$sc * 1e-9}] $A $p $pdir $assign [expr {$sd * 1e-9}]]
-                            set step [expr {10e-12 + 0.03 * [m::full [expr {$sd * 1e-9}] $pdir]}]
-                            set v [m::search $fn $guess $step 1e-12 16]
+                            set step [expr {10e-12 + 0.01 * [m::full [expr {$sd * 1e-9}] $pdir]}]
+                            # the boundary is where the data reaches the master as it
+                            # closes: x = dm + C (setup) or C - dm (hold), dm measured in
+                            # each trial; C, set by the clock and the master, is learnt
+                            # per kind, stored value and point, for every pin
+                            set sign [expr {$kind eq "setup" ? 1 : -1}]
+                            set C [calib cal $kind,$A $i $j]
+                            set pred [expr {$C ne "" ? [list apply {{s C dm} {expr {$s * $dm + $C}}} $sign $C] : ""}]
+                            lassign [m::search $fn $guess $step 2e-12 16 "" $pred] v dm
+                            if {$dm ne ""} { set cal($kind,$A,$i,$j) [expr {$v - $sign * $dm}] }
                             if {$worst eq "" || $v > $worst} { set worst $v }
                             set guess $v
                         }
                         lappend offs [expr {$worst - $kv}]
-                        if {$i == 0 && $j == 0} { set off($kind) [lindex $offs end] }
+                        if {$i == 0 && $j == 0 && $tmpl eq ""} { set off($kind) [lindex $offs end] }
                         lappend row $worst
                         incr j
                     }
@@ -290,7 +301,7 @@ proc part_pulse_widths {c} {
             set worst ""
             foreach A {0 1} {
                 set fn [list apply {{kind s A x} {m::trial $kind $x $s $A "" "" {} ""}} $kind $s $A]
-                set v [m::search $fn [expr {[lib::interp $ktab $sc] * 1e-9}] 20e-12 1e-12 16 $floor]
+                set v [lindex [m::search $fn [expr {[lib::interp $ktab $sc] * 1e-9}] 20e-12 1e-12 16 $floor] 0]
                 if {$worst eq "" || $v > $worst} { set worst $v }
             }
             lappend row $worst
@@ -311,12 +322,13 @@ proc part_caps {c} {
     note "$c: pin capacitance"
 }
 
-# leakage of every input and stored state, with gmin far below the currents
+# leakage of every input and stored state, with gmin far below the currents (1e-15
+# and 1e-18 differ by 0.3 %, 1e-12 triples the leakage)
 proc part_leakage {c} {
     upvar #0 R R
     set clk [cells::get $c clock]
     set prim [lindex [cells::outputs $c] 0]
-    ng::cmd {{option gmin=1e-15}}
+    ng::cmd {{option gmin=1e-18}}
     set pins [lsort [concat $clk [cells::inputs $c]]]
     set n [llength $pins]
     set leak {}
@@ -503,3 +515,7 @@ puts -nonewline $f $lw::out
 close $f
 file rename -force $out.tmp $out
 note "wrote $out ($ng::nsim simulations)"
+# what the tests print and check: the netlist simulated, the effort
+set f [open [file join $rundir run.info] w]
+puts $f "netlists $netlists\nsimulations $ng::nsim\nseconds [elapsed]"
+close $f

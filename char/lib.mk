@@ -1,1 +1,18 @@
-# filled in by its stage
+# Liberty of the OGLE cells (char/characterise.tcl), one ngspice session a corner on one
+# core, in build/char/<corner>/; `make -j2 lib` runs the two corners side by side.
+#   make lib                       build/lib/ogle__<corner>.lib from the R+C extraction
+#   make lib CHAR_NETLIST=cells/og_sdfso_4/og_sdfso_4.spice    (schematic, development only)
+# Only Liberty made from the R+C extraction is committed as lib/ogle__<corner>.lib.
+CHAR_NETLIST ?= $(BUILD)/cells/og_sdfso_4/og_sdfso_4.rcx.spice
+CHAR_SRC     := $(wildcard $(ROOT)/char/*.tcl) $(ROOT)/char/cells.rules $(ROOT)/corners.rules \
+                $(ROOT)/template.rules $(ROOT)/common/rules.tcl \
+                $(wildcard $(ROOT)/cells/*/*.mag) $(wildcard $(ROOT)/lef/*.lef)
+
+lib: $(foreach c,$(CORNERS),$(BUILD)/lib/ogle__$(c).lib)
+
+$(BUILD)/lib/ogle__%.lib: $(CHAR_NETLIST) $(CHAR_SRC)
+	@mkdir -p $(BUILD)/char/$* $(@D)
+	tclsh $(ROOT)/char/characterise.tcl -corner $* -out $@ -run $(BUILD)/char/$* \
+	  -netlist og_sdfso_4=$(abspath $(CHAR_NETLIST)) >$(BUILD)/char/$*/char.log 2>&1 \
+	  || { tail -n 30 $(BUILD)/char/$*/char.log; exit 1; }
+	@tail -n 1 $(BUILD)/char/$*/char.log

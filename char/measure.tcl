@@ -28,8 +28,30 @@ proc m::ports {netlist subckt} {
     error "$netlist has no .subckt $subckt"
 }
 
+# Nodes named inside SUBCKT of NETLIST (every token of its element lines but the first
+# and parameters; enough to tell whether a net name exists).
+proc m::inner_nodes {netlist subckt} {
+    set f [open $netlist]; set text [read $f]; close $f
+    regsub -all {\n\+} $text " " text
+    set in 0; set nodes [dict create]
+    foreach line [split $text \n] {
+        set w [string tolower [lindex $line 0]]
+        if {$w eq ".subckt" && [string equal -nocase [lindex $line 1] $subckt]} { set in 1; continue }
+        if {!$in} continue
+        if {$w eq ".ends"} break
+        foreach t [lrange $line 1 end] { if {![string match *=* $t]} { dict set nodes [string tolower $t] 1 } }
+    }
+    return [dict keys $nodes]
+}
+
 proc m::deck {path netlist kit corner} {
     variable c; variable V; variable nodes
+    # the held latch nodes must be nets of this netlist: a switch on a name it lacks
+    # would hold a node of its own and nothing else
+    set have [m::inner_nodes $netlist $c]
+    foreach n [dict keys [cells::nodes $c 1 1]] {
+        if {[string tolower $n] ni $have} { error "$netlist: $c has no net '$n' (char/cells.rules state); label it in the layout" }
+    }
     set ins [concat [cells::get $c clock] [cells::inputs $c]]
     set outs [cells::outputs $c]
     set conn {}
@@ -199,30 +221,46 @@ proc m::check_level {r name want what} {
     }
 }
 
-# Input pin capacitance: {rise fall} in F, from the charge a ramp of SLEW draws.
+# Input pin capacitance {rise fall} (F): the charge a ramp of SLEW draws over the full
+# swing, the largest over the states of the other inputs (clock included). The clock
+# pin is toggled with the flop already holding what its inputs select, so that the
+# output does not move.
 proc m::pin_cap {pin slew settle} {
     variable c; variable V; variable t0
     set clkpin [cells::get $c clock]
-    if {$pin eq $clkpin} {
-        set assign [cells::assign_for $c 0]; set M 0
-    } else {
-        lassign [lindex [cells::sensitising $c $pin] 0] assign
-        dict set assign $pin 0
-        set M [cells::eval [cells::get $c next_state] $assign]
-    }
+    set others [lsort [lsearch -all -inline -not -exact [concat $clkpin [cells::inputs $c]] $pin]]
+    set n [llength $others]
     set t1 [expr {$t0 + [dict get $m::th in_r] * [m::full $slew rise]}]
     set t2 [expr {$t1 + [m::full $slew rise] + $settle}]
     set tb [m::ramp_start $t2 fall $slew]
     set stop [expr {$t2 + [m::full $slew fall] + $settle}]
-    set edges [dict create $pin [list 0 [list [list $t1 rise $slew] [list $t2 fall $slew]]]]
-    set in [m::inputs $assign 0 $edges]
     set loads [dict create]
     foreach o [cells::outputs $c] { dict set loads $o [lindex $m::loads($o) 0] }
     set src v_[string tolower $pin]
     set meas [list [list qr [format "integ i(%s) from=0 to=%.6e" $src $tb]] \
                   [list qf [format "integ i(%s) from=%.6e to=%.6e" $src $tb $stop]]]
-    set r [m::sim $in $loads $M 0 $stop [m::step $slew] $meas]
-    return [list [expr {abs([dict get $r qr]) / $V}] [expr {abs([dict get $r qf]) / $V}]]
+    set cr 0.0; set cf 0.0
+    for {set k 0} {$k < (1 << $n)} {incr k} {
+        set a [dict create]; set i 0
+        foreach p $others { dict set a $p [expr {($k >> ($n - 1 - $i)) & 1}]; incr i }
+        set data [dict remove $a $clkpin]
+        if {$pin eq $clkpin} {
+            set M [cells::eval [cells::get $c next_state] $data]; set S $M; set clk 0
+            set edges [dict create $pin [list 0 [list [list $t1 rise $slew] [list $t2 fall $slew]]]]
+        } else {
+            set clk [dict get $a $clkpin]
+            dict set data $pin 0
+            set M [expr {$clk ? 0 : [cells::eval [cells::get $c next_state] $data]}]
+            set S [expr {$clk ? $M : 0}]
+            set data [dict remove $data $pin]
+            set edges [dict create $pin [list 0 [list [list $t1 rise $slew] [list $t2 fall $slew]]]]
+        }
+        set in [m::inputs $data $clk $edges]
+        set r [m::sim $in $loads $M $S $stop [m::step $slew] $meas]
+        set cr [expr {max($cr, abs([dict get $r qr]) / $V)}]
+        set cf [expr {max($cf, abs([dict get $r qf]) / $V)}]
+    }
+    return [list $cr $cf]
 }
 
 # --- leakage ------------------------------------------------------------------------
@@ -273,17 +311,20 @@ proc m::ref_delay {slew A} {
 
 # One constraint trial. KIND setup|hold|pwhigh|pwlow; X: setup or hold time, or pulse
 # width (s). PIN/PDIR/ASSIGN/A: constrained pin, its edge, the other inputs, the value
-# the edge stores (setup) or must not disturb (hold). Returns {pass f}, f = delay/d0 - 1
-# when the observed output switched, "" otherwise.
+# the edge stores (setup) or must not disturb (hold). Returns {pass f dm}: f = delay/d0
+# - 1 when the observed output switched to its value, "" otherwise; dm (setup, hold) the
+# time from the data's threshold to the flip of the master's first node, "" if it did
+# not flip.
 proc m::trial {kind x slew_c A pin pdir assign slew_d} {
     variable c; variable t0; variable V
     lassign [m::ref_delay $slew_c $A] d0 tr0
     set o [lindex [cells::outputs $c] 0]
     set odir [expr {[cells::outval $c $o $A] ? "rise" : "fall"}]
     set clk [cells::get $c clock]
-    # A trial only times the output's 50 % crossing against d0: a step of 0.3 of its
-    # transition moved the push-out by at most 0.001 of d0 (0.3 ps) against 0.1 and
-    # halves the time of slow-ramp trials; the tables keep a tenth.
+    # A trial only times the output's 50 % crossing against d0: with a step of 0.3 of
+    # the output transition every constraint and pulse width of the tt tables came
+    # within 1 ps of those found with 0.1, in less than half the time (1.0: up to 5 ps).
+    # The delay and transition tables keep a tenth.
     set tmax [expr {0.3 * $tr0}]
     set fc [m::full $slew_c rise]
     switch -- $kind {
@@ -301,8 +342,17 @@ proc m::trial {kind x slew_c A pin pdir assign slew_d} {
             # setup: the flop holds the old data everywhere; hold: the master has A
             if {$kind eq "setup"} { set M [expr {!$A}] } else { set M $A }
             set S [expr {!$A}]
-            # long enough to see push-outs to 60 % and a master upset by late data
-            set stop [expr {$tc + max(1.6 * $d0, 0.5 * $fc + 1.2 * $d0) + 0.5 * $tr0}]
+            # long enough to see push-outs to 60 % and a master upset by late data (the
+            # master closes while the clock is near its threshold, well before 1/4 of
+            # its ramp is left)
+            set stop [expr {$tc + max(1.6 * $d0, 0.25 * $fc + 1.2 * $d0) + 0.5 * $tr0}]
+            # the master's first node flips when the data gets there: to A (setup) or
+            # away from it (hold)
+            lassign [dict get [cells::get $c state] master] pn plvl
+            set to [expr {$kind eq "setup" ? $A : !$A}]
+            set pdirn [expr {($to ? $plvl : !$plvl) ? "rise" : "fall"}]
+            set probe [list dm [format "when v(xdut.%s)=%.6g %s=1 td=%.6e" $pn [expr {0.5 * $V}] $pdirn \
+                [m::ramp_start $td $pdir $slew_d]]]
         }
         pwhigh {
             set tc [expr {$t0 + [dict get $m::th in_r] * $fc}]
@@ -322,6 +372,7 @@ proc m::trial {kind x slew_c A pin pdir assign slew_d} {
     }
     set meas [m::out_meas [list $o] [list $odir] [expr {$tc - [dict get $m::th in_r] * $fc}]]
     lappend meas [list fin [format "find v(%s) at=%.6e" [string tolower $o] $stop]]
+    if {[info exists probe]} { lappend meas $probe }
     set r [m::sim $in $m::refload $M $S $stop $tmax $meas]
     set want [cells::outval $c $o $A]
     set l [string tolower $o]
@@ -329,28 +380,37 @@ proc m::trial {kind x slew_c A pin pdir assign slew_d} {
     if {[dict exists $r ${l}_b]} { set f [expr {([dict get $r ${l}_b] - $tc) / $d0 - 1.0}] }
     set settled [expr {abs([dict get $r fin] - $want * $V) < 0.1 * $V}]
     set pass [expr {$f ne "" && $f <= $m::degrade && $settled}]
-    return [list $pass [expr {$settled ? $f : ""}]]
+    set dm [expr {[dict exists $r dm] ? [dict get $r dm] - $td : ""}]
+    return [list $pass [expr {$settled ? $f : ""}] $dm]
 }
 
 # Smallest passing X, at most LIMIT trials. Near the boundary the push-out f grows like
 # 1/(x - x0) (metastability), so u = -1/f is nearly linear in x, and a trial whose
-# output never switched is taken as u = 0 (f infinite). Walks from GUESS in doubling
-# steps (or along the line through two passing trials) until a pass and a fail are
-# known, then narrows by false position on u (Illinois) once an end has felt the
-# boundary, by bisection before. Stops when the bracket is
-# below TOL or a trial's push-out is within 3 % of the criterion. FLOOR: no smaller X
-# is tried; when it passes it is the answer.
-proc m::search {trial guess step tol limit {floor ""}} {
+# output never switched is taken as u = 0 (f infinite). Far from the boundary f says
+# nothing, but the time dm the data took to reach the master does: PREDICT (a command
+# prefix, or "") maps a trial's dm to an estimate of the boundary. From GUESS: the
+# estimate when there is one, else steps doubling from STEP, until a pass and a fail are
+# known; then false position on u (Illinois) once an end has felt the boundary, else
+# the estimate if it lies inside, else bisection. Stops when the bracket is below TOL or
+# a trial's push-out is within 5 % of the criterion. FLOOR: no smaller X is tried; when
+# it passes it is the answer. Returns {x dm}, dm of the trial nearest x that had one.
+proc m::search {trial guess step tol limit {floor ""} {predict ""}} {
     set ug [expr {-1.0 / $m::degrade}]
     set x $guess
     if {$floor ne "" && $x < $floor} { set x $floor }
     set n 0; set side 0; set wl 1.0; set wh 1.0
     set hi ""; set lo ""; set fhi ""; set flo ""; set hi2 ""; set fhi2 ""
+    set est ""; set dms {}; set tried {}
     while {1} {
-        lassign [{*}$trial $x] p f; incr n
-        m::dbg "  trial $n $x -> $p $f"
+        lassign [{*}$trial $x] p f dm; incr n
+        m::dbg "  trial $n $x -> $p $f $dm"
+        lappend tried $x
+        if {$dm ne ""} {
+            lappend dms [list $x $dm]
+            if {$predict ne ""} { set est [{*}$predict $dm] }
+        }
         if {$p} {
-            if {$floor ne "" && $x <= $floor} { return $x }
+            if {$floor ne "" && $x <= $floor} { return [list $x [m::nearest_dm $dms $x]] }
             if {$hi eq "" || $x < $hi} {
                 set hi2 $hi; set fhi2 $fhi; set hi $x; set fhi $f
                 if {$side == 1} { set wl [expr {$wl * 0.5}] }
@@ -361,18 +421,26 @@ proc m::search {trial guess step tol limit {floor ""}} {
             if {$side == -1} { set wh [expr {$wh * 0.5}] }
             set wl 1.0; set side -1
         }
-        if {$f ne "" && abs($f - $m::degrade) < 0.03 * $m::degrade} { return $x }
+        if {$f ne "" && abs($f - $m::degrade) < 0.05 * $m::degrade} { return [list $x [m::nearest_dm $dms $x]] }
         if {$hi ne "" && $lo ne "" && $hi - $lo <= $tol} break
         if {$n >= $limit} {
             if {$hi ne "" && $lo ne ""} break
             error "search: no bracket after $n trials (last x $x)"
         }
+        # an estimate is worth a trial when it is new and inside what is known
+        set useest [expr {$est ne "" && ($hi eq "" || $est < $hi) && ($lo eq "" || $est > $lo)
+                          && [lsearch -real -sorted [lsort -real $tried] $est] < 0}]
+        if {$useest} { foreach t $tried { if {abs($t - $est) < 0.5 * $tol} { set useest 0 } } }
         if {$hi ne "" && $lo ne "" && ($flo ne "" || $fhi ne "" && $fhi > 0.01)} {
             set x [m::falsepos $lo $flo $hi $fhi $wl $wh]
             set w [expr {$hi - $lo}]
             set x [expr {min(max($x, $lo + 0.03 * $w), $hi - 0.03 * $w)}]
+        } elseif {$useest} {
+            set x $est
+            # a little to the side not yet seen, so that the next trial likely brackets
+            if {$hi eq ""} { set x [expr {$x + 2 * $tol}] } elseif {$lo eq ""} { set x [expr {$x - 2 * $tol}] }
+            set est ""
         } elseif {$hi ne "" && $lo ne ""} {
-            # neither end felt the boundary: the line says nothing yet
             set x [expr {0.5 * ($lo + $hi)}]
         } elseif {$hi eq ""} {
             set x [expr {$lo + $step}]; set step [expr {2 * $step}]
@@ -387,7 +455,16 @@ proc m::search {trial guess step tol limit {floor ""}} {
         }
         if {$floor ne "" && $x < $floor} { set x $floor }
     }
-    return [m::falsepos $lo $flo $hi $fhi 1.0 1.0]
+    set x [m::falsepos $lo $flo $hi $fhi 1.0 1.0]
+    return [list $x [m::nearest_dm $dms $x]]
+}
+
+proc m::nearest_dm {dms x} {
+    set best ""; set bd ""
+    foreach d $dms {
+        if {$bd eq "" || abs([lindex $d 0] - $x) < $bd} { set bd [expr {abs([lindex $d 0] - $x)}]; set best [lindex $d 1] }
+    }
+    return $best
 }
 
 # x where u reaches -1/degrade on the line between the bracket ends (u = 0 for an

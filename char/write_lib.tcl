@@ -71,15 +71,18 @@ proc lw::header {kithead corner templates} {
     }
 }
 
+# an argument as written: numbers bare (as read, never reformatted), the rest quoted
+proc lw::arg {a} { if {[string is double -strict $a]} { return $a } else { return "\"$a\"" } }
+
 # a parsed group written back (attributes quoted as the kit writes them)
 proc lw::group {g} {
     lassign $g - type args body
-    lw::beg "$type ([join [lmap a $args {expr {[string is double -strict $a] ? $a : "\"$a\""}}] {, }])"
+    lw::beg "$type ([join [lmap a $args {lw::arg $a}] {, }])"
     foreach it $body {
         lassign $it kind name a
         switch -- $kind {
             attr  { lw::attr $name $a }
-            cattr { lw::line "${name}([join [lmap x $a {expr {[string is double -strict $x] ? $x : "\"$x\""}}] {, }]);" }
+            cattr { lw::line "${name}([join [lmap x $a {lw::arg $x}] {, }]);" }
             group { lw::group $it }
         }
     }
