@@ -109,6 +109,10 @@ def value_at(t, v, t0):
     return float(np.interp(t0, t, v))
 
 
+class Unsettled(Exception):
+    """An output had not reached its rail when the clock fell."""
+
+
 class Thresholds:
     """Measurement thresholds of the Liberty being checked (fractions of the supply)."""
 
@@ -186,8 +190,16 @@ class Cell:
 
     # -- clock to output: one run gives Q and SO rise (edge 2) and fall (edge 3) ----------
     def arc(self, slew, cq, cso):
-        full = self.th.ramp(slew, True)
         settle = 1.0e-9 + 5 * (20e-12 + (3e-9 * cq + 12e-9 * cso) / 1e-12)
+        for k in range(3):              # slow corners and big loads: a longer half period
+            try:
+                return self._arc(slew, cq, cso, settle * 2 ** k)
+            except Unsettled:
+                pass
+        raise RuntimeError("Q or SO not settled in a half period of %g s" % (settle * 4))
+
+    def _arc(self, slew, cq, cso, settle):
+        full = self.th.ramp(slew, True)
         H = max(1.5e-9, full + settle)
         tds = 0.02e-9
         clk, d = Wave(self.th, self.vdd, 0), Wave(self.th, self.vdd, 0)
@@ -211,7 +223,7 @@ class Cell:
                 res["%s_%s_delay" % (out, "rise" if rising else "fall")] = dl
                 res["%s_%s_slew" % (out, "rise" if rising else "fall")] = self._out_slew(r, t_e, out, rising)
                 if abs(value_at(r["time"], r[out], t_fall - full) - (self.vdd if rising else 0)) > 0.01 * self.vdd:
-                    raise RuntimeError("%s not settled before the clock fell (H too short)" % out)
+                    raise Unsettled(out)
             w0 = e[k] - full / 2 - 0.05e-9
             res["energy_%s" % ("rise" if rising else "fall")] = self._supply_energy(
                 r, w0, t_fall - full / 2 - 0.05e-9, w0)
@@ -234,7 +246,7 @@ class Cell:
         for p in ("D", "SE", "SI"):
             waves[p] = [(0.0, state[p] * self.vdd)]
         r = self._run(waves, 1e-15, 1e-15, stop, self._tmax([slew], 1e-15))
-        late = r["q"][r["time"] > e1 + H / 2]
+        late = r["q"][r["time"] > e2 - full / 2 - 0.1e-9]    # quiet through the measured cycle
         if max(abs(late - q * self.vdd)) > 0.05 * self.vdd:
             raise RuntimeError("Q moved in the clock-only run")
         t = r["time"]
