@@ -225,29 +225,13 @@ proc part_constraints {c} {
             set kt [lib::timing $kc $kp $clk ${kind}_rising]
             foreach pdir {rise fall} {
                 set ktab [lib::table [lib::group $kt ${pdir}_constraint]]
-                # Guesses: a base table (the first pin's results of this kind and edge,
-                # else the kit's values) moved by our offset from it at the nearest point
-                # done (left, else above, else none or the last kind's first offset).
-                set tmpl ""
-                foreach q [cells::inputs $c] {
-                    if {$q ne $p && [dict exists $R con $q $kind $pdir]} { set tmpl [dict get $R con $q $kind $pdir]; break }
-                }
                 set rows {}
-                set offs {}
                 set i 0
                 foreach sc $ci1 {
                     set row {}
                     set j 0
                     foreach sd $ci2 {
-                        if {$tmpl ne ""} { set kv [lindex $tmpl $i $j]
-                        } else { set kv [expr {[lib::interp $ktab $sc $sd] * 1e-9}] }
-                        if {$j > 0} { set o [lindex $offs end]
-                        } elseif {$i > 0} { set o [lindex $offs [expr {($i - 1) * [llength $ci2]}]]
-                        } elseif {$tmpl eq "" && [info exists off($kind)]} { set o $off($kind)
-                        } else { set o 0.0 }
                         set worst ""
-                        set guess [expr {$kv + $o}]
-                        m::dbg "$p $kind $pdir ($i,$j): base $kv offset $o"
                         foreach sens [cells::sensitising $c $p] {
                             lassign $sens assign a1
                             if {$kind eq "setup"} {
@@ -255,6 +239,23 @@ proc part_constraints {c} {
                             } else {
                                 set A [expr {$pdir eq "rise" ? !$a1 : $a1}]
                             }
+                            # Guess: a base (an earlier pin's result for this kind and stored
+                            # value, else the kit's) moved by this series' offset from its
+                            # base at the nearest point done (left, else above)
+                            set key $p,$kind,$A
+                            set base ""
+                            foreach q [cells::inputs $c] {
+                                if {$q ne $p && [info exists res($q,$kind,$A,$i,$j)]} { set base $res($q,$kind,$A,$i,$j); break }
+                            }
+                            set fromkit [expr {$base eq ""}]
+                            if {$fromkit} { set base [expr {[lib::interp $ktab $sc $sd] * 1e-9}] }
+                            set jm [expr {$j - 1}]; set im [expr {$i - 1}]
+                            if {[info exists off($key,$i,$jm)]} { set o $off($key,$i,$jm)
+                            } elseif {[info exists off($key,$im,$j)]} { set o $off($key,$im,$j)
+                            } elseif {$fromkit && [info exists off0($kind,$A)]} { set o $off0($kind,$A)
+                            } else { set o 0.0 }
+                            set guess [expr {$base + $o}]
+                            m::dbg "$p $kind $pdir A=$A ($i,$j): base $base offset $o"
                             set fn [list apply {{kind s_c A p pdir assign s_d x} {
                                 m::trial $kind $x $s_c $A $p $pdir $assign $s_d}} \
                                 $kind [expr {$sc * 1e-9}] $A $p $pdir $assign [expr {$sd * 1e-9}]]
@@ -268,11 +269,11 @@ proc part_constraints {c} {
                             set pred [expr {$C ne "" ? [list apply {{s C dm} {expr {$s * $dm + $C}}} $sign $C] : ""}]
                             lassign [m::search $fn $guess $step 2e-12 16 "" $pred] v dm
                             if {$dm ne ""} { set cal($kind,$A,$i,$j) [expr {$v - $sign * $dm}] }
+                            set res($key,$i,$j) $v
+                            set off($key,$i,$j) [expr {$v - $base}]
+                            if {$fromkit && ![info exists off0($kind,$A)]} { set off0($kind,$A) $off($key,$i,$j) }
                             if {$worst eq "" || $v > $worst} { set worst $v }
-                            set guess $v
                         }
-                        lappend offs [expr {$worst - $kv}]
-                        if {$i == 0 && $j == 0 && $tmpl eq ""} { set off($kind) [lindex $offs end] }
                         lappend row $worst
                         incr j
                     }

@@ -35,9 +35,15 @@ so a transient covers only the edge it measures. The deck is refused if a net is
 - Setup and hold (3x3, kit indices): the data edge time at which the Q delay is pushed out by
   10 % (`violation_delay_degrade_pct`) against the delay with data long settled, Q and SO
   at their smallest loads; the worst over the input states that make the pin decide the
-  next state (SE: both). Search: see `m::search` (false position on -1/push-out, the time
-  the data takes to reach the master to predict the boundary, bisection when neither end
-  says anything), at most 16 trials, 2 ps or 5 % of the criterion.
+  next state (SE: both). Search (`m::search`), at most 16 trials: false position on
+  -1/push-out near the boundary, the time the data takes to reach the master node (`m1`)
+  to predict the boundary far from it, bisection when neither says anything; stops at a
+  2 ps bracket or a trial within 5 % of the criterion. First guesses come from an earlier
+  pin's table (same kind and stored value) or the kit's, moved by the offset found at the
+  neighbouring point. Against a search to 0.2 ps / 0.5 %: median 0.4 ps, at most 8 ps
+  (1 %, ss, 5 ns ramps); tt at most 3 ps. Trials step at 0.3 of the output transition
+  (every entry within 1 ps of a tenth) and leave the first 30 % of a ramp of 0.25 ns or
+  slower to the DC solution (quasi-static; < 1 ps beyond the search tolerance).
 - Minimum pulse width, high and low (min_pulse_width timing of CLK, as sdfxtp_4): same
   criterion; never below the full ramp of the clock (slew / 0.6), as the kit's tables.
 - Pin capacitance: full-swing charge / VDD at the middle slew of the index, the largest over
@@ -72,3 +78,13 @@ so a transient covers only the edge it measures. The deck is refused if a net is
 | 14 | structure of the regenerated and committed Liberty, both corners |
 | 15 | lib_check cases: one broken convention each fails, the base passes |
 | 16 | liberty.tcl reading and interpolation |
+
+## Run time (schematic, one core each, `make -j2 lib`; 2026-12 machine shared with others)
+
+| corner | simulations | seconds | of which setup/hold |
+| --- | --- | --- | --- |
+| tt_025C_1v80 | 910 | 71 | 41 |
+| ss_100C_1v60 | 982 | 108 | 71 |
+
+The R+C extraction runs about 2.7x slower (FACTS.md): about 190 s (tt) and 290 s (ss).
+Test 13 repeats the tt corner (byte-identical, 74 s on the schematic).
