@@ -275,7 +275,8 @@ class Cell:
     # -- constraints by bisection on the 10% clock-to-output push-out -------------------
     def _capture(self, kind, x, sclk, sdat, cq, push, ref=None, span=None):
         """One run. kind: setup_rise/setup_fall/hold_rise/hold_fall (the constrained D edge),
-        mpw_high/mpw_low. x: setup, hold or pulse width (s). Returns (ok, delay)."""
+        mpw_high1/0, mpw_low1/0 (pulse width, capturing a 1 or a 0). x: setup, hold or pulse
+        width (s). Returns (ok, delay)."""
         fck, fd = self.th.ramp(sclk, True), self.th.ramp(sdat, True)
         settle = 1.0e-9 + 5 * (20e-12 + 3e-9 * cq / 1e-12)
         clk = Wave(self.th, self.vdd, 0)
@@ -298,26 +299,24 @@ class Cell:
             t_end = stop - fck * 1.01
             waves = {"CLK": clk.pts, "D": d.pts, "SE": zero, "SI": zero}
             edge, want = e2, d_new
-        elif kind == "mpw_high":        # D rises while CLK is low, then a high pulse of width x
-            d = Wave(self.th, self.vdd, 0)
+        else:                           # mpw_high1, mpw_high0, mpw_low1, mpw_low0
+            want = int(kind[-1])        # the value the flop must capture
+            d = Wave(self.th, self.vdd, 1 - want)
             e1 = 0.3e-9 + fck
-            f1 = e1 + settle
-            t_d = f1 + fck + 0.3e-9
-            e2 = t_d + fck + 0.5e-9
-            clk.to(e1, 1, sclk).to(f1, 0, sclk).to(e2, 1, sclk).to(e2 + x, 0, sclk)
-            d.to(t_d, 1, 0.05e-9)
-            stop = t_end = e2 + x + fck + settle
-            waves = {"CLK": clk.pts, "D": d.pts, "SE": zero, "SI": zero}
-            edge, want = e2, 1
-        else:                           # mpw_low: D rises while CLK is high, then a low pulse
-            d = Wave(self.th, self.vdd, 0)
-            e1 = 0.3e-9 + fck
-            d.to(e1 + fck + 0.3e-9, 1, 0.05e-9)
             f1 = e1 + fck + settle
-            clk.to(e1, 1, sclk).to(f1, 0, sclk).to(f1 + x, 1, sclk)
-            stop = t_end = f1 + x + fck + settle
+            if kind.startswith("mpw_high"):     # D moves while CLK is low, then a high pulse
+                t_d = f1 + fck + 0.3e-9
+                e2 = t_d + fck + 0.5e-9
+                clk.to(e1, 1, sclk).to(f1, 0, sclk).to(e2, 1, sclk).to(e2 + x, 0, sclk)
+                stop = t_end = e2 + x + fck + settle
+                edge = e2
+            else:                               # D moves while CLK is high, then a low pulse
+                t_d = e1 + fck + 0.3e-9
+                clk.to(e1, 1, sclk).to(f1, 0, sclk).to(f1 + x, 1, sclk)
+                stop = t_end = f1 + x + fck + settle
+                edge = f1 + x
+            d.to(t_d, want, 0.05e-9)
             waves = {"CLK": clk.pts, "D": d.pts, "SE": zero, "SI": zero}
-            edge, want = f1 + x, 1
         # a coarser step than for delays: the pass/fail verdicts moved by less than the
         # bisection resolution between 0.25x and 10x this step
         r = self._run(waves, cq, 1e-15, stop, min(4 * self._tmax([sclk, sdat], cq), 10e-12))

@@ -197,8 +197,11 @@ def main():
         else:
             missing("CLK %s" % kind, "no min_pulse_width table or %s" % attr)
             continue
-        v, ref, n = bc.constraint(kind, T(sck), T(sck), C(q_load_min), PUSH_OUT)
-        cons[kind] = {"value": v, "ref_delay": ref, "runs": n}
+        # the pulse must be wide enough to capture a 1 and a 0: the larger of the two
+        for want in (1, 0):
+            v, ref, n = bc.constraint("%s%d" % (kind, want), T(sck), T(sck), C(q_load_min), PUSH_OUT)
+            cons["%s%d" % (kind, want)] = {"value": v, "ref_delay": ref, "runs": n}
+        v = max(cons[kind + "1"]["value"], cons[kind + "0"]["value"])
         add("CLK %s (%g)" % (kind, sck), "time", loc, v)
 
     section("setup, hold, pulse width")

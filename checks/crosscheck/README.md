@@ -43,8 +43,11 @@ reading, comparing and the cases. The tests refuse a measurement that was not ma
   which Q still reaches the captured value with CLK->Q no more than 10% above its value with
   a long margin. Setup: D moves before the edge; hold: D moves back after the edge.
 - **Minimum pulse width** high (rise_constraint) and low (fall_constraint) at the smallest CLK
-  transition, same 10% push-out criterion; a pulse narrower than the full ramp is not tried
-  (at slower transitions the result is the ramp itself, as in the kit's tables).
+  transition, same 10% push-out criterion, D settled before the pulse (high pulse: D moves
+  while CLK is low; low pulse: while CLK is high), the larger of the widths that capture a 1
+  and a 0 (they differ: 0.14 against 0.17 ns low at tt on the schematic); a pulse narrower
+  than the full ramp is not tried (at slower transitions the result is the ramp itself, as in
+  the kit's tables).
 - **Pin capacitance** of CLK, D, SE, SI: charge delivered by the pin's source over the full
   swing / VDD at 0.1 ns, largest over the 8 states of the other inputs (CLK with D, SE, SI
   static so that Q does not change). `capacitance` is compared with the largest (rise+fall)/2.
