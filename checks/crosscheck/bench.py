@@ -165,12 +165,12 @@ class Cell:
         self.runs += 1
         return self.sp.tran(waves, cq, cso, tstop, tmax)
 
-    def _supply_energy(self, r, t0, t1, tq):
-        """Energy drawn from VPWR and VPB over [t0, t1], less the quiescent current of the
-        0.1 ns before tq times the window."""
+    def _supply_energy(self, r, t0, t1):
+        """Energy drawn from VPWR and VPB over [t0, t1]. Leakage (tens of pW, under 1e-4 fJ in
+        a window) is not subtracted: a 'quiet' current taken from the waveform would carry the
+        tail of the last event and, times a long window, cost more than it saves."""
         p = -(r["ipwr"] + r["ipb"]) * self.vdd
-        quiet = integral(r["time"], p, tq - 0.1e-9, tq) / 0.1e-9
-        return integral(r["time"], p, t0, t1) - quiet * (t1 - t0)
+        return integral(r["time"], p, t0, t1)
 
     def _out_delay(self, r, t_edge, out, rising, before=None):
         th = self.th
@@ -207,7 +207,9 @@ class Cell:
         e = [0.3e-9 + full]
         for k in range(3):
             clk.to(e[k], 1, slew).to(e[k] + H, 0, slew)
-            d.to(e[k] + 1.5 * H, 1 if k == 0 else 0, tds)
+            # D moves just after the falling clock ramp: its own energy settles long before
+            # the next rising ramp opens the energy window
+            d.to(e[k] + H + full / 2 + 0.3e-9, 1 if k == 0 else 0, tds)
             e.append(e[k] + 2 * H)
         stop = e[2] + H + full
         r = self._run({"CLK": clk.pts, "D": d.pts, "SE": other["SE"].pts, "SI": other["SI"].pts},
@@ -226,7 +228,7 @@ class Cell:
                     raise Unsettled(out)
             w0 = e[k] - full / 2 - 0.05e-9
             res["energy_%s" % ("rise" if rising else "fall")] = self._supply_energy(
-                r, w0, t_fall - full / 2 - 0.05e-9, w0)
+                r, w0, t_fall - full / 2 - 0.05e-9)
         return res
 
     # -- clock pin alone: CLK rises and falls with D equal to the stored Q ---------------
@@ -252,8 +254,8 @@ class Cell:
         t = r["time"]
         res = {}
         w = [e2 - full / 2 - 0.05e-9, e2 + H - full / 2 - 0.05e-9, e2 + 2 * H - 0.05e-9]
-        res["energy_rise"] = self._supply_energy(r, w[0], w[1], w[0])
-        res["energy_fall"] = self._supply_energy(r, w[1], w[2], w[0])
+        res["energy_rise"] = self._supply_energy(r, w[0], w[1])
+        res["energy_fall"] = self._supply_energy(r, w[1], w[2])
         res["charge_rise"] = integral(t, -r["iclk"], w[0], w[1])
         res["charge_fall"] = -integral(t, -r["iclk"], w[1], w[2])
         return res

@@ -51,8 +51,11 @@ reading, comparing and the cases. The tests refuse a measurement that was not ma
 - **Pin capacitance** of CLK, D, SE, SI: charge delivered by the pin's source over the full
   swing / VDD at 0.1 ns, largest over the 8 states of the other inputs (CLK with D, SE, SI
   static so that Q does not change). `capacitance` is compared with the largest (rise+fall)/2.
-- **Internal power**: energy drawn from VPWR and VPB (less the quiescent current times the
-  window). The CLK pin's own rise_power / fall_power: clock runs in which Q does not change,
+- **Internal power**: energy drawn from VPWR and VPB over the clock edge's window (from the
+  start of its ramp to the start of the next clock ramp). Leakage is not subtracted (under
+  1e-4 fJ a window); D moves just after the falling clock ramp so that its own energy has
+  settled before the window opens (a D change 0.55 ns before a 2.5 ns clock ramp, and a
+  "quiet" current read from that tail, cost 10 fJ at 1.5 ns). The CLK pin's own rise_power / fall_power: clock runs in which Q does not change,
   at every slew of its table. The CLK->Q arc: the **event energy** as a timing tool adds it up,
   CLK rise_power + Q rise/fall_power (+ SO's, if the Liberty has SO internal_power), against the
   supply energy of the clock edge that moves Q, less the load energy. The sum of the rising and
