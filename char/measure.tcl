@@ -52,10 +52,18 @@ proc m::inner_nodes {netlist subckt} {
 proc m::deck {path netlist kit corner} {
     variable c; variable V; variable nodes
     # the held latch nodes must be nets of this netlist: a switch on a name it lacks
-    # would hold a node of its own and nothing else
-    set have [m::inner_nodes $netlist $c]
+    # would hold a node of its own and nothing else. An R+C extraction splits a net
+    # NET into NET.t<k> and NET.n<k> through resistors: one of them (the first in
+    # order) stands for the net.
+    variable node
+    array unset node
+    set have [lsort [m::inner_nodes $netlist $c]]
     foreach n [dict keys [cells::nodes $c 1 1]] {
-        if {[string tolower $n] ni $have} { error "$netlist: $c has no net '$n' (char/cells.rules state); label it in the layout" }
+        set l [string tolower $n]
+        if {$l in $have} { set node($n) $l; continue }
+        set sub [lsearch -inline -glob $have $l.*]
+        if {$sub eq ""} { error "$netlist: $c has no net '$n' (char/cells.rules state); label it in the layout" }
+        set node($n) $sub
     }
     set ins [concat [cells::get $c clock] [cells::inputs $c]]
     set outs [cells::outputs $c]
@@ -84,7 +92,7 @@ proc m::deck {path netlist kit corner} {
     set nodes [dict keys [cells::nodes $c 1 1]]
     set i 0
     foreach n $nodes {
-        append d "s_f$i xdut.$n f$i force 0 ogforce\nv_f$i f$i 0 0\n"
+        append d "s_f$i xdut.$node($n) f$i force 0 ogforce\nv_f$i f$i 0 0\n"
         incr i
     }
     append d ".end\n"
@@ -293,7 +301,7 @@ proc m::leakage {assign Q} {
         lappend meas [list o_[string tolower $o] "find v([string tolower $o]) at=2e-9"]
     }
     set i 0
-    foreach n [dict keys $want] { lappend meas [list n$i "find v(xdut.$n) at=2e-9"]; incr i }
+    foreach n [dict keys $want] { lappend meas [list n$i "find v(xdut.$m::node($n)) at=2e-9"]; incr i }
     set r [m::sim $in $loads $M $Q $stop 50e-12 $meas]
     # the state must be the intended one after the hold switches have opened
     foreach o [cells::outputs $c] {
@@ -370,7 +378,7 @@ proc m::trial {kind x slew_c A pin pdir assign slew_d} {
             lassign [dict get [cells::get $c state] master] pn plvl
             set to [expr {$kind eq "setup" ? $A : !$A}]
             set pdirn [expr {($to ? $plvl : !$plvl) ? "rise" : "fall"}]
-            set probe [list dm [format "when v(xdut.%s)=%.6g %s=1 td=%.6e" $pn [expr {0.5 * $V}] $pdirn \
+            set probe [list dm [format "when v(xdut.%s)=%.6g %s=1 td=%.6e" $m::node($pn) [expr {0.5 * $V}] $pdirn \
                 [expr {max(0.0, [m::ramp_start $td $pdir $slew_d])}]]]
         }
         pwhigh {
