@@ -79,12 +79,12 @@ so a transient covers only the edge it measures. The deck is refused if a net is
 | 15 | lib_check cases: one broken convention each fails, the base passes |
 | 16 | liberty.tcl reading and interpolation |
 
-## Run time (schematic, one core each, `make -j2 lib`; 2026-12 machine shared with others)
+## Run time (one core each, `make -j2 lib`; machine shared with others)
 
-| corner | simulations | seconds | of which setup/hold |
+| corner | schematic: runs, s | R+C extraction of layout v0: runs, s | of which setup/hold (R+C) |
 | --- | --- | --- | --- |
-| tt_025C_1v80 | 910 | 71 | 41 |
-| ss_100C_1v60 | 982 | 108 | 71 |
+| tt_025C_1v80 | 910, 71 | 901, 129 | 73 s |
+| ss_100C_1v60 | 982, 108 | 962, 200 | 131 s |
 
-The R+C extraction runs about 2.7x slower (FACTS.md): about 190 s (tt) and 290 s (ss).
-Test 13 repeats the tt corner (byte-identical, 74 s on the schematic).
+(R+C: the v0 extraction with its four latch nets renamed m1 m2 s1 s2 by hand, since the
+layout does not label them yet.) Test 13 repeats the tt corner: byte-identical.
