@@ -10,6 +10,9 @@ CHAR_SRC     := $(wildcard $(ROOT)/char/*.tcl) $(ROOT)/char/cells.rules $(ROOT)/
 
 lib: $(foreach c,$(CORNERS),$(BUILD)/lib/ogle__$(c).lib)
 
+# the extraction comes out of magic/views.mk's stamp with the cell's other views
+$(BUILD)/cells/og_sdfso_4/og_sdfso_4.rcx.spice: $(BUILD)/cells/og_sdfso_4/views.done
+
 $(BUILD)/lib/ogle__%.lib: $(CHAR_NETLIST) $(CHAR_SRC)
 	@mkdir -p $(BUILD)/char/$* $(@D)
 	tclsh $(ROOT)/char/characterise.tcl -corner $* -out $@ -run $(BUILD)/char/$* \
