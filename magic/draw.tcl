@@ -205,10 +205,17 @@ proc og::pin {name layer x0 y0 x1 y1 class use idx} {
     set y1 [my $y1]
     if {$y0 > $y1} { lassign [list $y1 $y0] y0 y1 }
     box values [u $x0] [u $y0] [u $x1] [u $y1]
-    label $name c $layer
+    magic::label $name c $layer
     port make $idx
     port class $class
     port use $use
+}
+
+# A name for an internal net (not a port), at x y on 'layer'.
+proc og::netlabel {name layer x y} {
+    set y [my $y]
+    box values [u $x] [u $y] [u $x] [u $y]
+    magic::label $name c $layer
 }
 
 proc og::finish {} {

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797453045
+timestamp 1797455789
 << checkpaint >>
 rect -1260 2087 3008 2396
 rect -1298 -999 3046 2087
@@ -951,6 +951,10 @@ rlabel pwell 40 988 80 1028 0 VNB
 port 6 nsew ground bidirectional
 rlabel metal1 0 1040 1748 1136 0 VGND
 port 5 nsew ground bidirectional
+rlabel locali 960 320 960 320 0 m1
+rlabel locali 1312 320 1312 320 0 m2
+rlabel locali 1168 808 1168 808 0 s1
+rlabel locali 816 728 816 728 0 s2
 << properties >>
 string FIXED_BBOX 0 0 1748 1088
 string LEFclass CORE

@@ -242,4 +242,12 @@ og::paint_box pwell 0 0 $W 1.0
 og::pin VNB pwell 0.2 0.3 0.4 0.5 inout ground 6
 og::pin VGND metal1 0 -0.24 $W 0.24 inout ground 5
 
+# names of the latch nets, which the characteriser holds at the start of each run
+og::row b
+og::netlabel m1 locali $x_m1 1.60
+og::netlabel m2 locali $x_m2 1.60
+og::row t
+og::netlabel s1 locali $x_s1 1.40
+og::netlabel s2 locali $x_s2 1.80
+
 og::finish
