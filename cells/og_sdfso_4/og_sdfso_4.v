@@ -81,45 +81,45 @@ module og_sdfso_4 (
     // load Q 0.010 pF, SO 0.003 pF; bilinear interpolation; ns, rounded to 1 ps.
     // Default corner tt_025C_1v80; `define OGLE_CORNER_<corner> selects another.
 `ifdef OGLE_CORNER_ss_100C_1v60
-    // ss_100C_1v60 from STAND-IN Liberty ogle__ss_100C_1v60.lib (kit sdfxtp_4 numbers, not this cell's)
-    specparam tpd_clk_q_r   = 0.730;
-    specparam tpd_clk_q_f   = 0.697;
-    specparam tpd_clk_so_r  = 0.872;
-    specparam tpd_clk_so_f  = 0.840;
-    specparam tsu_d_r       = 0.270;
-    specparam tsu_d_f       = 0.460;
-    specparam th_d_r        = -0.170;
-    specparam th_d_f        = -0.214;
-    specparam tsu_si_r      = 0.343;
-    specparam tsu_si_f      = 0.567;
-    specparam th_si_r       = -0.228;
-    specparam th_si_f       = -0.281;
-    specparam tsu_se_r      = 0.309;
-    specparam tsu_se_f      = 0.489;
-    specparam th_se_r       = -0.293;
-    specparam th_se_f       = -0.246;
-    specparam tw_clk_hi     = 0.557;
-    specparam tw_clk_lo     = 0.644;
+    // ss_100C_1v60 from lib/ogle__ss_100C_1v60.lib
+    specparam tpd_clk_q_r   = 0.868;
+    specparam tpd_clk_q_f   = 0.923;
+    specparam tpd_clk_so_r  = 0.896;
+    specparam tpd_clk_so_f  = 0.955;
+    specparam tsu_d_r       = 0.485;
+    specparam tsu_d_f       = 0.787;
+    specparam th_d_r        = -0.228;
+    specparam th_d_f        = -0.276;
+    specparam tsu_si_r      = 0.476;
+    specparam tsu_si_f      = 0.781;
+    specparam th_si_r       = -0.226;
+    specparam th_si_f       = -0.276;
+    specparam tsu_se_r      = 0.858;
+    specparam tsu_se_f      = 0.832;
+    specparam th_se_r       = -0.231;
+    specparam th_se_f       = -0.325;
+    specparam tw_clk_hi     = 0.584;
+    specparam tw_clk_lo     = 0.815;
 `else
-    // tt_025C_1v80 from STAND-IN Liberty ogle__tt_025C_1v80.lib (kit sdfxtp_4 numbers, not this cell's)
-    specparam tpd_clk_q_r   = 0.369;
-    specparam tpd_clk_q_f   = 0.372;
-    specparam tpd_clk_so_r  = 0.438;
-    specparam tpd_clk_so_f  = 0.446;
-    specparam tsu_d_r       = 0.121;
-    specparam tsu_d_f       = 0.219;
-    specparam th_d_r        = -0.079;
-    specparam th_d_f        = -0.124;
-    specparam tsu_si_r      = 0.155;
-    specparam tsu_si_f      = 0.273;
-    specparam th_si_r       = -0.107;
-    specparam th_si_f       = -0.160;
-    specparam tsu_se_r      = 0.258;
-    specparam tsu_se_f      = 0.238;
-    specparam th_se_r       = -0.094;
-    specparam th_se_f       = -0.142;
-    specparam tw_clk_hi     = 0.310;
-    specparam tw_clk_lo     = 0.351;
+    // tt_025C_1v80 from lib/ogle__tt_025C_1v80.lib
+    specparam tpd_clk_q_r   = 0.520;
+    specparam tpd_clk_q_f   = 0.582;
+    specparam tpd_clk_so_r  = 0.539;
+    specparam tpd_clk_so_f  = 0.605;
+    specparam tsu_d_r       = 0.268;
+    specparam tsu_d_f       = 0.416;
+    specparam th_d_r        = -0.133;
+    specparam th_d_f        = -0.203;
+    specparam tsu_si_r      = 0.267;
+    specparam tsu_si_f      = 0.414;
+    specparam th_si_r       = -0.130;
+    specparam th_si_f       = -0.203;
+    specparam tsu_se_r      = 0.458;
+    specparam tsu_se_f      = 0.446;
+    specparam th_se_r       = -0.131;
+    specparam th_se_f       = -0.211;
+    specparam tw_clk_hi     = 0.359;
+    specparam tw_clk_lo     = 0.465;
 `endif
     specify
         (posedge CLK => (Q  : state)) = (tpd_clk_q_r,  tpd_clk_q_f);
