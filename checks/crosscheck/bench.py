@@ -288,17 +288,19 @@ class Cell:
             d_old = 1 - d_new
             d = Wave(self.th, self.vdd, d_old)
             e1 = 0.3e-9 + fck
-            clk.to(e1, 1, sclk).to(e1 + settle, 0, sclk)
+            f1 = e1 + fck + settle      # a high phase longer than the ramps, at any transition
+            clk.to(e1, 1, sclk).to(f1, 0, sclk)
             low = span + fd + fck + 0.5e-9
-            e2 = e1 + settle + low
+            e2 = f1 + low
             clk.to(e2, 1, sclk)
             if kind.startswith("setup"):
                 d.to(e2 - x, d_new, sdat)
             else:
-                d.to(e1 + settle + 0.3e-9 + fck, d_new, sdat).to(e2 + x, d_old, sdat)
-            stop = e2 + settle + max(x, 0) + fd
-            clk.to(stop - fck, 0, sclk)
-            t_end = stop - fck * 1.01
+                d.to(f1 + 0.3e-9 + fck, d_new, sdat).to(e2 + x, d_old, sdat)
+            f2 = e2 + fck + settle + max(x, 0) + fd
+            clk.to(f2, 0, sclk)
+            stop = f2 + fck
+            t_end = f2 - fck / 2        # Q checked before the clock starts to fall
             waves = {"CLK": clk.pts, "D": d.pts, "SE": zero, "SI": zero}
             edge, want = e2, d_new
         else:                           # mpw_high1, mpw_high0, mpw_low1, mpw_low0
