@@ -198,7 +198,7 @@ class Table:
 
     def _pos(self, axis, x):
         for k, v in enumerate(self.index[axis]):
-            if abs(v - x) <= 1e-6 * max(1.0, abs(x)):
+            if abs(v - x) <= 1e-5 * abs(x) + 1e-15:     # index values written to 6-10 digits
                 return k
         raise KeyError("index_%d of %s has no %g (has %s)" % (axis + 1, self.group.kind, x, self.index[axis]))
 

@@ -107,10 +107,16 @@ def main():
     except KeyError as e:
         ppts = set()
         missing("Q internal_power", e)
-    pts |= ppts
+    # the power table's index values are the delay table's written with other digits: one
+    # simulation serves both (same within 1e-5)
+    same = lambda a, b: abs(a - b) <= 1e-5 * abs(a) + 1e-15
+    snap = lambda x, xs: next((y for y in xs if same(x, y)), x)
+    dtr, dld = {p[0] for p in pts}, {p[1] for p in pts}
+    sim_of = {p: (snap(p[0], dtr), snap(p[1], dld)) for p in ppts}
+    pts |= set(sim_of.values())
     if quick:                                   # development only: a corner and the middle
         pts = {min(pts), max(pts), sorted(pts)[len(pts) // 2]}
-        ppts &= pts
+        ppts = {p for p in ppts if sim_of[p] in pts}
     arcs = {}
     for s, c in sorted(pts):
         arcs[(s, c)] = bc.arc(T(s), C(c), C(so_load))
@@ -122,14 +128,14 @@ def main():
             add("Q<-CLK %s (%g, %g)" % (tab, s, c), "time", A(dict(qarc, table=tab), tr=s, load=c), r[key])
 
     section("clock to Q")
-    # the clock pin alone, at every slew of its power table and of Q's power table
+    # the clock pin alone, at every slew of its power table
     try:
         cix = idx(dict(clkpow, power="rise_power"))
     except KeyError as e:
         cix = {"tr": []}
         missing("CLK internal_power", e)
     clk_runs = {}
-    for s in sorted(set(cix["tr"]) | {p[0] for p in ppts}):
+    for s in cix["tr"]:
         clk_runs[s] = bc.clock_only(T(s))
     for s in cix["tr"]:
         for edge in ("rise", "fall"):
@@ -141,7 +147,7 @@ def main():
     # edge only, is within the extra tolerance of the single-edge checks)
     half = lambda c: 0.5 * c * vdd * vdd
     for (s, c) in sorted(ppts) if cix["tr"] else []:
-        r = arcs[(s, c)]
+        r = arcs[sim_of[(s, c)]]
         e_load = half(C(c)) + half(C(so_load))
         parts = {}
         for edge in ("rise", "fall"):
