@@ -4,7 +4,7 @@
 #   make cosim     co-simulation runs: intact netlist at every corner, damaged copies at the
 #                  first corner; reports in build/cosim/<net>/<corner>/<variant>/report.txt
 # COSIM_NET picks the netlist: sch (hand schematic) or rcx (R+C extraction of the layout).
-COSIM_NET     ?= sch
+COSIM_NET     ?= rcx
 COSIM_NET_sch := $(ROOT)/cells/og_sdfso_4/og_sdfso_4.spice
 COSIM_NET_rcx := $(BUILD)/cells/og_sdfso_4/og_sdfso_4.rcx.spice
 CO            := $(BUILD)/cosim/$(COSIM_NET)
