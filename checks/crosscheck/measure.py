@@ -156,9 +156,11 @@ def main():
             if has_sopow:
                 p.append([1.0, A(dict(sopow, power="%s_power" % edge), tr=s, load=so_load)])
             parts[edge] = p
-        add("CLK->Q event energy rise+fall (%g, %g)" % (s, c), "energy",
-            {"sum": parts["rise"] + parts["fall"]}, r["energy_rise"] + r["energy_fall"] - 2 * e_load)
-        if c == q_load_min:
+        # the smallest load: each edge alone; every other load: the two edges together
+        if c != min(pp[1] for pp in ppts):
+            add("CLK->Q event energy rise+fall (%g, %g)" % (s, c), "energy",
+                {"sum": parts["rise"] + parts["fall"]}, r["energy_rise"] + r["energy_fall"] - 2 * e_load)
+        else:
             for edge in ("rise", "fall"):
                 add("CLK->Q event energy %s (%g, %g)" % (edge, s, c), "energy", {"sum": parts[edge]},
                     r["energy_" + edge] - e_load, extra_abs=e_load)
