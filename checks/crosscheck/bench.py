@@ -310,7 +310,7 @@ class Cell:
             f1 = e1 + fck + settle
             if kind.startswith("mpw_high"):     # D moves while CLK is low, then a high pulse
                 t_d = f1 + fck + 0.3e-9
-                e2 = t_d + fck + 0.5e-9
+                e2 = t_d + fck + 2.0e-9         # far beyond the setup time, at ss too
                 clk.to(e1, 1, sclk).to(f1, 0, sclk).to(e2, 1, sclk).to(e2 + x, 0, sclk)
                 stop = t_end = e2 + x + fck + settle
                 edge = e2

@@ -77,12 +77,20 @@ the pulse width may be a min_pulse_width table or the pin attributes min_pulse_w
 
 | kind | allowed difference | why |
 | --- | --- | --- |
-| delay, transition, setup, hold, pulse width | 5% or 2 ps, the larger | as the brief asks; catches a factor 2, swapped rise/fall where they differ by more, and min for max (hold of the other edge differs by 25 ps) |
-| capacitance | 10% or 0.05 fF | full-swing charge is independent of slew (0.01-0.5 ns: < 0.1%), rise and fall differ < 2%; a 20-80% window method would differ by 9% at 0.1 ns. States differ by up to 40% (D not selected: 0.80 fF against 1.33 fF), D and SE by 2x: both caught |
-| internal energy | 10% or 0.5 fJ (+ C V^2/2 for one edge alone) | two benches with one convention agree to ~1% (step 0.25x-40x changed energies < 1.5%); the margin is for window and leakage choices; CLK rise and fall differ by 50%, so a swap and a factor 2 are caught |
+| delay, transition, setup, hold, pulse width | 5% or 2 ps, the larger | as the brief asks; catches a factor 2, swapped rise/fall where they differ by more (Q at large loads: 1.7 against 1.2 ns), and min for max (hold of the other D edge: -0.20 against -0.32 ns at tt) |
+| capacitance | 10% or 0.05 fF | full-swing charge is independent of slew (0.01-0.5 ns: < 0.1%), rise and fall differ < 1%; a 20-80% window method would differ by 9% at 0.1 ns. States differ by 23% (D not selected: 1.33 against 1.73 fF on the R+C netlist), D and SE by 2.4x: both caught |
+| internal energy | 10% or 0.5 fJ (+ C V^2/2 for one edge alone) | two benches with one convention agree to ~1% on the schematic (step 0.25x-40x changed energies < 1.5%); on the R+C netlist the committed tt Liberty is within 7% at worst; CLK rise and fall differ by 15-50%, so a factor 2 is caught, and a swap where they differ by more than the tolerance |
 | leakage | 10% or 0.1 pW | the DC value is converged to 0.3% (above); states differ by 2x (Q=0 against Q=1) |
 
-## Run time (schematic, one core)
+## Run time (one core a corner)
 
-tt: 215 runs, 143 s (Q<-CLK 49 runs 98 s, constraints 94 runs 17 s, capacitance 14 s,
-leakage 2 s). The R+C extraction runs about 2.7x slower.
+| netlist, points | tt | ss |
+| --- | --- | --- |
+| schematic, stand-in indices (7x7 up to 1.5 ns, 0.5 pF) | 143 s, 215 runs | 145 s |
+| R+C extraction of layout v0, committed Liberty indices | 311 s, 245 runs (Q<-CLK 200 s, constraints 61 s, capacitance 26 s) | see the test log |
+
+## Results on layout v0 (committed Liberty, R+C extraction)
+
+tt_025C_1v80: all figures within tolerance; the largest difference is the CLK->Q event energy
+of a falling Q at the fastest clock (Liberty 7% below this bench, 0.67 of the allowance);
+setup fall 2%, hold fall 1.3%, every delay and transition < 1%.
