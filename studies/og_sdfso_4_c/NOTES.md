@@ -11,7 +11,7 @@ Status: **no met1-free layout at <= 13 sites was found.** What is here:
   coordinates, the two full-height clock polys, ties and three walls; no signal routing, no pins.
   It draws DRC-clean (magic/drc.tcl: 0 tapped, 0 array) and extracts 40 devices of the schematic's
   sizes (16 n + 16 p W0.42, 4 n W0.65, 4 p W1.0, no special_* models). Draw:
-  `OG_CELL=og_sdfso_4_c OG_OUT=<dir> magic -dnull -noconsole -rcfile $PDK_ROOT/$PDK/libs.tech/magic/sky130A.magicrc magic/draw_cell.tcl`
+  `OG_CELL=og_sdfso_4_c OG_SRC=studies/og_sdfso_4_c OG_OUT=<dir> magic -dnull -noconsole -rcfile $PDK_ROOT/$PDK/libs.tech/magic/sky130A.magicrc magic/draw_cell.tcl`
   (about 1 s; DRC about 1 s).
 
 ## Width budget (why 13 sites is at the edge)
