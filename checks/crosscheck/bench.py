@@ -200,17 +200,18 @@ class Cell:
 
     def _arc(self, slew, cq, cso, settle):
         full = self.th.ramp(slew, True)
-        H = max(1.5e-9, full + settle)
+        H = max(1.5e-9, full + settle)          # CLK high
+        gap = max(2.0e-9, settle)               # D's own event settles before the next edge
+        L = full + 0.3e-9 + gap                 # CLK low
         tds = 0.02e-9
         clk, d = Wave(self.th, self.vdd, 0), Wave(self.th, self.vdd, 0)
         other = {p: Wave(self.th, self.vdd, 0) for p in ("SE", "SI")}
         e = [0.3e-9 + full]
         for k in range(3):
             clk.to(e[k], 1, slew).to(e[k] + H, 0, slew)
-            # D moves just after the falling clock ramp: its own energy settles long before
-            # the next rising ramp opens the energy window
+            # D moves just after the falling clock ramp, 'gap' before the next rising ramp
             d.to(e[k] + H + full / 2 + 0.3e-9, 1 if k == 0 else 0, tds)
-            e.append(e[k] + 2 * H)
+            e.append(e[k] + H + L)
         stop = e[2] + H + full
         r = self._run({"CLK": clk.pts, "D": d.pts, "SE": other["SE"].pts, "SI": other["SI"].pts},
                       cq, cso, stop, self._tmax([slew], min(cq, cso)))
@@ -226,18 +227,34 @@ class Cell:
                 res["%s_%s_slew" % (out, "rise" if rising else "fall")] = self._out_slew(r, t_e, out, rising)
                 if abs(value_at(r["time"], r[out], t_fall - full) - (self.vdd if rising else 0)) > 0.01 * self.vdd:
                     raise Unsettled(out)
-            w0 = e[k] - full / 2 - 0.05e-9
-            res["energy_%s" % ("rise" if rising else "fall")] = self._supply_energy(
-                r, w0, t_fall - full / 2 - 0.05e-9)
+            w0, w1 = e[k] - full / 2 - 0.05e-9, t_fall - full / 2 - 0.05e-9
+            res["energy_%s" % ("rise" if rising else "fall")] = self._window_energy(r, w0, w1)
         return res
+
+    def _window_energy(self, r, w0, w1):
+        """Supply energy of [w0, w1], refused (Unsettled) while the events before w0 or after
+        the last switching inside still draw current: 0.2 ns at either end must hold under
+        1% of the window's energy."""
+        e = self._supply_energy(r, w0, w1)
+        for a, b in ((w0 - 0.2e-9, w0), (w1 - 0.2e-9, w1)):
+            if abs(self._supply_energy(r, a, b)) > 0.01 * abs(e) + 0.05e-15:
+                raise Unsettled("energy window")
+        return e
 
     # -- clock pin alone: CLK rises and falls with D equal to the stored Q ---------------
     def clock_only(self, slew, state=None):
         """state: constant D, SE, SI; the first edge stores next_state, the second is measured."""
-        state = state or {"D": 0, "SE": 0, "SI": 0}
+        for k in range(3):              # slow corners: a longer half period
+            try:
+                return self._clock_only(slew, state or {"D": 0, "SE": 0, "SI": 0}, 2 ** k)
+            except Unsettled:
+                pass
+        raise RuntimeError("clock-only run not settled")
+
+    def _clock_only(self, slew, state, stretch):
         q = state["SI"] if state["SE"] else state["D"]
         full = self.th.ramp(slew, True)
-        H = max(1.5e-9, full + 1.5e-9)
+        H = max(1.5e-9, full + 1.5e-9) * stretch
         clk = Wave(self.th, self.vdd, 0)
         e1 = 0.3e-9 + full
         e2 = e1 + 2 * H
@@ -254,8 +271,8 @@ class Cell:
         t = r["time"]
         res = {}
         w = [e2 - full / 2 - 0.05e-9, e2 + H - full / 2 - 0.05e-9, e2 + 2 * H - 0.05e-9]
-        res["energy_rise"] = self._supply_energy(r, w[0], w[1])
-        res["energy_fall"] = self._supply_energy(r, w[1], w[2])
+        res["energy_rise"] = self._window_energy(r, w[0], w[1])
+        res["energy_fall"] = self._window_energy(r, w[1], w[2])
         res["charge_rise"] = integral(t, -r["iclk"], w[0], w[1])
         res["charge_fall"] = -integral(t, -r["iclk"], w[1], w[2])
         return res

@@ -6,7 +6,10 @@
 #   XC_STANDIN=1  measure at the points of a stand-in Liberty written by this bench
 #               (build/crosscheck/<corner>/standin.lib) instead of the committed one;
 #               run the tests with OG_XC_STANDIN=1 to compare against it.
+#   XC_WHOLE    the corner simulated at every Q<-CLK table point; the others at 3x3 of them
+#               (first, middle, last index), to keep CI time down.
 XC_NETLIST ?= $(BUILD)/cells/og_sdfso_4/og_sdfso_4.rcx.spice
+XC_WHOLE   ?= tt_025C_1v80
 XC_STANDIN ?=
 XC_DIR     := $(BUILD)/crosscheck
 XC_PY      := python3 $(ROOT)/checks/crosscheck
@@ -21,7 +24,8 @@ endif
 define xc_corner
 $(XC_DIR)/$(1)/measured.json: $(XC_NETLIST) $(call xc_points,$(1)) $(XC_SRC) $(ROOT)/corners.rules
 	@mkdir -p $$(@D)
-	$(XC_PY)/measure.py $(1) $(abspath $(XC_NETLIST)) $(call xc_points,$(1)) $$@.tmp >$$(@D)/measure.log 2>&1 \
+	$(XC_PY)/measure.py $(1) $(abspath $(XC_NETLIST)) $(call xc_points,$(1)) $$@.tmp \
+	  $(if $(filter $(1),$(XC_WHOLE)),,--sub) >$$(@D)/measure.log 2>&1 \
 	  || { tail -n 20 $$(@D)/measure.log; exit 1; }
 	@cat $$(@D)/measure.log
 	mv $$@.tmp $$@

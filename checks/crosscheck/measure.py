@@ -1,13 +1,14 @@
 #!/usr/bin/env python3
 """Re-simulate og_sdfso_4 at the index points of a Liberty and write measured.json.
 
-usage: measure.py CORNER NETLIST LIBERTY OUT.json [--quick]
+usage: measure.py CORNER NETLIST LIBERTY OUT.json [--sub] [--quick]
+  --sub    Q <- CLK at the first, middle and last index of each axis (3x3) instead of all
 
 The Liberty only tells which points to simulate (its table indices, thresholds and units);
 every number in OUT.json comes from this bench. compare.py then reads any Liberty at those
 points. What is simulated (one ngspice session, one core):
   Q  <- CLK  every point of cell_rise, cell_fall, rise_transition, fall_transition, and the
-             event energy (rise+fall) at every point of Q's internal_power
+             event energy at every point of Q's internal_power (--sub: 3x3 of them)
   SO <- CLK  the four tables at their middle point
   D  setup and hold, rise and fall constraints, at the middle point (10% push-out)
   CLK min pulse width high and low at the smallest clock transition
@@ -38,6 +39,7 @@ CAP_SLEW = 0.1e-9
 def main():
     corner, netlist, libpath, out = sys.argv[1:5]
     quick = "--quick" in sys.argv
+    sub = "--sub" in sys.argv
     t_start = time.time()
     kit = rules.kit()
     cor = rules.CORNERS[corner]
@@ -114,6 +116,10 @@ def main():
     dtr, dld = {p[0] for p in pts}, {p[1] for p in pts}
     sim_of = {p: (snap(p[0], dtr), snap(p[1], dld)) for p in ppts}
     pts |= set(sim_of.values())
+    if sub:                                     # first, middle and last of each index
+        pick = lambda xs: {xs[0], xs[len(xs) // 2], xs[-1]}
+        pts = set(itertools.product(pick(sorted(dtr)), pick(sorted(dld))))
+        ppts = {p for p in ppts if sim_of[p] in pts}
     if quick:                                   # development only: a corner and the middle
         pts = {min(pts), max(pts), sorted(pts)[len(pts) // 2]}
         ppts = {p for p in ppts if sim_of[p] in pts}
@@ -262,7 +268,7 @@ def main():
 
     res = {"corner": corner, "netlist": os.path.abspath(netlist), "liberty": os.path.abspath(libpath),
            "cell": CELL, "runs": bc.runs, "seconds": round(time.time() - t_start, 1), "sections": sections,
-           "settings": {"push_out": PUSH_OUT, "constraint_load": q_load_min, "so_load": so_load,
+           "settings": {"push_out": PUSH_OUT, "sub_grid": sub, "constraint_load": q_load_min, "so_load": so_load,
                         "cap_slew_s": CAP_SLEW, "tolerances": TOL},
            "constraints_si": cons, "caps_F": caps,
            "leakage_W": {"".join(map(str, k)): v for k, v in leak.items()},

@@ -4,4 +4,4 @@
 # `make stage2`): every Liberty entry type, all points of Q<-CLK, within 5% or 2 ps
 # (capacitance, power, leakage: 10%). Exit 1 on any figure outside or missing.
 set -eu
-exec bash "$OG_ROOT/checks/crosscheck/test_corner.sh" tt_025C_1v80
+exec bash "$OG_ROOT/checks/crosscheck/test_corner.sh" tt_025C_1v80 whole
