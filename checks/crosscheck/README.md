@@ -87,10 +87,18 @@ the pulse width may be a min_pulse_width table or the pin attributes min_pulse_w
 | netlist, points | tt | ss |
 | --- | --- | --- |
 | schematic, stand-in indices (7x7 up to 1.5 ns, 0.5 pF) | 143 s, 215 runs | 145 s |
-| R+C extraction of layout v0, committed Liberty indices | 311 s, 245 runs (Q<-CLK 200 s, constraints 61 s, capacitance 26 s) | see the test log |
+| R+C extraction of layout v0, committed Liberty indices | 304 s, 245 runs: Q<-CLK 49 points 199 s, constraints 59 s, capacitance 24 s | 279 s, 216 runs: Q<-CLK 3x3 points 115 s, constraints 113 s |
+
+`make -j2 crosscheck` runs the two corners side by side: about 5 minutes. The tests themselves
+(compare, cases, report) take a few seconds.
 
 ## Results on layout v0 (committed Liberty, R+C extraction)
 
-tt_025C_1v80: all figures within tolerance; the largest difference is the CLK->Q event energy
-of a falling Q at the fastest clock (Liberty 7% below this bench, 0.67 of the allowance);
-setup fall 2%, hold fall 1.3%, every delay and transition < 1%.
+- tt_025C_1v80, 321 figures, all within tolerance. Largest: the CLK->Q event energy of a
+  falling Q at the smallest load and fastest clock (Liberty 6% below this bench, 0.61 of the
+  allowance); setup fall 2%; every delay and transition < 1%; capacitance < 0.5%; leakage < 0.1%.
+- ss_100C_1v60, 117 figures, all within tolerance. Largest: CLK rise_power at 5 ns (3.6%),
+  setup fall at (2.5, 2.5) ns (1.7%).
+- Bugs this comparison found in this bench before it agreed (each a difference of 10-25%):
+  pulse width taken for capturing a 1 only; a quiet current read from the tail of the last
+  event; D's event at ss leaking into the next clock edge's energy window.
