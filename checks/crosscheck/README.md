@@ -4,14 +4,17 @@ An ngspice bench written apart from the characteriser (`char/`): its own stimulu
 measurements, no shared code except the rule readers in `common/`. It re-simulates the cell on
 the R+C extraction at the index points of the committed `lib/ogle__<corner>.lib` and compares.
 
-    make stage2                      # build/crosscheck/<corner>/measured.json (both corners)
+    make -j2 crosscheck              # build/crosscheck/<corner>/measured.json (part of stage2)
     tests/run 2_timing               # 30, 31: compare; 32: failing cases; 33, 34: report
+    make xc-report                   # rewrite reports/og_sdfso_4_vs_sdfxtp_4.md and its UNMET rows
     python3 checks/crosscheck/compare.py build/crosscheck/tt_025C_1v80/measured.json lib/ogle__tt_025C_1v80.lib
 
 Development before the extraction and the Liberty exist:
 
-    make stage2 XC_NETLIST=cells/og_sdfso_4/og_sdfso_4.spice XC_STANDIN=1
-    OG_XC_STANDIN=1 tests/run 2_timing
+    make crosscheck XC_NETLIST=cells/og_sdfso_4/og_sdfso_4.spice XC_STANDIN=1
+    OG_XC_STANDIN=1 OG_ROOT=$PWD OG_BUILD=$PWD/build OG_RUN=/tmp/x bash tests/2_timing/32_crosscheck_cases.sh
+
+(this writes the same build/crosscheck/<corner>/measured.json as the real run: rebuild after).
 
 `XC_STANDIN=1` writes a skeleton Liberty (`standin.py skeleton`: every entry type, values 0),
 simulates at its points and fills it with the results (`standin.lib`); it only proves the
