@@ -12,7 +12,8 @@ XC_NETLIST ?= $(BUILD)/cells/og_sdfso_4/og_sdfso_4.rcx.spice
 XC_WHOLE   ?= tt_025C_1v80
 XC_STANDIN ?=
 XC_DIR     := $(BUILD)/crosscheck
-XC_PY      := python3 $(ROOT)/checks/crosscheck
+# the tools' Python: the bench needs numpy, which a bare python3 may lack
+XC_PY      := $(or $(PYTHON_EXE),python3) $(ROOT)/checks/crosscheck
 XC_SRC     := $(wildcard $(ROOT)/checks/crosscheck/*.py)
 
 ifeq ($(XC_STANDIN),1)

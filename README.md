@@ -35,10 +35,12 @@ CI runs `.ci/run`, which installs what it needs, prints `UNMET.md` and calls `ma
 ## Tools
 Magic, netgen, KLayout (with `$PYTHON_EXE` holding its Python module), ngspice 45, Yosys,
 OpenROAD, OpenSTA and Icarus Verilog are used where the machine has them; the kit is
-`$PDK_ROOT/$PDK` (sky130A). Nothing of theirs is copied into the repository. A run against
+`$PDK_ROOT/$PDK` (sky130A). The cross-check bench also needs numpy in `$PYTHON_EXE`
+(`.ci/run` installs it from pip where it is missing). Nothing of theirs is copied into the repository. A run against
 any other kit stops with a message naming it `nokit`.
 
 ## Status
 See `UNMET.md`. The v0 layout of og_sdfso_4 is clean in DRC and LVS and routes in the
 block, but is wider than the 13-site target and still joins some stages with met1; the
-compact met1-free floorplan is the next step (`cells/og_sdfso_4/DESIGN.md`).
+compact met1-free floorplan is the next step (`cells/og_sdfso_4/DESIGN.md`; a 13-site
+placement study and why it did not close are in `studies/og_sdfso_4_c/`).
