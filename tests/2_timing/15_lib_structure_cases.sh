@@ -6,8 +6,11 @@
 set -u
 cases=$OG_ROOT/tests/cases/liberty
 base=$cases/base_tt.lib
-# the width of the layout draft the base was characterised with (19 sites)
-width=8.74
+# the width the base was characterised with, from its own area: the case must not depend on
+# the layout the cell has now
+h=$(awk '$1=="cell_height"{print $2}' "$OG_ROOT/template.rules")
+width=$(awk -v h="$h" '$1=="area" && $2==":" {sub(";", "", $3); printf "%.6f", $3 / h; exit}' "$base")
+[ -n "$width" ] && [ -n "$h" ] || { echo "FAIL: no area in $base or no cell_height"; exit 1; }
 bad=0 n=0
 while read -r name expect op; do
     case "$name" in ''|'#'*) continue ;; esac

@@ -10,7 +10,12 @@ bad() { echo "FAIL: $*"; fail=1; }
 gate() { sed -e ':a' -e 'N' -e '$!ba' -e 's/\n+/ /g' "$1" | awk -v n="$2" '$1==n {print $3}'; }
 header() { sed -e ':a' -e 'N' -e '$!ba' -e 's/\n+/ /g' "$1" | awk '$1==".subckt" {$1=$1; print}'; }
 
-for case in "$R/cells/og_sdfso_4/og_sdfso_4.spice XOn XOp" "$C/rcx_style.spice X12 X13"; do
+# the schematic's SO devices: those with a diffusion on SO, read here by the test itself so
+# that it names no device of one schematic version
+sch=$R/cells/og_sdfso_4/og_sdfso_4.spice
+so_devs=$(sed -e ':a' -e 'N' -e '$!ba' -e 's/\n+/ /g' $sch | awk '$1 ~ /^[Xx]/ && $6 ~ /fet/ && ($2 == "SO" || $4 == "SO") {print $1}' | tr '\n' ' ')
+[ -n "$so_devs" ] || bad "no device on SO in $sch"
+for case in "$sch $so_devs" "$C/rcx_style.spice X12 X13"; do
     set -- $case
     f=$1; shift; cut="$*"
     echo "== $(basename $f)"

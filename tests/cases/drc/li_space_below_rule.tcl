@@ -1,6 +1,4 @@
 # expect: >0
-# The same two li1 bars one grid step (5 nm) closer than li_space.
-og::row t
-set s [expr {[og::r li_space] - 0.005}]
-og::paint_box locali 7.50 0.90 7.67 1.24
-og::paint_box locali [expr {7.67+$s}] 0.90 [expr {7.84+$s}] 1.24
+# Planted bug (F1): two facing li1 shapes of the drawn cell (found by magic/damage_find.py),
+# one grown toward the other until they are one grid step (5 nm) closer than li_space.
+og::edit locali [og::find space li1 [og::r li_space] -0.005]

@@ -1,4 +1,6 @@
 # expect: 0
-# An li1 bar exactly li_width wide (long enough for the minimum area).
-og::row t
-og::paint_box locali 7.55 0.80 [expr {7.55+[og::r li_width]}] 1.20
+# Twin of li_width_below_rule: the same li1 stretch of the drawn cell (found by
+# magic/damage_find.py, no contact near it) at exactly li_width (narrowed from one side
+# where it is drawn wider); on a layout with no such stretch, a new bar li_width wide
+# (0.40 um long, enough for the minimum area).
+og::edit locali [og::find width li1 [og::r li_width] 0 0.40]

@@ -1,4 +1,4 @@
 # expect: >0
-# The same bar one grid step narrower than li_width.
-og::row t
-og::paint_box locali 7.55 0.80 [expr {7.55+[og::r li_width]-0.005}] 1.20
+# Planted bug (F1): the same li1 stretch narrowed from one side to one grid step (5 nm)
+# below li_width (or the new bar of the twin drawn that much narrower).
+og::edit locali [og::find width li1 [og::r li_width] -0.005 0.40]

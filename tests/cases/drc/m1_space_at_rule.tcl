@@ -1,4 +1,4 @@
 # expect: 0
-# A met1 bar m1_space above the bottom VGND rail, right of the ckb link in the bottom row.
-set y [expr {[og::r rail_width]/2.0 + [og::r m1_space]}]
-og::paint_box metal1 7.55 $y 8.25 [expr {$y+0.14}]
+# Twin of m1_space_below_rule: a met1 bar (0.70 um long) m1_space above the bottom VGND
+# rail, where no other met1 or contact comes near it (found by magic/damage_find.py).
+og::edit metal1 [og::find rail met1 0 0.70 [og::r m1_width] [og::r m1_space] 0]

@@ -1,4 +1,4 @@
 # expect: >0
-# The same bar one grid step closer to the rail.
-set y [expr {[og::r rail_width]/2.0 + [og::r m1_space] - 0.005}]
-og::paint_box metal1 7.55 $y 8.25 [expr {$y+0.14}]
+# Planted bug (F1): the same met1 bar one grid step (5 nm) closer than m1_space to the
+# bottom VGND rail.
+og::edit metal1 [og::find rail met1 0 0.70 [og::r m1_width] [og::r m1_space] -0.005]

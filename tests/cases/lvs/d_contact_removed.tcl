@@ -1,4 +1,11 @@
 # expect: fail
-# D's only poly contact removed: the D pin is no longer on its gate.
-og::row b
-og::erase_box polycont 1.70 1.13 1.98 1.41
+# Planted bug (F2): D's poly contacts removed, so the D pin no longer reaches its gates.
+# The contacts are the polycont shapes on the net of the D label, whatever the layout.
+set net [og::net D]
+if {![dict exists $net polycont]} { error "no poly contact on the net of D" }
+foreach r [dict get $net polycont] {
+    box values {*}$r
+    erase polycont
+}
+# the damage must have taken: no gate is left on D's net
+if {[llength [og::channels [og::net D]]]} { error "D still reaches a gate after its contacts went" }

@@ -1,7 +1,26 @@
 # expect: fail
-# The D and SI labels exchanged: the mux now selects D on SE=1.
-og::row b
-og::erase_box labels 1.70 1.13 1.98 1.41
-og::erase_box labels 3.56 1.13 3.84 1.41
-og::pin SI locali 1.755 1.19 1.925 1.35 input signal 4
-og::pin D locali 3.615 1.19 3.785 1.35 input signal 2
+# Planted bug (F3): the D and SI pins exchanged, each label with its own port number moved
+# onto the other's place (found by label): the mux now selects D on SE=1.
+foreach p {D SI} {
+    set layer [og::at $p]
+    set at($p) [list $layer [box values]]
+    set port($p) [og::port_of $p]
+}
+foreach p {D SI} {
+    og::at $p
+    erase labels
+}
+foreach {p to} {D SI SI D} {
+    lassign $at($to) layer b
+    lassign $port($p) idx use class
+    box values {*}$b
+    magic::label $p c $layer
+    port make $idx
+    port class $class
+    port use $use
+}
+# the damage must have taken: each name now stands on the other's place with its own port
+foreach {p to} {D SI SI D} {
+    og::at $p
+    if {[box values] ne [lindex $at($to) 1] || [og::port_of $p] ne $port($p)} { error "$p not moved onto $to's place" }
+}
