@@ -2,15 +2,27 @@
 # netgen LVS of a Magic LVS netlist against the hand-written schematic. netgen exits 0
 # whatever it finds, so the verdict is read from its report: pass only on "Circuits
 # match uniquely" with no property errors and nothing that failed to match; and the
-# extraction must hold as many nfets and pfets as the schematic (before any merging).
+# extraction must hold as many nfets and pfets as the schematic (before any merging);
+# and both .subckt lines must list the same ports in the same order. netgen matches the
+# top-level pins by name, so a schematic whose .subckt line has two ports exchanged still
+# "matches uniquely", while every instance that connects by position (the CDL in a block,
+# a bench) would be wired wrong.
 # Usage: lvs.sh LAYOUT.spice SCHEMATIC.spice CELL REPORT
 set -u
 lay=$1 sch=$2 cell=$3 rep=$4
 setup=$PDK_ROOT/$PDK/libs.tech/netgen/sky130A_setup.tcl
 [ -f "$setup" ] || { echo "nokit: no netgen setup at $setup"; exit 3; }
+# the port list of CELL's .subckt line, "+" continuations joined
+ports() { sed -e ':a' -e 'N' -e '$!ba' -e 's/\n+/ /g' "$1" | awk -v c="$cell" 'tolower($1) == ".subckt" && $2 == c {$1 = $2 = ""; $0 = $0; $1 = $1; print; exit}'; }
+fail=0
+pl=$(ports "$lay") ps=$(ports "$sch")
+[ -n "$pl" ] || { echo "no .subckt line for $cell in $lay"; exit 2; }
+[ -n "$ps" ] || { echo "no .subckt line for $cell in $sch"; exit 2; }
+echo "ports layout    : $pl"
+echo "ports schematic : $ps"
+[ "$pl" = "$ps" ] || { echo "port order differs between the layout and the schematic"; fail=1; }
 netgen -batch lvs "$lay $cell" "$sch $cell" "$setup" "$rep" >"$rep.log" 2>&1
 [ -s "$rep" ] || { echo "no netgen report"; tail -5 "$rep.log"; exit 2; }
-fail=0
 grep -q "Final result: Circuits match uniquely" "$rep" || { echo "netgen: circuits do not match uniquely"; fail=1; }
 grep -q "Property errors were found" "$rep" && { echo "netgen: property errors"; fail=1; }
 grep -qi "failed to match" "$rep" && { echo "netgen: something failed to match"; fail=1; }
