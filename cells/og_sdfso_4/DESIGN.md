@@ -48,3 +48,17 @@ What was learned drawing the cell, so that the next floorplan starts from it.
 Bottom row: SE inverter, mux, TG master (ckb diagonal under m1), M2, clock inverters.
 Top row: slave, S2, SO and Q. Stages are joined by short met1 links; the width and the
 internal met1 length are rows of UNMET.md until the compact floorplan replaces v0.
+
+## v1 sizing (schematic only; no v1 layout yet)
+Sizes for v1 are in `sizing/candidate.spice` (42 devices; v0's 40 plus a second S2
+finger): C1 0.5/0.7, C2 0.65/0.9, mux D branch n 0.65 / p 1.0, SI branch p 0.64, T1, M2
+and T2 0.65/1.0, S2 two fingers of 0.65/1.0, Q fingers p 1.0, SO 0.42/0.42 (W in um,
+n/p). On one bench with the kit's sdfxtp_4 (same models, diffusion and v0's extracted
+wiring capacitance on both), they give CLK->Q 0.79-0.89 and D setup 0.77-0.89 of
+sdfxtp_4's at tt_025C_1v80 and ss_100C_1v60, both points; worst ratio 0.886 (setup D
+fall, 0.05 ns, tt). Made by `tclsh cells/og_sdfso_4/sizing/bench.tcl` at commit
+62ee6ba; the table, method and what the bench leaves out are in `sizing/README.md`.
+The margin is for wiring no more resistive than the kit's: v0's resistance alone added
+13-17 % to CLK->Q and 18-37 % to setup, which would use it all.
+The v1 floorplan study (width budget at 13 sites, forced crossings, why the first
+placements did not close) is `studies/og_sdfso_4_v1/NOTES.md`.
