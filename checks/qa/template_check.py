@@ -2,9 +2,10 @@
 
 Usage: $PYTHON_EXE template_check.py --gds CELL.gds --netlist CELL.lvs.spice --cell NAME
 Prints one PASS/FAIL line a rule with the measured value; exit 0 all pass, 1 a rule failed,
-2 unusable input. With --unmet UNMET.md, a width.max or met1.other miss whose row (as this
-script writes it: '| CELL width | ... | checks/qa/template_check.py |') is in the file prints as
-UNMET and does not fail; a row of this script and cell that the run does not produce fails
+2 unusable input. With --unmet UNMET.md, a width.max or met1.other miss, or a pin.NAME miss
+on the count of access points alone (at least one, fewer than pin_access_min), whose row (as this script writes it:
+'| CELL width | ... | checks/qa/template_check.py |') is in the file prints as UNMET and does
+not fail; a row of this script and cell that the run does not produce fails
 (unmet.rows). --write-unmet rewrites this script's rows of that cell in the file. Every other
 rule is a hard gate.
 
@@ -20,13 +21,14 @@ Rules (ids as printed):
   met1.other  no met1 outside the rails (the extra met1's count, area, length are printed)
   nwell       nwell is one box: nwell_y0..nwell_y1, overhanging the frame by nwell_overhang
   pin.NAME    every signal port of the schematic (ports minus rail and body nets) is labelled
-              on li1, alone on its net, and reachable on the hd li1 track grid (below)
+              on li1, alone on its net, and reachable on the hd li1 track grid (below) at
+              pin_access_min or more crossings (an access point each)
   device.type every device (X, M, D, Q element; plain R, C, L are taken as parasitics) is
               the template's nfet or pfet
   device.w    every device W >= fet_min_w
   tap         no tap layer in the cell
 
-Track-grid criterion of a pin: there is a crossing of an li1 X track and an li1 Y track
+Track-grid criterion of an access point: a crossing of an li1 X track and an li1 Y track
 (offset + k * pitch from the kit's tracks file, inside the frame) where a square of side
 mcon_size centred on the crossing lies inside the li1 of the pin's net and does not overlap
 met1. That is where a router can drop an mcon (li1 encloses mcon by 0 in sky130) from a
@@ -257,14 +259,19 @@ def main():
         lbl = [p for t, p, n in nets.all_texts if t == s and n.startswith("li1")]
         pins = db.Region([q for q in pinshapes.each() if any(q.inside(p) for p in lbl)])
         offli = pins - li1
-        ok = names == [s] and good and offli.is_empty()
-        rep.check("pin." + s, bool(ok),
+        amin = int(rules.r("pin_access_min"))
+        sound = names == [s] and offli.is_empty()
+        # a sound pin with at least one access point but fewer than pin_access_min is a figure
+        # UNMET.md may record; a pin with none is unroutable and always fails
+        rep.check("pin." + s, bool(sound and len(good) >= amin),
                   "%s: net labels %s; li1 %.4f um2; %d crossings take an mcon square (%s%s), "
                   "best clearance %s um; %d crossings inside; li1.pin shape at label %s"
                   % (s, ",".join(names), shape.area() / 1e6, len(good),
                      " ".join("(%s,%s)" % (fmt(x), fmt(y)) for x, y in good[:3]), " ..." if len(good) > 3 else "",
                      fmt(clear) if good else "-", inside, "none" if pins.is_empty() else ("on li1" if offli.is_empty() else
-                                                              "OFF li1 by %.4f um2" % (offli.area() / 1e6))))
+                                                              "OFF li1 by %.4f um2" % (offli.area() / 1e6))),
+                  row=("pin %s access points" % s, ">= %d on-grid (pin_access_min)" % amin, "%d" % len(good))
+                  if sound and good else None)
         if not good:
             b = shape.bbox()
             rep.info("%s li1 bbox (%s,%s;%s,%s); nearest crossing (%s,%s): %.0f%% of its square off the pin or on met1"

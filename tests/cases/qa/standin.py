@@ -2,8 +2,10 @@
 
 Six inverters (three a row, the top row mirrored about its centre) give the cell the six signal
 pins of og_sdfso_4 on li1; the frame, rails, li1 strips, well and marker follow template.rules.
-Its pin A-style shapes put their mcon-sized square exactly on a track crossing, flush on one
-side, so that the cases can move a pin one grid step off (fail) or on (pass).
+Each input pin's li1 covers two track crossings (pin_access_min), the first crossing's
+mcon-sized square flush with the pad's left edge and the second's 5 nm inside its right edge,
+so that the cases can move a pin one grid step to lose an access point (fail) or keep both
+(pass).
 Not a flip-flop: only its geometry matters.
 Usage: $PYTHON_EXE standin.py OUT.gds [SITES]
 """
@@ -71,8 +73,9 @@ def draw(sites):
         b("poly.drawing", 145, 1020, 765, 1360)      # gate pad
         b("npc.drawing", 75, 980, 505, 1400)
         b("licon1.drawing", 145, 1105, 315, 1275)
-        # input pin: li1 whose left edge is flush with the mcon square on the crossing (x0+230, 1.19)
-        b("li1.drawing", 145, 1020, 450, 1360)
+        # input pin: li1 over two crossings, (x0+230, 1.19) and (x0+690, 1.19), its left edge
+        # flush with the first one's mcon square and its right edge 5 nm past the second's
+        b("li1.drawing", 145, 1020, 780, 1360)
         # sources to the rails
         b("licon1.drawing", 375, 475, 545, 645)
         b("li1.drawing", 360, 0, 560, 730)
@@ -87,7 +90,7 @@ def draw(sites):
             b("li1.pin", 1065, 390, 1235, 2410)
             text("li1.label", name, x0 + 1150, fy(1400))
         else:
-            b("li1.pin", 145, 1020, 450, 1360)
+            b("li1.pin", 145, 1020, 780, 1360)
             text("li1.label", name, x0 + 300, fy(1190))
     return ly
 

@@ -6,6 +6,11 @@ One row a figure the library does not yet meet. CI prints this list; no release 
 | --- | --- | --- | --- |
 | og_sdfso_4 width | <= 13 sites (max_sites_sdfso_4) | 19 sites (8.740 um) | checks/qa/template_check.py |
 | og_sdfso_4 met1 outside the rails | none (met1 only in the rails) | 9 shapes, 4.6954 um2, length 24.310 um (longer sides) | checks/qa/template_check.py |
+| og_sdfso_4 pin CLK access points | >= 2 on-grid (pin_access_min) | 1 | checks/qa/template_check.py |
+| og_sdfso_4 pin D access points | >= 2 on-grid (pin_access_min) | 1 | checks/qa/template_check.py |
+| og_sdfso_4 pin SE access points | >= 2 on-grid (pin_access_min) | 1 | checks/qa/template_check.py |
+| og_sdfso_4 pin SI access points | >= 2 on-grid (pin_access_min) | 1 | checks/qa/template_check.py |
+| og_sdfso_4 pin SO access points | >= 2 on-grid (pin_access_min) | 1 | checks/qa/template_check.py |
 | og_sdfso_4 vs sdfxtp_4: area | <= 30.03 um2 (sdfxtp_4) | 47.55 um2 | reports/og_sdfso_4_vs_sdfxtp_4.md |
 | og_sdfso_4 vs sdfxtp_4: internal met1 length | <= 13.28 um (sdfxtp_4) | 33.54 um | reports/og_sdfso_4_vs_sdfxtp_4.md |
 | og_sdfso_4 vs sdfxtp_4: CLK->Q rise, tt_025C_1v80, 0.05 ns, 0.005 pF | <= 0.3383 ns (sdfxtp_4) | 0.4862 ns | reports/og_sdfso_4_vs_sdfxtp_4.md |

@@ -14,22 +14,27 @@ Run: `make qa` (reports in `build/qa/`), or the stage-1 tests `tests/1_physical/
 `21_qa_lef.sh`, `22_qa_xor.sh`, which also run the cases of `tests/cases/qa/*.cases` (a drawn
 stand-in and edited copies of it and of the built cell; each case must fail exactly its rules).
 
-UNMET.md: a v0 layout may miss two template figures, `width.max` and `met1.other` (internal
-met1, reported with its length), while UNMET.md records them. `template_check.py --unmet UNMET.md`
-prints such a miss as `UNMET` when the file holds its row exactly as the check writes it
+UNMET.md: a v0 layout may miss three kinds of template figure, `width.max`, `met1.other`
+(internal met1, reported with its length) and `pin.NAME` on the count of access points alone
+(at least one, fewer than `pin_access_min`), while UNMET.md records them.
+`template_check.py --unmet UNMET.md` prints such a miss as `UNMET` when the file holds its row
+exactly as the check writes it
 (`| og_sdfso_4 width | <= 13 sites (max_sites_sdfso_4) | 19 sites (8.740 um) | checks/qa/template_check.py |`),
 fails it when the measured value differs, and fails `unmet.rows` for a row the run no longer
-produces. `make qa-unmet` (`--write-unmet`) rewrites the check's rows. Every other rule is a
+produces. `make qa-unmet` (`--write-unmet`) rewrites the check's rows. A pin with no access
+point, or with a wrong label or net, fails whatever UNMET.md holds. Every other rule is a
 hard gate.
 
-Pin criterion (template `pin.NAME`): some crossing of an li1 X track and an li1 Y track (kit
-`tracks.info`) has an mcon-sized square, centred on it, inside the li1 of the pin's net and off
-met1. That is an on-grid access a router can use: sky130 li1 encloses mcon by 0, and the
+Pin criterion (template `pin.NAME`): at least `pin_access_min` (2, the specification's T3)
+access points, an access point being a crossing of an li1 X track and an li1 Y track (kit
+`tracks.info`) where an mcon-sized square, centred on it, lies inside the li1 of the pin's net
+and off met1. That is an on-grid access a router can use: sky130 li1 encloses mcon by 0, and the
 square off the rails keeps the access clear of VPWR/VGND. The pin's li1 is all li1 connected to
 its label (through li1, licon, poly, source/drain, mcon), the shape Magic writes as the LEF pin.
-For scale, of the 1740 li1 signal pins of the kit's single-height hd cells, 1555 meet this
-criterion and 1717 contain a bare crossing point (`inv_1` A and Y meet neither): it is stricter
-than the kit, on purpose, since the cell is drawn to the grid from the start.
+For scale, of the 1740 li1 signal pins of the kit's single-height hd cells, 1555 have at least
+one such access point and 1717 contain a bare crossing point (`inv_1` A and Y meet neither); how
+many have two was not counted. The criterion is stricter than the kit, on purpose, since the
+cell is drawn to the grid from the start.
 
 Limits: the XOR slides kit cells in x only (rows are fixed in y): at every site step, and at
 any grid step where a poly shape of the row is the kit cell's first poly shape moved; kit cells
