@@ -1,7 +1,8 @@
 #!/usr/bin/env bash
 # netgen LVS of Magic's LVS netlist against the hand-written schematic, with device
-# counts. Each case in tests/cases/lvs (contact removed, D and SI swapped, SO input
-# cut, and the unchanged twin) must give the verdict of its "# expect:" line.
+# counts. Each layout case in tests/cases/lvs (contact removed, D and SI swapped, SO input
+# cut, and the unchanged twin) must give the verdict of its "# expect:" line; the schematic
+# cases in tests/cases/lvs/schematic are run by 15_lvs_schematic.sh.
 set -u
 . "$OG_ROOT/tests/lib.sh"
 sch=$OG_ROOT/cells/$CELL/$CELL.spice

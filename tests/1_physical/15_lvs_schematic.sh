@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# LVS against damaged copies of the schematic (tests/cases/lvs_schematic), each made by
+# LVS against damaged copies of the schematic (tests/cases/lvs/schematic), each made by
 # checks/damage_spice.tcl: one nfet's W or L just past netgen's tolerance and just inside
 # it (read from the kit's netgen setup, not retyped), two ports exchanged in the .subckt
 # line and the same line wrapped, and the .subckt line removed. Each case must give the
@@ -21,7 +21,7 @@ tol() { awk -v p="$1" '
 tw=$(tol w) tl=$(tol l)
 [ -n "$tw" ] && [ -n "$tl" ] || { bad "no nfet tolerance in the netgen setup"; finish; exit; }
 ok "netgen tolerance for sky130_fd_pr__nfet_01v8: w $tw, l $tl"
-for c in "$OG_ROOT"/tests/cases/lvs_schematic/*.tcl; do
+for c in "$OG_ROOT"/tests/cases/lvs/schematic/*.tcl; do
     name=$(basename "$c" .tcl); want=$(expect "$c"); why=$(sed -n 's/^# reason: *//p' "$c" | head -1)
     d=$OG_RUN/$name.spice
     tclsh "$OG_ROOT/checks/damage_spice.tcl" "$c" "$sch" "$d" "$tw" "$tl" >"$OG_RUN/$name.damage.log" 2>&1 \
