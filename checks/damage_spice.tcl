@@ -1,4 +1,4 @@
-# Copy of a schematic with one change made by a case script (tests/cases/lvs_schematic),
+# Copy of a schematic with one change made by a case script (tests/cases/lvs/schematic),
 # for the LVS cases that damage the schematic rather than the layout. The case sees the
 # schematic as a list of logical lines (continuations joined) in ::lines and the finders
 # below, which pick what it changes by connectivity, never by a device name of one
