@@ -1,6 +1,6 @@
 """Met2 net area ratios AR_met2_A and AR_met2_B of a layout, per routed net.
 
-Definitions: /work/shared/reference/002_d539b4fbf611518a.txt (the kit's table of derived layers),
+Definitions: SKY130 design rules, Table C3 (Layers Definitions),
 rows 2-3 and 24-25, quoted:
   AR_met2_A  Net Area Ratio of met2 not connected to via and of via2 >=0.05
              [Equation: (AREA(via2))/(2 * AREA(met2NotConnVia) + PERIMETER(met2NotConnVia) * 0.35)]

@@ -49,7 +49,7 @@ foreach sec [lsort [glob -nocomplain $build/tests/1_physical/4\[0-4\]_*.sec]] {
 puts ""
 puts "## Met2 net area ratios (not a pass mark)"
 puts ""
-puts "Definitions: /work/shared/reference/002_d539b4fbf611518a.txt, rows AR_met2_A, AR_met2_B,"
+puts "Definitions: SKY130 design rules, Table C3 (Layers Definitions), rows AR_met2_A, AR_met2_B,"
 puts "met2GroundOrFloat, met2GroundOrFloatVia; ratio = AREA(via2) / (2*AREA(met2) + PERIMETER(met2)*0.35)."
 puts "How the table is read (connectivity at via2 etch, per-polygon classes, sums per routed net) is"
 puts "written at the top of block/signoff/ar_met2.py. \"Past\" a threshold means inside the derived"

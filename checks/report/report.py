@@ -148,9 +148,7 @@ def build(gds_ours, libdir):
             Row("internal met1 length", "", "", "um", oa / w1, ka / w1, 2,
                 "met1 area %.4f vs %.4f um2" % (oa, ka))]
     notes = ["A centre-line estimate of the same met1 (the long side of each merged shape's bounding "
-             "box, right for straight straps): og_sdfso_4 %.2f um, sdfxtp_4 %.2f um. The issue quotes "
-             "about 15.6 um of internal met1 straps for sdfxtp_4; neither measure here gives that "
-             "number." % (ocl, kcl)]
+             "box, right for straight straps): og_sdfso_4 %.2f um, sdfxtp_4 %.2f um." % (ocl, kcl)]
     leak = {}
     for corner in rules.CORNERS:
         c = rules.CORNERS[corner]

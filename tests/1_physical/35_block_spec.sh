@@ -1,7 +1,7 @@
 # Spec test: the clock, I/O constraints, derates, limits and corner-RC pairs that the
 # flow really loads, read back from the tools (block/spec.tcl: write_sdc of the tool
 # and get_property; wire capacitance per corner matched with fresh extractions by
-# each rules deck), equal the issue's table tests/cases/block/spec_expected.txt.
+# each rules deck), equal the specification's block table (S) as tests/cases/block/spec_expected.txt holds it.
 # Damaged cases must fail, each on its own row: period 10.5, late derate 1.06, max
 # fanout 17, input delay on din only (not en, se, si), the corners' SPEF swapped.
 source "$OG_ROOT/block/testlib.sh"

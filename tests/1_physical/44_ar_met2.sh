@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# ar_met2.py (AR_met2_A, AR_met2_B; reported, not a pass mark) against values computed by hand on
+# ar_met2.py (AR_met2_A, AR_met2_B; reported, not a pass mark) against values worked out from the shapes of
 # small nets (tests/cases/signoff/ar_met2_units.txt): each net's class and both ratios to 1e-6,
 # and the summary (nets with a ratio, worst value, count past 0.05 / 0.032).
 # Then the block's figures must exist (they are reported in block/signoff/report.md).

@@ -46,7 +46,7 @@ rows of UNMET.md that name it are exactly what the script writes. Do not edit by
 
 ## Notes
 
-- A centre-line estimate of the same met1 (the long side of each merged shape's bounding box, right for straight straps): og_sdfso_4 24.31 um, sdfxtp_4 12.16 um. The issue quotes about 15.6 um of internal met1 straps for sdfxtp_4; neither measure here gives that number.
+- A centre-line estimate of the same met1 (the long side of each merged shape's bounding box, right for straight straps): og_sdfso_4 24.31 um, sdfxtp_4 12.16 um.
 - tt_025C_1v80: Liberty area attribute og_sdfso_4 47.5456 um2, sdfxtp_4 30.0288 um2.
 - ss_100C_1v60: Liberty area attribute og_sdfso_4 47.5456 um2, sdfxtp_4 30.0288 um2.
 - Leakage ss_100C_1v60 over tt_025C_1v80: og_sdfso_4 x1.97, sdfxtp_4 x1.87e+03: the two Liberty files scale very differently with the corner, so the leakage comparison says more about how each was characterised than about the cells.

@@ -20,7 +20,7 @@ Gates (tests/1_physical/40, 42): DRC items = 0, LVS unique match. AR_met2 is rep
 
 ## Met2 net area ratios (not a pass mark)
 
-Definitions: /work/shared/reference/002_d539b4fbf611518a.txt, rows AR_met2_A, AR_met2_B,
+Definitions: SKY130 design rules, Table C3 (Layers Definitions), rows AR_met2_A, AR_met2_B,
 met2GroundOrFloat, met2GroundOrFloatVia; ratio = AREA(via2) / (2*AREA(met2) + PERIMETER(met2)*0.35).
 How the table is read (connectivity at via2 etch, per-polygon classes, sums per routed net) is
 written at the top of block/signoff/ar_met2.py. "Past" a threshold means inside the derived

@@ -12,7 +12,7 @@ the R+C extraction at the index points of the committed `lib/ogle__<corner>.lib`
 Development before the extraction and the Liberty exist:
 
     make crosscheck XC_NETLIST=cells/og_sdfso_4/og_sdfso_4.spice XC_STANDIN=1
-    OG_XC_STANDIN=1 OG_ROOT=$PWD OG_BUILD=$PWD/build OG_RUN=/tmp/x bash tests/2_timing/32_crosscheck_cases.sh
+    OG_XC_STANDIN=1 OG_ROOT=$PWD OG_BUILD=$PWD/build OG_RUN=$SCRATCH bash tests/2_timing/32_crosscheck_cases.sh
 
 (this writes the same build/crosscheck/<corner>/measured.json as the real run: rebuild after).
 
@@ -80,7 +80,7 @@ the pulse width may be a min_pulse_width table or the pin attributes min_pulse_w
 
 | kind | allowed difference | why |
 | --- | --- | --- |
-| delay, transition, setup, hold, pulse width | 5% or 2 ps, the larger | as the brief asks; catches a factor 2, swapped rise/fall where they differ by more (Q at large loads: 1.7 against 1.2 ns), and min for max (hold of the other D edge: -0.20 against -0.32 ns at tt) |
+| delay, transition, setup, hold, pulse width | 5% or 2 ps, the larger | the specification's G7; catches a factor 2, swapped rise/fall where they differ by more (Q at large loads: 1.7 against 1.2 ns), and min for max (hold of the other D edge: -0.20 against -0.32 ns at tt) |
 | capacitance | 10% or 0.05 fF | full-swing charge is independent of slew (0.01-0.5 ns: < 0.1%), rise and fall differ < 1%; a 20-80% window method would differ by 9% at 0.1 ns. States differ by 23% (D not selected: 1.33 against 1.73 fF on the R+C netlist), D and SE by 2.4x: both caught |
 | internal energy | 10% or 0.5 fJ (+ C V^2/2 for one edge alone) | two benches with one convention agree to ~1% on the schematic (step 0.25x-40x changed energies < 1.5%); on the R+C netlist the committed tt Liberty is within 7% at worst; CLK rise and fall differ by 15-50%, so a factor 2 is caught, and a swap where they differ by more than the tolerance |
 | leakage | 10% or 0.1 pW | the DC value is converged to 0.3% (above); states differ by 2x (Q=0 against Q=1) |
