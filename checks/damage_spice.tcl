@@ -54,6 +54,19 @@ proc lone_fet {model} {
     error "every $model has a parallel twin"
 }
 
+# First MOSFET of MODEL that has a parallel twin (another device of the same model, gate,
+# bulk and source/drain pair): one finger of a group.
+proc finger_fet {model} {
+    set key {}
+    foreach i [fets] {
+        lassign [lindex $::lines $i] - d g s b m
+        if {$m ne $model} continue
+        dict lappend key [list $m $g $b [lsort [list $d $s]]] $i
+    }
+    dict for {k is} $key { if {[llength $is] > 1} { return [lindex $is 0] } }
+    error "no $model has a parallel twin"
+}
+
 # Scale property P (w or l) of the device on line I by FACTOR.
 proc scale {i p factor} {
     set l [lindex $::lines $i]

@@ -1,5 +1,6 @@
 #!/usr/bin/env bash
-# netgen LVS of a Magic LVS netlist against the hand-written schematic. netgen exits 0
+# netgen LVS of a Magic LVS netlist against the hand-written schematic, each MOSFET finger
+# compared as drawn (checks/netgen_setup.tcl). netgen exits 0
 # whatever it finds, so the verdict is read from its report: pass only on "Circuits
 # match uniquely" with no property errors and nothing that failed to match; and the
 # extraction must hold as many nfets and pfets as the schematic (before any merging);
@@ -10,8 +11,10 @@
 # Usage: lvs.sh LAYOUT.spice SCHEMATIC.spice CELL REPORT
 set -u
 lay=$1 sch=$2 cell=$3 rep=$4
-setup=$PDK_ROOT/$PDK/libs.tech/netgen/sky130A_setup.tcl
-[ -f "$setup" ] || { echo "nokit: no netgen setup at $setup"; exit 3; }
+kitsetup=$PDK_ROOT/$PDK/libs.tech/netgen/sky130A_setup.tcl
+[ -f "$kitsetup" ] || { echo "nokit: no netgen setup at $kitsetup"; exit 3; }
+# the kit's setup with MOSFET parallel merging off (fingers compared as drawn)
+setup=$(dirname "$0")/netgen_setup.tcl
 # the port list of CELL's .subckt line, "+" continuations joined
 ports() { sed -e ':a' -e 'N' -e '$!ba' -e 's/\n+/ /g' "$1" | awk -v c="$cell" 'tolower($1) == ".subckt" && $2 == c {$1 = $2 = ""; $0 = $0; $1 = $1; print; exit}'; }
 fail=0

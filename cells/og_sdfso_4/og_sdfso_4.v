@@ -18,20 +18,21 @@
 `default_nettype none
 
 `celldefine
+// Ports in the order of the schematic's .subckt line, which every view keeps
+// (checks/pin_order.sh).
 module og_sdfso_4 (
-    Q,
-    SO,
     CLK,
     D,
     SE,
-    SI
+    SI,
 `ifdef USE_POWER_PINS
-    ,
-    VPWR,
     VGND,
+    VNB,
     VPB,
-    VNB
+    VPWR,
 `endif
+    Q,
+    SO
 );
     output Q;
     output SO;

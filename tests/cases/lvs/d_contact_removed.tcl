@@ -1,4 +1,5 @@
 # expect: fail
+# reason: circuits do not match uniquely
 # Planted bug (F2): D's poly contacts removed, so the D pin no longer reaches its gates.
 # The contacts are the polycont shapes on the net of the D label, whatever the layout.
 set net [og::net D]

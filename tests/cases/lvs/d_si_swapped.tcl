@@ -1,4 +1,5 @@
 # expect: fail
+# reason: circuits do not match uniquely
 # Planted bug (F3): the D and SI pins exchanged, each label with its own port number moved
 # onto the other's place (found by label): the mux now selects D on SE=1.
 foreach p {D SI} {

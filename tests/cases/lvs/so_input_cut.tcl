@@ -1,4 +1,5 @@
 # expect: fail
+# reason: circuits do not match uniquely
 # Planted bug (F4): the SO buffer's input cut. Its transistors are those with a diffusion
 # on the net of the SO label; the poly of each of their gates is cut where it leaves the
 # channel, on both sides, so the SO inverter's input floats, whatever the layout.

@@ -1,2 +1,3 @@
 # expect: pass
+# reason:
 # The cell as committed: the passing twin of the damaged copies below.

@@ -1,0 +1,5 @@
+# expect: pass
+# reason:
+# Twin of finger_w_up_past: the same finger wider by 0.9 times netgen's tolerance, which
+# netgen must accept.
+scale [finger_fet sky130_fd_pr__nfet_01v8] w [expr {1 + 0.9 * $tol(w)}]
