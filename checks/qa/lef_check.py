@@ -18,8 +18,9 @@ Rules (ids as printed), all on the committed LEF:
   pin.NAME       every PORT shape on li1 or met1 lies inside the GDS shapes of that layer on
                  the net labelled NAME on li1 or met1 (connectivity as in template_check); one
                  on nwell inside the GDS nwell; one on pwell (not drawn in the GDS: the
-                 substrate) within the frame's x range and off nwell; other layers are listed
-                 as not checked; a pin needs a checked shape; signal pins need one on pin_layer
+                 substrate) within the frame's x range and off nwell; a shape on any other
+                 layer fails (listed as not checkable); a pin needs a checked shape; signal
+                 pins need one on pin_layer
   railpinN       rail N of 'rails' is covered by met1 shapes of its net's PIN
   obs            an OBS with at least one shape
 """
@@ -152,11 +153,12 @@ def main():
                               fmt(b.bottom), fmt(b.right), fmt(b.top), "" if not own.is_empty() else
                               ", no %s shape labelled %s in the GDS" % (lay, name)))
         need = name in signals
-        ok = nsh > 0 and not bad and (not need or pin_layer in seen)
+        # a shape on a layer this check cannot compare is a failure, not a pass by omission
+        ok = nsh > 0 and not bad and not skipped and (not need or pin_layer in seen)
         rep.check("pin." + name, ok, "%d shapes on %s inside the GDS net%s%s%s"
                   % (nsh - len(bad), ",".join(sorted(seen)) or "-", "; " + "; ".join(bad[:3]) if bad else "",
                      "; signal pin without %s shape" % pin_layer if need and pin_layer not in seen else "",
-                     "; not checked: %s" % ",".join(sorted(skipped)) if skipped else ""))
+                     "; on layers not checkable: %s" % ",".join(sorted(skipped)) if skipped else ""))
     # each rail of the template is a port of its net, so the router and pdngen see it as such
     rw = um(rules.r("rail_width"))
     rails = rules.r("rails")

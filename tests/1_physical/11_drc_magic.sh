@@ -18,6 +18,7 @@ for c in "$OG_ROOT"/tests/cases/drc/*.tcl; do
     case "$want" in
         0)  [ "$n" = 0 ] && ok "$name: 0" || bad "$name: '$n', expected 0" ;;
         ">0") [ -n "$n" ] && [ "$n" -gt 0 ] && ok "$name: $n" || bad "$name: '$n', expected >0" ;;
+        *)  bad "$name: no usable '# expect:' line ('$want'): a case without an expectation fails" ;;
     esac
 done
 finish

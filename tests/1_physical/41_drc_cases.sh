@@ -7,7 +7,11 @@ src=$OG_ROOT/block/signoff
 fail=0 npass=0 nfail=0
 for c in "$OG_ROOT"/tests/cases/signoff/drc_*.txt; do
     n=$(basename "$c" .txt)
-    grep -q '^box' "$c" || continue
+    # the block case (an edit of the routed block, no boxes) is run by 40_block_drc.sh; any
+    # other case without a box, or without an expect line, fails rather than being skipped
+    [ "$n" = drc_block_m2_narrow ] && continue
+    grep -q '^box' "$c" || { echo "$n: FAIL: no box line"; fail=1; continue; }
+    grep -q '^expect \(pass\|fail [A-Za-z0-9._]\+\)$' "$c" || { echo "$n: FAIL: no usable expect line"; fail=1; continue; }
     read -r _ want rule < <(grep '^expect' "$c")
     "$PYTHON_EXE" "$src/case_gds.py" "$c" "$n.gds"
     "$src/drc.sh" "$n.gds" "$n.lyrdb" 1 > "$n.txt"

@@ -194,6 +194,17 @@ def lef(path, cell, op, a):
             site = re.sub(r"^(\s*)%s\b[^;\n]*;" % a[1], lambda r: r.group(1) + " ".join(a[1:]) + " ;",
                           sm.group(0), count=1, flags=re.M)
             text = text.replace(sm.group(0), site)
+    elif op == "addrect":
+        # one more shape on layer a[1] in the first PORT of PIN a[0]
+        pm = re.search(r"^\s*PIN %s\b.*?^\s*END %s\b" % (a[0], a[0]), mac, re.S | re.M)
+        if not pm:
+            sys.exit("no PIN %s" % a[0])
+        pin = pm.group(0)
+        pin2 = re.sub(r"^(\s*)PORT\s*$", lambda r: "%sPORT\n%s  LAYER %s ;\n%s    RECT %s ;"
+                      % (r.group(1), r.group(1), a[1], r.group(1), " ".join(a[2:6])), pin, count=1, flags=re.M)
+        if pin2 == pin:
+            sys.exit("no PORT in PIN %s" % a[0])
+        mac = mac.replace(pin, pin2)
     elif op == "noobs":
         mac = re.sub(r"^\s*OBS\b.*?^\s*END\s*$\n?", "", mac, count=1, flags=re.S | re.M)
     elif op == "sub":
