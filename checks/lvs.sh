@@ -18,6 +18,12 @@ setup=$(dirname "$0")/netgen_setup.tcl
 # the port list of CELL's .subckt line, "+" continuations joined
 ports() { sed -e ':a' -e 'N' -e '$!ba' -e 's/\n+/ /g' "$1" | awk -v c="$cell" 'tolower($1) == ".subckt" && $2 == c {$1 = $2 = ""; $0 = $0; $1 = $1; print; exit}'; }
 fail=0
+# a netlist cut short (no .ends after the cell's .subckt) is unusable, not a mismatch
+for f in "$lay" "$sch"; do
+    [ -s "$f" ] || { echo "missing or empty netlist: $f"; exit 2; }
+    awk -v c="$cell" 'tolower($1) == ".subckt" && $2 == c {s = 1} s && tolower($1) == ".ends" {e = 1} END {exit !e}' "$f" \
+        || { echo "netlist cut: no .ends after .subckt $cell in $f"; exit 2; }
+done
 pl=$(ports "$lay") ps=$(ports "$sch")
 [ -n "$pl" ] || { echo "no .subckt line for $cell in $lay"; exit 2; }
 [ -n "$ps" ] || { echo "no .subckt line for $cell in $sch"; exit 2; }

@@ -80,6 +80,9 @@ def main():
         if not os.path.isfile(p):
             qalib.die("no LEF file %s" % p)
         texts[k] = open(p).read()
+        # an empty or cut LEF is unusable input, not a LEF that fails some rules
+        if not re.search(r"^\s*END\s+LIBRARY\b", texts[k], re.M):
+            qalib.die("LEF %s is empty or cut: no END LIBRARY" % p)
     compare(rep, "lef.equal", a.lef, texts["lef"], a.built, texts["built"])
 
     lib = qalib.parse_lef(a.lef)

@@ -113,7 +113,10 @@ def load_cell(path, cell):
     if not os.path.isfile(path):
         die("no GDS file %s" % path)
     ly = db.Layout()
-    ly.read(path)
+    try:
+        ly.read(path)
+    except RuntimeError as e:             # empty, cut or not a layout: unusable, never a verdict
+        die("unreadable GDS %s: %s" % (path, str(e).split(" in Layout.read")[0]))
     if not ly.has_cell(cell):
         die("%s has no cell %s" % (path, cell))
     if abs(ly.dbu - 0.001) > 1e-9:

@@ -65,8 +65,10 @@ def rail_section(met1, W, yc):
     return (max(bots) if bots else None, min(tops) if tops else None, covered)
 
 
-def read_netlist(path):
-    """Devices of a SPICE netlist: [(name, model, {param: value})], values in um (W, L)."""
+def read_netlist(path, cell):
+    """Devices of a SPICE netlist: [(name, model, {param: value})], values in um (W, L).
+    The netlist must hold the .subckt of 'cell' and its .ends: an empty or cut file is
+    unusable input, not a netlist without devices."""
     try:
         with open(path) as f:
             raw = f.read().splitlines()
@@ -78,6 +80,12 @@ def read_netlist(path):
             lines[-1] += " " + ln[1:]
         else:
             lines.append(ln)
+    heads = [i for i, ln in enumerate(lines) if ln.split()[:2] and ln.split()[0].lower() == ".subckt"
+             and ln.split()[1:2] == [cell]]
+    if not heads:
+        qalib.die("netlist %s has no .subckt %s" % (path, cell))
+    if not any(ln.split()[:1] and ln.split()[0].lower() == ".ends" for ln in lines[heads[0]:]):
+        qalib.die("netlist %s is cut: no .ends after .subckt %s" % (path, cell))
     scale, subckts, elems = None, set(), []
     for ln in lines:
         w = ln.split()
@@ -279,7 +287,7 @@ def main():
                         100.0 * near[0] / (2 * h) ** 2) if near else "%s: no crossing in the frame" % s)
 
     # --- devices -------------------------------------------------------------------------
-    devs, parasitics = read_netlist(a.netlist)
+    devs, parasitics = read_netlist(a.netlist, a.cell)
     fets = {rules.r("nfet"), rules.r("pfet")}
     other = [d for d in devs if d[1] not in fets]
     counts = {}

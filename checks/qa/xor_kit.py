@@ -64,7 +64,10 @@ def main():
         index[t] = d
 
     kly = db.Layout()
-    kly.read(kgds)
+    try:
+        kly.read(kgds)
+    except RuntimeError as e:
+        qalib.die("unreadable kit GDS %s: %s" % (kgds, str(e).split(" in Layout.read")[0]))
     kcells = sorted(kly.top_cells(), key=lambda c: c.name)
     aid = kly.find_layer(*rules.r("stdcell_layer"))
     kl = {n: kly.find_layer(*qalib.layer(n)) for n in LAYERS}
