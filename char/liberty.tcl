@@ -45,8 +45,11 @@ proc lib::group_end {text start} {
         switch -- [string index $text $i] {
             "\{" { incr depth }
             "\}" { if {[incr depth -1] == 0} { return $i } }
-            "\"" { set i [string first "\"" $text [expr {$i + 1}]] }
-            "/"  { set i [expr {[string first "*/" $text $i] + 1}] }
+            "\"" { set i [string first "\"" $text [expr {$i + 1}]]
+                    if {$i < 0} { error "liberty: unterminated string (file cut?)" } }
+            "/"  { set e [string first "*/" $text $i]
+                    if {$e < 0} { error "liberty: unterminated comment (file cut?)" }
+                    set i [expr {$e + 1}] }
         }
     }
     error "liberty: unbalanced braces"
@@ -73,7 +76,9 @@ proc lib::parse {text} {
     return [lindex $top 0]
 }
 
-proc lib::parse_items {toks iv} {
+# A cut file must stop the parse with an error: every loop below is bounded by the token
+# count, and a group or argument list still open at the end is an error.
+proc lib::parse_items {toks iv {nested 0}} {
     upvar $iv i
     set items {}
     set n [llength $toks]
@@ -94,14 +99,15 @@ proc lib::parse_items {toks iv} {
         } elseif {$k eq "p" && $v eq "("} {
             incr i
             set args {}
-            while {[lindex $toks $i 1] ne ")" || [lindex $toks $i 0] ne "p"} {
+            while {$i < $n && ([lindex $toks $i 1] ne ")" || [lindex $toks $i 0] ne "p")} {
                 if {[lindex $toks $i 0] ne "p"} { lappend args [lindex $toks $i 1] }
                 incr i
             }
+            if {$i >= $n} { error "liberty: '$name (' not closed (file cut?)" }
             incr i
             if {[lindex $toks $i 0] eq "p" && [lindex $toks $i 1] eq "\{"} {
                 incr i
-                lappend items [list group $name $args [lib::parse_items $toks i]]
+                lappend items [list group $name $args [lib::parse_items $toks i 1]]
             } else {
                 lappend items [list cattr $name $args]
             }
@@ -109,6 +115,7 @@ proc lib::parse_items {toks iv} {
             error "liberty: unexpected token after '$name': $v"
         }
     }
+    if {$nested} { error "liberty: file ends inside a group (unbalanced braces; file cut?)" }
     return $items
 }
 

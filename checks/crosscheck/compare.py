@@ -3,7 +3,8 @@
 
 usage: compare.py MEASURED.json LIBERTY [--quiet]
 Prints one line a figure (PASS/FAIL, name, Liberty, measured, difference, allowed) and exits 1
-when any figure is outside its tolerance or cannot be found at its index point.
+when any figure is outside its tolerance or cannot be found at its index point, 2 when an
+input is missing, empty or cut, or the simulation holds no checks.
 """
 import json
 import os
@@ -41,9 +42,17 @@ def compare(measured, libpath):
 
 
 def main():
-    with open(sys.argv[1]) as f:
-        measured = json.load(f)
-    rows, bad = compare(measured, sys.argv[2])
+    # a missing, empty or cut input, or a simulation with no checks, is unusable (exit 2):
+    # comparing nothing must never read as "0 outside tolerance"
+    try:
+        with open(sys.argv[1]) as f:
+            measured = json.load(f)
+        if not measured.get("checks"):
+            raise ValueError("no checks in %s" % sys.argv[1])
+        rows, bad = compare(measured, sys.argv[2])
+    except (OSError, ValueError, KeyError) as e:
+        print("compare.py: unusable input (%s, %s): %s" % (sys.argv[1], sys.argv[2], str(e).strip("\"'")))
+        sys.exit(2)
     quiet = "--quiet" in sys.argv
     for r in rows:
         if not quiet or r.startswith("FAIL"):

@@ -87,7 +87,7 @@ def _tokens(text):
     return _TOKEN.findall(text)
 
 
-def _parse_items(tok, i):
+def _parse_items(tok, i, nested=False):
     items = []
     while i < len(tok):
         t = tok[i]
@@ -113,7 +113,7 @@ def _parse_items(tok, i):
                 args.append(" ".join(cur))
             j += 1
             if j < len(tok) and tok[j] == "{":
-                sub, j = _parse_items(tok, j + 1)
+                sub, j = _parse_items(tok, j + 1, True)
                 items.append(Group(name, args, sub))
             else:
                 items.append(Complex(name, args))
@@ -122,11 +122,16 @@ def _parse_items(tok, i):
             i = j
         else:
             raise ValueError("Liberty syntax near token %d: %r %r" % (i, name, tok[i:i + 5]))
+    if nested:
+        raise ValueError("Liberty ends inside a group (unbalanced braces; file cut?)")
     return items, i
 
 
 def parse(text):
-    items, _ = _parse_items(_tokens(text), 0)
+    try:
+        items, _ = _parse_items(_tokens(text), 0)
+    except IndexError:                         # the tokens ran out inside a statement
+        raise ValueError("Liberty ends inside a statement (file cut?)")
     groups = [g for g in items if isinstance(g, Group)]
     if len(groups) != 1:
         raise ValueError("expected one top group, found %d" % len(groups))
@@ -154,6 +159,8 @@ def read_cell(path, cell):
         raise KeyError("no cell %s in %s" % (cell, path))
     depth, j = 0, m.end() - 1
     while True:
+        if j >= len(text):
+            raise ValueError("cell %s in %s is not closed (unbalanced braces; file cut?)" % (cell, path))
         c = text[j]
         if c == "{":
             depth += 1

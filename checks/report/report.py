@@ -236,7 +236,11 @@ def main():
     libdir = opt("--libdir", os.path.join(ROOT, "lib"))
     rep_path = opt("--report", os.path.join(ROOT, REPORT))
     unmet_path = opt("--unmet", os.path.join(ROOT, "UNMET.md"))
-    rows, notes, w1 = build(gds, libdir)
+    try:
+        rows, notes, w1 = build(gds, libdir)
+    except (OSError, KeyError, ValueError, RuntimeError) as e:   # unusable input, never a verdict
+        print("report.py: unusable input: %s" % (str(e).strip("\"'")))
+        sys.exit(2)
     text, worse = render(rows, notes, w1)
     with open(unmet_path) as f:
         old_unmet = f.read()

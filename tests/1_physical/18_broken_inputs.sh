@@ -19,7 +19,7 @@ broken() {  # broken SRC TAG EXT
 expect_broken() {
     local label=$1 pat=$2; shift 2
     out=$("$@" 2>&1); rc=$?
-    if [ $rc -ne 0 ] && grep -qE "$pat" <<<"$out"; then ok "$label: exit $rc, '$(grep -m1 -oE "$pat" <<<"$out")'"
+    if [ $rc -ne 0 ] && grep -qE "$pat" <<<"$out"; then ok "$label: exit $rc, '$(grep -m1 -oE "$pat" <<<"$out" | head -1)'"
     else bad "$label: exit $rc, no /$pat/ in: $(tail -3 <<<"$out" | tr '\n' ';' | cut -c1-300)"; fi
 }
 kinds="missing empty cut"
