@@ -30,3 +30,35 @@ One row a figure the library does not yet meet. CI prints this list; no release 
 | og_sdfso_4 vs sdfxtp_4: D setup fall, ss_100C_1v60, 0.05 ns | <= 0.4550 ns (sdfxtp_4) | 0.7752 ns | reports/og_sdfso_4_vs_sdfxtp_4.md |
 | og_sdfso_4 vs sdfxtp_4: D setup rise, ss_100C_1v60, 0.2 ns | <= 0.2805 ns (sdfxtp_4) | 0.4959 ns | reports/og_sdfso_4_vs_sdfxtp_4.md |
 | og_sdfso_4 vs sdfxtp_4: D setup fall, ss_100C_1v60, 0.2 ns | <= 0.4713 ns (sdfxtp_4) | 0.8107 ns | reports/og_sdfso_4_vs_sdfxtp_4.md |
+
+## Not yet built
+
+One row an id of the specification that is not built and passing yet.
+
+| id | target | state | where it comes from |
+| --- | --- | --- | --- |
+| C2 og_sdfso_8 | built, every view (V), Liberty content (L), gate (G) and fault (F) passing | not built | specification, C |
+| C3 og_sedfso_4 | built, every view (V), Liberty content (L), gate (G) and fault (F) passing | not built | specification, C |
+| C4 og_sedfso_8 | built, every view (V), Liberty content (L), gate (G) and fault (F) passing | not built | specification, C |
+| C5 og_sdfrso_4 | built, every view (V), Liberty content (L), gate (G) and fault (F) passing | not built | specification, C |
+| C6 og_sdfrso_8 | built, every view (V), Liberty content (L), gate (G) and fault (F) passing | not built | specification, C |
+| C7 og_sdfsso_4 | built, every view (V), Liberty content (L), gate (G) and fault (F) passing | not built | specification, C |
+| C8 og_sdfbso_4 | built, every view (V), Liberty content (L), gate (G) and fault (F) passing | not built | specification, C |
+| C9 og_sdfsrso_4 | built, every view (V), Liberty content (L), gate (G) and fault (F) passing | not built | specification, C |
+| C10 og_sdfqnso_8 | built, every view (V), Liberty content (L), gate (G) and fault (F) passing | not built | specification, C |
+| C11 og_sedfrso_4 | built, every view (V), Liberty content (L), gate (G) and fault (F) passing | not built | specification, C |
+| C12 og_sdf2so_4 | built, every view (V), Liberty content (L), gate (G) and fault (F) passing | not built | specification, C |
+| C13 og_sedf2so_4 | built, every view (V), Liberty content (L), gate (G) and fault (F) passing | not built | specification, C |
+| C14 og_sdfso_16 | built, every view (V), Liberty content (L), gate (G) and fault (F) passing | not built | specification, C |
+| K3 ff_n40C_1v95 | Liberty, co-simulation and block STA at this corner, hold for every cell | not built (only K1 and K2 are characterised and timed) | specification, K |
+| L6 og_sdfso_4 internal power of every pin | internal_power on every input (D, SE, SI) as on CLK, Q and SO | none on D, SE, SI | specification, L |
+| V7 og_sdfso_4 datasheet | one page with a picture of the layout and the key tables | tables only, no picture of the layout | specification, V |
+| Q1 gate, nfet, pfet counts | Magic Tcl on the kit's derived layers (Table C3), counts equal the schematic's, with cases | not built | specification, Q |
+| Q2 source_diffusion / drain_diffusion | Magic Tcl, by abutment to a tap of the same well, with cases | not built | specification, Q |
+| Q3 isolated_tap | Magic Tcl, with cases | not built | specification, Q |
+| Q4 poly_licon1 | Magic Tcl, with cases | not built | specification, Q |
+| Q5 routing_terminal | Magic Tcl: pin shrunk by half the minimum width, non-empty, two on-grid access points, with cases | not built (the template check's pin rule measures access points on li1, not this derived layer) | specification, Q |
+| Q6 floating_met | Magic Tcl, with cases | not built | specification, Q |
+| B2 trio block | og_sdfso_4, og_sedfso_4, og_sdfrso_4 routed with hd cells, every block check, beside the same block on kit flops | not built | specification, B |
+| B3 library block | all 14 cells routed, every block check, beside the same block on kit flops | not built | specification, B |
+| R like-for-like og_sdfso_4 vs sdfxtp_4 | the kit twin's own Magic R+C extraction characterised by the project's characteriser, same criteria | not built (the report compares with the kit's Liberty and LEF only) | specification, R |
