@@ -21,6 +21,7 @@ fail=0
 # a netlist cut short (no .ends after the cell's .subckt) is unusable, not a mismatch
 for f in "$lay" "$sch"; do
     [ -s "$f" ] || { echo "missing or empty netlist: $f"; exit 2; }
+    [ -n "$(ports "$f")" ] || { echo "no .subckt line for $cell in $f"; exit 2; }
     awk -v c="$cell" 'tolower($1) == ".subckt" && $2 == c {s = 1} s && tolower($1) == ".ends" {e = 1} END {exit !e}' "$f" \
         || { echo "netlist cut: no .ends after .subckt $cell in $f"; exit 2; }
 done
