@@ -2,29 +2,39 @@
 # placed and routed by OpenROAD, extracted per corner, timed by OpenSTA.
 #   make block                   everything below into build/block/
 #   make block OGLE_LEF=... OGLE_LIBDIR=...   other OGLE views
-# OGLE views: the committed lef/ogle.lef and lib/ogle__<corner>.lib when they exist,
-# otherwise stand-ins written by block/standin.tcl into build/standin/block/.
+# OGLE views: the committed lef/ogle.lef and lib/ogle__<corner>.lib. One that is missing,
+# empty or does not parse stops the build with its name (views_check.tcl): a block built
+# from anything else would pass its gates without saying so. The stand-ins of
+# block/standin.tcl (make block-standin) are used only when given as OGLE_LEF/OGLE_LIBDIR.
 BLOCK_OUT    := $(BUILD)/block
 BLOCK_STANDIN := $(BUILD)/standin/block
 BLOCK_CHAINS := 4
 BLOCK_LEN    := 16
-OGLE_LEF     ?= $(if $(wildcard lef/ogle.lef),$(ROOT)/lef/ogle.lef,$(BLOCK_STANDIN)/ogle.lef)
-OGLE_LIBDIR  ?= $(if $(strip $(foreach c,$(CORNERS),$(if $(wildcard lib/ogle__$(c).lib),,x))),$(BLOCK_STANDIN),$(ROOT)/lib)
+OGLE_LEF     ?= $(ROOT)/lef/ogle.lef
+OGLE_LIBDIR  ?= $(ROOT)/lib
 BLOCK_LIBS   := $(foreach c,$(CORNERS),$(OGLE_LIBDIR)/ogle__$(c).lib)
 BLOCK_ENV    := OG_LEF=$(OGLE_LEF) OG_LIBDIR=$(OGLE_LIBDIR) OG_OUT=$(BLOCK_OUT) OG_TOP=og_block
 BLOCK_SRC    := block/setup.tcl block/og_block.sdc common/rules.tcl template.rules corners.rules
 
-.PHONY: block block-force-views
+.PHONY: block block-force-views block-standin
 stage1: block
 block: $(BLOCK_OUT)/sta/summary.txt
 
-$(BLOCK_STANDIN)/ogle.lef $(foreach c,$(CORNERS),$(BLOCK_STANDIN)/ogle__$(c).lib) &: block/standin.tcl common/rules.tcl template.rules corners.rules
+block-standin:
 	tclsh block/standin.tcl $(BLOCK_STANDIN)
 
-# records which OGLE views the block is built from; rewritten only when that changes,
-# so switching from stand-ins to the committed views rebuilds the block
+# a committed view that is missing is an error here, not a reason to build from another
+$(ROOT)/lef/ogle.lef:
+	@echo "OGLE view $@ is missing (the committed LEF of og_sdfso_4)" >&2; exit 1
+$(ROOT)/lib/ogle__%.lib:
+	@echo "OGLE view $@ is missing (the committed Liberty of corner $*)" >&2; exit 1
+
+# records which OGLE views the block is built from, after reading them; rewritten only
+# when that changes, so switching to other views rebuilds the block
 $(BLOCK_OUT)/views.txt: block-force-views
 	@mkdir -p $(@D)
+	@OG_LEF=$(OGLE_LEF) OG_LIBDIR=$(OGLE_LIBDIR) openroad -no_init -exit block/views_check.tcl > $(@D)/views_check.log 2>&1 \
+	    || { grep '^views: FAIL\|^\[ERROR\|^Error' $(@D)/views_check.log >&2; exit 1; }
 	@echo "lef $(OGLE_LEF) libdir $(OGLE_LIBDIR)" | cmp -s - $@ || echo "lef $(OGLE_LEF) libdir $(OGLE_LIBDIR)" > $@
 
 $(BLOCK_OUT)/og_block_top.v: block/gen_top.tcl block/block.mk

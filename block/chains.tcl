@@ -76,6 +76,9 @@ proc og::sinks {net} {
 }
 
 proc og::report_chains {d} {
+    # nothing to follow (no scan-in port, no og_sdfso_4) is a miss, not a clean design
+    if {[llength [dict get $d chains]] == 0} { dict lappend d errors "no scan-in port si or si\[k\]" }
+    if {[dict get $d cells] == 0} { dict lappend d errors "no og_sdfso_4" }
     set fail [expr {[llength [dict get $d errors]] > 0 || [dict get $d on_chains] != [dict get $d cells]}]
     puts "gate chains [expr {$fail ? {FAIL} : {pass}}] chains=[llength [dict get $d chains]] lengths=[join [dict get $d chains] ,] cells=[dict get $d cells] on_chains=[dict get $d on_chains]"
     foreach e [lrange [dict get $d errors] 0 19] { puts "  > $e" }

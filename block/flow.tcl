@@ -117,7 +117,8 @@ if {[dict get $pa error]} {
     save_metrics
     exit 1
 }
-metric drt_violations [og::drc_markers $drc_rpt]
+# the report is checked against the router's own last count (flow.log)
+metric drt_violations [og::drc_markers $drc_rpt [dict get $pa violations]]
 
 step checks
 set g [og::gate_placement]

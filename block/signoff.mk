@@ -60,11 +60,18 @@ $(SO_DIR)/block.lvs.spice: $(SO_DIR)/block.gds $(SO_SRC)/extract.tcl
 	$(call so_timed,extract,cd $(SO_DIR)/ext && OG_GDS=$< OG_TOP=$(SO_TOP) OG_OUT=$@ \
 	    $(MAGIC) $(SO_SRC)/extract.tcl < /dev/null > $(SO_DIR)/extract.log 2>&1)
 
-$(SO_DIR)/block.lvs.txt: $(SO_DIR)/block.lvs.spice $(SO_DIR)/block_ref.v $(SO_LIBS) $(SO_SRC)/lvs.tcl $(SO_SRC)/lvs_verdict.tcl
+# netgen writes the report; its verdict is a separate step so that it reads only this report
+$(SO_DIR)/block.lvs.rpt: $(SO_DIR)/block.lvs.spice $(SO_DIR)/block_ref.v $(SO_LIBS) $(SO_SRC)/lvs.tcl
+	rm -f $@
 	$(call so_timed,lvs,OG_LAYOUT=$< OG_REF=$(SO_DIR)/block_ref.v OG_LIBS="$(SO_LIBS)" \
-	    OG_TOP=$(SO_TOP) OG_REPORT=$(SO_DIR)/block.lvs.rpt \
+	    OG_TOP=$(SO_TOP) OG_REPORT=$@ \
 	    netgen -batch source $(SO_SRC)/lvs.tcl > $(SO_DIR)/lvs.log 2>&1)
-	tclsh $(SO_SRC)/lvs_verdict.tcl $(SO_DIR)/block.lvs.rpt > $@ || true
+
+# a verdict of FAIL (exit 1) is recorded for test 42 to report; no verdict (exit 2: the report
+# missing, empty or not one whole netgen run) stops the build with the reason
+$(SO_DIR)/block.lvs.txt: $(SO_DIR)/block.lvs.rpt $(SO_SRC)/lvs_verdict.tcl
+	tclsh $(SO_SRC)/lvs_verdict.tcl $< > $@.tmp; rc=$$?; cat $@.tmp; \
+	    if [ $$rc -le 1 ]; then mv $@.tmp $@; else rm -f $@.tmp; exit 1; fi
 
 $(SO_DIR)/block.ar.txt: $(SO_DIR)/block.gds $(SO_SRC)/ar_met2.py
 	$(call so_timed,ar_met2,$(SO_PY) $(SO_SRC)/ar_met2.py $< $(SO_DIR)/block.ar.tsv > $@.tmp) && mv $@.tmp $@

@@ -1,4 +1,5 @@
-# Helpers for the block tests (tests/1_physical/3*_block_*.sh); sourced, bash.
+# Helpers for the block tests (tests/1_physical/3*_block_*.sh, and the damaged-input
+# cases of 4*); sourced, bash.
 # The block itself is in $OG_BUILD/block (make block); the cases run in $OG_RUN.
 B=$OG_BUILD/block
 C=$OG_ROOT/tests/cases/block
@@ -22,14 +23,16 @@ mini() {
         openroad -no_init -exit -log "$OG_RUN/$name.log" "$OG_ROOT/block/flow.tcl" > /dev/null 2>&1
 }
 
-# check NAME ODB GATES [VAR=value...]: block/check.tcl; its gate lines go to stdout
+# check NAME ODB GATES [VAR=value...]: block/check.tcl; its gate lines and errors go to stdout
 check() {
     local name=$1 odb=$2 gates=$3; shift 3
     mkdir -p "$OG_RUN/$name"
     env OG_ODB="$odb" OG_GATES="$gates" OG_OUT="$OG_RUN/$name" "$@" \
-        openroad -no_init -exit -log "$OG_RUN/$name.log" "$OG_ROOT/block/check.tcl" > /dev/null 2>&1
+        openroad -no_init -exit -log "$OG_RUN/$name.log" "$OG_ROOT/block/check.tcl" > "$OG_RUN/$name.out" 2>&1
     local rc=$?
-    grep -E '^(gate|case|damage|  > )' "$OG_RUN/$name.log" | sed "s/^/    [$name] /" | head -8
+    { grep -E '^(gate|case|damage)' "$OG_RUN/$name.log"; grep '^  > ' "$OG_RUN/$name.log" | head -6
+      grep -E '^(Error|\[ERROR)' "$OG_RUN/$name.out"; } |
+        sed "s/^/    [$name] /"
     return $rc
 }
 
@@ -40,4 +43,38 @@ expect() {
     if [ "$want" = pass ] && [ $rc -eq 0 ]; then ok "$what passes"
     elif [ "$want" = fail ] && [ $rc -ne 0 ]; then ok "$what fails, as it must"
     else bad "$what: expected $want, exit status $rc"; fi
+}
+
+# expect_fail REASON WHAT command...: the command must fail, and its output must say why
+# (REASON, an extended regular expression): a case that fails for another reason (a
+# missing input, a damage script that did not run) does not count as failing
+expect_fail() {
+    local reason=$1 what=$2; shift 2
+    local out rc=0
+    out=$("$@" 2>&1) || rc=$?
+    if [ -n "$out" ]; then printf '%s\n' "$out" | sed 's/^/    /'; fi
+    if [ $rc -ne 0 ] && grep -qE -- "$reason" <<<"$out"; then ok "$what fails, as it must (/$reason/)"
+    elif [ $rc -ne 0 ]; then bad "$what fails, but not with /$reason/"
+    else bad "$what: expected to fail, exit status 0"; fi
+}
+
+# input_cases INPUT COPY command...: each tests/cases/{block,signoff}/input_*.sh whose
+# "# input:" line names INPUT is a deliberate damage (delete, empty, garble) of that
+# input. It is applied to COPY, a fresh copy of the real input each time, and the
+# command must then fail with the message of the script's "# expect:" line.
+input_cases() {
+    local input=$1 copy=$2; shift 2
+    local _ic_case _ic_n=0 _ic_orig
+    _ic_orig=$OG_RUN/input_cases.$input.orig
+    cp -p "$copy" "$_ic_orig" || { bad "input $input: no copy at $copy to damage"; return; }
+    for _ic_case in "$OG_ROOT"/tests/cases/block/input_*.sh "$OG_ROOT"/tests/cases/signoff/input_*.sh; do
+        [ -e "$_ic_case" ] || continue
+        [ "$(sed -n 's/^# input: *//p' "$_ic_case" | head -1)" = "$input" ] || continue
+        _ic_n=$((_ic_n + 1))
+        cp -p "$_ic_orig" "$copy"
+        bash "$_ic_case" "$copy" || { bad "$(basename "$_ic_case"): damage did not apply"; continue; }
+        expect_fail "$(sed -n 's/^# expect: *//p' "$_ic_case" | head -1)" "$(basename "$_ic_case" .sh)" "$@"
+    done
+    cp -p "$_ic_orig" "$copy"
+    [ $_ic_n -gt 0 ] || bad "input $input: no damage cases"
 }

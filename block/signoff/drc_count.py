@@ -4,10 +4,16 @@ unreadable report is an error, never zero.
 usage: $PYTHON_EXE drc_count.py REPORT.lyrdb
   -> "drc: N items", then "RULE COUNT" lines, then "cell:NAME COUNT" lines"""
 import collections
+import os
 import sys
 import xml.etree.ElementTree as ET
 
-root = ET.parse(sys.argv[1]).getroot()
+if not os.path.isfile(sys.argv[1]):
+    sys.exit("drc_count: report %s missing" % sys.argv[1])
+try:
+    root = ET.parse(sys.argv[1]).getroot()
+except ET.ParseError as e:
+    sys.exit("drc_count: report %s does not parse: %s" % (sys.argv[1], e))
 items = root.find("items")
 if items is None:
     sys.exit("drc_count: no <items> in %s" % sys.argv[1])

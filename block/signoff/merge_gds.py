@@ -38,18 +38,31 @@ def derived_map(kit, path):
     return [(int(e.split()[2]), int(e.split()[3])) for e in extra]
 
 
-def def_masters(path):
-    """Masters of the DEF's COMPONENTS section."""
-    out, inside = set(), False
-    for line in open(path):
+def def_components(path):
+    """Masters of the DEF's COMPONENTS section and its number of components. A DEF that is
+    missing, empty, cut short (no END DESIGN) or whose section holds another number of
+    components than it declares stops the run: the reader would merge what it could read."""
+    if not os.path.isfile(path):
+        sys.exit("merge_gds: DEF %s missing" % path)
+    lines = open(path).read().splitlines()
+    if not any(l.strip() for l in lines):
+        sys.exit("merge_gds: DEF %s is empty" % path)
+    if not any(l.split() == ["END", "DESIGN"] for l in lines):
+        sys.exit("merge_gds: DEF %s has no END DESIGN (cut short?)" % path)
+    out, inside, declared, n = set(), False, None, 0
+    for line in lines:
         w = line.split()
         if w[:1] == ["COMPONENTS"]:
             inside = True
+            declared = int(w[1]) if len(w) > 1 and w[1].isdigit() else None
         elif w[:2] == ["END", "COMPONENTS"]:
             break
         elif inside and w[:1] == ["-"] and len(w) > 2:
             out.add(w[2])
-    return out
+            n += 1
+    if declared is None or declared != n:
+        sys.exit("merge_gds: DEF %s declares %s components and lists %d" % (path, declared, n))
+    return out, n
 
 
 def lef_macros(paths):
@@ -66,7 +79,11 @@ def main():
     kit = rules.kit()
 
     # the reader silently makes empty macros for masters no LEF has; cells would land misplaced
-    nolef = def_masters(a.def_file) - lef_macros(a.lef)
+    masters, ncomp = def_components(a.def_file)
+    for p in a.lef + a.gds:
+        if not os.path.isfile(p) or os.path.getsize(p) == 0:
+            sys.exit("merge_gds: %s is missing or empty" % p)
+    nolef = masters - lef_macros(a.lef)
     if nolef:
         sys.exit("merge_gds: no LEF macro for %s" % " ".join(sorted(nolef)))
 
@@ -94,7 +111,10 @@ def main():
     opt = db.LoadLayoutOptions()
     opt.lefdef_config = cfg
     ly = db.Layout()
-    ly.read(a.def_file, opt)
+    try:
+        ly.read(a.def_file, opt)
+    except RuntimeError as e:
+        sys.exit("merge_gds: DEF %s does not read: %s" % (a.def_file, e))
 
     tops = ly.top_cells()
     if len(tops) != 1:
@@ -121,6 +141,11 @@ def main():
         left = pins - db.Region(top.begin_shapes_rec(di))
         if not left.is_empty():
             sys.exit("merge_gds: pins on %d/%d not covered by %d/20" % (l, d, l))
+
+    # the reader skips what it cannot place: every component must be an instance of the top
+    ninst = sum(1 for i in top.each_inst() if ly.cell(i.cell_index).name.split("$")[0] in masters)
+    if ninst != ncomp:
+        sys.exit("merge_gds: %d cell instances in the top, the DEF has %d components" % (ninst, ncomp))
 
     so = db.SaveLayoutOptions()
     so.format = "GDS2"

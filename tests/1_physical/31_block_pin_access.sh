@@ -11,7 +11,11 @@ expect pass "pin access on the routed block" check block "$B/og_block.odb" pin_a
 for w in 0p505:fail 0p510:pass; do
     lef=$C/pin_window_${w%%:*}.lef
     mini win_${w%%:*} OG_LEF="$lef" OG_UNTIL=place || bad "mini placement with $lef"
-    expect "${w##*:}" "pin window ${w%%:*}" check pa_${w%%:*} "$OG_RUN/win_${w%%:*}/mini.odb" pin_access OG_LEF="$lef"
+    if [ "${w##*:}" = fail ]; then
+        expect_fail 'gate pin_access FAIL' "pin window ${w%%:*}" check pa_${w%%:*} "$OG_RUN/win_${w%%:*}/mini.odb" pin_access OG_LEF="$lef"
+    else
+        expect pass "pin window ${w%%:*}" check pa_${w%%:*} "$OG_RUN/win_${w%%:*}/mini.odb" pin_access OG_LEF="$lef"
+    fi
 done
 grep -q 'DRT-0073' "$OG_RUN/pa_0p505.log" && ok "the failing case raised DRT-0073" || bad "no DRT-0073 on the failing case"
 finish

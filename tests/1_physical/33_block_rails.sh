@@ -6,15 +6,17 @@
 source "$OG_ROOT/block/testlib.sh"
 out=$(check block "$B/og_block.odb" rails); rc=$?; echo "$out"
 inst=$(metric instances)
-if [ $rc -eq 0 ] && grep -q "pins=$((2 * inst)) " <<<"$out"; then ok "block: VPWR and VGND of all $inst instances on their rails"
+# without a count of instances there is nothing to compare the pins with
+if ! [[ $inst =~ ^[1-9][0-9]*$ ]]; then bad "block: instance count '$inst' in og_block.metrics"
+elif [ $rc -eq 0 ] && grep -q "pins=$((2 * inst)) " <<<"$out"; then ok "block: VPWR and VGND of all $inst instances on their rails"
 else bad "block rails (want pins=$((2 * inst)))"; fi
 mini placed OG_UNTIL=place || bad "mini placement"
 mini hazard OG_UNTIL=place OG_PDN_KEEP_ROWS=1 || bad "mini placement (hazard)"
 P=$OG_RUN/placed/mini.odb
 expect pass "mini as placed" check as_is "$P" rails
-expect fail "pdngen with the double rows in" check hazard "$OG_RUN/hazard/mini.odb" rails
-expect fail "VPWR of an hd cell on VGND" check swap_hd "$P" rails OG_DAMAGE="$C/rail_swap_net.tcl"
-expect fail "VPWR of an og_sdfso_4 on VGND" check swap_og "$P" rails OG_DAMAGE="$C/rail_swap_net.tcl" OG_CASE_MASTER=og_sdfso_4
-expect fail "VPWR rail 5 nm narrow" check trim5 "$P" rails OG_DAMAGE="$C/rail_trim.tcl" OG_CASE_TRIM=5
+expect_fail 'gate rails FAIL' "pdngen with the double rows in" check hazard "$OG_RUN/hazard/mini.odb" rails
+expect_fail 'gate rails FAIL' "VPWR of an hd cell on VGND" check swap_hd "$P" rails OG_DAMAGE="$C/rail_swap_net.tcl"
+expect_fail 'gate rails FAIL' "VPWR of an og_sdfso_4 on VGND" check swap_og "$P" rails OG_DAMAGE="$C/rail_swap_net.tcl" OG_CASE_MASTER=og_sdfso_4
+expect_fail 'gate rails FAIL' "VPWR rail 5 nm narrow" check trim5 "$P" rails OG_DAMAGE="$C/rail_trim.tcl" OG_CASE_TRIM=5
 expect pass "VPWR rail rebuilt at full width" check trim0 "$P" rails OG_DAMAGE="$C/rail_trim.tcl" OG_CASE_TRIM=0
 finish

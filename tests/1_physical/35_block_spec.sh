@@ -3,7 +3,8 @@
 # and get_property; wire capacitance per corner matched with fresh extractions by
 # each rules deck), equal the specification's block table (S) as tests/cases/block/spec_expected.txt holds it.
 # Damaged cases must fail, each on its own row: period 10.5, late derate 1.06, max
-# fanout 17, input delay on din only (not en, se, si), the corners' SPEF swapped.
+# fanout 17, input delay on din only (not en, se, si), the corners' SPEF swapped; the
+# expected table or the read-back deleted, emptied or garbled must fail, not compare nothing.
 source "$OG_ROOT/block/testlib.sh"
 cmp_spec() { tclsh "$OG_ROOT/block/spec_compare.tcl" "$@" 2>&1 | grep -v '^ok'; return "${PIPESTATUS[0]}"; }
 readback() {  # OUT [VAR=value...]: sign-off loading, read back
@@ -21,6 +22,10 @@ expect pass "OpenROAD (flow) read-back" cmp_spec -no_rc "$C/spec_expected.txt" "
 readback signoff.txt || bad "sign-off read-back"
 expect pass "OpenSTA (sign-off) read-back" cmp_spec "$C/spec_expected.txt" "$OG_RUN/signoff.txt" "${refs[@]}"
 grep '^wire_cap_pf\|^clock_period' "$OG_RUN/signoff.txt" | sed 's/^/    /'
+# the table and the read-back deleted, emptied or garbled (input_spec_*.sh, on copies)
+mkdir -p "$OG_RUN/copy"; cp "$C/spec_expected.txt" "$OG_RUN/signoff.txt" "$OG_RUN/copy/"
+input_cases spec_expected "$OG_RUN/copy/spec_expected.txt" cmp_spec "$OG_RUN/copy/spec_expected.txt" "$OG_RUN/signoff.txt" "${refs[@]}"
+input_cases spec_readback "$OG_RUN/copy/signoff.txt" cmp_spec "$C/spec_expected.txt" "$OG_RUN/copy/signoff.txt" "${refs[@]}"
 
 # damaged constraints: the block's SDC with one change each; the comparison must
 # fail, and on the row that was damaged

@@ -1,0 +1,4 @@
+# Deliberate test bug: a row no read-back has added to the expected spec table.
+# input: spec_expected
+# expect: MISSING +@@
+echo "@@ garbled 1" >> "$1"

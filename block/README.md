@@ -7,7 +7,7 @@ hd rows plus the OGLE double rows, extracted per corner by OpenRCX, timed by Ope
 
 | step | script | output (build/block/) |
 | --- | --- | --- |
-| OGLE views | stand-ins from `standin.tcl` until `lef/ogle.lef` and `lib/ogle__<corner>.lib` are committed (`views.txt` says which) | |
+| OGLE views | the committed `lef/ogle.lef` and `lib/ogle__<corner>.lib`, read by `views_check.tcl` (missing, empty or unparsable: the build stops); others only when given (`views.txt` says which); stand-ins of `standin.tcl` only by `make block-standin` and then given | `views.txt` |
 | RTL | `og_block_logic.v` (behavioural), `gen_top.tcl` (chains, structural) | `og_block_top.v` |
 | synthesis | `synth.tcl` (Yosys, ABC to hd cells, og_sdfso_4 a blackbox) | `og_block.synth.v`, `synth_stat.txt` |
 | P&R | `flow.tcl` (+ `pdn.tcl`, `rails.tcl`, `gates.tcl`) | `og_block.odb`, `og_block.def`, `og_block.metrics`, `og_block.drc.rpt`, `flow.log`, `og_block.spec_flow.txt` |
@@ -24,6 +24,8 @@ Gates (`check.tcl` runs them on any database; tests 31-34): pin access (no DRT-0
 VPWR/VGND pin shape inside a met1 special wire of its net; pdngen gets the rows without
 the double rows, see `pdn.tcl`), placement (check_placement and row orientation).
 Test 30 checks the views and the scan chains (`chains.tcl`), 35 the spec, 36 timing.
-The tests' small design and damaged cases are in `tests/cases/block/`.
+The tests' small design and damaged cases are in `tests/cases/block/`. A gate that cannot
+read its input fails, naming it: the cases `input_*.sh` (there and in `tests/cases/signoff/`)
+delete, empty or garble a copy of one input each (`input_cases` in `testlib.sh`).
 
 Other OGLE views: `make block OGLE_LEF=... OGLE_LIBDIR=...`.
