@@ -43,4 +43,7 @@ any other kit stops with a message naming it `nokit`.
 See `UNMET.md`. The v0 layout of og_sdfso_4 is clean in DRC and LVS and routes in the
 block, but is wider than the 13-site target and still joins some stages with met1; the
 compact met1-free floorplan is the next step (`cells/og_sdfso_4/DESIGN.md`; a 13-site
-placement study and why it did not close are in `studies/og_sdfso_4_c/`).
+placement study and why it did not close are in `studies/og_sdfso_4_c/`, a second floorplan
+study in `studies/og_sdfso_4_v1/`, and the device sizes chosen for it, with a bench that
+compares them with `sky130_fd_sc_hd__sdfxtp_4`, in `cells/og_sdfso_4/sizing/`). No v1 layout
+exists yet. `UNMET.md` also lists every id of the specification that is not built yet.
