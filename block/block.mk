@@ -33,6 +33,7 @@ $(ROOT)/lib/ogle__%.lib:
 # when that changes, so switching to other views rebuilds the block
 $(BLOCK_OUT)/views.txt: block-force-views
 	@mkdir -p $(@D)
+	@for t in yosys openroad sta; do command -v $$t >/dev/null || { echo "missing tool: $$t" >&2; exit 1; }; done
 	@OG_LEF=$(OGLE_LEF) OG_LIBDIR=$(OGLE_LIBDIR) openroad -no_init -exit block/views_check.tcl > $(@D)/views_check.log 2>&1 \
 	    || { grep '^views: FAIL\|^\[ERROR\|^Error' $(@D)/views_check.log >&2; exit 1; }
 	@echo "lef $(OGLE_LEF) libdir $(OGLE_LIBDIR)" | cmp -s - $@ || echo "lef $(OGLE_LEF) libdir $(OGLE_LIBDIR)" > $@

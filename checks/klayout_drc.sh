@@ -5,6 +5,7 @@
 # Usage: klayout_drc.sh IN.gds TOPCELL REPORT.lyrdb
 set -u
 gds=$1 top=$2 report=$3
+command -v klayout >/dev/null 2>&1 || { echo "missing tool: klayout"; exit 2; }
 deck=$PDK_ROOT/$PDK/libs.tech/klayout/drc/sky130A_mr.drc
 [ -f "$deck" ] || { echo "nokit: no KLayout deck at $deck"; exit 3; }
 [ -s "$gds" ] || { echo "missing or empty GDS: $gds"; exit 2; }

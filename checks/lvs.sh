@@ -11,6 +11,7 @@
 # Usage: lvs.sh LAYOUT.spice SCHEMATIC.spice CELL REPORT
 set -u
 lay=$1 sch=$2 cell=$3 rep=$4
+command -v netgen >/dev/null 2>&1 || { echo "missing tool: netgen"; exit 2; }
 kitsetup=$PDK_ROOT/$PDK/libs.tech/netgen/sky130A_setup.tcl
 [ -f "$kitsetup" ] || { echo "nokit: no netgen setup at $kitsetup"; exit 3; }
 # the kit's setup with MOSFET parallel merging off (fingers compared as drawn)
