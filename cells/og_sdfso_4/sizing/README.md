@@ -165,3 +165,14 @@ ours/kit ratios, ns.
 | `candidate.spice` | the chosen v1 schematic, v0's style, pin order and names, plus XS2nb, XS2pb |
 | `extract_v0.tcl` | Magic C-only extraction of a v0 copy, for the wiring values |
 | `wiring.tcl` | per-net capacitance of that extraction under schematic names |
+
+## Variant for a 13-site floorplan (`muxfit.spice`)
+
+The second floorplan attempt (`studies/og_sdfso_4_v1/attempt2.md`) needs smaller
+transmission gates and SI pull-up: T1 0.42/0.64, T2 0.42/0.94, MDp2 0.98, MSp 0.42, the rest
+as `candidate.spice`. `tclsh cells/og_sdfso_4/sizing/bench.tcl cells/og_sdfso_4/sizing/muxfit.spice`
+(bench as committed in 62ee6ba, 112 simulations, 18 s with `-jobs 2`) gives every ratio at
+0.891 or below (worst: CLK->Q fall, 0.2 ns, 50 fF, tt: 0.4215 against 0.4731 ns). Narrowing
+the D branch's seb/SE column as well (MDn2 0.42, MDp2 0.94) gave 1.051 on setup D rise at
+0.2 ns, tt, and MDp2 0.57 gave 1.223 on setup D fall at 0.05 ns, tt, so that column stays
+about 0.65/1.0.
