@@ -18,4 +18,7 @@ for w in 0p505:fail 0p510:pass; do
     fi
 done
 grep -q 'DRT-0073' "$OG_RUN/pa_0p505.log" && ok "the failing case raised DRT-0073" || bad "no DRT-0073 on the failing case"
+# the gate on a deleted, emptied or cut copy of the routed database must stop, naming it
+cp "$B/og_block.odb" "$OG_RUN/routed_copy.odb"
+input_cases routed_odb "$OG_RUN/routed_copy.odb" check broken_pin_access "$OG_RUN/routed_copy.odb" pin_access
 finish

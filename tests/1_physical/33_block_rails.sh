@@ -19,4 +19,7 @@ expect_fail 'gate rails FAIL' "VPWR of an hd cell on VGND" check swap_hd "$P" ra
 expect_fail 'gate rails FAIL' "VPWR of an og_sdfso_4 on VGND" check swap_og "$P" rails OG_DAMAGE="$C/rail_swap_net.tcl" OG_CASE_MASTER=og_sdfso_4
 expect_fail 'gate rails FAIL' "VPWR rail 5 nm narrow" check trim5 "$P" rails OG_DAMAGE="$C/rail_trim.tcl" OG_CASE_TRIM=5
 expect pass "VPWR rail rebuilt at full width" check trim0 "$P" rails OG_DAMAGE="$C/rail_trim.tcl" OG_CASE_TRIM=0
+# the gate on a deleted, emptied or cut copy of the routed database must stop, naming it
+cp "$B/og_block.odb" "$OG_RUN/routed_copy.odb"
+input_cases routed_odb "$OG_RUN/routed_copy.odb" check broken_rails "$OG_RUN/routed_copy.odb" rails
 finish
