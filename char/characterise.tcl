@@ -350,7 +350,9 @@ proc part_leakage {c} {
 }
 
 # --- Liberty of one cell ----------------------------------------------------------------
-proc write_cell {c R} {
+# ORDER: the ports of the cell's netlist (.subckt line). Pins and pg_pins are written in
+# that order, the one pin order every view of the cell keeps (checks/pin_order.sh).
+proc write_cell {c R order} {
     global V
     set kc [kitcell [cells::get $c kit_cell]]
     set clk [cells::get $c clock]
@@ -375,15 +377,22 @@ proc write_cell {c R} {
     lw::line "clocked_on : \"$clk\";"
     lw::line "next_state : \"[cells::get $c next_state]\";"
     lw::end
-    foreach {pg type bias} {VGND primary_ground VNB VNB pwell "" VPB nwell "" VPWR primary_power VPB} {
-        lw::beg "pg_pin (\"$pg\")"
-        lw::line "pg_type : \"$type\";"
-        if {$bias ne ""} { lw::line "related_bias_pin : \"$bias\";" } else { lw::line "physical_connection : \"device_layer\";" }
-        lw::line "voltage_name : \"$pg\";"
-        lw::end
-    }
+    set pgdef {VGND {primary_ground VNB} VNB {pwell ""} VPB {nwell ""} VPWR {primary_power VPB}}
     set ins [concat $clk [cells::inputs $c]]
-    foreach p [lsort [concat $ins $outs]] {
+    set sig [lmap p $order {if {[dict exists $pgdef $p]} continue; set p}]
+    if {[lsort $sig] ne [lsort [concat $ins $outs]] || [llength $order] != [llength $sig] + [dict size $pgdef]} {
+        error "$c: netlist ports ($order) are not the pins of cells.rules ([concat $ins $outs]) and the four supplies"
+    }
+    foreach p $order {
+        if {[dict exists $pgdef $p]} {
+            lassign [dict get $pgdef $p] type bias
+            lw::beg "pg_pin (\"$p\")"
+            lw::line "pg_type : \"$type\";"
+            if {$bias ne ""} { lw::line "related_bias_pin : \"$bias\";" } else { lw::line "physical_connection : \"device_layer\";" }
+            lw::line "voltage_name : \"$p\";"
+            lw::end
+            continue
+        }
         lw::beg "pin (\"$p\")"
         if {$p in $ins} {
             lassign [dict get $R cap $p] cr cf
@@ -466,7 +475,7 @@ proc write_cell {c R} {
     lw::line "clocked_on : \"$clk\";"
     lw::line "next_state : \"[cells::get $c test_next_state]\";"
     lw::end
-    foreach p [lsort [concat $ins $outs]] {
+    foreach p $sig {
         lw::beg "pin (\"$p\")"
         lw::line "direction : \"[expr {$p in $ins ? "input" : "output"}]\";"
         if {$p in $outs} { lw::line "function : \"[cells::pinopt $c $p function]\";" }
@@ -491,6 +500,7 @@ foreach c [cells::names] {
         set p [file join $::env(BUILD) cells $c $c.rcx.spice]
     } else { set p [dict get $netlists $c] }
     if {![file exists $p]} { puts stderr "no netlist for $c: $p"; exit 2 }
+    dict set order $c [m::ports $p $c]
     # the measured figures are kept in the run folder; -reuse 1 writes the Liberty
     # from them without simulating (to work on the writer)
     set keep [file join $rundir $c.results]
@@ -506,7 +516,7 @@ set templates {}
 foreach c [cells::names] { lappend templates {*}[dict values [dict get $results $c tmpl]] }
 lw::beg "library (\"[og::r library]__$cname\")"
 lw::header $klib $cname [lsort -unique $templates]
-foreach c [cells::names] { write_cell $c [dict get $results $c] }
+foreach c [cells::names] { write_cell $c [dict get $results $c] [dict get $order $c] }
 lw::end
 set out [dict get $opt -out]
 file mkdir [file dirname $out]

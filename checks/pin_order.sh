@@ -1,9 +1,8 @@
 #!/usr/bin/env bash
 # One pin order for a cell across its views: the .subckt line of each SPICE netlist (the
 # schematic, and Magic's LVS, CDL and R+C netlists), the PIN order of its MACRO in each LEF,
-# and the port list of its Verilog model (power pins included, `ifdef lines dropped) must
-# all equal the schematic's. A Liberty file must hold the same pins and pg_pins; its order
-# is not compared (Liberty pins are found by name, and the characteriser writes them sorted).
+# the port list of its Verilog model (power pins included, `ifdef lines dropped) and the
+# pg_pin and pin groups of the cell in a Liberty file must all equal the schematic's.
 # Usage: pin_order.sh CELL SCHEMATIC [FILE...]   (kind by extension: .spice .cdl .lef .v .lib)
 # Exit 0 all agree, 1 an order or set differs, 2 a file is missing or holds no pin list.
 set -u
@@ -38,10 +37,6 @@ fail=0
 for f in "$@"; do
     got=$(order "$f") || exit 2
     [ -n "$got" ] || { echo "no pin list for $cell in $f"; exit 2; }
-    case "$f" in
-    *.lib) same=$([ "$(tr ' ' '\n' <<<"$got" | sort | tr '\n' ' ')" = "$(tr ' ' '\n' <<<"$want" | sort | tr '\n' ' ')" ] && echo y) ;;
-    *) same=$([ "$got" = "$want" ] && echo y) ;;
-    esac
-    if [ "$same" = y ]; then echo "same   $f: $got"; else echo "DIFFER $f: $got"; fail=1; fi
+    if [ "$got" = "$want" ]; then echo "same   $f: $got"; else echo "DIFFER $f: $got"; fail=1; fi
 done
 exit $fail

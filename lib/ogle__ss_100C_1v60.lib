@@ -68,7 +68,7 @@ library ("ogle__ss_100C_1v60") {
     slew_upper_threshold_pct_rise : 80.00000000;
     cell ("og_sdfso_4") {
         leakage_power () {
-            value : 0.0389772800;
+            value : 0.0389771200;
             when : "!CLK&!D&!SE&!SI&!Q";
         }
         leakage_power () {
@@ -76,11 +76,11 @@ library ("ogle__ss_100C_1v60") {
             when : "!CLK&!D&!SE&!SI&Q";
         }
         leakage_power () {
-            value : 0.0407376000;
+            value : 0.0407377600;
             when : "!CLK&!D&!SE&SI&!Q";
         }
         leakage_power () {
-            value : 0.0594876800;
+            value : 0.0594878400;
             when : "!CLK&!D&!SE&SI&Q";
         }
         leakage_power () {
@@ -88,7 +88,7 @@ library ("ogle__ss_100C_1v60") {
             when : "!CLK&!D&SE&!SI&!Q";
         }
         leakage_power () {
-            value : 0.0592182400;
+            value : 0.0592184000;
             when : "!CLK&!D&SE&!SI&Q";
         }
         leakage_power () {
@@ -96,7 +96,7 @@ library ("ogle__ss_100C_1v60") {
             when : "!CLK&!D&SE&SI&!Q";
         }
         leakage_power () {
-            value : 0.0597897600;
+            value : 0.0597896000;
             when : "!CLK&!D&SE&SI&Q";
         }
         leakage_power () {
@@ -140,11 +140,11 @@ library ("ogle__ss_100C_1v60") {
             when : "CLK&!D&!SE&!SI&Q";
         }
         leakage_power () {
-            value : 0.0400462400;
+            value : 0.0400460800;
             when : "CLK&!D&!SE&SI&!Q";
         }
         leakage_power () {
-            value : 0.0579235200;
+            value : 0.0579236800;
             when : "CLK&!D&!SE&SI&Q";
         }
         leakage_power () {
@@ -152,7 +152,7 @@ library ("ogle__ss_100C_1v60") {
             when : "CLK&!D&SE&!SI&!Q";
         }
         leakage_power () {
-            value : 0.0576630400;
+            value : 0.0576632000;
             when : "CLK&!D&SE&!SI&Q";
         }
         leakage_power () {
@@ -164,11 +164,11 @@ library ("ogle__ss_100C_1v60") {
             when : "CLK&!D&SE&SI&Q";
         }
         leakage_power () {
-            value : 0.0417536000;
+            value : 0.0417537600;
             when : "CLK&D&!SE&!SI&!Q";
         }
         leakage_power () {
-            value : 0.0591064000;
+            value : 0.0591062400;
             when : "CLK&D&!SE&!SI&Q";
         }
         leakage_power () {
@@ -184,44 +184,24 @@ library ("ogle__ss_100C_1v60") {
             when : "CLK&D&SE&!SI&!Q";
         }
         leakage_power () {
-            value : 0.0593288000;
+            value : 0.0593289600;
             when : "CLK&D&SE&!SI&Q";
         }
         leakage_power () {
-            value : 0.0426568000;
+            value : 0.0426569600;
             when : "CLK&D&SE&SI&!Q";
         }
         leakage_power () {
-            value : 0.0600073600;
+            value : 0.0600072000;
             when : "CLK&D&SE&SI&Q";
         }
         area : 47.5456000000;
         cell_footprint : "og_sdfso";
-        cell_leakage_power : 0.0498360900;
+        cell_leakage_power : 0.0498361050;
         dont_touch : false;
         ff ("IQ","IQ_N") {
             clocked_on : "CLK";
             next_state : "(D&!SE) | (SE&SI)";
-        }
-        pg_pin ("VGND") {
-            pg_type : "primary_ground";
-            related_bias_pin : "VNB";
-            voltage_name : "VGND";
-        }
-        pg_pin ("VNB") {
-            pg_type : "pwell";
-            physical_connection : "device_layer";
-            voltage_name : "VNB";
-        }
-        pg_pin ("VPB") {
-            pg_type : "nwell";
-            physical_connection : "device_layer";
-            voltage_name : "VPB";
-        }
-        pg_pin ("VPWR") {
-            pg_type : "primary_power";
-            related_bias_pin : "VPB";
-            voltage_name : "VPWR";
         }
         pin ("CLK") {
             capacitance : 0.0016004775;
@@ -304,89 +284,6 @@ library ("ogle__ss_100C_1v60") {
                 }
                 timing_type : "hold_rising";
                 violation_delay_degrade_pct : 10.0000000000;
-            }
-        }
-        pin ("Q") {
-            direction : "output";
-            function : "IQ";
-            internal_power () {
-                fall_power ("power_outputs_1") {
-                    index_1("0.0100000000, 0.0281726900, 0.0793700500, 0.2236068000, 0.6299605000, 1.7747680000, 5.0000000000");
-                    index_2("0.0005000000, 0.0018175340, 0.0066068610, 0.0240163900, 0.0873012300, 0.3173460000, 1.1535740000");
-                    values("0.0332734480, 0.0316540496, 0.0257869072, 0.0042095760, -0.0756672880, -0.3695238320, -1.4391475120", \
-                        "0.0333670000, 0.0317388016, 0.0258265392, 0.0042176880, -0.0756738960, -0.3694992400, -1.4393229200", \
-                        "0.0335337520, 0.0318765936, 0.0259057712, 0.0042428400, -0.0756972240, -0.3694715280, -1.4393400080", \
-                        "0.0336882720, 0.0320103136, 0.0259985312, 0.0042861600, -0.0756487840, -0.3694016480, -1.4393034080", \
-                        "0.0338909200, 0.0322091216, 0.0261915792, 0.0044732880, -0.0754517360, -0.3693106800, -1.4391738800", \
-                        "0.0339279360, 0.0322485376, 0.0262298752, 0.0045112640, -0.0754452800, -0.3691131840, -1.4392279040", \
-                        "0.0340936000, 0.0324126016, 0.0263936192, 0.0046738880, -0.0752932160, -0.3690824000, -1.4392788800");
-                }
-                related_pin : "CLK";
-                rise_power ("power_outputs_1") {
-                    index_1("0.0100000000, 0.0281726900, 0.0793700500, 0.2236068000, 0.6299605000, 1.7747680000, 5.0000000000");
-                    index_2("0.0005000000, 0.0018175340, 0.0066068610, 0.0240163900, 0.0873012300, 0.3173460000, 1.1535740000");
-                    values("0.0360384080, 0.0377745296, 0.0440489872, 0.0667396560, 0.1485237520, 0.4436648080, 1.5139188880", \
-                        "0.0360585200, 0.0377829616, 0.0440502192, 0.0667468080, 0.1485134640, 0.4437025200, 1.5139326000", \
-                        "0.0360766320, 0.0377980336, 0.0440612912, 0.0667322800, 0.1485434160, 0.4437132720, 1.5139705520", \
-                        "0.0360655520, 0.0377832736, 0.0440340512, 0.0667069600, 0.1484881760, 0.4437076320, 1.5140177120", \
-                        "0.0361043600, 0.0378180816, 0.0440715792, 0.0667332880, 0.1485292240, 0.4437726800, 1.5141755600", \
-                        "0.0359066560, 0.0376221376, 0.0438695552, 0.0665456640, 0.1482604800, 0.4434911360, 1.5141468160", \
-                        "0.0356889600, 0.0374036416, 0.0436561792, 0.0663135680, 0.1480869440, 0.4433912000, 1.5138548800");
-                }
-            }
-            max_capacitance : 1.1535700000;
-            max_transition : 4.9787630000;
-            power_down_function : "(!VPWR + VGND)";
-            related_ground_pin : "VGND";
-            related_power_pin : "VPWR";
-            timing () {
-                cell_fall ("del_1_7_7") {
-                    index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
-                    index_2("0.0005000000, 0.0018175300, 0.0066068600, 0.0240164000, 0.0873012000, 0.3173460000, 1.1535700000");
-                    values("0.8349294667, 0.8443690667, 0.8714993667, 0.9340845667, 1.0630146667, 1.3796916667, 2.4194846667", \
-                        "0.8429562500, 0.8523992500, 0.8794429500, 0.9418251500, 1.0705307500, 1.3876067500, 2.4272857500", \
-                        "0.8652687500, 0.8747220500, 0.9018007500, 0.9643662500, 1.0928082500, 1.4104382500, 2.4503582500", \
-                        "0.9280288333, 0.9374698333, 0.9645718333, 1.0271778333, 1.1560248333, 1.4730938333, 2.5134078333", \
-                        "1.0654035000, 1.0748615000, 1.1019635000, 1.1646065000, 1.2938325000, 1.6119735000, 2.6476755000", \
-                        "1.2941850000, 1.3036340000, 1.3307510000, 1.3934030000, 1.5225310000, 1.8406370000, 2.8770140000", \
-                        "1.6213393333, 1.6307893333, 1.6578953333, 1.7205573333, 1.8497113333, 2.1691463333, 3.2054113333");
-                }
-                cell_rise ("del_1_7_7") {
-                    index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
-                    index_2("0.0005000000, 0.0018175300, 0.0066068600, 0.0240164000, 0.0873012000, 0.3173460000, 1.1535700000");
-                    values("0.7750383667, 0.7851377667, 0.8145033667, 0.8902760667, 1.0950126667, 1.7907696667, 4.3079056667", \
-                        "0.7830059500, 0.7930549500, 0.8223698500, 0.8977551500, 1.1022487500, 1.7980177500, 4.3147477500", \
-                        "0.8048873500, 0.8149702500, 0.8443316500, 0.9198742500, 1.1241812500, 1.8198682500, 4.3371632500", \
-                        "0.8654648333, 0.8755498333, 0.9049448333, 0.9806238333, 1.1846248333, 1.8798528333, 4.3972138333", \
-                        "1.0012035000, 1.0112735000, 1.0406835000, 1.1164395000, 1.3219405000, 2.0152925000, 4.5317865000", \
-                        "1.2296760000, 1.2397570000, 1.2691630000, 1.3449160000, 1.5501890000, 2.2437250000, 4.7530640000", \
-                        "1.5578243333, 1.5679043333, 1.5973093333, 1.6730643333, 1.8782853333, 2.5743133333, 5.0871143333");
-                }
-                fall_transition ("del_1_7_7") {
-                    index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
-                    index_2("0.0005000000, 0.0018175300, 0.0066068600, 0.0240164000, 0.0873012000, 0.3173460000, 1.1535700000");
-                    values("0.0687326000, 0.0740323000, 0.0891419000, 0.1257863000, 0.2268378000, 0.5869710000, 1.9891040000", \
-                        "0.0687092000, 0.0740298000, 0.0891133000, 0.1257788000, 0.2268229000, 0.5869490000, 1.9892800000", \
-                        "0.0687081000, 0.0740220000, 0.0891707000, 0.1257493000, 0.2267930000, 0.5873730000, 1.9892220000", \
-                        "0.0687350000, 0.0740200000, 0.0891380000, 0.1257390000, 0.2267940000, 0.5871910000, 1.9891870000", \
-                        "0.0687250000, 0.0740170000, 0.0891720000, 0.1257980000, 0.2267820000, 0.5868470000, 1.9892970000", \
-                        "0.0687320000, 0.0739950000, 0.0891170000, 0.1256400000, 0.2268950000, 0.5876940000, 1.9847060000", \
-                        "0.0687090000, 0.0740150000, 0.0891530000, 0.1257260000, 0.2267650000, 0.5867740000, 1.9853250000");
-                }
-                related_pin : "CLK";
-                rise_transition ("del_1_7_7") {
-                    index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
-                    index_2("0.0005000000, 0.0018175300, 0.0066068600, 0.0240164000, 0.0873012000, 0.3173460000, 1.1535700000");
-                    values("0.0624514000, 0.0691089000, 0.0906713000, 0.1598883000, 0.4113964000, 1.3901040000, 4.9787230000", \
-                        "0.0624135000, 0.0691081000, 0.0906720000, 0.1597589000, 0.4114178000, 1.3898670000, 4.9787630000", \
-                        "0.0624637000, 0.0690229000, 0.0906597000, 0.1598144000, 0.4119000000, 1.3886590000, 4.9787220000", \
-                        "0.0624650000, 0.0690220000, 0.0906580000, 0.1598870000, 0.4113840000, 1.3896840000, 4.9748260000", \
-                        "0.0624530000, 0.0691150000, 0.0906820000, 0.1597650000, 0.4116950000, 1.3887550000, 4.9787470000", \
-                        "0.0624660000, 0.0690990000, 0.0907060000, 0.1596910000, 0.4115530000, 1.3892160000, 4.9786930000", \
-                        "0.0624630000, 0.0691110000, 0.0906770000, 0.1598310000, 0.4118780000, 1.3899610000, 4.9710980000");
-                }
-                timing_sense : "non_unate";
-                timing_type : "rising_edge";
             }
         }
         pin ("SE") {
@@ -487,6 +384,109 @@ library ("ogle__ss_100C_1v60") {
                 violation_delay_degrade_pct : 10.0000000000;
             }
         }
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            related_bias_pin : "VNB";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            physical_connection : "device_layer";
+            voltage_name : "VNB";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            physical_connection : "device_layer";
+            voltage_name : "VPB";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            related_bias_pin : "VPB";
+            voltage_name : "VPWR";
+        }
+        pin ("Q") {
+            direction : "output";
+            function : "IQ";
+            internal_power () {
+                fall_power ("power_outputs_1") {
+                    index_1("0.0100000000, 0.0281726900, 0.0793700500, 0.2236068000, 0.6299605000, 1.7747680000, 5.0000000000");
+                    index_2("0.0005000000, 0.0018175340, 0.0066068610, 0.0240163900, 0.0873012300, 0.3173460000, 1.1535740000");
+                    values("0.0332734480, 0.0316543696, 0.0257873872, 0.0042095760, -0.0756672880, -0.3695238320, -1.4391475120", \
+                        "0.0333670000, 0.0317391216, 0.0258263792, 0.0042176880, -0.0756738960, -0.3694992400, -1.4393229200", \
+                        "0.0335337520, 0.0318765936, 0.0259057712, 0.0042428400, -0.0756972240, -0.3694715280, -1.4393400080", \
+                        "0.0336882720, 0.0320103136, 0.0259985312, 0.0042863200, -0.0756487840, -0.3694016480, -1.4393034080", \
+                        "0.0338909200, 0.0322091216, 0.0261915792, 0.0044729680, -0.0754502960, -0.3693106800, -1.4391738800", \
+                        "0.0339279360, 0.0322485376, 0.0262298752, 0.0045112640, -0.0754452800, -0.3691131840, -1.4392279040", \
+                        "0.0340936000, 0.0324126016, 0.0263936192, 0.0046738880, -0.0752917760, -0.3690824000, -1.4392788800");
+                }
+                related_pin : "CLK";
+                rise_power ("power_outputs_1") {
+                    index_1("0.0100000000, 0.0281726900, 0.0793700500, 0.2236068000, 0.6299605000, 1.7747680000, 5.0000000000");
+                    index_2("0.0005000000, 0.0018175340, 0.0066068610, 0.0240163900, 0.0873012300, 0.3173460000, 1.1535740000");
+                    values("0.0360385680, 0.0377745296, 0.0440501072, 0.0667399760, 0.1485237520, 0.4436648080, 1.5139188880", \
+                        "0.0360585200, 0.0377831216, 0.0440502192, 0.0667468080, 0.1485134640, 0.4437025200, 1.5139326000", \
+                        "0.0360766320, 0.0377980336, 0.0440612912, 0.0667322800, 0.1485434160, 0.4437132720, 1.5139705520", \
+                        "0.0360655520, 0.0377832736, 0.0440340512, 0.0667069600, 0.1484881760, 0.4437076320, 1.5140177120", \
+                        "0.0361043600, 0.0378180816, 0.0440715792, 0.0667332880, 0.1485292240, 0.4437726800, 1.5141755600", \
+                        "0.0359066560, 0.0376221376, 0.0438695552, 0.0665456640, 0.1482604800, 0.4434911360, 1.5141468160", \
+                        "0.0356889600, 0.0374036416, 0.0436561792, 0.0663135680, 0.1480869440, 0.4433912000, 1.5138548800");
+                }
+            }
+            max_capacitance : 1.1535700000;
+            max_transition : 4.9787630000;
+            power_down_function : "(!VPWR + VGND)";
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+            timing () {
+                cell_fall ("del_1_7_7") {
+                    index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
+                    index_2("0.0005000000, 0.0018175300, 0.0066068600, 0.0240164000, 0.0873012000, 0.3173460000, 1.1535700000");
+                    values("0.8349294667, 0.8443690667, 0.8714993667, 0.9340845667, 1.0630146667, 1.3796916667, 2.4194846667", \
+                        "0.8429562500, 0.8523992500, 0.8794429500, 0.9418251500, 1.0705307500, 1.3876067500, 2.4272857500", \
+                        "0.8652687500, 0.8747220500, 0.9018007500, 0.9643662500, 1.0928082500, 1.4104382500, 2.4503582500", \
+                        "0.9280288333, 0.9374698333, 0.9645718333, 1.0271778333, 1.1560248333, 1.4730938333, 2.5134078333", \
+                        "1.0654035000, 1.0748615000, 1.1019635000, 1.1646065000, 1.2938325000, 1.6119735000, 2.6476755000", \
+                        "1.2941850000, 1.3036340000, 1.3307510000, 1.3934030000, 1.5225310000, 1.8406370000, 2.8770140000", \
+                        "1.6213393333, 1.6307893333, 1.6578953333, 1.7205573333, 1.8497113333, 2.1691463333, 3.2054113333");
+                }
+                cell_rise ("del_1_7_7") {
+                    index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
+                    index_2("0.0005000000, 0.0018175300, 0.0066068600, 0.0240164000, 0.0873012000, 0.3173460000, 1.1535700000");
+                    values("0.7750383667, 0.7851377667, 0.8145033667, 0.8902760667, 1.0950126667, 1.7907696667, 4.3079056667", \
+                        "0.7830059500, 0.7930549500, 0.8223698500, 0.8977551500, 1.1022487500, 1.7980177500, 4.3147477500", \
+                        "0.8048873500, 0.8149702500, 0.8443316500, 0.9198742500, 1.1241812500, 1.8198682500, 4.3371632500", \
+                        "0.8654648333, 0.8755498333, 0.9049448333, 0.9806238333, 1.1846248333, 1.8798528333, 4.3972138333", \
+                        "1.0012035000, 1.0112735000, 1.0406835000, 1.1164395000, 1.3219405000, 2.0152925000, 4.5317865000", \
+                        "1.2296760000, 1.2397570000, 1.2691630000, 1.3449160000, 1.5501890000, 2.2437250000, 4.7530640000", \
+                        "1.5578243333, 1.5679043333, 1.5973093333, 1.6730643333, 1.8782853333, 2.5743133333, 5.0871143333");
+                }
+                fall_transition ("del_1_7_7") {
+                    index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
+                    index_2("0.0005000000, 0.0018175300, 0.0066068600, 0.0240164000, 0.0873012000, 0.3173460000, 1.1535700000");
+                    values("0.0687326000, 0.0740323000, 0.0891419000, 0.1257863000, 0.2268378000, 0.5869710000, 1.9891040000", \
+                        "0.0687092000, 0.0740298000, 0.0891133000, 0.1257788000, 0.2268229000, 0.5869490000, 1.9892800000", \
+                        "0.0687081000, 0.0740220000, 0.0891707000, 0.1257493000, 0.2267930000, 0.5873730000, 1.9892220000", \
+                        "0.0687350000, 0.0740200000, 0.0891380000, 0.1257390000, 0.2267940000, 0.5871910000, 1.9891870000", \
+                        "0.0687250000, 0.0740170000, 0.0891720000, 0.1257980000, 0.2267820000, 0.5868470000, 1.9892970000", \
+                        "0.0687320000, 0.0739950000, 0.0891170000, 0.1256400000, 0.2268950000, 0.5876940000, 1.9847060000", \
+                        "0.0687090000, 0.0740150000, 0.0891530000, 0.1257260000, 0.2267650000, 0.5867740000, 1.9853250000");
+                }
+                related_pin : "CLK";
+                rise_transition ("del_1_7_7") {
+                    index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
+                    index_2("0.0005000000, 0.0018175300, 0.0066068600, 0.0240164000, 0.0873012000, 0.3173460000, 1.1535700000");
+                    values("0.0624514000, 0.0691089000, 0.0906713000, 0.1598883000, 0.4113964000, 1.3901040000, 4.9787230000", \
+                        "0.0624135000, 0.0691081000, 0.0906720000, 0.1597589000, 0.4114178000, 1.3898670000, 4.9787630000", \
+                        "0.0624637000, 0.0690229000, 0.0906597000, 0.1598144000, 0.4119000000, 1.3886590000, 4.9787220000", \
+                        "0.0624650000, 0.0690220000, 0.0906580000, 0.1598870000, 0.4113840000, 1.3896840000, 4.9748260000", \
+                        "0.0624530000, 0.0691150000, 0.0906820000, 0.1597650000, 0.4116950000, 1.3887550000, 4.9787470000", \
+                        "0.0624660000, 0.0690990000, 0.0907060000, 0.1596910000, 0.4115530000, 1.3892160000, 4.9786930000", \
+                        "0.0624630000, 0.0691110000, 0.0906770000, 0.1598310000, 0.4118780000, 1.3899610000, 4.9710980000");
+                }
+                timing_sense : "non_unate";
+                timing_type : "rising_edge";
+            }
+        }
         pin ("SO") {
             direction : "output";
             function : "IQ";
@@ -494,23 +494,23 @@ library ("ogle__ss_100C_1v60") {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281726900, 0.0793700500, 0.2236068000, 0.6299605000, 1.7747680000, 5.0000000000");
                     index_2("0.0005000000, 0.0014867630, 0.0044209300, 0.0131457500, 0.0390892400, 0.1162329000, 0.3456215000");
-                    values("0.0000000000, -0.0012481728, -0.0049154304, -0.0155559040, -0.0484602560, -0.1467305600, -0.4407772800", \
+                    values("0.0000000000, -0.0012484928, -0.0049154304, -0.0155559040, -0.0484602560, -0.1467305600, -0.4407772800", \
                         "0.0000000000, -0.0012424128, -0.0049173504, -0.0156391040, -0.0485482560, -0.1469089600, -0.4404259200", \
                         "0.0000000000, -0.0012400128, -0.0049095104, -0.0157415040, -0.0486951360, -0.1472161600, -0.4407752000", \
                         "0.0000000000, -0.0012403328, -0.0049066304, -0.0158739840, -0.0488748160, -0.1472928000, -0.4407446400", \
                         "0.0000000000, -0.0012406528, -0.0049055104, -0.0158887040, -0.0488317760, -0.1472284800, -0.4407515200", \
                         "0.0000000000, -0.0012384128, -0.0049045504, -0.0158559040, -0.0488392960, -0.1473440000, -0.4406908800", \
-                        "0.0000000000, -0.0012404928, -0.0049059904, -0.0158599040, -0.0487836160, -0.1472552000, -0.4410704000");
+                        "0.0000000000, -0.0012404928, -0.0049059904, -0.0158599040, -0.0487837760, -0.1472552000, -0.4410704000");
                 }
                 related_pin : "CLK";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281726900, 0.0793700500, 0.2236068000, 0.6299605000, 1.7747680000, 5.0000000000");
                     index_2("0.0005000000, 0.0014867630, 0.0044209300, 0.0131457500, 0.0390892400, 0.1162329000, 0.3456215000");
-                    values("0.0000000000, 0.0012921472, 0.0051416896, 0.0165072960, 0.0499813440, 0.1487662400, 0.4421659200", \
-                        "0.0000000000, 0.0012857472, 0.0051213696, 0.0165316160, 0.0499410240, 0.1487422400, 0.4421387200", \
+                    values("0.0000000000, 0.0012918272, 0.0051415296, 0.0165071360, 0.0499811840, 0.1487660800, 0.4421657600", \
+                        "0.0000000000, 0.0012855872, 0.0051213696, 0.0165316160, 0.0499410240, 0.1487422400, 0.4421387200", \
                         "0.0000000000, 0.0012878272, 0.0051247296, 0.0165101760, 0.0499595840, 0.1488212800, 0.4422129600", \
                         "0.0000000000, 0.0012844672, 0.0051178496, 0.0164610560, 0.0498179840, 0.1487947200, 0.4422056000", \
-                        "0.0000000000, 0.0012857472, 0.0051079296, 0.0164986560, 0.0497507840, 0.1486785600, 0.4425246400", \
+                        "0.0000000000, 0.0012857472, 0.0051079296, 0.0164989760, 0.0497507840, 0.1486785600, 0.4425246400", \
                         "0.0000000000, 0.0012868672, 0.0051162496, 0.0164093760, 0.0498824640, 0.1489003200, 0.4425560000", \
                         "0.0000000000, 0.0012852672, 0.0051141696, 0.0164978560, 0.0499029440, 0.1487764800, 0.4425761600");
                 }
@@ -581,10 +581,6 @@ library ("ogle__ss_100C_1v60") {
             pin ("D") {
                 direction : "input";
             }
-            pin ("Q") {
-                direction : "output";
-                function : "IQ";
-            }
             pin ("SE") {
                 direction : "input";
                 signal_type : "test_scan_enable";
@@ -592,6 +588,10 @@ library ("ogle__ss_100C_1v60") {
             pin ("SI") {
                 direction : "input";
                 signal_type : "test_scan_in";
+            }
+            pin ("Q") {
+                direction : "output";
+                function : "IQ";
             }
             pin ("SO") {
                 direction : "output";

@@ -68,11 +68,11 @@ library ("ogle__tt_025C_1v80") {
     slew_upper_threshold_pct_rise : 80.00000000;
     cell ("og_sdfso_4") {
         leakage_power () {
-            value : 0.0300074400;
+            value : 0.0300076200;
             when : "!CLK&!D&!SE&!SI&!Q";
         }
         leakage_power () {
-            value : 0.0160384500;
+            value : 0.0160382340;
             when : "!CLK&!D&!SE&!SI&Q";
         }
         leakage_power () {
@@ -80,7 +80,7 @@ library ("ogle__tt_025C_1v80") {
             when : "!CLK&!D&!SE&SI&!Q";
         }
         leakage_power () {
-            value : 0.0160775280;
+            value : 0.0160773120;
             when : "!CLK&!D&!SE&SI&Q";
         }
         leakage_power () {
@@ -88,11 +88,11 @@ library ("ogle__tt_025C_1v80") {
             when : "!CLK&!D&SE&!SI&!Q";
         }
         leakage_power () {
-            value : 0.0185650200;
+            value : 0.0185646600;
             when : "!CLK&!D&SE&!SI&Q";
         }
         leakage_power () {
-            value : 0.0327349800;
+            value : 0.0327348000;
             when : "!CLK&!D&SE&SI&!Q";
         }
         leakage_power () {
@@ -104,7 +104,7 @@ library ("ogle__tt_025C_1v80") {
             when : "!CLK&D&!SE&!SI&!Q";
         }
         leakage_power () {
-            value : 0.0161215560;
+            value : 0.0161216460;
             when : "!CLK&D&!SE&!SI&Q";
         }
         leakage_power () {
@@ -112,11 +112,11 @@ library ("ogle__tt_025C_1v80") {
             when : "!CLK&D&!SE&SI&!Q";
         }
         leakage_power () {
-            value : 0.0200262600;
+            value : 0.0200260800;
             when : "!CLK&D&!SE&SI&Q";
         }
         leakage_power () {
-            value : 0.0325711800;
+            value : 0.0325713600;
             when : "!CLK&D&SE&!SI&!Q";
         }
         leakage_power () {
@@ -124,7 +124,7 @@ library ("ogle__tt_025C_1v80") {
             when : "!CLK&D&SE&!SI&Q";
         }
         leakage_power () {
-            value : 0.0366357600;
+            value : 0.0366355800;
             when : "!CLK&D&SE&SI&!Q";
         }
         leakage_power () {
@@ -132,11 +132,11 @@ library ("ogle__tt_025C_1v80") {
             when : "!CLK&D&SE&SI&Q";
         }
         leakage_power () {
-            value : 0.0258537600;
+            value : 0.0258535800;
             when : "CLK&!D&!SE&!SI&!Q";
         }
         leakage_power () {
-            value : 0.0121497660;
+            value : 0.0121497480;
             when : "CLK&!D&!SE&!SI&Q";
         }
         leakage_power () {
@@ -144,7 +144,7 @@ library ("ogle__tt_025C_1v80") {
             when : "CLK&!D&!SE&SI&!Q";
         }
         leakage_power () {
-            value : 0.0121845780;
+            value : 0.0121846860;
             when : "CLK&!D&!SE&SI&Q";
         }
         leakage_power () {
@@ -152,19 +152,19 @@ library ("ogle__tt_025C_1v80") {
             when : "CLK&!D&SE&!SI&!Q";
         }
         leakage_power () {
-            value : 0.0146777220;
+            value : 0.0146777400;
             when : "CLK&!D&SE&!SI&Q";
         }
         leakage_power () {
-            value : 0.0366247800;
+            value : 0.0366251400;
             when : "CLK&!D&SE&SI&!Q";
         }
         leakage_power () {
-            value : 0.0228085200;
+            value : 0.0228083400;
             when : "CLK&!D&SE&SI&Q";
         }
         leakage_power () {
-            value : 0.0341010000;
+            value : 0.0341015400;
             when : "CLK&D&!SE&!SI&!Q";
         }
         leakage_power () {
@@ -172,7 +172,7 @@ library ("ogle__tt_025C_1v80") {
             when : "CLK&D&!SE&!SI&Q";
         }
         leakage_power () {
-            value : 0.0380039400;
+            value : 0.0380041200;
             when : "CLK&D&!SE&SI&!Q";
         }
         leakage_power () {
@@ -188,40 +188,20 @@ library ("ogle__tt_025C_1v80") {
             when : "CLK&D&SE&!SI&Q";
         }
         leakage_power () {
-            value : 0.0405271800;
+            value : 0.0405275400;
             when : "CLK&D&SE&SI&!Q";
         }
         leakage_power () {
-            value : 0.0267103800;
+            value : 0.0267102000;
             when : "CLK&D&SE&SI&Q";
         }
         area : 47.5456000000;
         cell_footprint : "og_sdfso";
-        cell_leakage_power : 0.0253431669;
+        cell_leakage_power : 0.0253431709;
         dont_touch : false;
         ff ("IQ","IQ_N") {
             clocked_on : "CLK";
             next_state : "(D&!SE) | (SE&SI)";
-        }
-        pg_pin ("VGND") {
-            pg_type : "primary_ground";
-            related_bias_pin : "VNB";
-            voltage_name : "VGND";
-        }
-        pg_pin ("VNB") {
-            pg_type : "pwell";
-            physical_connection : "device_layer";
-            voltage_name : "VNB";
-        }
-        pg_pin ("VPB") {
-            pg_type : "nwell";
-            physical_connection : "device_layer";
-            voltage_name : "VPB";
-        }
-        pg_pin ("VPWR") {
-            pg_type : "primary_power";
-            related_bias_pin : "VPB";
-            voltage_name : "VPWR";
         }
         pin ("CLK") {
             capacitance : 0.0016435831;
@@ -304,89 +284,6 @@ library ("ogle__tt_025C_1v80") {
                 }
                 timing_type : "hold_rising";
                 violation_delay_degrade_pct : 10.0000000000;
-            }
-        }
-        pin ("Q") {
-            direction : "output";
-            function : "IQ";
-            internal_power () {
-                fall_power ("power_outputs_1") {
-                    index_1("0.0100000000, 0.0230505800, 0.0531329300, 0.1224745000, 0.2823108000, 0.6507428000, 1.5000000000");
-                    index_2("0.0005000000, 0.0016011820, 0.0051275690, 0.0164203500, 0.0525839300, 0.1683929000, 0.5392554000");
-                    values("0.0400493520, 0.0385617204, 0.0336101886, 0.0167721660, -0.0399327660, -0.2263528080, -0.8266366080", \
-                        "0.0407868300, 0.0392291784, 0.0340949466, 0.0170114040, -0.0399305880, -0.2263963500, -0.8265496500", \
-                        "0.0419798610, 0.0402828894, 0.0348739776, 0.0173834550, -0.0398090970, -0.2263275990, -0.8266463190", \
-                        "0.0431766720, 0.0413529804, 0.0356510286, 0.0177663060, -0.0397419660, -0.2263974480, -0.8264864880", \
-                        "0.0437025690, 0.0418282974, 0.0360237456, 0.0179989830, -0.0395998290, -0.2261492910, -0.8265688110", \
-                        "0.0437890950, 0.0419101434, 0.0361005516, 0.0180687690, -0.0395385030, -0.2261045250, -0.8265469050", \
-                        "0.0439189830, 0.0420416514, 0.0362284596, 0.0181973970, -0.0394120350, -0.2259994770, -0.8264864970");
-                }
-                related_pin : "CLK";
-                rise_power ("power_outputs_1") {
-                    index_1("0.0100000000, 0.0230505800, 0.0531329300, 0.1224745000, 0.2823108000, 0.6507428000, 1.5000000000");
-                    index_2("0.0005000000, 0.0016011820, 0.0051275690, 0.0164203500, 0.0525839300, 0.1683929000, 0.5392554000");
-                    values("0.0447712920, 0.0466241004, 0.0525134286, 0.0712774260, 0.1306678140, 0.3189168720, 0.9194296320", \
-                        "0.0448758900, 0.0467137584, 0.0525818466, 0.0712716840, 0.1306833120, 0.3190655700, 0.9194865300", \
-                        "0.0450026010, 0.0468192294, 0.0526518576, 0.0713053350, 0.1306158030, 0.3191006610, 0.9195666210", \
-                        "0.0450911520, 0.0468915804, 0.0526844286, 0.0712779660, 0.1306046340, 0.3191992920, 0.9197984520", \
-                        "0.0451227690, 0.0469134774, 0.0526910256, 0.0712658430, 0.1305964710, 0.3190903290, 0.9201232890", \
-                        "0.0450008550, 0.0467915634, 0.0525655116, 0.0711430290, 0.1304120970, 0.3189491550, 0.9203889150", \
-                        "0.0448594830, 0.0466505514, 0.0524241396, 0.0709980570, 0.1302523650, 0.3187894230, 0.9203317830");
-                }
-            }
-            max_capacitance : 0.5392550000;
-            max_transition : 1.7564100000;
-            power_down_function : "(!VPWR + VGND)";
-            related_ground_pin : "VGND";
-            related_power_pin : "VPWR";
-            timing () {
-                cell_fall ("del_1_7_7") {
-                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0016011800, 0.0051275700, 0.0164203000, 0.0525839000, 0.1683930000, 0.5392550000");
-                    values("0.5141744667, 0.5195909667, 0.5338603667, 0.5659034667, 0.6280289667, 0.7539616667, 1.0710316667", \
-                        "0.5190962667, 0.5245221667, 0.5388158667, 0.5708525667, 0.6327436667, 0.7586119667, 1.0760811667", \
-                        "0.5304629833, 0.5358855833, 0.5501921833, 0.5822562833, 0.6443080833, 0.7702907833, 1.0870745833", \
-                        "0.5563743333, 0.5617983333, 0.5761086333, 0.6081889333, 0.6702937333, 0.7956635333, 1.1128873333", \
-                        "0.6007069333, 0.6061320333, 0.6204512333, 0.6525352333, 0.7146879333, 0.8409168333, 1.1570048333", \
-                        "0.6579271667, 0.6633511667, 0.6776641667, 0.7097491667, 0.7718931667, 0.8980931667, 1.2148031667", \
-                        "0.7162960000, 0.7217240000, 0.7360370000, 0.7681210000, 0.8302600000, 0.9564380000, 1.2745070000");
-                }
-                cell_rise ("del_1_7_7") {
-                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0016011800, 0.0051275700, 0.0164203000, 0.0525839000, 0.1683930000, 0.5392550000");
-                    values("0.4513209667, 0.4569562667, 0.4720289667, 0.5086138667, 0.5986260667, 0.8580874667, 1.6809926667", \
-                        "0.4561763667, 0.4618197667, 0.4769210667, 0.5133884667, 0.6033084667, 0.8630916667, 1.6861281667", \
-                        "0.4671239833, 0.4727745833, 0.4878822833, 0.5244214833, 0.6138849833, 0.8737960833, 1.6967915833", \
-                        "0.4915819333, 0.4972392333, 0.5123483333, 0.5489039333, 0.6386430333, 0.8975943333, 1.7205463333", \
-                        "0.5351207333, 0.5407742333, 0.5558917333, 0.5924772333, 0.6824446333, 0.9406768333, 1.7648608333", \
-                        "0.5925281667, 0.5981841667, 0.6132991667, 0.6498821667, 0.7398001667, 0.9993801667, 1.8181981667", \
-                        "0.6517310000, 0.6573830000, 0.6725010000, 0.7090760000, 0.7989720000, 1.0593720000, 1.8810980000");
-                }
-                fall_transition ("del_1_7_7") {
-                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0016011800, 0.0051275700, 0.0164203000, 0.0525839000, 0.1683930000, 0.5392550000");
-                    values("0.0480434000, 0.0511119000, 0.0593190000, 0.0779777000, 0.1194934000, 0.2380071000, 0.6307081000", \
-                        "0.0480601000, 0.0511097000, 0.0592954000, 0.0779673000, 0.1195372000, 0.2381435000, 0.6314404000", \
-                        "0.0480512000, 0.0511200000, 0.0592996000, 0.0779608000, 0.1194699000, 0.2377373000, 0.6312621000", \
-                        "0.0480598000, 0.0511233000, 0.0593192000, 0.0779594000, 0.1195476000, 0.2376780000, 0.6315172000", \
-                        "0.0480611000, 0.0511210000, 0.0593097000, 0.0779813000, 0.1194878000, 0.2381344000, 0.6311430000", \
-                        "0.0480420000, 0.0511190000, 0.0593180000, 0.0779750000, 0.1194970000, 0.2376800000, 0.6311210000", \
-                        "0.0480500000, 0.0511150000, 0.0593110000, 0.0779770000, 0.1195130000, 0.2378500000, 0.6313200000");
-                }
-                related_pin : "CLK";
-                rise_transition ("del_1_7_7") {
-                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0016011800, 0.0051275700, 0.0164203000, 0.0525839000, 0.1683930000, 0.5392550000");
-                    values("0.0405791000, 0.0445079000, 0.0561625000, 0.0901884000, 0.1971926000, 0.5626992000, 1.7542629000", \
-                        "0.0405870000, 0.0445277000, 0.0561524000, 0.0901853000, 0.1972374000, 0.5626089000, 1.7559900000", \
-                        "0.0405865000, 0.0445282000, 0.0560809000, 0.0901012000, 0.1972298000, 0.5622189000, 1.7554700000", \
-                        "0.0405475000, 0.0445278000, 0.0561108000, 0.0901388000, 0.1971661000, 0.5626659000, 1.7559790000", \
-                        "0.0405343000, 0.0445263000, 0.0561186000, 0.0900891000, 0.1972689000, 0.5621515000, 1.7558060000", \
-                        "0.0405800000, 0.0445280000, 0.0561610000, 0.0900880000, 0.1971380000, 0.5623720000, 1.7551300000", \
-                        "0.0405460000, 0.0444910000, 0.0561460000, 0.0901140000, 0.1971400000, 0.5624820000, 1.7564100000");
-                }
-                timing_sense : "non_unate";
-                timing_type : "rising_edge";
             }
         }
         pin ("SE") {
@@ -487,6 +384,109 @@ library ("ogle__tt_025C_1v80") {
                 violation_delay_degrade_pct : 10.0000000000;
             }
         }
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            related_bias_pin : "VNB";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            physical_connection : "device_layer";
+            voltage_name : "VNB";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            physical_connection : "device_layer";
+            voltage_name : "VPB";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            related_bias_pin : "VPB";
+            voltage_name : "VPWR";
+        }
+        pin ("Q") {
+            direction : "output";
+            function : "IQ";
+            internal_power () {
+                fall_power ("power_outputs_1") {
+                    index_1("0.0100000000, 0.0230505800, 0.0531329300, 0.1224745000, 0.2823108000, 0.6507428000, 1.5000000000");
+                    index_2("0.0005000000, 0.0016011820, 0.0051275690, 0.0164203500, 0.0525839300, 0.1683929000, 0.5392554000");
+                    values("0.0400479120, 0.0385617204, 0.0336119886, 0.0167721660, -0.0399327660, -0.2263528080, -0.8266366080", \
+                        "0.0407871900, 0.0392279184, 0.0340947666, 0.0170114040, -0.0399305880, -0.2263963500, -0.8265496500", \
+                        "0.0419798610, 0.0402828894, 0.0348739776, 0.0173834550, -0.0398090970, -0.2263275990, -0.8266463190", \
+                        "0.0431766720, 0.0413529804, 0.0356510286, 0.0177663060, -0.0397419660, -0.2263974480, -0.8264864880", \
+                        "0.0437025690, 0.0418282974, 0.0360237456, 0.0179989830, -0.0395998290, -0.2261492910, -0.8265688110", \
+                        "0.0437890950, 0.0419101434, 0.0361005516, 0.0180687690, -0.0395385030, -0.2261045250, -0.8265469050", \
+                        "0.0439189830, 0.0420416514, 0.0362284596, 0.0181973970, -0.0394120350, -0.2259994770, -0.8264864970");
+                }
+                related_pin : "CLK";
+                rise_power ("power_outputs_1") {
+                    index_1("0.0100000000, 0.0230505800, 0.0531329300, 0.1224745000, 0.2823108000, 0.6507428000, 1.5000000000");
+                    index_2("0.0005000000, 0.0016011820, 0.0051275690, 0.0164203500, 0.0525839300, 0.1683929000, 0.5392554000");
+                    values("0.0447712920, 0.0466242804, 0.0525134286, 0.0712774260, 0.1306678140, 0.3189168720, 0.9194296320", \
+                        "0.0448758900, 0.0467137584, 0.0525818466, 0.0712716840, 0.1306833120, 0.3190655700, 0.9194865300", \
+                        "0.0450026010, 0.0468192294, 0.0526518576, 0.0713053350, 0.1306158030, 0.3191006610, 0.9195666210", \
+                        "0.0450911520, 0.0468915804, 0.0526844286, 0.0712779660, 0.1306046340, 0.3191992920, 0.9197984520", \
+                        "0.0451227690, 0.0469134774, 0.0526910256, 0.0712658430, 0.1305964710, 0.3190903290, 0.9201232890", \
+                        "0.0450008550, 0.0467915634, 0.0525655116, 0.0711430290, 0.1304120970, 0.3189491550, 0.9203889150", \
+                        "0.0448594830, 0.0466505514, 0.0524241396, 0.0709980570, 0.1302523650, 0.3187894230, 0.9203317830");
+                }
+            }
+            max_capacitance : 0.5392550000;
+            max_transition : 1.7564100000;
+            power_down_function : "(!VPWR + VGND)";
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+            timing () {
+                cell_fall ("del_1_7_7") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0016011800, 0.0051275700, 0.0164203000, 0.0525839000, 0.1683930000, 0.5392550000");
+                    values("0.5141744667, 0.5195909667, 0.5338603667, 0.5659034667, 0.6280289667, 0.7539616667, 1.0710316667", \
+                        "0.5190962667, 0.5245221667, 0.5388158667, 0.5708525667, 0.6327436667, 0.7586119667, 1.0760811667", \
+                        "0.5304629833, 0.5358855833, 0.5501921833, 0.5822562833, 0.6443080833, 0.7702907833, 1.0870745833", \
+                        "0.5563743333, 0.5617983333, 0.5761086333, 0.6081889333, 0.6702937333, 0.7956635333, 1.1128873333", \
+                        "0.6007069333, 0.6061320333, 0.6204512333, 0.6525352333, 0.7146879333, 0.8409168333, 1.1570048333", \
+                        "0.6579271667, 0.6633511667, 0.6776641667, 0.7097491667, 0.7718931667, 0.8980931667, 1.2148031667", \
+                        "0.7162960000, 0.7217240000, 0.7360370000, 0.7681210000, 0.8302600000, 0.9564380000, 1.2745070000");
+                }
+                cell_rise ("del_1_7_7") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0016011800, 0.0051275700, 0.0164203000, 0.0525839000, 0.1683930000, 0.5392550000");
+                    values("0.4513209667, 0.4569562667, 0.4720289667, 0.5086138667, 0.5986260667, 0.8580874667, 1.6809926667", \
+                        "0.4561763667, 0.4618197667, 0.4769210667, 0.5133884667, 0.6033084667, 0.8630916667, 1.6861281667", \
+                        "0.4671239833, 0.4727745833, 0.4878822833, 0.5244214833, 0.6138849833, 0.8737960833, 1.6967915833", \
+                        "0.4915819333, 0.4972392333, 0.5123483333, 0.5489039333, 0.6386430333, 0.8975943333, 1.7205463333", \
+                        "0.5351207333, 0.5407742333, 0.5558917333, 0.5924772333, 0.6824446333, 0.9406768333, 1.7648608333", \
+                        "0.5925281667, 0.5981841667, 0.6132991667, 0.6498821667, 0.7398001667, 0.9993801667, 1.8181981667", \
+                        "0.6517310000, 0.6573830000, 0.6725010000, 0.7090760000, 0.7989720000, 1.0593720000, 1.8810980000");
+                }
+                fall_transition ("del_1_7_7") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0016011800, 0.0051275700, 0.0164203000, 0.0525839000, 0.1683930000, 0.5392550000");
+                    values("0.0480434000, 0.0511119000, 0.0593190000, 0.0779777000, 0.1194934000, 0.2380071000, 0.6307081000", \
+                        "0.0480601000, 0.0511097000, 0.0592954000, 0.0779673000, 0.1195372000, 0.2381435000, 0.6314404000", \
+                        "0.0480512000, 0.0511200000, 0.0592996000, 0.0779608000, 0.1194699000, 0.2377373000, 0.6312621000", \
+                        "0.0480598000, 0.0511233000, 0.0593192000, 0.0779594000, 0.1195476000, 0.2376780000, 0.6315172000", \
+                        "0.0480611000, 0.0511210000, 0.0593097000, 0.0779813000, 0.1194878000, 0.2381344000, 0.6311430000", \
+                        "0.0480420000, 0.0511190000, 0.0593180000, 0.0779750000, 0.1194970000, 0.2376800000, 0.6311210000", \
+                        "0.0480500000, 0.0511150000, 0.0593110000, 0.0779770000, 0.1195130000, 0.2378500000, 0.6313200000");
+                }
+                related_pin : "CLK";
+                rise_transition ("del_1_7_7") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0016011800, 0.0051275700, 0.0164203000, 0.0525839000, 0.1683930000, 0.5392550000");
+                    values("0.0405791000, 0.0445079000, 0.0561625000, 0.0901884000, 0.1971926000, 0.5626992000, 1.7542629000", \
+                        "0.0405870000, 0.0445277000, 0.0561524000, 0.0901853000, 0.1972374000, 0.5626089000, 1.7559900000", \
+                        "0.0405865000, 0.0445282000, 0.0560809000, 0.0901012000, 0.1972298000, 0.5622189000, 1.7554700000", \
+                        "0.0405475000, 0.0445278000, 0.0561108000, 0.0901388000, 0.1971661000, 0.5626659000, 1.7559790000", \
+                        "0.0405343000, 0.0445263000, 0.0561186000, 0.0900891000, 0.1972689000, 0.5621515000, 1.7558060000", \
+                        "0.0405800000, 0.0445280000, 0.0561610000, 0.0900880000, 0.1971380000, 0.5623720000, 1.7551300000", \
+                        "0.0405460000, 0.0444910000, 0.0561460000, 0.0901140000, 0.1971400000, 0.5624820000, 1.7564100000");
+                }
+                timing_sense : "non_unate";
+                timing_type : "rising_edge";
+            }
+        }
         pin ("SO") {
             direction : "output";
             function : "IQ";
@@ -494,8 +494,8 @@ library ("ogle__tt_025C_1v80") {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230505800, 0.0531329300, 0.1224745000, 0.2823108000, 0.6507428000, 1.5000000000");
                     index_2("0.0005000000, 0.0013116800, 0.0034410100, 0.0090270100, 0.0236811000, 0.0621240600, 0.1629738000");
-                    values("0.0000000000, -0.0013287816, -0.0047849562, -0.0122196762, -0.0337804020, -0.0956446020, -0.2586906000", \
-                        "0.0000000000, -0.0013363416, -0.0047761362, -0.0125159562, -0.0344539620, -0.0965573820, -0.2592057600", \
+                    values("0.0000000000, -0.0013273416, -0.0047811762, -0.0122182362, -0.0337789620, -0.0956431620, -0.2586891600", \
+                        "0.0000000000, -0.0013367016, -0.0047764962, -0.0125163162, -0.0344543220, -0.0965577420, -0.2592061200", \
                         "0.0000000000, -0.0013350816, -0.0047642562, -0.0129848562, -0.0355723020, -0.0977482620, -0.2605921200", \
                         "0.0000000000, -0.0013313016, -0.0047514762, -0.0134544762, -0.0366861420, -0.0989440020, -0.2617659000", \
                         "0.0000000000, -0.0013300416, -0.0047466162, -0.0136314162, -0.0371518020, -0.0994629420, -0.2621125800", \
@@ -507,7 +507,7 @@ library ("ogle__tt_025C_1v80") {
                     index_1("0.0100000000, 0.0230505800, 0.0531329300, 0.1224745000, 0.2823108000, 0.6507428000, 1.5000000000");
                     index_2("0.0005000000, 0.0013116800, 0.0034410100, 0.0090270100, 0.0236811000, 0.0621240600, 0.1629738000");
                     values("0.0000000000, 0.0013235184, 0.0049217238, 0.0143377038, 0.0383133780, 0.1006777980, 0.2633007600", \
-                        "0.0000000000, 0.0013263984, 0.0048994038, 0.0142599438, 0.0381297780, 0.1006084980, 0.2634096600", \
+                        "0.0000000000, 0.0013265784, 0.0048994038, 0.0142599438, 0.0381297780, 0.1006084980, 0.2634096600", \
                         "0.0000000000, 0.0013287384, 0.0048731238, 0.0142111638, 0.0380370780, 0.1004952780, 0.2633000400", \
                         "0.0000000000, 0.0013298184, 0.0048464838, 0.0140837238, 0.0380730780, 0.1005359580, 0.2634235200", \
                         "0.0000000000, 0.0013305384, 0.0048349638, 0.0140376438, 0.0379274580, 0.1006041780, 0.2636771400", \
@@ -581,10 +581,6 @@ library ("ogle__tt_025C_1v80") {
             pin ("D") {
                 direction : "input";
             }
-            pin ("Q") {
-                direction : "output";
-                function : "IQ";
-            }
             pin ("SE") {
                 direction : "input";
                 signal_type : "test_scan_enable";
@@ -592,6 +588,10 @@ library ("ogle__tt_025C_1v80") {
             pin ("SI") {
                 direction : "input";
                 signal_type : "test_scan_in";
+            }
+            pin ("Q") {
+                direction : "output";
+                function : "IQ";
             }
             pin ("SO") {
                 direction : "output";

@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # One pin order across og_sdfso_4's views (checks/pin_order.sh): the schematic, the built
-# LVS, CDL and R+C netlists and LEF, the committed library LEF, the Verilog model and (as a
-# set) both Liberty files. Then each case of tests/cases/pin_order (a sed script applied to
+# LVS, CDL and R+C netlists and LEF, the committed library LEF, the Verilog model and both
+# Liberty files. Then each case of tests/cases/pin_order (a sed script applied to
 # a copy of one view) must give its "# expect:" verdict: pass, fail (exit 1) or broken
 # (exit 2: unreadable input); and a missing view must stop the check (exit 2).
 set -u
