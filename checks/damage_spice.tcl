@@ -40,30 +40,27 @@ proc fets {} {
     return $r
 }
 
-# First MOSFET of MODEL that netgen cannot merge with another (no other device of the
-# same model, gate, bulk and source/drain pair): a change to its size is not spread over
-# fingers.
-proc lone_fet {model} {
+# MOSFETs of MODEL grouped as netgen would merge them in parallel (same model, gate, bulk
+# and source/drain pair): dict key -> line indices.
+proc fet_groups {model} {
     set key {}
     foreach i [fets] {
         lassign [lindex $::lines $i] - d g s b m
         if {$m ne $model} continue
         dict lappend key [list $m $g $b [lsort [list $d $s]]] $i
     }
-    dict for {k is} $key { if {[llength $is] == 1} { return [lindex $is 0] } }
+    return $key
+}
+
+# First MOSFET of MODEL with no parallel twin: a change to its size is not spread over fingers.
+proc lone_fet {model} {
+    dict for {k is} [fet_groups $model] { if {[llength $is] == 1} { return [lindex $is 0] } }
     error "every $model has a parallel twin"
 }
 
-# First MOSFET of MODEL that has a parallel twin (another device of the same model, gate,
-# bulk and source/drain pair): one finger of a group.
+# First MOSFET of MODEL that has a parallel twin: one finger of a group.
 proc finger_fet {model} {
-    set key {}
-    foreach i [fets] {
-        lassign [lindex $::lines $i] - d g s b m
-        if {$m ne $model} continue
-        dict lappend key [list $m $g $b [lsort [list $d $s]]] $i
-    }
-    dict for {k is} $key { if {[llength $is] > 1} { return [lindex $is 0] } }
+    dict for {k is} [fet_groups $model] { if {[llength $is] > 1} { return [lindex $is 0] } }
     error "no $model has a parallel twin"
 }
 
