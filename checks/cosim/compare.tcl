@@ -41,6 +41,16 @@ while {[gets $f line] >= 0} {
 close $f
 set n [llength $T]
 if {$n < 2} { puts stderr "compare: no waveform in $dir/wave.txt"; exit 2 }
+# a cut input is unusable, never a run of mismatches or of nothing: the stimulus must have
+# samples, the waveform must reach the last one, the model must hold every one
+if {![llength $samples]} { puts stderr "compare: no sample points in $stimdir/events.txt"; exit 2 }
+if {[llength $samples] != [og::r cosim_cycles]} {
+    puts stderr "compare: $stimdir/events.txt holds [llength $samples] sample points, not cosim_cycles [og::r cosim_cycles] (cut?)"; exit 2
+}
+set tlast [lindex $samples end 1]
+if {[lindex $T end] < $tlast} {
+    puts stderr "compare: $dir/wave.txt ends at [lindex $T end] s, before the last sample at $tlast s (run cut?)"; exit 2
+}
 
 # linear interpolation at increasing times, one sweep
 set cursor 0
@@ -81,6 +91,11 @@ while {[gets $f line] >= 0} {
 }
 close $f
 
+foreach s $samples {
+    if {![dict exists $model [lindex $s 0]]} {
+        puts stderr "compare: $vlog has no model value for cycle [lindex $s 0] (model run cut?)"; exit 2
+    }
+}
 set mq 0; set mso 0; set lines {}
 set sf [open [file join $dir samples.txt] w]
 puts $sf "# cycle kind spice_Q spice_SO model_Q model_SO v(Q) v(SO)"
