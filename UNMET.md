@@ -62,3 +62,9 @@ One row an id of the specification that is not built and passing yet.
 | B2 trio block | og_sdfso_4, og_sedfso_4, og_sdfrso_4 routed with hd cells, every block check, beside the same block on kit flops | not built | specification, B |
 | B3 library block | all 14 cells routed, every block check, beside the same block on kit flops | not built | specification, B |
 | R like-for-like og_sdfso_4 vs sdfxtp_4 | the kit twin's own Magic R+C extraction characterised by the project's characteriser, same criteria | not built (the report compares with the kit's Liberty and LEF only) | specification, R |
+
+## Damaged copies that no gate catches
+
+| damage | target | state | where it comes from |
+| --- | --- | --- | --- |
+| og_sdfso_4: one redundant contact of a rail strap removed (a survivor of a seeded draw of 22 damaged copies, seed 20261217) | caught by a gate, or shown to change nothing the library promises | no gate fails; not re-run here: the contact is one of several on its strap, so connectivity is unchanged | seeded damage draw |
