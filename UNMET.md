@@ -67,4 +67,4 @@ One row an id of the specification that is not built and passing yet.
 
 | damage | target | state | where it comes from |
 | --- | --- | --- | --- |
-| og_sdfso_4: one redundant contact of a rail strap removed (a survivor of a seeded draw of 22 damaged copies, seed 20261217) | caught by a gate, or shown to change nothing the library promises | no gate fails; not re-run here: the contact is one of several on its strap, so connectivity is unchanged | seeded damage draw |
+| og_sdfso_4: one redundant contact of a rail strap removed (a survivor of a seeded draw of 22 damaged copies, seed 20261217) | caught by a gate, or shown to change nothing the library promises | no gate failed in that draw (not re-run here); a contact that is not the only one of its node changes neither connectivity nor DRC, so no gate is built to see it | seeded damage draw |
