@@ -33,13 +33,7 @@ if {abs([lib::attr $oc voltage] - $V) > 1e-9 || abs([lib::attr $oc temperature] 
     error "corners.rules $cname ($V V, [dict get $corner temp] C) disagrees with $kitlib"
 }
 set m::V $V
-set th [dict create]
-foreach {k a} {in_r input_threshold_pct_rise in_f input_threshold_pct_fall
-               out_r output_threshold_pct_rise out_f output_threshold_pct_fall
-               lo_r slew_lower_threshold_pct_rise hi_r slew_upper_threshold_pct_rise
-               lo_f slew_lower_threshold_pct_fall hi_f slew_upper_threshold_pct_fall} {
-    dict set th $k [expr {[lib::attr $klib $a] / 100.0}]
-}
+set th [m::thresholds $klib]
 if {[lib::attr $klib slew_derate_from_library] != 1.0} { error "kit slew derate is not 1" }
 set m::th $th
 foreach {k u want} [list time_unit [lib::attr $klib time_unit] 1ns \

@@ -19,6 +19,19 @@ namespace eval m {
     array set cache {}
 }
 
+# The kit Liberty KLIB's delay and slew thresholds as fractions, by m::th's keys: every
+# figure is measured at the thresholds of the library it is compared with.
+proc m::thresholds {klib} {
+    set th [dict create]
+    foreach {k a} {in_r input_threshold_pct_rise in_f input_threshold_pct_fall
+                   out_r output_threshold_pct_rise out_f output_threshold_pct_fall
+                   lo_r slew_lower_threshold_pct_rise hi_r slew_upper_threshold_pct_rise
+                   lo_f slew_lower_threshold_pct_fall hi_f slew_upper_threshold_pct_fall} {
+        dict set th $k [expr {[lib::attr $klib $a] / 100.0}]
+    }
+    return $th
+}
+
 # --- deck ---------------------------------------------------------------------
 # Ports of SUBCKT in NETLIST, in order (the extracted netlist may order them otherwise).
 proc m::ports {netlist subckt} {

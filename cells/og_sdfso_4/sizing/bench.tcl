@@ -250,13 +250,7 @@ proc measure {cell cname net rundir} {
     set kitlib [file join $kit libs.ref [og::r hd_lib] lib [dict get $corner hd_liberty]]
     set loadcells [lsort -unique [lmap p [cells::get $ourcell outputs] {dict get [lindex $p 1] kit_load}]]
     set klib [lib::read $kitlib [lsort -unique [concat $kitcell $loadcells]]]
-    set th [dict create]
-    foreach {k a} {in_r input_threshold_pct_rise in_f input_threshold_pct_fall
-                   out_r output_threshold_pct_rise out_f output_threshold_pct_fall
-                   lo_r slew_lower_threshold_pct_rise hi_r slew_upper_threshold_pct_rise
-                   lo_f slew_lower_threshold_pct_fall hi_f slew_upper_threshold_pct_fall} {
-        dict set th $k [expr {[lib::attr $klib $a] / 100.0}]
-    }
+    set th [m::thresholds $klib]
     set m::c $c; set m::V $V; set m::th $th; set m::degrade 0.1
     set m::refload [dict create]
     foreach o [cells::outputs $c] {
