@@ -1,14 +1,9 @@
 # Deliberate test bug: the DRC report that TritonRoute's checker writes is cut in the middle of its last marker before the gate reads it.
 # expect: marker [0-9]+ is cut short
-# On top of the met1 spacing case one grid step too close (drc_spacing.tcl), so that the
-# checker has a violation to report; the checker command is wrapped in this copy only.
-set ::env(OG_CASE_DELTA) -5
-source [file join [file dirname [info script]] drc_spacing.tcl]
-rename drt::check_drc ::og_case_check_drc
-proc drt::check_drc {args} {
-    ::og_case_check_drc {*}$args
-    set f [lindex $args [expr {[lsearch $args -output_file] + 1}]]
+# The checker's report is changed right after it is written (drc_report_wrap.tcl).
+proc og_case_damage_report {f} {
     set h [open $f]; set t [read $h]; close $h
     set h [open $f w]; puts -nonewline $h [string range $t 0 [expr {[string last bbox $t] - 1}]]; close $h
     puts "damage: DRC report cut"
 }
+source [file join [file dirname [info script]] drc_report_wrap.tcl]

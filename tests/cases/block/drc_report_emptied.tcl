@@ -1,13 +1,8 @@
 # Deliberate test bug: the DRC report that TritonRoute's checker writes is emptied before the gate reads it (the checker found a violation).
 # expect: lists 0 markers, the router counted [1-9]
-# On top of the met1 spacing case one grid step too close (drc_spacing.tcl), so that the
-# checker has a violation to report; the checker command is wrapped in this copy only.
-set ::env(OG_CASE_DELTA) -5
-source [file join [file dirname [info script]] drc_spacing.tcl]
-rename drt::check_drc ::og_case_check_drc
-proc drt::check_drc {args} {
-    ::og_case_check_drc {*}$args
-    set f [lindex $args [expr {[lsearch $args -output_file] + 1}]]
+# The checker's report is changed right after it is written (drc_report_wrap.tcl).
+proc og_case_damage_report {f} {
     close [open $f w]
     puts "damage: DRC report emptied"
 }
+source [file join [file dirname [info script]] drc_report_wrap.tcl]
