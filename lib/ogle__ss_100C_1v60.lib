@@ -68,136 +68,136 @@ library ("ogle__ss_100C_1v60") {
     slew_upper_threshold_pct_rise : 80.00000000;
     cell ("og_sdfso_4") {
         leakage_power () {
-            value : 0.0389771200;
+            value : 0.0389705600;
             when : "!CLK&!D&!SE&!SI&!Q";
         }
         leakage_power () {
-            value : 0.0577257600;
+            value : 0.0577278400;
             when : "!CLK&!D&!SE&!SI&Q";
         }
         leakage_power () {
-            value : 0.0407377600;
+            value : 0.0407316800;
             when : "!CLK&!D&!SE&SI&!Q";
         }
         leakage_power () {
-            value : 0.0594878400;
+            value : 0.0594897600;
             when : "!CLK&!D&!SE&SI&Q";
         }
         leakage_power () {
-            value : 0.0404704000;
+            value : 0.0404643200;
             when : "!CLK&!D&SE&!SI&!Q";
         }
         leakage_power () {
-            value : 0.0592184000;
+            value : 0.0592212800;
             when : "!CLK&!D&SE&!SI&Q";
         }
         leakage_power () {
-            value : 0.0415588800;
+            value : 0.0415563200;
             when : "!CLK&!D&SE&SI&!Q";
         }
         leakage_power () {
-            value : 0.0597896000;
+            value : 0.0597923200;
             when : "!CLK&!D&SE&SI&Q";
         }
         leakage_power () {
-            value : 0.0401379200;
+            value : 0.0401360000;
             when : "!CLK&D&!SE&!SI&!Q";
         }
         leakage_power () {
-            value : 0.0583676800;
+            value : 0.0583718400;
             when : "!CLK&D&!SE&!SI&Q";
         }
         leakage_power () {
-            value : 0.0395529600;
+            value : 0.0395512000;
             when : "!CLK&D&!SE&SI&!Q";
         }
         leakage_power () {
-            value : 0.0577801600;
+            value : 0.0577859200;
             when : "!CLK&D&!SE&SI&Q";
         }
         leakage_power () {
-            value : 0.0421489600;
+            value : 0.0421424000;
             when : "!CLK&D&SE&!SI&!Q";
         }
         leakage_power () {
-            value : 0.0608968000;
+            value : 0.0608990400;
             when : "!CLK&D&SE&!SI&Q";
         }
         leakage_power () {
-            value : 0.0410428800;
+            value : 0.0410417600;
             when : "!CLK&D&SE&SI&!Q";
         }
         leakage_power () {
-            value : 0.0592718400;
+            value : 0.0592750400;
             when : "!CLK&D&SE&SI&Q";
         }
         leakage_power () {
-            value : 0.0382992000;
+            value : 0.0382972800;
             when : "CLK&!D&!SE&!SI&!Q";
         }
         leakage_power () {
-            value : 0.0561744000;
+            value : 0.0561763200;
             when : "CLK&!D&!SE&!SI&Q";
         }
         leakage_power () {
-            value : 0.0400460800;
+            value : 0.0400457600;
             when : "CLK&!D&!SE&SI&!Q";
         }
         leakage_power () {
-            value : 0.0579236800;
+            value : 0.0579260800;
             when : "CLK&!D&!SE&SI&Q";
         }
         leakage_power () {
-            value : 0.0397896000;
+            value : 0.0397870400;
             when : "CLK&!D&SE&!SI&!Q";
         }
         leakage_power () {
-            value : 0.0576632000;
+            value : 0.0576656000;
             when : "CLK&!D&SE&!SI&Q";
         }
         leakage_power () {
-            value : 0.0431747200;
+            value : 0.0431710400;
             when : "CLK&!D&SE&SI&!Q";
         }
         leakage_power () {
-            value : 0.0605248000;
+            value : 0.0605286400;
             when : "CLK&!D&SE&SI&Q";
         }
         leakage_power () {
-            value : 0.0417537600;
+            value : 0.0417500800;
             when : "CLK&D&!SE&!SI&!Q";
         }
         leakage_power () {
-            value : 0.0591062400;
+            value : 0.0591089600;
             when : "CLK&D&!SE&!SI&Q";
         }
         leakage_power () {
-            value : 0.0411684800;
+            value : 0.0411656000;
             when : "CLK&D&!SE&SI&!Q";
         }
         leakage_power () {
-            value : 0.0585201600;
+            value : 0.0585228800;
             when : "CLK&D&!SE&SI&Q";
         }
         leakage_power () {
-            value : 0.0414529600;
+            value : 0.0414510400;
             when : "CLK&D&SE&!SI&!Q";
         }
         leakage_power () {
-            value : 0.0593289600;
+            value : 0.0593307200;
             when : "CLK&D&SE&!SI&Q";
         }
         leakage_power () {
-            value : 0.0426569600;
+            value : 0.0426528000;
             when : "CLK&D&SE&SI&!Q";
         }
         leakage_power () {
-            value : 0.0600072000;
+            value : 0.0600116800;
             when : "CLK&D&SE&SI&Q";
         }
         area : 47.5456000000;
         cell_footprint : "og_sdfso";
-        cell_leakage_power : 0.0498361050;
+        cell_leakage_power : 0.0498359000;
         dont_touch : false;
         ff ("IQ","IQ_N") {
             clocked_on : "CLK";
@@ -302,15 +302,15 @@ library ("ogle__ss_100C_1v60") {
                     index_2("0.0100000000, 2.5000000000, 5.0000000000");
                     values("0.8146358660, 1.8079486086, 2.6218163138", \
                         "0.2881994884, 1.2794483770, 2.0898603752", \
-                        "0.1493638302, 1.0879865847, 1.8974290732");
+                        "0.1493638302, 1.0879865847, 1.8974290736");
                 }
                 related_pin : "CLK";
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 2.5000000000, 5.0000000000");
                     index_2("0.0100000000, 2.5000000000, 5.0000000000");
                     values("0.8632981660, 1.2546672989, 1.4535148878", \
-                        "0.3384050253, 0.7316455354, 1.0139681212", \
-                        "0.1471930348, 0.6503467899, 0.9695182293");
+                        "0.3384048343, 0.7316455354, 1.0139681212", \
+                        "0.1471928438, 0.6503467899, 0.9695182293");
                 }
                 timing_type : "setup_rising";
                 violation_delay_degrade_pct : 10.0000000000;
@@ -411,8 +411,8 @@ library ("ogle__ss_100C_1v60") {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281726900, 0.0793700500, 0.2236068000, 0.6299605000, 1.7747680000, 5.0000000000");
                     index_2("0.0005000000, 0.0018175340, 0.0066068610, 0.0240163900, 0.0873012300, 0.3173460000, 1.1535740000");
-                    values("0.0332734480, 0.0316543696, 0.0257873872, 0.0042095760, -0.0756672880, -0.3695238320, -1.4391475120", \
-                        "0.0333670000, 0.0317391216, 0.0258263792, 0.0042176880, -0.0756738960, -0.3694992400, -1.4393229200", \
+                    values("0.0332734480, 0.0316543696, 0.0257869072, 0.0042095760, -0.0756672880, -0.3695238320, -1.4391475120", \
+                        "0.0333670000, 0.0317388016, 0.0258263792, 0.0042176880, -0.0756738960, -0.3694992400, -1.4393229200", \
                         "0.0335337520, 0.0318765936, 0.0259057712, 0.0042428400, -0.0756972240, -0.3694715280, -1.4393400080", \
                         "0.0336882720, 0.0320103136, 0.0259985312, 0.0042863200, -0.0756487840, -0.3694016480, -1.4393034080", \
                         "0.0338909200, 0.0322091216, 0.0261915792, 0.0044729680, -0.0754502960, -0.3693106800, -1.4391738800", \
@@ -423,8 +423,8 @@ library ("ogle__ss_100C_1v60") {
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281726900, 0.0793700500, 0.2236068000, 0.6299605000, 1.7747680000, 5.0000000000");
                     index_2("0.0005000000, 0.0018175340, 0.0066068610, 0.0240163900, 0.0873012300, 0.3173460000, 1.1535740000");
-                    values("0.0360385680, 0.0377745296, 0.0440501072, 0.0667399760, 0.1485237520, 0.4436648080, 1.5139188880", \
-                        "0.0360585200, 0.0377831216, 0.0440502192, 0.0667468080, 0.1485134640, 0.4437025200, 1.5139326000", \
+                    values("0.0360385680, 0.0377745296, 0.0440489872, 0.0667396560, 0.1485237520, 0.4436648080, 1.5139188880", \
+                        "0.0360586800, 0.0377831216, 0.0440502192, 0.0667468080, 0.1485134640, 0.4437025200, 1.5139326000", \
                         "0.0360766320, 0.0377980336, 0.0440612912, 0.0667322800, 0.1485434160, 0.4437132720, 1.5139705520", \
                         "0.0360655520, 0.0377832736, 0.0440340512, 0.0667069600, 0.1484881760, 0.4437076320, 1.5140177120", \
                         "0.0361043600, 0.0378180816, 0.0440715792, 0.0667332880, 0.1485292240, 0.4437726800, 1.5141755600", \
@@ -494,25 +494,25 @@ library ("ogle__ss_100C_1v60") {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281726900, 0.0793700500, 0.2236068000, 0.6299605000, 1.7747680000, 5.0000000000");
                     index_2("0.0005000000, 0.0014867630, 0.0044209300, 0.0131457500, 0.0390892400, 0.1162329000, 0.3456215000");
-                    values("0.0000000000, -0.0012484928, -0.0049154304, -0.0155559040, -0.0484602560, -0.1467305600, -0.4407772800", \
-                        "0.0000000000, -0.0012424128, -0.0049173504, -0.0156391040, -0.0485482560, -0.1469089600, -0.4404259200", \
+                    values("0.0000000000, -0.0012484928, -0.0049160704, -0.0155559040, -0.0484602560, -0.1467305600, -0.4407772800", \
+                        "0.0000000000, -0.0012428928, -0.0049181504, -0.0156391040, -0.0485482560, -0.1469089600, -0.4404259200", \
                         "0.0000000000, -0.0012400128, -0.0049095104, -0.0157415040, -0.0486951360, -0.1472161600, -0.4407752000", \
                         "0.0000000000, -0.0012403328, -0.0049066304, -0.0158739840, -0.0488748160, -0.1472928000, -0.4407446400", \
                         "0.0000000000, -0.0012406528, -0.0049055104, -0.0158887040, -0.0488317760, -0.1472284800, -0.4407515200", \
                         "0.0000000000, -0.0012384128, -0.0049045504, -0.0158559040, -0.0488392960, -0.1473440000, -0.4406908800", \
-                        "0.0000000000, -0.0012404928, -0.0049059904, -0.0158599040, -0.0487837760, -0.1472552000, -0.4410704000");
+                        "0.0000000000, -0.0012404928, -0.0049059904, -0.0158599040, -0.0487836160, -0.1472552000, -0.4410704000");
                 }
                 related_pin : "CLK";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281726900, 0.0793700500, 0.2236068000, 0.6299605000, 1.7747680000, 5.0000000000");
                     index_2("0.0005000000, 0.0014867630, 0.0044209300, 0.0131457500, 0.0390892400, 0.1162329000, 0.3456215000");
-                    values("0.0000000000, 0.0012918272, 0.0051415296, 0.0165071360, 0.0499811840, 0.1487660800, 0.4421657600", \
-                        "0.0000000000, 0.0012855872, 0.0051213696, 0.0165316160, 0.0499410240, 0.1487422400, 0.4421387200", \
+                    values("0.0000000000, 0.0012919872, 0.0051415296, 0.0165071360, 0.0499811840, 0.1487660800, 0.4421657600", \
+                        "0.0000000000, 0.0012855872, 0.0051212096, 0.0165314560, 0.0499408640, 0.1487420800, 0.4421385600", \
                         "0.0000000000, 0.0012878272, 0.0051247296, 0.0165101760, 0.0499595840, 0.1488212800, 0.4422129600", \
                         "0.0000000000, 0.0012844672, 0.0051178496, 0.0164610560, 0.0498179840, 0.1487947200, 0.4422056000", \
-                        "0.0000000000, 0.0012857472, 0.0051079296, 0.0164989760, 0.0497507840, 0.1486785600, 0.4425246400", \
+                        "0.0000000000, 0.0012857472, 0.0051079296, 0.0164986560, 0.0497507840, 0.1486785600, 0.4425246400", \
                         "0.0000000000, 0.0012868672, 0.0051162496, 0.0164093760, 0.0498824640, 0.1489003200, 0.4425560000", \
-                        "0.0000000000, 0.0012852672, 0.0051141696, 0.0164978560, 0.0499029440, 0.1487764800, 0.4425761600");
+                        "0.0000000000, 0.0012852672, 0.0051141696, 0.0164975360, 0.0499029440, 0.1487764800, 0.4425761600");
                 }
             }
             max_capacitance : 0.3456220000;

@@ -68,91 +68,91 @@ library ("ogle__tt_025C_1v80") {
     slew_upper_threshold_pct_rise : 80.00000000;
     cell ("og_sdfso_4") {
         leakage_power () {
-            value : 0.0300076200;
+            value : 0.0300078000;
             when : "!CLK&!D&!SE&!SI&!Q";
         }
         leakage_power () {
-            value : 0.0160382340;
+            value : 0.0160421220;
             when : "!CLK&!D&!SE&!SI&Q";
         }
         leakage_power () {
-            value : 0.0300439800;
+            value : 0.0300436200;
             when : "!CLK&!D&!SE&SI&!Q";
         }
         leakage_power () {
-            value : 0.0160773120;
+            value : 0.0160780140;
             when : "!CLK&!D&!SE&SI&Q";
         }
         leakage_power () {
-            value : 0.0325337400;
+            value : 0.0325319400;
             when : "!CLK&!D&SE&!SI&!Q";
         }
         leakage_power () {
-            value : 0.0185646600;
+            value : 0.0185653800;
             when : "!CLK&!D&SE&!SI&Q";
         }
         leakage_power () {
-            value : 0.0327348000;
+            value : 0.0327360600;
             when : "!CLK&!D&SE&SI&!Q";
         }
         leakage_power () {
-            value : 0.0186507000;
+            value : 0.0186514200;
             when : "!CLK&!D&SE&SI&Q";
         }
         leakage_power () {
-            value : 0.0302070600;
+            value : 0.0302076000;
             when : "!CLK&D&!SE&!SI&!Q";
         }
         leakage_power () {
-            value : 0.0161216460;
+            value : 0.0161211960;
             when : "!CLK&D&!SE&!SI&Q";
         }
         leakage_power () {
-            value : 0.0341098200;
+            value : 0.0341103600;
             when : "!CLK&D&!SE&SI&!Q";
         }
         leakage_power () {
-            value : 0.0200260800;
+            value : 0.0200248200;
             when : "!CLK&D&!SE&SI&Q";
         }
         leakage_power () {
-            value : 0.0325713600;
+            value : 0.0325684800;
             when : "!CLK&D&SE&!SI&!Q";
         }
         leakage_power () {
-            value : 0.0186019200;
+            value : 0.0186057000;
             when : "!CLK&D&SE&!SI&Q";
         }
         leakage_power () {
-            value : 0.0366355800;
+            value : 0.0366361200;
             when : "!CLK&D&SE&SI&!Q";
         }
         leakage_power () {
-            value : 0.0225493200;
+            value : 0.0225514800;
             when : "!CLK&D&SE&SI&Q";
         }
         leakage_power () {
-            value : 0.0258535800;
+            value : 0.0258510600;
             when : "CLK&!D&!SE&!SI&!Q";
         }
         leakage_power () {
-            value : 0.0121497480;
+            value : 0.0121477680;
             when : "CLK&!D&!SE&!SI&Q";
         }
         leakage_power () {
-            value : 0.0258885000;
+            value : 0.0258874200;
             when : "CLK&!D&!SE&SI&!Q";
         }
         leakage_power () {
-            value : 0.0121846860;
+            value : 0.0121843440;
             when : "CLK&!D&!SE&SI&Q";
         }
         leakage_power () {
-            value : 0.0283789800;
+            value : 0.0283762800;
             when : "CLK&!D&SE&!SI&!Q";
         }
         leakage_power () {
-            value : 0.0146777400;
+            value : 0.0146765880;
             when : "CLK&!D&SE&!SI&Q";
         }
         leakage_power () {
@@ -160,44 +160,44 @@ library ("ogle__tt_025C_1v80") {
             when : "CLK&!D&SE&SI&!Q";
         }
         leakage_power () {
-            value : 0.0228083400;
+            value : 0.0228056400;
             when : "CLK&!D&SE&SI&Q";
         }
         leakage_power () {
-            value : 0.0341015400;
+            value : 0.0341047800;
             when : "CLK&D&!SE&!SI&!Q";
         }
         leakage_power () {
-            value : 0.0202822200;
+            value : 0.0202791600;
             when : "CLK&D&!SE&!SI&Q";
         }
         leakage_power () {
-            value : 0.0380041200;
+            value : 0.0380028600;
             when : "CLK&D&!SE&SI&!Q";
         }
         leakage_power () {
-            value : 0.0241835400;
+            value : 0.0241804800;
             when : "CLK&D&!SE&SI&Q";
         }
         leakage_power () {
-            value : 0.0284169600;
+            value : 0.0284144400;
             when : "CLK&D&SE&!SI&!Q";
         }
         leakage_power () {
-            value : 0.0147148020;
+            value : 0.0147144960;
             when : "CLK&D&SE&!SI&Q";
         }
         leakage_power () {
-            value : 0.0405275400;
+            value : 0.0405255600;
             when : "CLK&D&SE&SI&!Q";
         }
         leakage_power () {
-            value : 0.0267102000;
+            value : 0.0267060600;
             when : "CLK&D&SE&SI&Q";
         }
         area : 47.5456000000;
         cell_footprint : "og_sdfso";
-        cell_leakage_power : 0.0253431709;
+        cell_leakage_power : 0.0253426309;
         dont_touch : false;
         ff ("IQ","IQ_N") {
             clocked_on : "CLK";
@@ -287,10 +287,10 @@ library ("ogle__tt_025C_1v80") {
             }
         }
         pin ("SE") {
-            capacitance : 0.0040804881;
+            capacitance : 0.0040805108;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.0040589650;
+            fall_capacitance : 0.0040590106;
             max_transition : 1.5000000000;
             nextstate_type : "scan_enable";
             related_ground_pin : "VGND";
@@ -302,7 +302,7 @@ library ("ogle__tt_025C_1v80") {
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
                     values("0.4333991456, 0.6124779266, 0.9571797865", \
                         "0.3230533318, 0.5016072553, 0.8452004953", \
-                        "0.2654081056, 0.4452453871, 0.7883750992");
+                        "0.2654081056, 0.4452453871, 0.7883749090");
                 }
                 related_pin : "CLK";
                 rise_constraint ("vio_3_3_1") {
@@ -319,8 +319,8 @@ library ("ogle__tt_025C_1v80") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.1864429823, -0.3669008910, -0.5779593488", \
-                        "-0.1416515595, -0.3211349581, -0.5320501974", \
+                    values("-0.1864429877, -0.3669008920, -0.5779593506", \
+                        "-0.1416515648, -0.3211349581, -0.5320501974", \
                         "-0.1295040798, -0.3095268465, -0.5464562166");
                 }
                 related_pin : "CLK";
@@ -350,7 +350,7 @@ library ("ogle__tt_025C_1v80") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
                     values("0.3974085983, 0.5969853983, 0.9994446118", \
-                        "0.2870627845, 0.4855368693, 0.8871795817", \
+                        "0.2870627845, 0.4855368522, 0.8871795646", \
                         "0.2312327352, 0.4320302352, 0.8323005130");
                 }
                 related_pin : "CLK";
@@ -376,9 +376,9 @@ library ("ogle__tt_025C_1v80") {
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.1133421771, -0.2519776105, -0.3682758721", \
-                        "-0.0679499043, -0.2018237953, -0.3151290684", \
-                        "-0.0813818464, -0.2150347344, -0.3243962441");
+                    values("-0.1133421646, -0.2519776120, -0.3682758739", \
+                        "-0.0679498917, -0.2018238486, -0.3151291237", \
+                        "-0.0813818339, -0.2150347737, -0.3243962887");
                 }
                 timing_type : "hold_rising";
                 violation_delay_degrade_pct : 10.0000000000;
@@ -411,8 +411,8 @@ library ("ogle__tt_025C_1v80") {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230505800, 0.0531329300, 0.1224745000, 0.2823108000, 0.6507428000, 1.5000000000");
                     index_2("0.0005000000, 0.0016011820, 0.0051275690, 0.0164203500, 0.0525839300, 0.1683929000, 0.5392554000");
-                    values("0.0400479120, 0.0385617204, 0.0336119886, 0.0167721660, -0.0399327660, -0.2263528080, -0.8266366080", \
-                        "0.0407871900, 0.0392279184, 0.0340947666, 0.0170114040, -0.0399305880, -0.2263963500, -0.8265496500", \
+                    values("0.0400479120, 0.0385602804, 0.0336119886, 0.0167721660, -0.0399327660, -0.2263528080, -0.8266366080", \
+                        "0.0407868300, 0.0392291784, 0.0340947666, 0.0170114040, -0.0399305880, -0.2263963500, -0.8265496500", \
                         "0.0419798610, 0.0402828894, 0.0348739776, 0.0173834550, -0.0398090970, -0.2263275990, -0.8266463190", \
                         "0.0431766720, 0.0413529804, 0.0356510286, 0.0177663060, -0.0397419660, -0.2263974480, -0.8264864880", \
                         "0.0437025690, 0.0418282974, 0.0360237456, 0.0179989830, -0.0395998290, -0.2261492910, -0.8265688110", \
@@ -494,9 +494,9 @@ library ("ogle__tt_025C_1v80") {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230505800, 0.0531329300, 0.1224745000, 0.2823108000, 0.6507428000, 1.5000000000");
                     index_2("0.0005000000, 0.0013116800, 0.0034410100, 0.0090270100, 0.0236811000, 0.0621240600, 0.1629738000");
-                    values("0.0000000000, -0.0013273416, -0.0047811762, -0.0122182362, -0.0337789620, -0.0956431620, -0.2586891600", \
-                        "0.0000000000, -0.0013367016, -0.0047764962, -0.0125163162, -0.0344543220, -0.0965577420, -0.2592061200", \
-                        "0.0000000000, -0.0013350816, -0.0047642562, -0.0129848562, -0.0355723020, -0.0977482620, -0.2605921200", \
+                    values("0.0000000000, -0.0013284216, -0.0047835162, -0.0122182362, -0.0337789620, -0.0956431620, -0.2586891600", \
+                        "0.0000000000, -0.0013363416, -0.0047736162, -0.0125159562, -0.0344539620, -0.0965573820, -0.2592057600", \
+                        "0.0000000000, -0.0013350816, -0.0047642562, -0.0129846762, -0.0355723020, -0.0977482620, -0.2605921200", \
                         "0.0000000000, -0.0013313016, -0.0047514762, -0.0134544762, -0.0366861420, -0.0989440020, -0.2617659000", \
                         "0.0000000000, -0.0013300416, -0.0047466162, -0.0136314162, -0.0371518020, -0.0994629420, -0.2621125800", \
                         "0.0000000000, -0.0013309416, -0.0047462562, -0.0136378962, -0.0370929420, -0.0992644020, -0.2626421400", \

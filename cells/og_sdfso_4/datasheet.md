@@ -44,7 +44,7 @@ Q and SO both show the stored state; SO is its own buffer, so a load on SO never
 | SE setup_rising rise_constraint (ns) | 0.4610 | 0.4523 |
 | SE setup_rising fall_constraint (ns) | 0.4390 | 0.4600 |
 
-input capacitance: CLK 1.64 fF, D 1.73 fF, SE 4.08 fF, SI 1.67 fF; leakage (cell_leakage_power): 0.0253431709 nW
+input capacitance: CLK 1.64 fF, D 1.73 fF, SE 4.08 fF, SI 1.67 fF; leakage (cell_leakage_power): 0.0253426309 nW
 
 ## ogle__ss_100C_1v60
 
@@ -65,4 +65,4 @@ input capacitance: CLK 1.64 fF, D 1.73 fF, SE 4.08 fF, SI 1.67 fF; leakage (cell
 | SE setup_rising rise_constraint (ns) | 0.8612 | 0.8531 |
 | SE setup_rising fall_constraint (ns) | 0.8221 | 0.8502 |
 
-input capacitance: CLK 1.60 fF, D 1.69 fF, SE 3.99 fF, SI 1.62 fF; leakage (cell_leakage_power): 0.0498361050 nW
+input capacitance: CLK 1.60 fF, D 1.69 fF, SE 3.99 fF, SI 1.62 fF; leakage (cell_leakage_power): 0.0498359000 nW
