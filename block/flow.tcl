@@ -77,7 +77,10 @@ global_placement -skip_io -density $density
 place_pins -hor_layers met3 -ver_layers met2
 global_placement -density $density
 estimate_parasitics -placement
-repair_design
+# the resizer sees placement estimates; on the routed block's extraction a net it had left
+# just inside the kit's limits came out 4 % over max_transition and 12 % over
+# max_capacitance, so it repairs with a 20 % margin on both
+repair_design -slew_margin 20 -cap_margin 20
 detailed_placement
 step cts
 clock_tree_synthesis -root_buf ${og::hd}__clkbuf_8 -buf_list [list ${og::hd}__clkbuf_4 ${og::hd}__clkbuf_8] \

@@ -68,200 +68,200 @@ library ("ogle__ss_100C_1v60") {
     slew_upper_threshold_pct_rise : 80.00000000;
     cell ("og_sdfso_4") {
         leakage_power () {
-            value : 0.0389705600;
+            value : 0.0507649600;
             when : "!CLK&!D&!SE&!SI&!Q";
         }
         leakage_power () {
-            value : 0.0577278400;
+            value : 0.0572552000;
             when : "!CLK&!D&!SE&!SI&Q";
         }
         leakage_power () {
-            value : 0.0407316800;
+            value : 0.0507811200;
             when : "!CLK&!D&!SE&SI&!Q";
         }
         leakage_power () {
-            value : 0.0594897600;
+            value : 0.0572708800;
             when : "!CLK&!D&!SE&SI&Q";
         }
         leakage_power () {
-            value : 0.0404643200;
+            value : 0.0462160000;
             when : "!CLK&!D&SE&!SI&!Q";
         }
         leakage_power () {
-            value : 0.0592212800;
+            value : 0.0527092800;
             when : "!CLK&!D&SE&!SI&Q";
         }
         leakage_power () {
-            value : 0.0415563200;
+            value : 0.0505857600;
             when : "!CLK&!D&SE&SI&!Q";
         }
         leakage_power () {
-            value : 0.0597923200;
+            value : 0.0555544000;
             when : "!CLK&!D&SE&SI&Q";
         }
         leakage_power () {
-            value : 0.0401360000;
+            value : 0.0521795200;
             when : "!CLK&D&!SE&!SI&!Q";
         }
         leakage_power () {
-            value : 0.0583718400;
+            value : 0.0571518400;
             when : "!CLK&D&!SE&!SI&Q";
         }
         leakage_power () {
-            value : 0.0395512000;
+            value : 0.0519686400;
             when : "!CLK&D&!SE&SI&!Q";
         }
         leakage_power () {
-            value : 0.0577859200;
+            value : 0.0569358400;
             when : "!CLK&D&!SE&SI&Q";
         }
         leakage_power () {
-            value : 0.0421424000;
+            value : 0.0496620800;
             when : "!CLK&D&SE&!SI&!Q";
         }
         leakage_power () {
-            value : 0.0608990400;
+            value : 0.0561531200;
             when : "!CLK&D&SE&!SI&Q";
         }
         leakage_power () {
-            value : 0.0410417600;
+            value : 0.0497382400;
             when : "!CLK&D&SE&SI&!Q";
         }
         leakage_power () {
-            value : 0.0592750400;
+            value : 0.0547081600;
             when : "!CLK&D&SE&SI&Q";
         }
         leakage_power () {
-            value : 0.0382972800;
+            value : 0.0506870400;
             when : "CLK&!D&!SE&!SI&!Q";
         }
         leakage_power () {
-            value : 0.0561763200;
+            value : 0.0594614400;
             when : "CLK&!D&!SE&!SI&Q";
         }
         leakage_power () {
-            value : 0.0400457600;
+            value : 0.0507032000;
             when : "CLK&!D&!SE&SI&!Q";
         }
         leakage_power () {
-            value : 0.0579260800;
+            value : 0.0594750400;
             when : "CLK&!D&!SE&SI&Q";
         }
         leakage_power () {
-            value : 0.0397870400;
+            value : 0.0461532800;
             when : "CLK&!D&SE&!SI&!Q";
         }
         leakage_power () {
-            value : 0.0576656000;
+            value : 0.0549313600;
             when : "CLK&!D&SE&!SI&Q";
         }
         leakage_power () {
-            value : 0.0431710400;
+            value : 0.0482668800;
             when : "CLK&!D&SE&SI&!Q";
         }
         leakage_power () {
-            value : 0.0605286400;
+            value : 0.0555307200;
             when : "CLK&!D&SE&SI&Q";
         }
         leakage_power () {
-            value : 0.0417500800;
+            value : 0.0498644800;
             when : "CLK&D&!SE&!SI&!Q";
         }
         leakage_power () {
-            value : 0.0591089600;
+            value : 0.0571235200;
             when : "CLK&D&!SE&!SI&Q";
         }
         leakage_power () {
-            value : 0.0411656000;
+            value : 0.0496574400;
             when : "CLK&D&!SE&SI&!Q";
         }
         leakage_power () {
-            value : 0.0585228800;
+            value : 0.0569156800;
             when : "CLK&D&!SE&SI&Q";
         }
         leakage_power () {
-            value : 0.0414510400;
+            value : 0.0495937600;
             when : "CLK&D&SE&!SI&!Q";
         }
         leakage_power () {
-            value : 0.0593307200;
+            value : 0.0583689600;
             when : "CLK&D&SE&!SI&Q";
         }
         leakage_power () {
-            value : 0.0426528000;
+            value : 0.0474248000;
             when : "CLK&D&SE&SI&!Q";
         }
         leakage_power () {
-            value : 0.0600116800;
+            value : 0.0546864000;
             when : "CLK&D&SE&SI&Q";
         }
-        area : 47.5456000000;
+        area : 32.5312000000;
         cell_footprint : "og_sdfso";
-        cell_leakage_power : 0.0498359000;
+        cell_leakage_power : 0.0530774700;
         dont_touch : false;
         ff ("IQ","IQ_N") {
             clocked_on : "CLK";
             next_state : "(D&!SE) | (SE&SI)";
         }
         pin ("CLK") {
-            capacitance : 0.0016004775;
+            capacitance : 0.0018280256;
             clock : "true";
             direction : "input";
-            fall_capacitance : 0.0016010425;
+            fall_capacitance : 0.0018260138;
             internal_power () {
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
-                    values("0.0160848880, 0.0160329360, 0.0159356080, 0.0158155040, 0.0157158560, 0.0157193040, 0.0161943200");
+                    values("0.0143411600, 0.0142795840, 0.0141698960, 0.0140400000, 0.0139216880, 0.0140916400, 0.0151533600");
                 }
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
-                    values("0.0140875120, 0.0140738000, 0.0140358480, 0.0139246880, 0.0137028400, 0.0138275840, 0.0143915200");
+                    values("0.0105896480, 0.0105442960, 0.0104375200, 0.0101886000, 0.0099410800, 0.0102607440, 0.0113861360");
                 }
             }
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0015999125;
+            rise_capacitance : 0.0018300375;
             timing () {
                 fall_constraint ("constraint_3_0_1") {
                     index_1("0.0100000000, 2.5000000000, 5.0000000000");
-                    values("0.6888712844, 4.1666666667, 8.3333333333");
+                    values("0.4087938756, 4.1666666667, 8.3333333333");
                 }
                 related_output_pin : "Q";
                 related_pin : "CLK";
                 rise_constraint ("constraint_3_0_1") {
                     index_1("0.0100000000, 2.5000000000, 5.0000000000");
-                    values("0.4496541725, 4.1666666667, 8.3333333333");
+                    values("0.3481494338, 4.1666666667, 8.3333333333");
                 }
                 timing_type : "min_pulse_width";
                 violation_delay_degrade_pct : 10.0000000000;
             }
         }
         pin ("D") {
-            capacitance : 0.0016853859;
+            capacitance : 0.0022207841;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.0016852656;
+            fall_capacitance : 0.0022226306;
             max_transition : 1.5000000000;
             nextstate_type : "data";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0016855062;
+            rise_capacitance : 0.0022189375;
             timing () {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 2.5000000000, 5.0000000000");
                     index_2("0.0100000000, 2.5000000000, 5.0000000000");
-                    values("0.7657750667, 1.8764221115, 2.7621339595", \
-                        "0.2445595105, 1.3475764711, 2.2290803443", \
-                        "0.0533475200, 1.1559351551, 2.0342784375");
+                    values("0.3949267412, 1.3089406193, 1.9049388554", \
+                        "-0.0808009982, 0.8181004538, 1.4143489509", \
+                        "-0.2460953545, 0.6428330027, 1.2408323915");
                 }
                 related_pin : "CLK";
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 2.5000000000, 5.0000000000");
                     index_2("0.0100000000, 2.5000000000, 5.0000000000");
-                    values("0.4751137079, 1.1556189132, 1.4951158952", \
-                        "0.0705588207, 0.7117278458, 1.0365314550", \
-                        "0.0394568440, 0.6701553334, 0.9806093613");
+                    values("0.2703453667, 0.8247274567, 1.0716013897", \
+                        "0.0035135884, 0.5088149422, 0.7187232248", \
+                        "-0.0412080208, 0.4580537059, 0.6600347994");
                 }
                 timing_type : "setup_rising";
                 violation_delay_degrade_pct : 10.0000000000;
@@ -270,47 +270,47 @@ library ("ogle__ss_100C_1v60") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 2.5000000000, 5.0000000000");
                     index_2("0.0100000000, 2.5000000000, 5.0000000000");
-                    values("-0.2533707927, -1.1560628594, -1.7148909927", \
-                        "0.0415622326, -1.0010545891, -1.7569021046", \
-                        "0.1938775778, -0.8713029861, -1.6569684356");
+                    values("-0.1819298047, -0.9425155493, -1.3578376606", \
+                        "0.1944529901, -0.6671615432, -1.2106535954", \
+                        "0.3393321884, -0.5204513449, -1.0842070025");
                 }
                 related_pin : "CLK";
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 2.5000000000, 5.0000000000");
                     index_2("0.0100000000, 2.5000000000, 5.0000000000");
-                    values("-0.2130941101, -0.8405697142, -1.1128349919", \
-                        "0.0064371257, -0.6072311912, -0.8940587956", \
-                        "0.0299759073, -0.5804739243, -0.8646359377");
+                    values("-0.1536052172, -0.6360854269, -0.7907239631", \
+                        "0.0456354675, -0.4420723055, -0.6300959995", \
+                        "0.0788848014, -0.4070926492, -0.5954096492");
                 }
                 timing_type : "hold_rising";
                 violation_delay_degrade_pct : 10.0000000000;
             }
         }
         pin ("SE") {
-            capacitance : 0.0039895075;
+            capacitance : 0.0044278769;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.0039762462;
+            fall_capacitance : 0.0044221912;
             max_transition : 1.5000000000;
             nextstate_type : "scan_enable";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0040027687;
+            rise_capacitance : 0.0044335625;
             timing () {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 2.5000000000, 5.0000000000");
                     index_2("0.0100000000, 2.5000000000, 5.0000000000");
-                    values("0.8146358660, 1.8079486086, 2.6218163138", \
-                        "0.2881994884, 1.2794483770, 2.0898603752", \
-                        "0.1493638302, 1.0879865847, 1.8974290736");
+                    values("0.4232158245, 1.2573551648, 1.8180681521", \
+                        "0.0981905827, 0.7717633316, 1.3291564969", \
+                        "0.0526037841, 0.7096996526, 1.1563515748");
                 }
                 related_pin : "CLK";
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 2.5000000000, 5.0000000000");
                     index_2("0.0100000000, 2.5000000000, 5.0000000000");
-                    values("0.8632981660, 1.2546672989, 1.4535148878", \
-                        "0.3384048343, 0.7316455354, 1.0139681212", \
-                        "0.1471928438, 0.6503467899, 0.9695182293");
+                    values("0.6156267770, 1.1038640592, 1.5029712293", \
+                        "0.1341519924, 0.7880059970, 1.1555146526", \
+                        "0.0556563870, 0.7384223804, 1.0985377875");
                 }
                 timing_type : "setup_rising";
                 violation_delay_degrade_pct : 10.0000000000;
@@ -319,47 +319,47 @@ library ("ogle__ss_100C_1v60") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 2.5000000000, 5.0000000000");
                     index_2("0.0100000000, 2.5000000000, 5.0000000000");
-                    values("-0.3100277924, -1.0124965848, -1.3831807404", \
-                        "-0.0150947671, -0.7910392152, -1.1619474473", \
-                        "0.1372205781, -0.7666928243, -1.1371133203");
+                    values("-0.2073793592, -0.9050190581, -1.2744295286", \
+                        "0.1690034356, -0.6280722812, -1.0758218530", \
+                        "0.3102548442, -0.4902923278, -1.0111191091");
                 }
                 related_pin : "CLK";
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 2.5000000000, 5.0000000000");
                     index_2("0.0100000000, 2.5000000000, 5.0000000000");
-                    values("-0.2193327313, -0.7680403543, -0.8982612186", \
-                        "0.0021235713, -0.4596079903, -0.5903339222", \
-                        "0.0865199245, -0.3053163123, -0.4351854460");
+                    values("-0.2317537683, -0.6027411346, -0.6428958013", \
+                        "0.0086539551, -0.2730816027, -0.3148688350", \
+                        "0.1433664868, -0.1304279890, -0.1777240386");
                 }
                 timing_type : "hold_rising";
                 violation_delay_degrade_pct : 10.0000000000;
             }
         }
         pin ("SI") {
-            capacitance : 0.0016231319;
+            capacitance : 0.0017931497;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.0016230575;
+            fall_capacitance : 0.0017806494;
             max_transition : 1.5000000000;
             nextstate_type : "scan_in";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0016232062;
+            rise_capacitance : 0.0018056500;
             timing () {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 2.5000000000, 5.0000000000");
                     index_2("0.0100000000, 2.5000000000, 5.0000000000");
-                    values("0.7598593746, 1.8705064195, 2.7562182674", \
-                        "0.2386438185, 1.3416607791, 2.2259646523", \
-                        "0.0474318280, 1.1500194631, 2.0311627455");
+                    values("0.6212584271, 1.5167441916, 2.1638074328", \
+                        "0.1416252304, 1.0354000383, 1.6804449800", \
+                        "-0.0236691259, 0.8680622173, 1.5145363486");
                 }
                 related_pin : "CLK";
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 2.5000000000, 5.0000000000");
                     index_2("0.0100000000, 2.5000000000, 5.0000000000");
-                    values("0.4663292079, 1.1468344132, 1.4863313952", \
-                        "0.0645988734, 0.7086839421, 1.0334875513", \
-                        "0.0306069249, 0.6628554143, 0.9733094422");
+                    values("0.3962445067, 1.0771224784, 1.4899797066", \
+                        "0.1200274893, 0.7832083708, 1.1681191520", \
+                        "0.0784971293, 0.7400507567, 1.1197312703");
                 }
                 timing_type : "setup_rising";
                 violation_delay_degrade_pct : 10.0000000000;
@@ -368,17 +368,17 @@ library ("ogle__ss_100C_1v60") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 2.5000000000, 5.0000000000");
                     index_2("0.0100000000, 2.5000000000, 5.0000000000");
-                    values("-0.2533707927, -1.1560628594, -1.7148909927", \
-                        "0.0415622326, -1.0010545891, -1.7569021046", \
-                        "0.1938775778, -0.8713029861, -1.6569684356");
+                    values("-0.2914035278, -1.0519892724, -1.5606447171", \
+                        "0.0067561814, -0.8548583519, -1.4661656191", \
+                        "0.1414687131, -0.7304630191, -1.3523112712");
                 }
                 related_pin : "CLK";
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 2.5000000000, 5.0000000000");
                     index_2("0.0100000000, 2.5000000000, 5.0000000000");
-                    values("-0.2109066290, -0.8390887182, -1.1113539958", \
-                        "0.0108800668, -0.6042260136, -0.8914289732", \
-                        "0.0350929414, -0.5765624766, -0.8615302657");
+                    values("-0.2543229111, -0.8961613452, -1.2483450285", \
+                        "-0.0667068546, -0.7189534749, -1.0900865819", \
+                        "-0.0361793265, -0.6911897685, -1.0624991175");
                 }
                 timing_type : "hold_rising";
                 violation_delay_degrade_pct : 10.0000000000;
@@ -411,29 +411,29 @@ library ("ogle__ss_100C_1v60") {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281726900, 0.0793700500, 0.2236068000, 0.6299605000, 1.7747680000, 5.0000000000");
                     index_2("0.0005000000, 0.0018175340, 0.0066068610, 0.0240163900, 0.0873012300, 0.3173460000, 1.1535740000");
-                    values("0.0332734480, 0.0316543696, 0.0257869072, 0.0042095760, -0.0756672880, -0.3695238320, -1.4391475120", \
-                        "0.0333670000, 0.0317388016, 0.0258263792, 0.0042176880, -0.0756738960, -0.3694992400, -1.4393229200", \
-                        "0.0335337520, 0.0318765936, 0.0259057712, 0.0042428400, -0.0756972240, -0.3694715280, -1.4393400080", \
-                        "0.0336882720, 0.0320103136, 0.0259985312, 0.0042863200, -0.0756487840, -0.3694016480, -1.4393034080", \
-                        "0.0338909200, 0.0322091216, 0.0261915792, 0.0044729680, -0.0754502960, -0.3693106800, -1.4391738800", \
-                        "0.0339279360, 0.0322485376, 0.0262298752, 0.0045112640, -0.0754452800, -0.3691131840, -1.4392279040", \
-                        "0.0340936000, 0.0324126016, 0.0263936192, 0.0046738880, -0.0752917760, -0.3690824000, -1.4392788800");
+                    values("0.0371157920, 0.0355501536, 0.0298610912, 0.0084658400, -0.0716647840, -0.3658139680, -1.4360634080", \
+                        "0.0371126640, 0.0355598256, 0.0298528432, 0.0084636720, -0.0716911120, -0.3658188560, -1.4360863760", \
+                        "0.0371064800, 0.0355554016, 0.0298399392, 0.0084586080, -0.0717270560, -0.3658365600, -1.4360624800", \
+                        "0.0371600400, 0.0356041616, 0.0299046992, 0.0085211280, -0.0716941360, -0.3658006000, -1.4359041200", \
+                        "0.0373414800, 0.0357876816, 0.0300902992, 0.0087024080, -0.0714141360, -0.3655930800, -1.4357247600", \
+                        "0.0373323760, 0.0357715376, 0.0300736752, 0.0086813040, -0.0714637200, -0.3657687440, -1.4357823440", \
+                        "0.0374943440, 0.0359403856, 0.0302217232, 0.0088453520, -0.0713607920, -0.3654954160, -1.4356944560");
                 }
                 related_pin : "CLK";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281726900, 0.0793700500, 0.2236068000, 0.6299605000, 1.7747680000, 5.0000000000");
                     index_2("0.0005000000, 0.0018175340, 0.0066068610, 0.0240163900, 0.0873012300, 0.3173460000, 1.1535740000");
-                    values("0.0360385680, 0.0377745296, 0.0440489872, 0.0667396560, 0.1485237520, 0.4436648080, 1.5139188880", \
-                        "0.0360586800, 0.0377831216, 0.0440502192, 0.0667468080, 0.1485134640, 0.4437025200, 1.5139326000", \
-                        "0.0360766320, 0.0377980336, 0.0440612912, 0.0667322800, 0.1485434160, 0.4437132720, 1.5139705520", \
-                        "0.0360655520, 0.0377832736, 0.0440340512, 0.0667069600, 0.1484881760, 0.4437076320, 1.5140177120", \
-                        "0.0361043600, 0.0378180816, 0.0440715792, 0.0667332880, 0.1485292240, 0.4437726800, 1.5141755600", \
-                        "0.0359066560, 0.0376221376, 0.0438695552, 0.0665456640, 0.1482604800, 0.4434911360, 1.5141468160", \
-                        "0.0356889600, 0.0374036416, 0.0436561792, 0.0663135680, 0.1480869440, 0.4433912000, 1.5138548800");
+                    values("0.0392015520, 0.0409989536, 0.0474124512, 0.0703204000, 0.1522440160, 0.4472202720, 1.5173527520", \
+                        "0.0392142640, 0.0409967856, 0.0473971632, 0.0703151920, 0.1521581680, 0.4472816240, 1.5173661040", \
+                        "0.0392072800, 0.0409883616, 0.0474117792, 0.0703066080, 0.1522377440, 0.4473068000, 1.5173768800", \
+                        "0.0391829200, 0.0409702416, 0.0473818192, 0.0702820880, 0.1521922640, 0.4473205200, 1.5174498000", \
+                        "0.0391802000, 0.0409560016, 0.0473706192, 0.0702921680, 0.1522701840, 0.4472880400, 1.5175373200", \
+                        "0.0388928560, 0.0406764976, 0.0470896752, 0.0699678640, 0.1519633200, 0.4469123760, 1.5175376560", \
+                        "0.0386689040, 0.0404442256, 0.0468572432, 0.0697527120, 0.1516203280, 0.4466509840, 1.5171162640");
                 }
             }
             max_capacitance : 1.1535700000;
-            max_transition : 4.9787630000;
+            max_transition : 4.9776520000;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -441,47 +441,47 @@ library ("ogle__ss_100C_1v60") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0018175300, 0.0066068600, 0.0240164000, 0.0873012000, 0.3173460000, 1.1535700000");
-                    values("0.8349294667, 0.8443690667, 0.8714993667, 0.9340845667, 1.0630146667, 1.3796916667, 2.4194846667", \
-                        "0.8429562500, 0.8523992500, 0.8794429500, 0.9418251500, 1.0705307500, 1.3876067500, 2.4272857500", \
-                        "0.8652687500, 0.8747220500, 0.9018007500, 0.9643662500, 1.0928082500, 1.4104382500, 2.4503582500", \
-                        "0.9280288333, 0.9374698333, 0.9645718333, 1.0271778333, 1.1560248333, 1.4730938333, 2.5134078333", \
-                        "1.0654035000, 1.0748615000, 1.1019635000, 1.1646065000, 1.2938325000, 1.6119735000, 2.6476755000", \
-                        "1.2941850000, 1.3036340000, 1.3307510000, 1.3934030000, 1.5225310000, 1.8406370000, 2.8770140000", \
-                        "1.6213393333, 1.6307893333, 1.6578953333, 1.7205573333, 1.8497113333, 2.1691463333, 3.2054113333");
+                    values("0.5127736667, 0.5180485667, 0.5332747667, 0.5710283667, 0.6647046667, 0.9538158667, 1.9903946667", \
+                        "0.5206417500, 0.5258880500, 0.5411260500, 0.5786163500, 0.6723317500, 0.9616477500, 1.9979697500", \
+                        "0.5426160500, 0.5478850500, 0.5631360500, 0.6008182500, 0.6943767500, 0.9831462500, 2.0197862500", \
+                        "0.6039597333, 0.6092240333, 0.6244714333, 0.6622370333, 0.7559539333, 1.0435998333, 2.0826788333", \
+                        "0.7304155000, 0.7356785000, 0.7509645000, 0.7887165000, 0.8826015000, 1.1709865000, 2.2061575000", \
+                        "0.9393510000, 0.9446360000, 0.9599160000, 0.9976600000, 1.0915820000, 1.3817820000, 2.4150870000", \
+                        "1.2333313333, 1.2385833333, 1.2538753333, 1.2916163333, 1.3854053333, 1.6748463333, 2.7081283333");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0018175300, 0.0066068600, 0.0240164000, 0.0873012000, 0.3173460000, 1.1535700000");
-                    values("0.7750383667, 0.7851377667, 0.8145033667, 0.8902760667, 1.0950126667, 1.7907696667, 4.3079056667", \
-                        "0.7830059500, 0.7930549500, 0.8223698500, 0.8977551500, 1.1022487500, 1.7980177500, 4.3147477500", \
-                        "0.8048873500, 0.8149702500, 0.8443316500, 0.9198742500, 1.1241812500, 1.8198682500, 4.3371632500", \
-                        "0.8654648333, 0.8755498333, 0.9049448333, 0.9806238333, 1.1846248333, 1.8798528333, 4.3972138333", \
-                        "1.0012035000, 1.0112735000, 1.0406835000, 1.1164395000, 1.3219405000, 2.0152925000, 4.5317865000", \
-                        "1.2296760000, 1.2397570000, 1.2691630000, 1.3449160000, 1.5501890000, 2.2437250000, 4.7530640000", \
-                        "1.5578243333, 1.5679043333, 1.5973093333, 1.6730643333, 1.8782853333, 2.5743133333, 5.0871143333");
+                    values("0.5342593667, 0.5408899667, 0.5612652667, 0.6211685667, 0.8170542667, 1.5157826667, 4.0503566667", \
+                        "0.5421834500, 0.5488099500, 0.5690788500, 0.6284700500, 0.8249551500, 1.5232417500, 4.0580237500", \
+                        "0.5640031500, 0.5706507500, 0.5909846500, 0.6506558500, 0.8461162500, 1.5449882500, 4.0780702500", \
+                        "0.6244711333, 0.6311214333, 0.6514861333, 0.7112833333, 0.9058918333, 1.6054978333, 4.1397298333", \
+                        "0.7516035000, 0.7582545000, 0.7786315000, 0.8384875000, 1.0352385000, 1.7299995000, 4.2656305000", \
+                        "0.9640810000, 0.9707340000, 0.9911110000, 1.0509610000, 1.2474630000, 1.9440970000, 4.4724240000", \
+                        "1.2764213333, 1.2830853333, 1.3034783333, 1.3633463333, 1.5597313333, 2.2568763333, 4.7865663333");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0018175300, 0.0066068600, 0.0240164000, 0.0873012000, 0.3173460000, 1.1535700000");
-                    values("0.0687326000, 0.0740323000, 0.0891419000, 0.1257863000, 0.2268378000, 0.5869710000, 1.9891040000", \
-                        "0.0687092000, 0.0740298000, 0.0891133000, 0.1257788000, 0.2268229000, 0.5869490000, 1.9892800000", \
-                        "0.0687081000, 0.0740220000, 0.0891707000, 0.1257493000, 0.2267930000, 0.5873730000, 1.9892220000", \
-                        "0.0687350000, 0.0740200000, 0.0891380000, 0.1257390000, 0.2267940000, 0.5871910000, 1.9891870000", \
-                        "0.0687250000, 0.0740170000, 0.0891720000, 0.1257980000, 0.2267820000, 0.5868470000, 1.9892970000", \
-                        "0.0687320000, 0.0739950000, 0.0891170000, 0.1256400000, 0.2268950000, 0.5876940000, 1.9847060000", \
-                        "0.0687090000, 0.0740150000, 0.0891530000, 0.1257260000, 0.2267650000, 0.5867740000, 1.9853250000");
+                    values("0.0322185000, 0.0353958000, 0.0453456000, 0.0755313000, 0.1751157000, 0.5569310000, 1.9810990000", \
+                        "0.0322711000, 0.0354401000, 0.0453704000, 0.0755401000, 0.1754462000, 0.5570598000, 1.9816370000", \
+                        "0.0322631000, 0.0354674000, 0.0453892000, 0.0754521000, 0.1751561000, 0.5568514000, 1.9805730000", \
+                        "0.0322426000, 0.0354099000, 0.0453735000, 0.0753881000, 0.1751651000, 0.5570540000, 1.9791000000", \
+                        "0.0322680000, 0.0353810000, 0.0453740000, 0.0754800000, 0.1752550000, 0.5556390000, 1.9815150000", \
+                        "0.0321970000, 0.0354490000, 0.0453760000, 0.0754980000, 0.1752820000, 0.5570470000, 1.9823190000", \
+                        "0.0322330000, 0.0354000000, 0.0453740000, 0.0754180000, 0.1754450000, 0.5567620000, 1.9798670000");
                 }
                 related_pin : "CLK";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0018175300, 0.0066068600, 0.0240164000, 0.0873012000, 0.3173460000, 1.1535700000");
-                    values("0.0624514000, 0.0691089000, 0.0906713000, 0.1598883000, 0.4113964000, 1.3901040000, 4.9787230000", \
-                        "0.0624135000, 0.0691081000, 0.0906720000, 0.1597589000, 0.4114178000, 1.3898670000, 4.9787630000", \
-                        "0.0624637000, 0.0690229000, 0.0906597000, 0.1598144000, 0.4119000000, 1.3886590000, 4.9787220000", \
-                        "0.0624650000, 0.0690220000, 0.0906580000, 0.1598870000, 0.4113840000, 1.3896840000, 4.9748260000", \
-                        "0.0624530000, 0.0691150000, 0.0906820000, 0.1597650000, 0.4116950000, 1.3887550000, 4.9787470000", \
-                        "0.0624660000, 0.0690990000, 0.0907060000, 0.1596910000, 0.4115530000, 1.3892160000, 4.9786930000", \
-                        "0.0624630000, 0.0691110000, 0.0906770000, 0.1598310000, 0.4118780000, 1.3899610000, 4.9710980000");
+                    values("0.0384207000, 0.0437018000, 0.0628805000, 0.1332615000, 0.4000829000, 1.3845949000, 4.9707200000", \
+                        "0.0383587000, 0.0437884000, 0.0629190000, 0.1331999000, 0.3996517000, 1.3863893000, 4.9724810000", \
+                        "0.0384081000, 0.0436678000, 0.0628793000, 0.1332263000, 0.3999868000, 1.3844580000, 4.9776520000", \
+                        "0.0383837000, 0.0438031000, 0.0628407000, 0.1333168000, 0.3996721000, 1.3848110000, 4.9733860000", \
+                        "0.0384250000, 0.0438020000, 0.0628540000, 0.1333170000, 0.3996020000, 1.3843000000, 4.9730890000", \
+                        "0.0384220000, 0.0438500000, 0.0628170000, 0.1332020000, 0.3999620000, 1.3845990000, 4.9773210000", \
+                        "0.0385360000, 0.0437580000, 0.0629650000, 0.1332660000, 0.3998370000, 1.3852190000, 4.9770190000");
                 }
                 timing_sense : "non_unate";
                 timing_type : "rising_edge";
@@ -494,29 +494,29 @@ library ("ogle__ss_100C_1v60") {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281726900, 0.0793700500, 0.2236068000, 0.6299605000, 1.7747680000, 5.0000000000");
                     index_2("0.0005000000, 0.0014867630, 0.0044209300, 0.0131457500, 0.0390892400, 0.1162329000, 0.3456215000");
-                    values("0.0000000000, -0.0012484928, -0.0049160704, -0.0155559040, -0.0484602560, -0.1467305600, -0.4407772800", \
-                        "0.0000000000, -0.0012428928, -0.0049181504, -0.0156391040, -0.0485482560, -0.1469089600, -0.4404259200", \
-                        "0.0000000000, -0.0012400128, -0.0049095104, -0.0157415040, -0.0486951360, -0.1472161600, -0.4407752000", \
-                        "0.0000000000, -0.0012403328, -0.0049066304, -0.0158739840, -0.0488748160, -0.1472928000, -0.4407446400", \
-                        "0.0000000000, -0.0012406528, -0.0049055104, -0.0158887040, -0.0488317760, -0.1472284800, -0.4407515200", \
-                        "0.0000000000, -0.0012384128, -0.0049045504, -0.0158559040, -0.0488392960, -0.1473440000, -0.4406908800", \
-                        "0.0000000000, -0.0012404928, -0.0049059904, -0.0158599040, -0.0487836160, -0.1472552000, -0.4410704000");
+                    values("0.0000000000, -0.0011944128, -0.0048583104, -0.0158648640, -0.0491663360, -0.1476291200, -0.4412174400", \
+                        "0.0000000000, -0.0011979328, -0.0048634304, -0.0159464640, -0.0491773760, -0.1475908800, -0.4412657600", \
+                        "0.0000000000, -0.0011942528, -0.0048560704, -0.0159090240, -0.0491845760, -0.1475928000, -0.4413035200", \
+                        "0.0000000000, -0.0011908928, -0.0048519104, -0.0159474240, -0.0492856960, -0.1476704000, -0.4411928000", \
+                        "0.0000000000, -0.0011942528, -0.0048504704, -0.0159338240, -0.0490901760, -0.1475880000, -0.4412017600", \
+                        "0.0000000000, -0.0012008128, -0.0048584704, -0.0159592640, -0.0490706560, -0.1478260800, -0.4412241600", \
+                        "0.0000000000, -0.0011960128, -0.0048599104, -0.0159453440, -0.0491778560, -0.1477398400, -0.4412657600");
                 }
                 related_pin : "CLK";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281726900, 0.0793700500, 0.2236068000, 0.6299605000, 1.7747680000, 5.0000000000");
                     index_2("0.0005000000, 0.0014867630, 0.0044209300, 0.0131457500, 0.0390892400, 0.1162329000, 0.3456215000");
-                    values("0.0000000000, 0.0012919872, 0.0051415296, 0.0165071360, 0.0499811840, 0.1487660800, 0.4421657600", \
-                        "0.0000000000, 0.0012855872, 0.0051212096, 0.0165314560, 0.0499408640, 0.1487420800, 0.4421385600", \
-                        "0.0000000000, 0.0012878272, 0.0051247296, 0.0165101760, 0.0499595840, 0.1488212800, 0.4422129600", \
-                        "0.0000000000, 0.0012844672, 0.0051178496, 0.0164610560, 0.0498179840, 0.1487947200, 0.4422056000", \
-                        "0.0000000000, 0.0012857472, 0.0051079296, 0.0164986560, 0.0497507840, 0.1486785600, 0.4425246400", \
-                        "0.0000000000, 0.0012868672, 0.0051162496, 0.0164093760, 0.0498824640, 0.1489003200, 0.4425560000", \
-                        "0.0000000000, 0.0012852672, 0.0051141696, 0.0164975360, 0.0499029440, 0.1487764800, 0.4425761600");
+                    values("0.0000000000, 0.0013217472, 0.0051784896, 0.0161055360, 0.0446176640, 0.1221969600, 0.3489710400", \
+                        "0.0000000000, 0.0013095872, 0.0051247296, 0.0160392960, 0.0449327040, 0.1229032000, 0.3491108800", \
+                        "0.0000000000, 0.0013113472, 0.0051736896, 0.0161770560, 0.0457192640, 0.1241033600, 0.3512646400", \
+                        "0.0000000000, 0.0013111872, 0.0051730496, 0.0162736960, 0.0471168640, 0.1275574400, 0.3549683200", \
+                        "0.0000000000, 0.0013083072, 0.0051432896, 0.0164759360, 0.0490827840, 0.1347500800, 0.3666073600", \
+                        "0.0000000000, 0.0013129472, 0.0051724096, 0.0164943360, 0.0497813440, 0.1442873600, 0.3903302400", \
+                        "0.0000000000, 0.0013083072, 0.0051405696, 0.0165117760, 0.0499141440, 0.1483523200, 0.4232128000");
                 }
             }
             max_capacitance : 0.3456220000;
-            max_transition : 5.7166980000;
+            max_transition : 14.3495110000;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -524,47 +524,47 @@ library ("ogle__ss_100C_1v60") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014867600, 0.0044209300, 0.0131458000, 0.0390892000, 0.1162330000, 0.3456220000");
-                    values("0.8632561667, 0.8892155667, 0.9404665667, 1.0278316667, 1.1956486667, 1.5915776667, 2.7210786667", \
-                        "0.8712906500, 0.8972502500, 0.9483908500, 1.0353657500, 1.2034527500, 1.5993147500, 2.7288607500", \
-                        "0.8936023500, 0.9195602500, 0.9707572500, 1.0579712500, 1.2256232500, 1.6225422500, 2.7520692500", \
-                        "0.9563568333, 0.9822998333, 1.0335488333, 1.1209098333, 1.2885758333, 1.6832568333, 2.8142688333", \
-                        "1.0937435000, 1.1196825000, 1.1709285000, 1.2583965000, 1.4272135000, 1.8227695000, 2.9515965000", \
-                        "1.3225190000, 1.3484600000, 1.3997140000, 1.4871780000, 1.6558430000, 2.0518020000, 3.1768120000", \
-                        "1.6496723333, 1.6756223333, 1.7268753333, 1.8142923333, 1.9829393333, 2.3806883333, 3.5061503333");
+                    values("0.5406649667, 0.5602371667, 0.5995847667, 0.6856517667, 0.9112356667, 1.5719616667, 3.5374546667", \
+                        "0.5485401500, 0.5681426500, 0.6073911500, 0.6928673500, 0.9189670500, 1.5797817500, 3.5452447500", \
+                        "0.5705208500, 0.5901195500, 0.6294206500, 0.7153144500, 0.9400392500, 1.6012452500, 3.5667492500", \
+                        "0.6318442333, 0.6514358333, 0.6907732333, 0.7768006333, 1.0017608333, 1.6628958333, 3.6295178333", \
+                        "0.7583165000, 0.7778995000, 0.8172555000, 0.9033385000, 1.1295715000, 1.7873595000, 3.7537185000", \
+                        "0.9672710000, 0.9868410000, 1.0261870000, 1.1122790000, 1.3385750000, 1.9988580000, 3.9618390000", \
+                        "1.2612203333, 1.2808143333, 1.3201513333, 1.4062083333, 1.6321683333, 2.2916973333, 4.2541123333");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014867600, 0.0044209300, 0.0131458000, 0.0390892000, 0.1162330000, 0.3456220000");
-                    values("0.8026435667, 0.8282339667, 0.8847135667, 1.0041346667, 1.3107946667, 2.2092146667, 4.8751076667", \
-                        "0.8106082500, 0.8361519500, 0.8924127500, 1.0114477500, 1.3180297500, 2.2164587500, 4.8823347500", \
-                        "0.8324954500, 0.8580644500, 0.9144872500, 1.0331062500, 1.3400212500, 2.2383242500, 4.9045182500", \
-                        "0.8930738333, 0.9186518333, 0.9751028333, 1.0941828333, 1.3995308333, 2.2987158333, 4.9643548333", \
-                        "1.0288095000, 1.0543915000, 1.1108865000, 1.2302395000, 1.5378285000, 2.4305625000, 5.0994505000", \
-                        "1.2572880000, 1.2828780000, 1.3393450000, 1.4586840000, 1.7664240000, 2.6620690000, 5.3215410000", \
-                        "1.5854323333, 1.6110143333, 1.6674973333, 1.7868203333, 2.0945593333, 2.9913453333, 5.6542933333");
+                    values("0.5914166667, 0.6256871667, 0.7164482667, 0.9772446667, 1.7449756667, 4.0230176667, 10.7938866667", \
+                        "0.5993337500, 0.6335883500, 0.7241452500, 0.9848157500, 1.7528407500, 4.0308287500, 10.8017327500", \
+                        "0.6211621500, 0.6554376500, 0.7461271500, 1.0066542500, 1.7740532500, 4.0521982500, 10.8230282500", \
+                        "0.6816321333, 0.7159140333, 0.8066748333, 1.0671918333, 1.8328898333, 4.1128498333, 10.8839308333", \
+                        "0.8087615000, 0.8430515000, 0.9338225000, 1.1946435000, 1.9613425000, 4.2358355000, 11.0095925000", \
+                        "1.0212550000, 1.0555440000, 1.1463080000, 1.4071000000, 2.1756490000, 4.4476480000, 11.2180350000", \
+                        "1.3336473333, 1.3679413333, 1.4587033333, 1.7194553333, 2.4877823333, 4.7633543333, 11.5317333333");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014867600, 0.0044209300, 0.0131458000, 0.0390892000, 0.1162330000, 0.3456220000");
-                    values("0.0861196000, 0.0992381000, 0.1211618000, 0.1704871000, 0.3234930000, 0.8043490000, 2.3153280000", \
-                        "0.0861184000, 0.0992501000, 0.1211404000, 0.1706363000, 0.3236900000, 0.8037570000, 2.3182110000", \
-                        "0.0861202000, 0.0992477000, 0.1212145000, 0.1706410000, 0.3232550000, 0.8037580000, 2.3188340000", \
-                        "0.0861180000, 0.0992410000, 0.1212140000, 0.1705300000, 0.3232780000, 0.8042300000, 2.3195990000", \
-                        "0.0861050000, 0.0992370000, 0.1211840000, 0.1705890000, 0.3235130000, 0.8043290000, 2.3142640000", \
-                        "0.0861150000, 0.0992350000, 0.1212190000, 0.1704800000, 0.3235180000, 0.8045790000, 2.3146980000", \
-                        "0.0861100000, 0.0992420000, 0.1212030000, 0.1706590000, 0.3234690000, 0.8043470000, 2.3179140000");
+                    values("0.0487370000, 0.0604285000, 0.0890297000, 0.1785488000, 0.4660731000, 1.3514971000, 3.9886370000", \
+                        "0.0487549000, 0.0604646000, 0.0891413000, 0.1784923000, 0.4657457000, 1.3514920000, 3.9885270000", \
+                        "0.0487485000, 0.0604778000, 0.0890322000, 0.1785222000, 0.4660531000, 1.3514990000, 3.9898590000", \
+                        "0.0487533000, 0.0604512000, 0.0890452000, 0.1785401000, 0.4660684000, 1.3515190000, 3.9900890000", \
+                        "0.0487550000, 0.0604080000, 0.0891140000, 0.1785480000, 0.4660500000, 1.3514390000, 3.9895250000", \
+                        "0.0487640000, 0.0604290000, 0.0890520000, 0.1785520000, 0.4659670000, 1.3501820000, 3.9892280000", \
+                        "0.0487480000, 0.0604860000, 0.0890360000, 0.1785440000, 0.4660910000, 1.3514350000, 3.9899770000");
                 }
                 related_pin : "CLK";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014867600, 0.0044209300, 0.0131458000, 0.0390892000, 0.1162330000, 0.3456220000");
-                    values("0.0821771000, 0.1003581000, 0.1432008000, 0.2659286000, 0.6747240000, 1.9403280000, 5.7158700000", \
-                        "0.0821463000, 0.1003177000, 0.1431296000, 0.2659773000, 0.6747540000, 1.9405440000, 5.7157720000", \
-                        "0.0821487000, 0.1003424000, 0.1431531000, 0.2658338000, 0.6746340000, 1.9395750000, 5.7116930000", \
-                        "0.0821480000, 0.1003230000, 0.1432010000, 0.2658050000, 0.6755440000, 1.9404930000, 5.7166980000", \
-                        "0.0821790000, 0.1003870000, 0.1431550000, 0.2657710000, 0.6746450000, 1.9417920000, 5.7137960000", \
-                        "0.0821780000, 0.1004220000, 0.1431700000, 0.2657610000, 0.6746660000, 1.9408050000, 5.7127590000", \
-                        "0.0821580000, 0.1003780000, 0.1431140000, 0.2658220000, 0.6751920000, 1.9405540000, 5.7117120000");
+                    values("0.0827509000, 0.1187656000, 0.2325467000, 0.5905746000, 1.6636900000, 4.8562990000, 14.3465040000", \
+                        "0.0827788000, 0.1187582000, 0.2325640000, 0.5905937000, 1.6637210000, 4.8563650000, 14.3479350000", \
+                        "0.0827386000, 0.1187472000, 0.2325210000, 0.5905367000, 1.6636190000, 4.8563230000, 14.3472690000", \
+                        "0.0827289000, 0.1187540000, 0.2325585000, 0.5905700000, 1.6637370000, 4.8562620000, 14.3469020000", \
+                        "0.0827590000, 0.1187280000, 0.2325100000, 0.5905930000, 1.6634260000, 4.8558330000, 14.3482440000", \
+                        "0.0827740000, 0.1187670000, 0.2325240000, 0.5905930000, 1.6636830000, 4.8562210000, 14.3495110000", \
+                        "0.0828370000, 0.1187740000, 0.2325830000, 0.5904440000, 1.6637460000, 4.8555450000, 14.3492650000");
                 }
                 timing_sense : "non_unate";
                 timing_type : "rising_edge";

@@ -68,200 +68,200 @@ library ("ogle__tt_025C_1v80") {
     slew_upper_threshold_pct_rise : 80.00000000;
     cell ("og_sdfso_4") {
         leakage_power () {
-            value : 0.0300078000;
+            value : 0.0261921600;
             when : "!CLK&!D&!SE&!SI&!Q";
         }
         leakage_power () {
-            value : 0.0160421220;
+            value : 0.0145923120;
             when : "!CLK&!D&!SE&!SI&Q";
         }
         leakage_power () {
-            value : 0.0300436200;
+            value : 0.0262368000;
             when : "!CLK&!D&!SE&SI&!Q";
         }
         leakage_power () {
-            value : 0.0160780140;
+            value : 0.0146347020;
             when : "!CLK&!D&!SE&SI&Q";
         }
         leakage_power () {
-            value : 0.0325319400;
+            value : 0.0286095600;
             when : "!CLK&!D&SE&!SI&!Q";
         }
         leakage_power () {
-            value : 0.0185653800;
+            value : 0.0170061300;
             when : "!CLK&!D&SE&!SI&Q";
         }
         leakage_power () {
-            value : 0.0327360600;
+            value : 0.0278760600;
             when : "!CLK&!D&SE&SI&!Q";
         }
         leakage_power () {
-            value : 0.0186514200;
+            value : 0.0161435700;
             when : "!CLK&!D&SE&SI&Q";
         }
         leakage_power () {
-            value : 0.0302076000;
+            value : 0.0303235200;
             when : "!CLK&D&!SE&!SI&!Q";
         }
         leakage_power () {
-            value : 0.0161211960;
+            value : 0.0185936400;
             when : "!CLK&D&!SE&!SI&Q";
         }
         leakage_power () {
-            value : 0.0341103600;
+            value : 0.0303159600;
             when : "!CLK&D&!SE&SI&!Q";
         }
         leakage_power () {
-            value : 0.0200248200;
+            value : 0.0185896800;
             when : "!CLK&D&!SE&SI&Q";
         }
         leakage_power () {
-            value : 0.0325684800;
+            value : 0.0286988400;
             when : "!CLK&D&SE&!SI&!Q";
         }
         leakage_power () {
-            value : 0.0186057000;
+            value : 0.0170988660;
             when : "!CLK&D&SE&!SI&Q";
         }
         leakage_power () {
-            value : 0.0366361200;
+            value : 0.0303809400;
             when : "!CLK&D&SE&SI&!Q";
         }
         leakage_power () {
-            value : 0.0225514800;
+            value : 0.0186451200;
             when : "!CLK&D&SE&SI&Q";
         }
         leakage_power () {
-            value : 0.0258510600;
+            value : 0.0250140600;
             when : "CLK&!D&!SE&!SI&!Q";
         }
         leakage_power () {
-            value : 0.0121477680;
+            value : 0.0121949640;
             when : "CLK&!D&!SE&!SI&Q";
         }
         leakage_power () {
-            value : 0.0258874200;
+            value : 0.0250628400;
             when : "CLK&!D&!SE&SI&!Q";
         }
         leakage_power () {
-            value : 0.0121843440;
+            value : 0.0122454360;
             when : "CLK&!D&!SE&SI&Q";
         }
         leakage_power () {
-            value : 0.0283762800;
+            value : 0.0274338000;
             when : "CLK&!D&SE&!SI&!Q";
         }
         leakage_power () {
-            value : 0.0146765880;
+            value : 0.0146167020;
             when : "CLK&!D&SE&!SI&Q";
         }
         leakage_power () {
-            value : 0.0366251400;
+            value : 0.0302670000;
             when : "CLK&!D&SE&SI&!Q";
         }
         leakage_power () {
-            value : 0.0228056400;
+            value : 0.0173217060;
             when : "CLK&!D&SE&SI&Q";
         }
         leakage_power () {
-            value : 0.0341047800;
+            value : 0.0327141000;
             when : "CLK&D&!SE&!SI&!Q";
         }
         leakage_power () {
-            value : 0.0202791600;
+            value : 0.0197746200;
             when : "CLK&D&!SE&!SI&Q";
         }
         leakage_power () {
-            value : 0.0380028600;
+            value : 0.0327101400;
             when : "CLK&D&!SE&SI&!Q";
         }
         leakage_power () {
-            value : 0.0241804800;
+            value : 0.0197634600;
             when : "CLK&D&!SE&SI&Q";
         }
         leakage_power () {
-            value : 0.0284144400;
+            value : 0.0275239800;
             when : "CLK&D&SE&!SI&!Q";
         }
         leakage_power () {
-            value : 0.0147144960;
+            value : 0.0147093660;
             when : "CLK&D&SE&!SI&Q";
         }
         leakage_power () {
-            value : 0.0405255600;
+            value : 0.0327713400;
             when : "CLK&D&SE&SI&!Q";
         }
         leakage_power () {
-            value : 0.0267060600;
+            value : 0.0198270000;
             when : "CLK&D&SE&SI&Q";
         }
-        area : 47.5456000000;
+        area : 32.5312000000;
         cell_footprint : "og_sdfso";
-        cell_leakage_power : 0.0253426309;
+        cell_leakage_power : 0.0227465117;
         dont_touch : false;
         ff ("IQ","IQ_N") {
             clocked_on : "CLK";
             next_state : "(D&!SE) | (SE&SI)";
         }
         pin ("CLK") {
-            capacitance : 0.0016435831;
+            capacitance : 0.0018666189;
             clock : "true";
             direction : "input";
-            fall_capacitance : 0.0016413828;
+            fall_capacitance : 0.0018628433;
             internal_power () {
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0203101200, 0.0202239000, 0.0201024000, 0.0199887300, 0.0199362600, 0.0200178000, 0.0205773300");
+                    values("0.0181849500, 0.0180893700, 0.0179626950, 0.0178509960, 0.0177026310, 0.0179133390, 0.0189805500");
                 }
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0175432680, 0.0175223700, 0.0174782790, 0.0173904480, 0.0172636110, 0.0173579850, 0.0178831170");
+                    values("0.0132464970, 0.0131861880, 0.0130633380, 0.0128458710, 0.0125936100, 0.0128091960, 0.0136714230");
                 }
             }
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0016457833;
+            rise_capacitance : 0.0018703944;
             timing () {
                 fall_constraint ("constraint_3_0_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.3822863000, 0.8333333333, 2.5000000000");
+                    values("0.2583746525, 0.8333333333, 2.5000000000");
                 }
                 related_output_pin : "Q";
                 related_pin : "CLK";
                 rise_constraint ("constraint_3_0_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.2528533000, 0.8333333333, 2.5000000000");
+                    values("0.2177105579, 0.8333333333, 2.5000000000");
                 }
                 timing_type : "min_pulse_width";
                 violation_delay_degrade_pct : 10.0000000000;
             }
         }
         pin ("D") {
-            capacitance : 0.0017293294;
+            capacitance : 0.0022660525;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.0017260367;
+            fall_capacitance : 0.0022625106;
             max_transition : 1.5000000000;
             nextstate_type : "data";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0017326222;
+            rise_capacitance : 0.0022695944;
             timing () {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.3999762272, 0.5995530272, 1.0020122407", \
-                        "0.2896304134, 0.4904279134, 0.8910206258", \
-                        "0.2355654211, 0.4363629211, 0.8366331989");
+                    values("0.2485045129, 0.4455969391, 0.7733383596", \
+                        "0.1451003705, 0.3435372629, 0.6690153253", \
+                        "0.0984427215, 0.2967316898, 0.6196867308");
                 }
                 related_pin : "CLK";
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.2643633000, 0.4079940534, 0.5412254147", \
-                        "0.1441046214, 0.2809753803, 0.4135441258", \
-                        "0.1288956219, 0.2645537318, 0.3885001811");
+                    values("0.1499538552, 0.2831703484, 0.3981601459", \
+                        "0.0842116879, 0.2083082696, 0.3137944435", \
+                        "0.0972028169, 0.2201159443, 0.3155322037");
                 }
                 timing_type : "setup_rising";
                 violation_delay_degrade_pct : 10.0000000000;
@@ -270,47 +270,47 @@ library ("ogle__tt_025C_1v80") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.1759618078, -0.3706558078, -0.6709553078", \
-                        "-0.1260795872, -0.3244356872, -0.6776035432", \
-                        "-0.0938022362, -0.2921583362, -0.6622305784");
+                    values("-0.1373661195, -0.3320601195, -0.5973596195", \
+                        "-0.0608752069, -0.2592313069, -0.5538277069", \
+                        "-0.0236040948, -0.2219601948, -0.5238807948");
                 }
                 related_pin : "CLK";
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.1158297340, -0.2539268236, -0.3697082351", \
-                        "-0.0710383112, -0.2042485891, -0.3171955201", \
-                        "-0.0853580778, -0.2184975037, -0.3268153506");
+                    values("-0.0910139613, -0.2144187576, -0.2993674991", \
+                        "-0.0562797513, -0.1763752714, -0.2663056143", \
+                        "-0.0757392431, -0.1961351477, -0.2836575397");
                 }
                 timing_type : "hold_rising";
                 violation_delay_degrade_pct : 10.0000000000;
             }
         }
         pin ("SE") {
-            capacitance : 0.0040805108;
+            capacitance : 0.0045112417;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.0040590106;
+            fall_capacitance : 0.0045049778;
             max_transition : 1.5000000000;
             nextstate_type : "scan_enable";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0041020111;
+            rise_capacitance : 0.0045175056;
             timing () {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.4333991456, 0.6124779266, 0.9571797865", \
-                        "0.3230533318, 0.5016072553, 0.8452004953", \
-                        "0.2654081056, 0.4452453871, 0.7883749090");
+                    values("0.2689749780, 0.4477679281, 0.7468282611", \
+                        "0.1655708356, 0.3456578474, 0.6428317446", \
+                        "0.1623620287, 0.3360801257, 0.5966694899");
                 }
                 related_pin : "CLK";
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.4633417917, 0.5469542949, 0.5681140565", \
-                        "0.3511698586, 0.4351685858, 0.4577008124", \
-                        "0.2927810937, 0.3765483900, 0.3997762736");
+                    values("0.3829484684, 0.4552973503, 0.5102564459", \
+                        "0.2795443260, 0.3517916629, 0.4252833657", \
+                        "0.2328866771, 0.3057681464, 0.4291601462");
                 }
                 timing_type : "setup_rising";
                 violation_delay_degrade_pct : 10.0000000000;
@@ -319,47 +319,47 @@ library ("ogle__tt_025C_1v80") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.1864429877, -0.3669008920, -0.5779593506", \
-                        "-0.1416515648, -0.3211349581, -0.5320501974", \
-                        "-0.1295040798, -0.3095268465, -0.5464562166");
+                    values("-0.1560307273, -0.3295380460, -0.5325248918", \
+                        "-0.0806354077, -0.2606581744, -0.4971126426", \
+                        "-0.0433642956, -0.2263035081, -0.5056428408");
                 }
                 related_pin : "CLK";
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.1179750638, -0.2344598236, -0.3429522981", \
-                        "-0.0728786409, -0.1873211072, -0.2946965842", \
-                        "-0.0863105831, -0.2031886385, -0.2655752779");
+                    values("-0.1289136012, -0.2746285387, -0.3174055421", \
+                        "-0.0964635935, -0.2394417707, -0.2541831290", \
+                        "-0.1186217712, -0.2146093678, -0.2208877531");
                 }
                 timing_type : "hold_rising";
                 violation_delay_degrade_pct : 10.0000000000;
             }
         }
         pin ("SI") {
-            capacitance : 0.0016672467;
+            capacitance : 0.0018335097;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.0016641711;
+            fall_capacitance : 0.0018215806;
             max_transition : 1.5000000000;
             nextstate_type : "scan_in";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0016703222;
+            rise_capacitance : 0.0018454389;
             timing () {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.3974085983, 0.5969853983, 0.9994446118", \
-                        "0.2870627845, 0.4855368522, 0.8871795646", \
-                        "0.2312327352, 0.4320302352, 0.8323005130");
+                    values("0.3798401870, 0.5587655717, 0.8810990881", \
+                        "0.2764360446, 0.4556094964, 0.7794301142", \
+                        "0.2344811174, 0.4144006599, 0.7384961893");
                 }
                 related_pin : "CLK";
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.2643633000, 0.4079940534, 0.5412254147", \
-                        "0.1352194245, 0.2782503703, 0.4108191157", \
-                        "0.1228963970, 0.2603520626, 0.3842985119");
+                    values("0.2141692190, 0.3397483902, 0.4897381877", \
+                        "0.1413751923, 0.2654717741, 0.4097874364", \
+                        "0.1555019171, 0.2810250599, 0.4194396710");
                 }
                 timing_type : "setup_rising";
                 violation_delay_degrade_pct : 10.0000000000;
@@ -368,17 +368,17 @@ library ("ogle__tt_025C_1v80") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.1759618078, -0.3706558078, -0.6709553078", \
-                        "-0.1260795872, -0.3244356872, -0.6776035432", \
-                        "-0.0938022362, -0.2921583362, -0.6622305784");
+                    values("-0.2097826341, -0.3861433007, -0.6650071816", \
+                        "-0.1630527243, -0.3430754910, -0.6450998387", \
+                        "-0.1359482789, -0.3159710455, -0.6299400982");
                 }
                 related_pin : "CLK";
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.1133421646, -0.2519776120, -0.3682758739", \
-                        "-0.0679498917, -0.2018238486, -0.3151291237", \
-                        "-0.0813818339, -0.2150347737, -0.3243962887");
+                    values("-0.1419769312, -0.2661348050, -0.3988660939", \
+                        "-0.1099412891, -0.2336751170, -0.3680337509", \
+                        "-0.1319071382, -0.2569620403, -0.3904765984");
                 }
                 timing_type : "hold_rising";
                 violation_delay_degrade_pct : 10.0000000000;
@@ -411,29 +411,29 @@ library ("ogle__tt_025C_1v80") {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230505800, 0.0531329300, 0.1224745000, 0.2823108000, 0.6507428000, 1.5000000000");
                     index_2("0.0005000000, 0.0016011820, 0.0051275690, 0.0164203500, 0.0525839300, 0.1683929000, 0.5392554000");
-                    values("0.0400479120, 0.0385602804, 0.0336119886, 0.0167721660, -0.0399327660, -0.2263528080, -0.8266366080", \
-                        "0.0407868300, 0.0392291784, 0.0340947666, 0.0170114040, -0.0399305880, -0.2263963500, -0.8265496500", \
-                        "0.0419798610, 0.0402828894, 0.0348739776, 0.0173834550, -0.0398090970, -0.2263275990, -0.8266463190", \
-                        "0.0431766720, 0.0413529804, 0.0356510286, 0.0177663060, -0.0397419660, -0.2263974480, -0.8264864880", \
-                        "0.0437025690, 0.0418282974, 0.0360237456, 0.0179989830, -0.0395998290, -0.2261492910, -0.8265688110", \
-                        "0.0437890950, 0.0419101434, 0.0361005516, 0.0180687690, -0.0395385030, -0.2261045250, -0.8265469050", \
-                        "0.0439189830, 0.0420416514, 0.0362284596, 0.0181973970, -0.0394120350, -0.2259994770, -0.8264864970");
+                    values("0.0472306230, 0.0455565114, 0.0402120396, 0.0227751570, -0.0347912550, -0.2219143770, -0.8223819570", \
+                        "0.0472432320, 0.0455718204, 0.0402212286, 0.0227694060, -0.0347982660, -0.2219156280, -0.8223932880", \
+                        "0.0472404420, 0.0455672304, 0.0402198786, 0.0227594160, -0.0347835960, -0.2218791780, -0.8223876180", \
+                        "0.0472651290, 0.0455960574, 0.0402415056, 0.0227776230, -0.0347697090, -0.2218676310, -0.8223436710", \
+                        "0.0474259500, 0.0457539984, 0.0403971066, 0.0229526640, -0.0346069080, -0.2216490300, -0.8221358700", \
+                        "0.0474256440, 0.0457506324, 0.0403914006, 0.0229370580, -0.0346225140, -0.2216982960, -0.8222781960", \
+                        "0.0475100370, 0.0458384454, 0.0404732736, 0.0230275710, -0.0345415410, -0.2216769030, -0.8224114230");
                 }
                 related_pin : "CLK";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230505800, 0.0531329300, 0.1224745000, 0.2823108000, 0.6507428000, 1.5000000000");
                     index_2("0.0005000000, 0.0016011820, 0.0051275690, 0.0164203500, 0.0525839300, 0.1683929000, 0.5392554000");
-                    values("0.0447712920, 0.0466242804, 0.0525134286, 0.0712774260, 0.1306678140, 0.3189168720, 0.9194296320", \
-                        "0.0448758900, 0.0467137584, 0.0525818466, 0.0712716840, 0.1306833120, 0.3190655700, 0.9194865300", \
-                        "0.0450026010, 0.0468192294, 0.0526518576, 0.0713053350, 0.1306158030, 0.3191006610, 0.9195666210", \
-                        "0.0450911520, 0.0468915804, 0.0526844286, 0.0712779660, 0.1306046340, 0.3191992920, 0.9197984520", \
-                        "0.0451227690, 0.0469134774, 0.0526910256, 0.0712658430, 0.1305964710, 0.3190903290, 0.9201232890", \
-                        "0.0450008550, 0.0467915634, 0.0525655116, 0.0711430290, 0.1304120970, 0.3189491550, 0.9203889150", \
-                        "0.0448594830, 0.0466505514, 0.0524241396, 0.0709980570, 0.1302523650, 0.3187894230, 0.9203317830");
+                    values("0.0490858830, 0.0509811714, 0.0569986596, 0.0759363570, 0.1355459850, 0.3240632430, 0.9242304030", \
+                        "0.0491526720, 0.0510335604, 0.0570157686, 0.0759171060, 0.1355522940, 0.3240065520, 0.9242727120", \
+                        "0.0492058620, 0.0510784704, 0.0570399786, 0.0759413160, 0.1353979440, 0.3240178020, 0.9243415620", \
+                        "0.0491950890, 0.0510583374, 0.0570005856, 0.0758700630, 0.1354192110, 0.3240642690, 0.9244690290", \
+                        "0.0492054300, 0.0510639984, 0.0570057066, 0.0758627640, 0.1354752720, 0.3239889300, 0.9247572900", \
+                        "0.0489851640, 0.0508399524, 0.0567786006, 0.0756246780, 0.1351246860, 0.3239119440, 0.9249917040", \
+                        "0.0487723770, 0.0506331054, 0.0565739136, 0.0754174710, 0.1349968590, 0.3235609170, 0.9249574770");
                 }
             }
             max_capacitance : 0.5392550000;
-            max_transition : 1.7564100000;
+            max_transition : 1.7724206000;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -441,47 +441,47 @@ library ("ogle__tt_025C_1v80") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0016011800, 0.0051275700, 0.0164203000, 0.0525839000, 0.1683930000, 0.5392550000");
-                    values("0.5141744667, 0.5195909667, 0.5338603667, 0.5659034667, 0.6280289667, 0.7539616667, 1.0710316667", \
-                        "0.5190962667, 0.5245221667, 0.5388158667, 0.5708525667, 0.6327436667, 0.7586119667, 1.0760811667", \
-                        "0.5304629833, 0.5358855833, 0.5501921833, 0.5822562833, 0.6443080833, 0.7702907833, 1.0870745833", \
-                        "0.5563743333, 0.5617983333, 0.5761086333, 0.6081889333, 0.6702937333, 0.7956635333, 1.1128873333", \
-                        "0.6007069333, 0.6061320333, 0.6204512333, 0.6525352333, 0.7146879333, 0.8409168333, 1.1570048333", \
-                        "0.6579271667, 0.6633511667, 0.6776641667, 0.7097491667, 0.7718931667, 0.8980931667, 1.2148031667", \
-                        "0.7162960000, 0.7217240000, 0.7360370000, 0.7681210000, 0.8302600000, 0.9564380000, 1.2745070000");
+                    values("0.3289862667, 0.3321845667, 0.3405848667, 0.3597881667, 0.4014751667, 0.5037403667, 0.8092875667", \
+                        "0.3337983667, 0.3370013667, 0.3454194667, 0.3646085667, 0.4061219667, 0.5084287667, 0.8139563667", \
+                        "0.3449058833, 0.3481061833, 0.3565404833, 0.3757449833, 0.4174197833, 0.5192301833, 0.8248576833", \
+                        "0.3695121333, 0.3727261333, 0.3811641333, 0.4003763333, 0.4420781333, 0.5442171333, 0.8495383333", \
+                        "0.4090067333, 0.4122225333, 0.4206577333, 0.4398891333, 0.4816012333, 0.5842305333, 0.8882578333", \
+                        "0.4591901667, 0.4623881667, 0.4708321667, 0.4900571667, 0.5317771667, 0.6343631667, 0.9387931667", \
+                        "0.5082060000, 0.5114120000, 0.5198460000, 0.5390620000, 0.5807850000, 0.6832760000, 0.9886840000");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0016011800, 0.0051275700, 0.0164203000, 0.0525839000, 0.1683930000, 0.5392550000");
-                    values("0.4513209667, 0.4569562667, 0.4720289667, 0.5086138667, 0.5986260667, 0.8580874667, 1.6809926667", \
-                        "0.4561763667, 0.4618197667, 0.4769210667, 0.5133884667, 0.6033084667, 0.8630916667, 1.6861281667", \
-                        "0.4671239833, 0.4727745833, 0.4878822833, 0.5244214833, 0.6138849833, 0.8737960833, 1.6967915833", \
-                        "0.4915819333, 0.4972392333, 0.5123483333, 0.5489039333, 0.6386430333, 0.8975943333, 1.7205463333", \
-                        "0.5351207333, 0.5407742333, 0.5558917333, 0.5924772333, 0.6824446333, 0.9406768333, 1.7648608333", \
-                        "0.5925281667, 0.5981841667, 0.6132991667, 0.6498821667, 0.7398001667, 0.9993801667, 1.8181981667", \
-                        "0.6517310000, 0.6573830000, 0.6725010000, 0.7090760000, 0.7989720000, 1.0593720000, 1.8810980000");
+                    values("0.3446650667, 0.3487169667, 0.3598996667, 0.3896162667, 0.4743891667, 0.7365488667, 1.5724776667", \
+                        "0.3495008667, 0.3535548667, 0.3647650667, 0.3943742667, 0.4789517667, 0.7412981667, 1.5769931667", \
+                        "0.3604212833, 0.3644835833, 0.3757051833, 0.4053800833, 0.4899201833, 0.7518640833, 1.5877305833", \
+                        "0.3846614333, 0.3887204333, 0.3999482333, 0.4296509333, 0.5141765333, 0.7759259333, 1.6120953333", \
+                        "0.4245263333, 0.4285876333, 0.4398187333, 0.4695320333, 0.5543560333, 0.8154488333, 1.6519118333", \
+                        "0.4759761667, 0.4800371667, 0.4912721667, 0.5209851667, 0.6057921667, 0.8675791667, 1.7019341667", \
+                        "0.5277350000, 0.5318000000, 0.5430290000, 0.5727440000, 0.6575210000, 0.9199740000, 1.7543500000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0016011800, 0.0051275700, 0.0164203000, 0.0525839000, 0.1683930000, 0.5392550000");
-                    values("0.0480434000, 0.0511119000, 0.0593190000, 0.0779777000, 0.1194934000, 0.2380071000, 0.6307081000", \
-                        "0.0480601000, 0.0511097000, 0.0592954000, 0.0779673000, 0.1195372000, 0.2381435000, 0.6314404000", \
-                        "0.0480512000, 0.0511200000, 0.0592996000, 0.0779608000, 0.1194699000, 0.2377373000, 0.6312621000", \
-                        "0.0480598000, 0.0511233000, 0.0593192000, 0.0779594000, 0.1195476000, 0.2376780000, 0.6315172000", \
-                        "0.0480611000, 0.0511210000, 0.0593097000, 0.0779813000, 0.1194878000, 0.2381344000, 0.6311430000", \
-                        "0.0480420000, 0.0511190000, 0.0593180000, 0.0779750000, 0.1194970000, 0.2376800000, 0.6311210000", \
-                        "0.0480500000, 0.0511150000, 0.0593110000, 0.0779770000, 0.1195130000, 0.2378500000, 0.6313200000");
+                    values("0.0231714000, 0.0250642000, 0.0302293000, 0.0440049000, 0.0822874000, 0.2044820000, 0.6160622000", \
+                        "0.0231721000, 0.0250483000, 0.0302156000, 0.0439800000, 0.0823373000, 0.2044406000, 0.6160794000", \
+                        "0.0231595000, 0.0250761000, 0.0301760000, 0.0440061000, 0.0822966000, 0.2046802000, 0.6159781000", \
+                        "0.0231679000, 0.0250260000, 0.0302179000, 0.0439937000, 0.0823107000, 0.2044342000, 0.6171767000", \
+                        "0.0231780000, 0.0250290000, 0.0302002000, 0.0439837000, 0.0823624000, 0.2045289000, 0.6167280000", \
+                        "0.0231770000, 0.0250550000, 0.0302040000, 0.0439670000, 0.0822010000, 0.2042360000, 0.6172160000", \
+                        "0.0231740000, 0.0250630000, 0.0301970000, 0.0440030000, 0.0823570000, 0.2044070000, 0.6162680000");
                 }
                 related_pin : "CLK";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0016011800, 0.0051275700, 0.0164203000, 0.0525839000, 0.1683930000, 0.5392550000");
-                    values("0.0405791000, 0.0445079000, 0.0561625000, 0.0901884000, 0.1971926000, 0.5626992000, 1.7542629000", \
-                        "0.0405870000, 0.0445277000, 0.0561524000, 0.0901853000, 0.1972374000, 0.5626089000, 1.7559900000", \
-                        "0.0405865000, 0.0445282000, 0.0560809000, 0.0901012000, 0.1972298000, 0.5622189000, 1.7554700000", \
-                        "0.0405475000, 0.0445278000, 0.0561108000, 0.0901388000, 0.1971661000, 0.5626659000, 1.7559790000", \
-                        "0.0405343000, 0.0445263000, 0.0561186000, 0.0900891000, 0.1972689000, 0.5621515000, 1.7558060000", \
-                        "0.0405800000, 0.0445280000, 0.0561610000, 0.0900880000, 0.1971380000, 0.5623720000, 1.7551300000", \
-                        "0.0405460000, 0.0444910000, 0.0561460000, 0.0901140000, 0.1971400000, 0.5624820000, 1.7564100000");
+                    values("0.0275505000, 0.0308663000, 0.0414252000, 0.0755655000, 0.1899176000, 0.5650744000, 1.7702070000", \
+                        "0.0275593000, 0.0308995000, 0.0413710000, 0.0755443000, 0.1897969000, 0.5650589000, 1.7723682000", \
+                        "0.0275123000, 0.0308932000, 0.0414235000, 0.0755454000, 0.1899452000, 0.5651874000, 1.7724021000", \
+                        "0.0275665000, 0.0308613000, 0.0414320000, 0.0755750000, 0.1897728000, 0.5650924000, 1.7724206000", \
+                        "0.0275271000, 0.0308417000, 0.0414326000, 0.0755785000, 0.1897631000, 0.5649680000, 1.7722560000", \
+                        "0.0275510000, 0.0308530000, 0.0413280000, 0.0756230000, 0.1898960000, 0.5647570000, 1.7717020000", \
+                        "0.0275240000, 0.0309080000, 0.0414180000, 0.0755910000, 0.1898190000, 0.5650140000, 1.7723470000");
                 }
                 timing_sense : "non_unate";
                 timing_type : "rising_edge";
@@ -494,29 +494,29 @@ library ("ogle__tt_025C_1v80") {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230505800, 0.0531329300, 0.1224745000, 0.2823108000, 0.6507428000, 1.5000000000");
                     index_2("0.0005000000, 0.0013116800, 0.0034410100, 0.0090270100, 0.0236811000, 0.0621240600, 0.1629738000");
-                    values("0.0000000000, -0.0013284216, -0.0047835162, -0.0122182362, -0.0337789620, -0.0956431620, -0.2586891600", \
-                        "0.0000000000, -0.0013363416, -0.0047736162, -0.0125159562, -0.0344539620, -0.0965573820, -0.2592057600", \
-                        "0.0000000000, -0.0013350816, -0.0047642562, -0.0129846762, -0.0355723020, -0.0977482620, -0.2605921200", \
-                        "0.0000000000, -0.0013313016, -0.0047514762, -0.0134544762, -0.0366861420, -0.0989440020, -0.2617659000", \
-                        "0.0000000000, -0.0013300416, -0.0047466162, -0.0136314162, -0.0371518020, -0.0994629420, -0.2621125800", \
-                        "0.0000000000, -0.0013309416, -0.0047462562, -0.0136378962, -0.0370929420, -0.0992644020, -0.2626421400", \
-                        "0.0000000000, -0.0013293216, -0.0047467962, -0.0136423962, -0.0371239020, -0.0993760020, -0.2621700000");
+                    values("0.0000000000, -0.0012328416, -0.0045844362, -0.0135034362, -0.0371152620, -0.0992197620, -0.2625046200", \
+                        "0.0000000000, -0.0012418416, -0.0045783162, -0.0134908362, -0.0371354220, -0.0992554020, -0.2625609600", \
+                        "0.0000000000, -0.0012429216, -0.0045757962, -0.0134924562, -0.0370463220, -0.0992057220, -0.2624805000", \
+                        "0.0000000000, -0.0012461616, -0.0045815562, -0.0135320562, -0.0370799820, -0.0992964420, -0.2624482800", \
+                        "0.0000000000, -0.0012420216, -0.0045824562, -0.0135514962, -0.0372203820, -0.0994663620, -0.2625501600", \
+                        "0.0000000000, -0.0012474216, -0.0045761562, -0.0134998362, -0.0371633220, -0.0991286820, -0.2627132400", \
+                        "0.0000000000, -0.0012458016, -0.0045885762, -0.0135500562, -0.0372662820, -0.0992804220, -0.2626794000");
                 }
                 related_pin : "CLK";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230505800, 0.0531329300, 0.1224745000, 0.2823108000, 0.6507428000, 1.5000000000");
                     index_2("0.0005000000, 0.0013116800, 0.0034410100, 0.0090270100, 0.0236811000, 0.0621240600, 0.1629738000");
-                    values("0.0000000000, 0.0013235184, 0.0049217238, 0.0143377038, 0.0383133780, 0.1006777980, 0.2633007600", \
-                        "0.0000000000, 0.0013265784, 0.0048994038, 0.0142599438, 0.0381297780, 0.1006084980, 0.2634096600", \
-                        "0.0000000000, 0.0013287384, 0.0048731238, 0.0142111638, 0.0380370780, 0.1004952780, 0.2633000400", \
-                        "0.0000000000, 0.0013298184, 0.0048464838, 0.0140837238, 0.0380730780, 0.1005359580, 0.2634235200", \
-                        "0.0000000000, 0.0013305384, 0.0048349638, 0.0140376438, 0.0379274580, 0.1006041780, 0.2636771400", \
-                        "0.0000000000, 0.0013298184, 0.0048286638, 0.0140203638, 0.0379918980, 0.1006173180, 0.2640196800", \
-                        "0.0000000000, 0.0013308984, 0.0048275838, 0.0140290038, 0.0380048580, 0.1003793580, 0.2640625200");
+                    values("0.0000000000, 0.0013514184, 0.0049105638, 0.0134330238, 0.0327277980, 0.0802731780, 0.2034113400", \
+                        "0.0000000000, 0.0013586184, 0.0049021038, 0.0135293238, 0.0331518780, 0.0809506980, 0.2033310600", \
+                        "0.0000000000, 0.0013568184, 0.0049201038, 0.0138322638, 0.0339712380, 0.0822839580, 0.2054149200", \
+                        "0.0000000000, 0.0013602384, 0.0049067838, 0.0140295438, 0.0354564180, 0.0852463980, 0.2091657600", \
+                        "0.0000000000, 0.0013602384, 0.0048961638, 0.0141701238, 0.0370389780, 0.0904005180, 0.2172394800", \
+                        "0.0000000000, 0.0013584384, 0.0048961638, 0.0141164838, 0.0379287180, 0.0965215980, 0.2309331600", \
+                        "0.0000000000, 0.0013595184, 0.0049039038, 0.0141154038, 0.0378221580, 0.0997997580, 0.2485717200");
                 }
             }
             max_capacitance : 0.1629740000;
-            max_transition : 2.0122540000;
+            max_transition : 4.4011960000;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -524,47 +524,47 @@ library ("ogle__tt_025C_1v80") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013116800, 0.0034410100, 0.0090270100, 0.0236811000, 0.0621241000, 0.1629740000");
-                    values("0.5336571667, 0.5485195667, 0.5772410667, 0.6227347667, 0.6994550667, 0.8461601667, 1.1803076667", \
-                        "0.5385776667, 0.5534350667, 0.5821811667, 0.6276301667, 0.7041472667, 0.8512504667, 1.1853091667", \
-                        "0.5499398833, 0.5647946833, 0.5935502833, 0.6390451833, 0.7157109833, 0.8623924833, 1.1962855833", \
-                        "0.5758533333, 0.5907058333, 0.6194669333, 0.6649744333, 0.7416752333, 0.8880063333, 1.2223773333", \
-                        "0.6201864333, 0.6350370333, 0.6638014333, 0.7093148333, 0.7861088333, 0.9336328333, 1.2666118333", \
-                        "0.6774081667, 0.6922561667, 0.7210191667, 0.7665391667, 0.8433271667, 0.9906511667, 1.3243161667", \
-                        "0.7357790000, 0.7506240000, 0.7793930000, 0.8249080000, 0.9016940000, 1.0488290000, 1.3831660000");
+                    values("0.3439721667, 0.3556495667, 0.3765579667, 0.4151375667, 0.4966071667, 0.6963644667, 1.2166016667", \
+                        "0.3487843667, 0.3604530667, 0.3813910667, 0.4199010667, 0.5011452667, 0.7010517667, 1.2212761667", \
+                        "0.3598863833, 0.3715501833, 0.3924984833, 0.4310618833, 0.5125215833, 0.7119041833, 1.2321295833", \
+                        "0.3844977333, 0.3961612333, 0.4171107333, 0.4556991333, 0.5372025333, 0.7364578333, 1.2568803333", \
+                        "0.4239929333, 0.4356579333, 0.4566101333, 0.4952019333, 0.5767529333, 0.7764678333, 1.2948158333", \
+                        "0.4741681667, 0.4858381667, 0.5067861667, 0.5453781667, 0.6269191667, 0.8271191667, 1.3451201667", \
+                        "0.5231820000, 0.5348480000, 0.5557950000, 0.5943910000, 0.6759240000, 0.8759760000, 1.3956900000");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013116800, 0.0034410100, 0.0090270100, 0.0236811000, 0.0621241000, 0.1629740000");
-                    values("0.4694155667, 0.4835020667, 0.5128757667, 0.5705894667, 0.6994673667, 1.0273696667, 1.8842256667", \
-                        "0.4742694667, 0.4883768667, 0.5177522667, 0.5750985667, 0.7043729667, 1.0324771667, 1.8893171667", \
-                        "0.4852164833, 0.4993267833, 0.5287318833, 0.5862884833, 0.7152475833, 1.0433085833, 1.8999035833", \
-                        "0.5096761333, 0.5237901333, 0.5532064333, 0.6107664333, 0.7395469333, 1.0669983333, 1.9233953333", \
-                        "0.5532139333, 0.5673323333, 0.5967523333, 0.6544133333, 0.7837608333, 1.1099688333, 1.9679328333", \
-                        "0.6106211667, 0.6247351667, 0.6541601667, 0.7118171667, 0.8410241667, 1.1679031667, 2.0209981667", \
-                        "0.6698210000, 0.6839350000, 0.7133570000, 0.7710110000, 0.9002510000, 1.2282730000, 2.0838160000");
+                    values("0.3765903667, 0.3953483667, 0.4382705667, 0.5447860667, 0.8202767667, 1.5397536667, 3.4246956667", \
+                        "0.3814244667, 0.4001962667, 0.4431017667, 0.5493218667, 0.8249611667, 1.5444631667, 3.4294031667", \
+                        "0.3923497833, 0.4111265833, 0.4540639833, 0.5605438833, 0.8355516833, 1.5552305833, 3.4401755833", \
+                        "0.4165841333, 0.4353655333, 0.4783167333, 0.5847803333, 0.8594724333, 1.5796683333, 3.4644393333", \
+                        "0.4564520333, 0.4752337333, 0.5181909333, 0.6246975333, 0.9005398333, 1.6187258333, 3.5041718333", \
+                        "0.5079051667, 0.5266891667, 0.5696431667, 0.6761581667, 0.9519901667, 1.6708361667, 3.5545601667", \
+                        "0.5596680000, 0.5784490000, 0.6214020000, 0.7278980000, 1.0035460000, 1.7230980000, 3.6067500000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013116800, 0.0034410100, 0.0090270100, 0.0236811000, 0.0621241000, 0.1629740000");
-                    values("0.0597213000, 0.0677269000, 0.0801251000, 0.1016533000, 0.1582971000, 0.3082708000, 0.7265685000", \
-                        "0.0597304000, 0.0677251000, 0.0801267000, 0.1016263000, 0.1583585000, 0.3080838000, 0.7255976000", \
-                        "0.0597229000, 0.0677233000, 0.0801158000, 0.1016314000, 0.1583155000, 0.3084595000, 0.7249339000", \
-                        "0.0597284000, 0.0677248000, 0.0801149000, 0.1016478000, 0.1583041000, 0.3083430000, 0.7263730000", \
-                        "0.0597295000, 0.0677269000, 0.0801124000, 0.1016115000, 0.1581546000, 0.3084470000, 0.7253080000", \
-                        "0.0597190000, 0.0677280000, 0.0801070000, 0.1016520000, 0.1583520000, 0.3083670000, 0.7256240000", \
-                        "0.0597230000, 0.0677250000, 0.0801250000, 0.1015750000, 0.1583390000, 0.3084460000, 0.7260140000");
+                    values("0.0327870000, 0.0393856000, 0.0526689000, 0.0855183000, 0.1779515000, 0.4358820000, 1.1277498000", \
+                        "0.0327869000, 0.0393821000, 0.0526909000, 0.0856167000, 0.1779268000, 0.4358629000, 1.1277798000", \
+                        "0.0327713000, 0.0393861000, 0.0526711000, 0.0856087000, 0.1779542000, 0.4358838000, 1.1277929000", \
+                        "0.0327861000, 0.0393804000, 0.0526782000, 0.0855191000, 0.1779556000, 0.4357532000, 1.1277719000", \
+                        "0.0327889000, 0.0393855000, 0.0526695000, 0.0856137000, 0.1779482000, 0.4358998000, 1.1277220000", \
+                        "0.0327560000, 0.0393740000, 0.0526770000, 0.0855860000, 0.1778060000, 0.4356960000, 1.1276610000", \
+                        "0.0327610000, 0.0393770000, 0.0526790000, 0.0855750000, 0.1779560000, 0.4358490000, 1.1272020000");
                 }
                 related_pin : "CLK";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013116800, 0.0034410100, 0.0090270100, 0.0236811000, 0.0621241000, 0.1629740000");
-                    values("0.0535811000, 0.0643566000, 0.0878963000, 0.1462039000, 0.3139888000, 0.7796470000, 2.0113920000", \
-                        "0.0535839000, 0.0643218000, 0.0878759000, 0.1462005000, 0.3140262000, 0.7791748000, 2.0114630000", \
-                        "0.0535805000, 0.0643538000, 0.0878594000, 0.1462007000, 0.3137868000, 0.7794153000, 2.0112360000", \
-                        "0.0536037000, 0.0643543000, 0.0878692000, 0.1461550000, 0.3139148000, 0.7791741000, 2.0122540000", \
-                        "0.0536002000, 0.0643145000, 0.0878996000, 0.1460472000, 0.3140279000, 0.7790050000, 2.0108040000", \
-                        "0.0535860000, 0.0643530000, 0.0879020000, 0.1460760000, 0.3139790000, 0.7791770000, 2.0120940000", \
-                        "0.0535830000, 0.0643120000, 0.0878820000, 0.1461870000, 0.3140540000, 0.7793220000, 2.0119490000");
+                    values("0.0538727000, 0.0733339000, 0.1253779000, 0.2716487000, 0.6641170000, 1.6953959000, 4.4007380000", \
+                        "0.0538474000, 0.0733422000, 0.1253908000, 0.2716608000, 0.6641328000, 1.6954043000, 4.4011960000", \
+                        "0.0538607000, 0.0733219000, 0.1253761000, 0.2716867000, 0.6641230000, 1.6951233000, 4.4006730000", \
+                        "0.0538592000, 0.0733262000, 0.1253847000, 0.2716446000, 0.6641255000, 1.6953784000, 4.4010810000", \
+                        "0.0538692000, 0.0733336000, 0.1253871000, 0.2716605000, 0.6641258000, 1.6953560000, 4.4005880000", \
+                        "0.0538740000, 0.0733210000, 0.1253990000, 0.2716830000, 0.6640150000, 1.6952020000, 4.4004360000", \
+                        "0.0538640000, 0.0733300000, 0.1253860000, 0.2716490000, 0.6640950000, 1.6954280000, 4.4009540000");
                 }
                 timing_sense : "non_unate";
                 timing_type : "rising_edge";

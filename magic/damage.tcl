@@ -59,7 +59,15 @@ proc og::net {name} {
     set layer [at $name]
     select clear
     select net $layer
-    return [saved net_$name]
+    set net [saved net_$name]
+    # where the label's box starts on a contact (a poly or diffusion contact inside the pin's
+    # li), Magic finds no plain li paint there: take the net from whatever the box is on
+    if {![dict size $net]} {
+        at $name
+        select net
+        set net [saved net_$name]
+    }
+    return $net
 }
 
 # Every shape of the cell, subcells flattened: dict type -> rects.

@@ -1,507 +1,500 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797455789
+timestamp 1797553406
 << checkpaint >>
-rect -1260 2087 3008 2396
-rect -1298 -999 3046 2087
-rect -1260 -1308 3008 -999
+rect -1260 2087 2456 2396
+rect -1298 -999 2494 2087
+rect -1260 -1308 2456 -999
 << nwell >>
-rect -38 261 1786 827
+rect -38 261 1234 827
 << pwell >>
-rect 0 888 1748 1088
-rect 0 0 1748 200
+rect 0 888 1196 1088
+rect 0 0 1196 200
 << scnmos >>
-rect 123 911 153 1041
-rect 215 911 245 1041
-rect 307 911 337 1041
-rect 399 911 429 1041
-rect 491 911 521 1041
-rect 873 957 903 1041
-rect 965 957 995 1041
-rect 1081 957 1111 1041
-rect 1225 957 1255 1041
-rect 123 47 153 131
-rect 353 47 383 131
-rect 465 47 495 131
-rect 609 47 639 131
-rect 725 47 755 131
-rect 873 47 903 131
-rect 1017 47 1047 131
-rect 1133 47 1163 131
-rect 1225 47 1255 131
-rect 1503 47 1533 131
-rect 1595 47 1625 131
+rect 80 957 110 1041
+rect 175 911 205 1041
+rect 261 911 291 1041
+rect 347 911 377 1041
+rect 433 911 463 1041
+rect 519 911 549 1041
+rect 605 911 635 1041
+rect 700 957 730 1041
+rect 796 957 826 1041
+rect 891 957 921 1041
+rect 1086 957 1116 1041
+rect 86 47 116 157
+rect 190 47 220 157
+rect 285 47 315 157
+rect 408 47 438 131
+rect 513 47 543 131
+rect 599 47 629 131
+rect 796 47 826 131
+rect 891 47 921 131
+rect 984 47 1014 131
+rect 1079 47 1109 177
 << scpmoshvt >>
-rect 123 602 153 790
-rect 215 602 245 790
-rect 307 602 337 790
-rect 399 602 429 790
-rect 491 602 521 790
-rect 873 602 903 730
-rect 965 602 995 686
-rect 1081 602 1111 686
-rect 1225 602 1255 686
-rect 123 369 153 497
-rect 353 418 383 502
-rect 465 418 495 502
-rect 609 418 639 502
-rect 725 418 755 502
-rect 873 424 903 508
-rect 1017 424 1047 508
-rect 1133 424 1163 508
-rect 1225 424 1255 508
-rect 1503 413 1533 497
-rect 1595 413 1625 497
+rect 80 591 110 675
+rect 175 591 205 791
+rect 261 591 291 791
+rect 347 591 377 791
+rect 433 591 463 791
+rect 519 591 549 791
+rect 605 591 635 791
+rect 700 591 730 675
+rect 796 591 826 675
+rect 891 591 921 710
+rect 1086 591 1116 719
+rect 86 332 116 497
+rect 190 332 220 497
+rect 285 332 315 497
+rect 408 369 438 497
+rect 513 369 543 497
+rect 599 369 629 497
+rect 796 378 826 497
+rect 891 413 921 497
+rect 984 413 1014 497
+rect 1079 297 1109 497
 << ndiff >>
-rect 67 989 123 1041
-rect 67 955 75 989
-rect 109 955 123 989
-rect 67 911 123 955
-rect 153 989 215 1041
-rect 153 955 167 989
-rect 201 955 215 989
-rect 153 911 215 955
-rect 245 989 307 1041
-rect 245 955 259 989
-rect 293 955 307 989
-rect 245 911 307 955
-rect 337 989 399 1041
-rect 337 955 351 989
-rect 385 955 399 989
-rect 337 911 399 955
-rect 429 989 491 1041
-rect 429 955 443 989
-rect 477 955 491 989
-rect 429 911 491 955
-rect 521 989 577 1041
-rect 521 955 535 989
-rect 569 955 577 989
-rect 791 1012 873 1041
-rect 791 978 799 1012
-rect 833 978 873 1012
-rect 791 957 873 978
-rect 903 1012 965 1041
-rect 903 978 917 1012
-rect 951 978 965 1012
-rect 903 957 965 978
-rect 995 957 1081 1041
-rect 1111 1012 1225 1041
-rect 1111 978 1151 1012
-rect 1185 978 1225 1012
-rect 1111 957 1225 978
-rect 1255 1012 1337 1041
-rect 1255 978 1295 1012
-rect 1329 978 1337 1012
-rect 1255 957 1337 978
-rect 521 911 577 955
-rect 41 110 123 131
-rect 41 76 49 110
-rect 83 76 123 110
-rect 41 47 123 76
-rect 153 110 209 131
-rect 153 76 167 110
-rect 201 76 209 110
-rect 153 47 209 76
-rect 271 110 353 131
-rect 271 76 279 110
-rect 313 76 353 110
-rect 271 47 353 76
-rect 383 47 465 131
-rect 495 110 609 131
-rect 495 76 535 110
-rect 569 76 609 110
-rect 495 47 609 76
-rect 639 47 725 131
-rect 755 110 873 131
-rect 755 76 799 110
-rect 833 76 873 110
-rect 755 47 873 76
-rect 903 110 1017 131
-rect 903 76 943 110
-rect 977 76 1017 110
-rect 903 47 1017 76
-rect 1047 47 1133 131
-rect 1163 110 1225 131
-rect 1163 76 1177 110
-rect 1211 76 1225 110
-rect 1163 47 1225 76
-rect 1255 110 1337 131
-rect 1255 76 1295 110
-rect 1329 76 1337 110
-rect 1255 47 1337 76
-rect 1421 110 1503 131
-rect 1421 76 1429 110
-rect 1463 76 1503 110
-rect 1421 47 1503 76
-rect 1533 110 1595 131
-rect 1533 76 1547 110
-rect 1581 76 1595 110
-rect 1533 47 1595 76
-rect 1625 110 1707 131
-rect 1625 76 1665 110
-rect 1699 76 1707 110
-rect 1625 47 1707 76
+rect 27 1012 80 1041
+rect 27 978 35 1012
+rect 69 978 80 1012
+rect 27 957 80 978
+rect 110 1029 175 1041
+rect 110 995 121 1029
+rect 155 995 175 1029
+rect 110 957 175 995
+rect 125 911 175 957
+rect 205 989 261 1041
+rect 205 955 216 989
+rect 250 955 261 989
+rect 205 911 261 955
+rect 291 1029 347 1041
+rect 291 995 302 1029
+rect 336 995 347 1029
+rect 291 911 347 995
+rect 377 1021 433 1041
+rect 377 987 388 1021
+rect 422 987 433 1021
+rect 377 911 433 987
+rect 463 1029 519 1041
+rect 463 995 474 1029
+rect 508 995 519 1029
+rect 463 911 519 995
+rect 549 1021 605 1041
+rect 549 987 560 1021
+rect 594 987 605 1021
+rect 549 911 605 987
+rect 635 1029 700 1041
+rect 635 995 646 1029
+rect 680 995 700 1029
+rect 635 957 700 995
+rect 730 957 796 1041
+rect 826 1021 891 1041
+rect 826 987 837 1021
+rect 871 987 891 1021
+rect 826 957 891 987
+rect 921 1012 974 1041
+rect 921 978 932 1012
+rect 966 978 974 1012
+rect 921 957 974 978
+rect 1033 1012 1086 1041
+rect 1033 978 1041 1012
+rect 1075 978 1086 1012
+rect 1033 957 1086 978
+rect 1116 1029 1169 1041
+rect 1116 995 1127 1029
+rect 1161 995 1169 1029
+rect 1116 957 1169 995
+rect 635 911 685 957
+rect 27 101 86 157
+rect 27 67 35 101
+rect 69 67 86 101
+rect 27 47 86 67
+rect 116 93 190 157
+rect 116 59 127 93
+rect 161 59 190 93
+rect 116 47 190 59
+rect 220 47 285 157
+rect 315 131 365 157
+rect 1029 131 1079 177
+rect 315 93 408 131
+rect 315 59 326 93
+rect 360 59 408 93
+rect 315 47 408 59
+rect 438 47 513 131
+rect 543 93 599 131
+rect 543 59 554 93
+rect 588 59 599 93
+rect 543 47 599 59
+rect 629 110 682 131
+rect 629 76 640 110
+rect 674 76 682 110
+rect 629 47 682 76
+rect 741 110 796 131
+rect 741 76 749 110
+rect 783 76 796 110
+rect 741 47 796 76
+rect 826 106 891 131
+rect 826 72 837 106
+rect 871 72 891 106
+rect 826 47 891 72
+rect 921 47 984 131
+rect 1014 93 1079 131
+rect 1014 59 1025 93
+rect 1059 59 1079 93
+rect 1014 47 1079 59
+rect 1109 93 1162 177
+rect 1109 59 1120 93
+rect 1154 59 1162 93
+rect 1109 47 1162 59
 << pdiff >>
-rect 67 747 123 790
-rect 67 713 75 747
-rect 109 713 123 747
-rect 67 679 123 713
-rect 67 645 75 679
-rect 109 645 123 679
-rect 67 602 123 645
-rect 153 747 215 790
-rect 153 713 167 747
-rect 201 713 215 747
-rect 153 679 215 713
-rect 153 645 167 679
-rect 201 645 215 679
-rect 153 602 215 645
-rect 245 747 307 790
-rect 245 713 259 747
-rect 293 713 307 747
-rect 245 679 307 713
-rect 245 645 259 679
-rect 293 645 307 679
-rect 245 602 307 645
-rect 337 747 399 790
-rect 337 713 351 747
-rect 385 713 399 747
-rect 337 679 399 713
-rect 337 645 351 679
-rect 385 645 399 679
-rect 337 602 399 645
-rect 429 747 491 790
-rect 429 713 443 747
-rect 477 713 491 747
-rect 429 679 491 713
-rect 429 645 443 679
-rect 477 645 491 679
-rect 429 602 491 645
-rect 521 747 577 790
-rect 521 713 535 747
-rect 569 713 577 747
-rect 521 679 577 713
-rect 521 645 535 679
-rect 569 645 577 679
-rect 521 602 577 645
-rect 791 717 873 730
-rect 791 683 799 717
-rect 833 683 873 717
-rect 791 649 873 683
-rect 791 615 799 649
-rect 833 615 873 649
-rect 791 602 873 615
-rect 903 686 950 730
-rect 903 661 965 686
-rect 903 627 917 661
-rect 951 627 965 661
-rect 903 602 965 627
-rect 995 602 1081 686
-rect 1111 661 1225 686
-rect 1111 627 1151 661
-rect 1185 627 1225 661
-rect 1111 602 1225 627
-rect 1255 661 1337 686
-rect 1255 627 1295 661
-rect 1329 627 1337 661
-rect 1255 602 1337 627
-rect 791 502 873 508
-rect 41 484 123 497
-rect 41 450 49 484
-rect 83 450 123 484
-rect 41 416 123 450
-rect 41 382 49 416
-rect 83 382 123 416
-rect 41 369 123 382
-rect 153 484 209 497
-rect 153 450 167 484
-rect 201 450 209 484
-rect 153 416 209 450
-rect 271 477 353 502
-rect 271 443 279 477
-rect 313 443 353 477
-rect 271 418 353 443
-rect 383 418 465 502
-rect 495 477 609 502
-rect 495 443 535 477
-rect 569 443 609 477
-rect 495 418 609 443
-rect 639 418 725 502
-rect 755 480 873 502
-rect 755 446 799 480
-rect 833 446 873 480
-rect 755 424 873 446
-rect 903 480 1017 508
-rect 903 446 943 480
-rect 977 446 1017 480
-rect 903 424 1017 446
-rect 1047 424 1133 508
-rect 1163 480 1225 508
-rect 1163 446 1177 480
-rect 1211 446 1225 480
-rect 1163 424 1225 446
-rect 1255 480 1337 508
-rect 1255 446 1295 480
-rect 1329 446 1337 480
-rect 1255 424 1337 446
-rect 1421 472 1503 497
-rect 1421 438 1429 472
-rect 1463 438 1503 472
-rect 755 418 841 424
-rect 153 382 167 416
-rect 201 382 209 416
-rect 153 369 209 382
-rect 1421 413 1503 438
-rect 1533 472 1595 497
-rect 1533 438 1547 472
-rect 1581 438 1595 472
-rect 1533 413 1595 438
-rect 1625 472 1707 497
-rect 1625 438 1665 472
-rect 1699 438 1707 472
-rect 1625 413 1707 438
+rect 125 675 175 791
+rect 27 650 80 675
+rect 27 616 35 650
+rect 69 616 80 650
+rect 27 591 80 616
+rect 110 637 175 675
+rect 110 603 121 637
+rect 155 603 175 637
+rect 110 591 175 603
+rect 205 776 261 791
+rect 205 742 216 776
+rect 250 742 261 776
+rect 205 708 261 742
+rect 205 674 216 708
+rect 250 674 261 708
+rect 205 640 261 674
+rect 205 606 216 640
+rect 250 606 261 640
+rect 205 591 261 606
+rect 291 637 347 791
+rect 291 603 302 637
+rect 336 603 347 637
+rect 291 591 347 603
+rect 377 708 433 791
+rect 377 674 388 708
+rect 422 674 433 708
+rect 377 640 433 674
+rect 377 606 388 640
+rect 422 606 433 640
+rect 377 591 433 606
+rect 463 637 519 791
+rect 463 603 474 637
+rect 508 603 519 637
+rect 463 591 519 603
+rect 549 708 605 791
+rect 549 674 560 708
+rect 594 674 605 708
+rect 549 640 605 674
+rect 549 606 560 640
+rect 594 606 605 640
+rect 549 591 605 606
+rect 635 675 685 791
+rect 841 675 891 710
+rect 635 637 700 675
+rect 635 603 646 637
+rect 680 603 700 637
+rect 635 591 700 603
+rect 730 591 796 675
+rect 826 637 891 675
+rect 826 603 837 637
+rect 871 603 891 637
+rect 826 591 891 603
+rect 921 668 974 710
+rect 921 634 932 668
+rect 966 634 974 668
+rect 921 591 974 634
+rect 1033 706 1086 719
+rect 1033 672 1041 706
+rect 1075 672 1086 706
+rect 1033 638 1086 672
+rect 1033 604 1041 638
+rect 1075 604 1086 638
+rect 1033 591 1086 604
+rect 1116 637 1169 719
+rect 1116 603 1127 637
+rect 1161 603 1169 637
+rect 1116 591 1169 603
+rect 27 466 86 497
+rect 27 432 35 466
+rect 69 432 86 466
+rect 27 398 86 432
+rect 27 364 35 398
+rect 69 364 86 398
+rect 27 332 86 364
+rect 116 485 190 497
+rect 116 451 127 485
+rect 161 451 190 485
+rect 116 332 190 451
+rect 220 332 285 497
+rect 315 485 408 497
+rect 315 451 326 485
+rect 360 451 408 485
+rect 315 369 408 451
+rect 438 369 513 497
+rect 543 485 599 497
+rect 543 451 554 485
+rect 588 451 599 485
+rect 543 369 599 451
+rect 629 484 682 497
+rect 629 450 640 484
+rect 674 450 682 484
+rect 629 416 682 450
+rect 629 382 640 416
+rect 674 382 682 416
+rect 629 369 682 382
+rect 741 455 796 497
+rect 741 421 749 455
+rect 783 421 796 455
+rect 741 378 796 421
+rect 826 477 891 497
+rect 826 443 837 477
+rect 871 443 891 477
+rect 826 413 891 443
+rect 921 413 984 497
+rect 1014 485 1079 497
+rect 1014 451 1025 485
+rect 1059 451 1079 485
+rect 1014 413 1079 451
+rect 826 378 876 413
+rect 315 332 365 369
+rect 1029 297 1079 413
+rect 1109 454 1162 497
+rect 1109 420 1120 454
+rect 1154 420 1162 454
+rect 1109 297 1162 420
 << ndiffc >>
-rect 75 955 109 989
-rect 167 955 201 989
-rect 259 955 293 989
-rect 351 955 385 989
-rect 443 955 477 989
-rect 535 955 569 989
-rect 799 978 833 1012
-rect 917 978 951 1012
-rect 1151 978 1185 1012
-rect 1295 978 1329 1012
-rect 49 76 83 110
-rect 167 76 201 110
-rect 279 76 313 110
-rect 535 76 569 110
-rect 799 76 833 110
-rect 943 76 977 110
-rect 1177 76 1211 110
-rect 1295 76 1329 110
-rect 1429 76 1463 110
-rect 1547 76 1581 110
-rect 1665 76 1699 110
+rect 35 978 69 1012
+rect 121 995 155 1029
+rect 216 955 250 989
+rect 302 995 336 1029
+rect 388 987 422 1021
+rect 474 995 508 1029
+rect 560 987 594 1021
+rect 646 995 680 1029
+rect 837 987 871 1021
+rect 932 978 966 1012
+rect 1041 978 1075 1012
+rect 1127 995 1161 1029
+rect 35 67 69 101
+rect 127 59 161 93
+rect 326 59 360 93
+rect 554 59 588 93
+rect 640 76 674 110
+rect 749 76 783 110
+rect 837 72 871 106
+rect 1025 59 1059 93
+rect 1120 59 1154 93
 << pdiffc >>
-rect 75 713 109 747
-rect 75 645 109 679
-rect 167 713 201 747
-rect 167 645 201 679
-rect 259 713 293 747
-rect 259 645 293 679
-rect 351 713 385 747
-rect 351 645 385 679
-rect 443 713 477 747
-rect 443 645 477 679
-rect 535 713 569 747
-rect 535 645 569 679
-rect 799 683 833 717
-rect 799 615 833 649
-rect 917 627 951 661
-rect 1151 627 1185 661
-rect 1295 627 1329 661
-rect 49 450 83 484
-rect 49 382 83 416
-rect 167 450 201 484
-rect 279 443 313 477
-rect 535 443 569 477
-rect 799 446 833 480
-rect 943 446 977 480
-rect 1177 446 1211 480
-rect 1295 446 1329 480
-rect 1429 438 1463 472
-rect 167 382 201 416
-rect 1547 438 1581 472
-rect 1665 438 1699 472
+rect 35 616 69 650
+rect 121 603 155 637
+rect 216 742 250 776
+rect 216 674 250 708
+rect 216 606 250 640
+rect 302 603 336 637
+rect 388 674 422 708
+rect 388 606 422 640
+rect 474 603 508 637
+rect 560 674 594 708
+rect 560 606 594 640
+rect 646 603 680 637
+rect 837 603 871 637
+rect 932 634 966 668
+rect 1041 672 1075 706
+rect 1041 604 1075 638
+rect 1127 603 1161 637
+rect 35 432 69 466
+rect 35 364 69 398
+rect 127 451 161 485
+rect 326 451 360 485
+rect 554 451 588 485
+rect 640 450 674 484
+rect 640 382 674 416
+rect 749 421 783 455
+rect 837 443 871 477
+rect 1025 451 1059 485
+rect 1120 420 1154 454
 << poly >>
-rect 123 1041 153 1067
-rect 215 1041 245 1067
-rect 307 1041 337 1067
-rect 399 1041 429 1067
-rect 491 1041 521 1067
-rect 873 1041 903 1067
-rect 965 1041 995 1067
-rect 1081 1041 1111 1067
-rect 1225 1041 1255 1067
-rect 873 927 903 957
-rect 861 911 915 927
-rect 123 870 153 911
-rect 215 870 245 911
-rect 307 870 337 911
-rect 399 870 429 911
-rect 491 870 521 911
-rect 609 872 663 888
-rect 609 870 619 872
-rect 123 840 619 870
-rect 123 790 153 840
-rect 215 790 245 840
-rect 307 790 337 840
-rect 399 790 429 840
-rect 491 790 521 840
-rect 609 838 619 840
-rect 653 838 663 872
-rect 861 877 871 911
-rect 905 877 915 911
-rect 861 861 915 877
-rect 609 822 663 838
-rect 873 730 903 861
-rect 965 843 995 957
-rect 1081 929 1111 957
-rect 1225 929 1255 957
-rect 1063 919 1129 929
-rect 1063 885 1079 919
-rect 1113 885 1129 919
-rect 1063 875 1129 885
-rect 1207 919 1273 929
-rect 1207 885 1223 919
-rect 1257 885 1273 919
-rect 1207 875 1273 885
-rect 953 827 1007 843
-rect 953 793 963 827
-rect 997 793 1007 827
-rect 953 777 1007 793
-rect 1063 785 1129 795
-rect 965 686 995 777
-rect 1063 751 1079 785
-rect 1113 751 1129 785
-rect 1063 741 1129 751
-rect 1207 785 1273 795
-rect 1207 751 1223 785
-rect 1257 751 1273 785
-rect 1207 741 1273 751
-rect 1081 686 1111 741
-rect 1225 686 1255 741
-rect 123 576 153 602
-rect 215 576 245 602
-rect 307 576 337 602
-rect 399 576 429 602
-rect 491 576 521 602
-rect 873 576 903 602
-rect 965 576 995 602
-rect 1081 576 1111 602
-rect 1225 576 1255 602
-rect 123 497 153 523
-rect 353 502 383 528
-rect 465 502 495 528
-rect 609 502 639 528
-rect 725 502 755 528
-rect 873 508 903 534
-rect 1017 508 1047 534
-rect 1133 508 1163 534
-rect 1225 508 1255 534
-rect 1503 497 1533 523
-rect 1595 497 1625 523
-rect 123 271 153 369
-rect 353 287 383 418
-rect 465 381 495 418
-rect 609 381 639 418
-rect 447 371 513 381
-rect 447 337 463 371
-rect 497 337 513 371
-rect 447 327 513 337
-rect 591 371 657 381
-rect 591 337 607 371
-rect 641 337 657 371
-rect 591 327 657 337
-rect 341 271 395 287
-rect 111 255 165 271
-rect 111 221 121 255
-rect 155 221 165 255
-rect 341 237 351 271
-rect 385 237 395 271
-rect 465 285 495 327
-rect 725 287 755 418
-rect 873 387 903 424
-rect 855 377 921 387
-rect 855 343 871 377
-rect 905 343 921 377
-rect 855 333 921 343
-rect 1017 291 1047 424
-rect 465 255 639 285
-rect 341 221 395 237
-rect 111 205 165 221
-rect 123 131 153 205
-rect 353 131 383 221
-rect 447 203 513 213
-rect 447 169 463 203
-rect 497 169 513 203
-rect 447 159 513 169
-rect 465 131 495 159
-rect 609 131 639 255
-rect 713 271 767 287
-rect 713 237 723 271
-rect 757 237 767 271
-rect 713 221 767 237
-rect 873 261 1047 291
-rect 725 131 755 221
-rect 873 219 903 261
-rect 1133 227 1163 424
-rect 1225 313 1255 424
-rect 1213 297 1267 313
-rect 1213 263 1223 297
-rect 1257 263 1267 297
-rect 1503 271 1533 413
-rect 1595 355 1625 413
-rect 1583 339 1637 355
-rect 1583 305 1593 339
-rect 1627 305 1637 339
-rect 1583 289 1637 305
-rect 1213 247 1267 263
-rect 1491 255 1545 271
-rect 861 203 915 219
-rect 861 169 871 203
-rect 905 169 915 203
-rect 861 153 915 169
-rect 1005 203 1059 219
-rect 1005 169 1015 203
-rect 1049 169 1059 203
-rect 1005 153 1059 169
-rect 1121 211 1175 227
-rect 1121 177 1131 211
-rect 1165 177 1175 211
-rect 1121 161 1175 177
-rect 873 131 903 153
-rect 1017 131 1047 153
-rect 1133 131 1163 161
-rect 1225 131 1255 247
-rect 1491 221 1501 255
-rect 1535 221 1545 255
-rect 1491 205 1545 221
-rect 1503 131 1533 205
-rect 1595 131 1625 289
-rect 123 21 153 47
-rect 353 21 383 47
-rect 465 21 495 47
-rect 609 21 639 47
-rect 725 21 755 47
-rect 873 21 903 47
-rect 1017 21 1047 47
-rect 1133 21 1163 47
-rect 1225 21 1255 47
-rect 1503 21 1533 47
-rect 1595 21 1625 47
+rect 80 1041 110 1067
+rect 175 1041 205 1067
+rect 261 1041 291 1067
+rect 347 1041 377 1067
+rect 433 1041 463 1067
+rect 519 1041 549 1067
+rect 605 1041 635 1067
+rect 700 1041 730 1067
+rect 796 1041 826 1067
+rect 891 1041 921 1067
+rect 1086 1041 1116 1067
+rect 80 871 110 957
+rect 175 871 205 911
+rect 261 871 291 911
+rect 347 871 377 911
+rect 433 889 463 911
+rect 421 873 475 889
+rect 421 871 431 873
+rect 80 841 431 871
+rect 80 675 110 841
+rect 175 791 205 841
+rect 261 791 291 841
+rect 347 791 377 841
+rect 421 839 431 841
+rect 465 839 475 873
+rect 421 823 475 839
+rect 519 871 549 911
+rect 605 889 635 911
+rect 700 889 730 957
+rect 796 935 826 957
+rect 784 919 838 935
+rect 591 873 645 889
+rect 591 871 601 873
+rect 519 841 601 871
+rect 433 791 463 823
+rect 519 791 549 841
+rect 591 839 601 841
+rect 635 839 645 873
+rect 591 823 645 839
+rect 687 873 741 889
+rect 687 839 697 873
+rect 731 839 741 873
+rect 784 885 794 919
+rect 828 885 838 919
+rect 784 869 838 885
+rect 687 823 741 839
+rect 891 827 921 957
+rect 605 791 635 823
+rect 700 675 730 823
+rect 796 797 921 827
+rect 1086 849 1116 957
+rect 1086 833 1153 849
+rect 990 809 1044 825
+rect 990 808 1000 809
+rect 796 675 826 797
+rect 963 775 1000 808
+rect 1034 775 1044 809
+rect 963 759 1044 775
+rect 1086 799 1109 833
+rect 1143 799 1153 833
+rect 1086 783 1153 799
+rect 963 755 993 759
+rect 891 725 993 755
+rect 891 710 921 725
+rect 1086 719 1116 783
+rect 80 565 110 591
+rect 175 565 205 591
+rect 261 565 291 591
+rect 347 565 377 591
+rect 433 565 463 591
+rect 519 565 549 591
+rect 605 565 635 591
+rect 700 565 730 591
+rect 86 497 116 523
+rect 190 497 220 523
+rect 285 497 315 523
+rect 408 497 438 523
+rect 513 497 543 523
+rect 599 497 629 523
+rect 796 497 826 591
+rect 891 497 921 591
+rect 1086 565 1116 591
+rect 984 497 1014 523
+rect 1079 497 1109 523
+rect 86 317 116 332
+rect 190 317 220 332
+rect 86 287 220 317
+rect 86 245 116 287
+rect 285 265 315 332
+rect 408 325 438 369
+rect 396 309 450 325
+rect 396 275 406 309
+rect 440 275 450 309
+rect 513 293 543 369
+rect 273 249 327 265
+rect 396 259 450 275
+rect 501 277 555 293
+rect 81 229 135 245
+rect 81 195 91 229
+rect 125 195 135 229
+rect 81 179 135 195
+rect 177 229 231 245
+rect 177 195 187 229
+rect 221 195 231 229
+rect 273 215 283 249
+rect 317 215 327 249
+rect 501 243 511 277
+rect 545 243 555 277
+rect 501 227 555 243
+rect 273 199 327 215
+rect 390 203 456 213
+rect 177 179 231 195
+rect 86 157 116 179
+rect 190 157 220 179
+rect 285 157 315 199
+rect 390 169 406 203
+rect 440 169 456 203
+rect 390 159 456 169
+rect 408 131 438 159
+rect 513 131 543 227
+rect 599 176 629 369
+rect 796 363 826 378
+rect 698 338 826 363
+rect 671 333 826 338
+rect 671 322 740 333
+rect 671 288 681 322
+rect 715 308 740 322
+rect 715 288 725 308
+rect 891 291 921 413
+rect 671 272 725 288
+rect 796 261 921 291
+rect 984 265 1014 413
+rect 1079 265 1109 297
+rect 796 176 826 261
+rect 971 249 1025 265
+rect 599 146 826 176
+rect 875 203 929 219
+rect 875 169 885 203
+rect 919 169 929 203
+rect 971 215 981 249
+rect 1015 215 1025 249
+rect 971 199 1025 215
+rect 1067 249 1121 265
+rect 1067 215 1077 249
+rect 1111 215 1121 249
+rect 1067 199 1121 215
+rect 875 153 929 169
+rect 599 131 629 146
+rect 796 131 826 146
+rect 891 131 921 153
+rect 984 131 1014 199
+rect 1079 177 1109 199
+rect 86 21 116 47
+rect 190 21 220 47
+rect 285 21 315 47
+rect 408 21 438 47
+rect 513 21 543 47
+rect 599 21 629 47
+rect 796 21 826 47
+rect 891 21 921 47
+rect 984 21 1014 47
+rect 1079 21 1109 47
 << polycont >>
-rect 619 838 653 872
-rect 871 877 905 911
-rect 1079 885 1113 919
-rect 1223 885 1257 919
-rect 963 793 997 827
-rect 1079 751 1113 785
-rect 1223 751 1257 785
-rect 463 337 497 371
-rect 607 337 641 371
-rect 121 221 155 255
-rect 351 237 385 271
-rect 871 343 905 377
-rect 463 169 497 203
-rect 723 237 757 271
-rect 1223 263 1257 297
-rect 1593 305 1627 339
-rect 871 169 905 203
-rect 1015 169 1049 203
-rect 1131 177 1165 211
-rect 1501 221 1535 255
+rect 431 839 465 873
+rect 601 839 635 873
+rect 697 839 731 873
+rect 794 885 828 919
+rect 1000 775 1034 809
+rect 1109 799 1143 833
+rect 406 275 440 309
+rect 91 195 125 229
+rect 187 195 221 229
+rect 283 215 317 249
+rect 511 243 545 277
+rect 406 169 440 203
+rect 681 288 715 322
+rect 885 169 919 203
+rect 981 215 1015 249
+rect 1077 215 1111 249
 << locali >>
 rect 0 1071 29 1105
 rect 63 1071 121 1105
@@ -516,159 +509,177 @@ rect 799 1071 857 1105
 rect 891 1071 949 1105
 rect 983 1071 1041 1105
 rect 1075 1071 1133 1105
-rect 1167 1071 1225 1105
-rect 1259 1071 1317 1105
-rect 1351 1071 1409 1105
-rect 1443 1071 1501 1105
-rect 1535 1071 1593 1105
-rect 1627 1071 1685 1105
-rect 1719 1071 1748 1105
-rect 75 989 109 1005
-rect 75 867 109 955
-rect 167 989 201 1071
-rect 167 939 201 955
-rect 259 989 293 1005
-rect 29 833 109 867
-rect 75 747 109 833
-rect 259 867 293 955
-rect 351 989 385 1071
-rect 351 939 385 955
-rect 443 989 477 1005
-rect 443 867 477 955
-rect 535 989 569 1071
-rect 535 939 569 955
-rect 799 1012 833 1028
-rect 259 833 477 867
-rect 75 679 109 713
-rect 75 629 109 645
-rect 167 747 201 763
-rect 167 679 201 713
-rect 167 577 201 645
-rect 259 747 293 833
-rect 259 679 293 713
-rect 259 629 293 645
-rect 351 747 385 763
-rect 351 679 385 713
-rect 351 577 385 645
-rect 443 747 477 833
-rect 619 872 653 888
-rect 799 872 833 978
-rect 917 1012 951 1071
-rect 917 962 951 978
-rect 1151 1012 1185 1028
-rect 653 838 833 872
-rect 871 911 905 927
-rect 871 861 905 877
-rect 1079 919 1113 935
-rect 1079 869 1113 885
-rect 619 822 653 838
-rect 799 827 833 838
-rect 963 827 997 843
-rect 799 793 963 827
-rect 443 679 477 713
-rect 443 629 477 645
-rect 535 747 569 763
-rect 535 679 569 713
-rect 535 577 569 645
-rect 799 717 833 793
-rect 963 777 997 793
-rect 1079 785 1113 801
-rect 1079 735 1113 751
-rect 799 649 833 683
-rect 799 599 833 615
-rect 917 661 951 677
-rect 49 484 83 500
-rect 49 416 83 450
-rect 49 119 83 382
-rect 167 484 201 511
-rect 917 577 951 627
-rect 1151 661 1185 969
-rect 1295 1012 1329 1028
-rect 1223 919 1257 935
-rect 1223 869 1257 885
-rect 1223 785 1257 801
-rect 1223 735 1257 751
-rect 1151 611 1185 627
-rect 1295 661 1329 978
-rect 167 416 201 450
-rect 167 366 201 382
-rect 279 477 313 493
-rect 535 477 569 511
-rect 535 427 569 443
-rect 799 480 833 496
-rect 279 341 313 425
-rect 121 255 155 293
-rect 121 205 155 221
-rect 233 307 313 341
-rect 463 371 497 387
-rect 607 371 641 387
-rect 463 327 497 337
-rect 233 177 267 307
-rect 535 337 607 371
-rect 351 271 385 287
-rect 305 237 351 255
-rect 305 221 385 237
-rect 535 257 569 337
-rect 607 321 641 337
-rect 723 271 757 287
-rect 535 203 569 223
-rect 673 237 723 255
-rect 673 221 757 237
-rect 233 143 313 177
-rect 447 169 463 203
-rect 497 169 569 203
-rect 49 60 83 76
-rect 167 110 201 126
-rect 167 17 201 76
-rect 279 110 313 143
-rect 279 60 313 76
-rect 535 110 569 126
-rect 535 17 569 76
-rect 799 110 833 425
-rect 943 480 977 496
-rect 871 377 905 393
-rect 871 327 905 343
-rect 943 297 977 446
-rect 1177 480 1211 511
-rect 1177 430 1211 446
-rect 1295 480 1329 627
-rect 1223 297 1257 313
-rect 943 263 1223 297
-rect 871 203 905 219
-rect 871 153 905 169
-rect 799 60 833 76
-rect 943 110 977 263
-rect 1223 247 1257 263
-rect 1015 203 1049 219
-rect 1015 153 1049 169
-rect 1131 211 1165 227
-rect 1295 211 1329 446
-rect 1165 177 1329 211
-rect 1131 161 1165 177
-rect 943 60 977 76
-rect 1177 110 1211 126
-rect 1177 17 1211 76
-rect 1295 110 1329 177
-rect 1295 60 1329 76
-rect 1429 852 1463 1025
-rect 1429 472 1463 818
-rect 1665 1003 1699 1025
-rect 1665 663 1699 969
-rect 1429 339 1463 438
-rect 1547 472 1581 511
-rect 1547 422 1581 438
-rect 1665 472 1699 629
-rect 1593 339 1627 355
-rect 1429 305 1593 339
-rect 1429 119 1463 305
-rect 1593 289 1627 305
-rect 1501 255 1535 271
-rect 1501 205 1535 221
-rect 1429 60 1463 76
-rect 1547 110 1581 126
-rect 1547 17 1581 76
-rect 1665 110 1699 425
-rect 1665 60 1699 76
+rect 1167 1071 1196 1105
+rect 121 1029 155 1071
+rect 29 1012 69 1028
+rect 29 978 35 1012
+rect 302 1029 336 1071
+rect 121 979 155 995
+rect 216 989 250 1005
+rect 29 650 69 978
+rect 302 979 336 995
+rect 388 1021 422 1037
+rect 388 957 422 987
+rect 474 1029 508 1071
+rect 474 979 508 995
+rect 560 1021 594 1037
+rect 216 867 250 955
+rect 363 923 422 957
+rect 560 945 594 987
+rect 646 1029 680 1071
+rect 646 979 680 995
+rect 837 1021 871 1037
+rect 1127 1029 1161 1071
+rect 932 1012 966 1028
+rect 871 987 896 1005
+rect 837 971 896 987
+rect 363 867 397 923
+rect 517 911 732 945
+rect 794 919 828 935
+rect 212 833 397 867
+rect 216 776 250 833
+rect 363 781 397 833
+rect 431 873 465 889
+rect 517 873 551 911
+rect 697 873 731 911
+rect 465 839 551 873
+rect 585 839 601 873
+rect 635 839 660 873
+rect 431 823 465 839
+rect 363 747 422 781
+rect 216 708 250 742
+rect 29 616 35 650
+rect 29 604 69 616
+rect 35 600 69 604
+rect 121 637 155 653
+rect 121 577 155 603
+rect 216 640 250 674
+rect 388 708 422 747
+rect 517 735 551 839
+rect 626 789 660 839
+rect 794 869 828 885
+rect 697 823 731 839
+rect 862 835 896 971
+rect 837 801 896 835
+rect 837 789 871 801
+rect 626 755 871 789
+rect 517 708 594 735
+rect 517 701 560 708
+rect 216 590 250 606
+rect 302 637 336 653
+rect 302 577 336 603
+rect 388 640 422 674
+rect 388 590 422 606
+rect 474 637 508 653
+rect 155 511 161 545
+rect 474 577 508 603
+rect 560 640 594 674
+rect 560 590 594 606
+rect 646 637 680 653
+rect 646 577 680 603
+rect 837 637 871 755
+rect 837 587 871 603
+rect 932 668 966 978
+rect 1041 1012 1075 1028
+rect 1127 979 1161 995
+rect 1041 919 1075 978
+rect 1041 825 1075 885
+rect 1000 809 1075 825
+rect 1034 775 1075 809
+rect 1000 759 1075 775
+rect 1109 833 1167 867
+rect 1143 799 1167 833
+rect 1109 765 1167 799
+rect 121 485 161 511
+rect 554 485 588 511
+rect 35 466 69 482
+rect 121 468 127 485
+rect 310 451 326 485
+rect 360 455 508 485
+rect 360 451 474 455
+rect 127 435 161 451
+rect 35 401 69 432
+rect 554 435 588 451
+rect 640 484 674 500
+rect 837 477 871 493
+rect 640 416 674 450
+rect 35 398 440 401
+rect 69 367 440 398
+rect 35 313 69 364
+rect 17 279 69 313
+rect 17 117 51 279
+rect 91 229 125 245
+rect 187 229 221 367
+rect 283 249 339 323
+rect 406 309 440 367
+rect 640 338 674 382
+rect 749 455 783 477
+rect 406 259 440 275
+rect 489 277 545 323
+rect 125 195 137 212
+rect 171 195 187 229
+rect 221 195 237 229
+rect 317 221 339 249
+rect 489 243 511 277
+rect 489 221 545 243
+rect 640 322 715 338
+rect 640 288 681 322
+rect 640 272 715 288
+rect 283 199 317 215
+rect 406 203 440 219
+rect 91 179 137 195
+rect 103 161 137 179
+rect 397 169 406 187
+rect 397 161 440 169
+rect 103 127 440 161
+rect 17 101 69 117
+rect 17 67 35 101
+rect 35 51 69 67
+rect 111 59 127 93
+rect 161 59 177 93
+rect 213 85 247 127
+rect 474 93 508 127
+rect 640 110 674 272
+rect 310 59 326 93
+rect 360 59 508 93
+rect 554 93 588 109
+rect 640 60 674 76
+rect 749 161 783 421
+rect 837 287 871 443
+rect 932 333 966 634
+rect 1041 706 1075 759
+rect 1041 638 1075 672
+rect 1041 588 1075 604
+rect 1127 637 1161 653
+rect 1127 577 1161 603
+rect 1025 485 1059 511
+rect 1025 435 1059 451
+rect 1120 454 1154 470
+rect 1120 341 1154 420
+rect 1120 333 1179 341
+rect 932 299 1179 333
+rect 749 110 783 127
+rect 749 60 783 76
+rect 817 253 871 287
+rect 817 106 851 253
+rect 981 249 1015 299
+rect 1077 249 1111 265
+rect 885 203 919 219
+rect 965 215 981 249
+rect 1015 215 1031 249
+rect 1077 177 1111 215
+rect 885 153 919 169
+rect 953 143 1111 177
+rect 953 106 987 143
+rect 817 72 837 106
+rect 871 72 987 106
+rect 1025 93 1059 109
+rect 1145 93 1179 299
+rect 127 17 161 59
+rect 554 17 588 59
+rect 1104 59 1120 93
+rect 1154 59 1179 93
+rect 1025 17 1059 59
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -682,13 +693,7 @@ rect 799 -17 857 17
 rect 891 -17 949 17
 rect 983 -17 1041 17
 rect 1075 -17 1133 17
-rect 1167 -17 1225 17
-rect 1259 -17 1317 17
-rect 1351 -17 1409 17
-rect 1443 -17 1501 17
-rect 1535 -17 1593 17
-rect 1627 -17 1685 17
-rect 1719 -17 1748 17
+rect 1167 -17 1196 17
 << viali >>
 rect 29 1071 63 1105
 rect 121 1071 155 1105
@@ -703,44 +708,21 @@ rect 857 1071 891 1105
 rect 949 1071 983 1105
 rect 1041 1071 1075 1105
 rect 1133 1071 1167 1105
-rect 1225 1071 1259 1105
-rect 1317 1071 1351 1105
-rect 1409 1071 1443 1105
-rect 1501 1071 1535 1105
-rect 1593 1071 1627 1105
-rect 1685 1071 1719 1105
-rect 167 511 201 577
-rect 1151 978 1185 1003
-rect 1151 969 1185 978
-rect 871 877 905 911
-rect 1079 885 1113 919
-rect 351 543 385 577
-rect 1079 751 1113 785
-rect 535 511 569 577
-rect 1223 885 1257 919
-rect 1223 751 1257 785
-rect 917 543 951 577
-rect 279 443 313 459
-rect 279 425 313 443
-rect 1177 511 1211 545
-rect 799 446 833 459
-rect 799 425 833 446
-rect 121 293 155 327
-rect 463 293 497 327
-rect 535 223 569 257
-rect 49 110 83 119
-rect 49 85 83 110
-rect 871 343 905 377
-rect 871 169 905 203
-rect 1015 169 1049 203
-rect 1429 818 1463 852
-rect 1665 969 1699 1003
-rect 1665 629 1699 663
-rect 1547 511 1581 545
-rect 1665 438 1699 459
-rect 1665 425 1699 438
-rect 1429 110 1463 119
-rect 1429 85 1463 110
+rect 794 885 828 919
+rect 121 511 155 577
+rect 302 543 336 577
+rect 474 543 508 577
+rect 1041 885 1075 919
+rect 554 511 588 545
+rect 646 543 680 577
+rect 474 421 508 455
+rect 749 421 783 455
+rect 681 288 715 322
+rect 474 127 508 161
+rect 1025 511 1059 545
+rect 1127 543 1161 577
+rect 749 127 783 161
+rect 885 169 919 203
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -754,14 +736,8 @@ rect 857 -17 891 17
 rect 949 -17 983 17
 rect 1041 -17 1075 17
 rect 1133 -17 1167 17
-rect 1225 -17 1259 17
-rect 1317 -17 1351 17
-rect 1409 -17 1443 17
-rect 1501 -17 1535 17
-rect 1593 -17 1627 17
-rect 1685 -17 1719 17
 << metal1 >>
-rect 0 1105 1748 1136
+rect 0 1105 1196 1136
 rect 0 1071 29 1105
 rect 63 1071 121 1105
 rect 155 1071 213 1105
@@ -775,136 +751,68 @@ rect 799 1071 857 1105
 rect 891 1071 949 1105
 rect 983 1071 1041 1105
 rect 1075 1071 1133 1105
-rect 1167 1071 1225 1105
-rect 1259 1071 1317 1105
-rect 1351 1071 1409 1105
-rect 1443 1071 1501 1105
-rect 1535 1071 1593 1105
-rect 1627 1071 1685 1105
-rect 1719 1071 1748 1105
-rect 0 1040 1748 1071
-rect 1139 1003 1197 1009
-rect 1139 1000 1151 1003
-rect 874 972 1151 1000
-rect 874 917 902 972
-rect 1139 969 1151 972
-rect 1185 969 1197 1003
-rect 1653 1003 1711 1009
-rect 1653 1000 1665 1003
-rect 1139 963 1197 969
-rect 1226 972 1665 1000
-rect 1226 925 1254 972
-rect 1653 969 1665 972
-rect 1699 969 1711 1003
-rect 1653 963 1711 969
-rect 1067 919 1125 925
-rect 859 911 917 917
-rect 859 877 871 911
-rect 905 877 917 911
-rect 1067 885 1079 919
-rect 1113 885 1125 919
-rect 1067 879 1125 885
-rect 1211 919 1269 925
-rect 1211 885 1223 919
-rect 1257 885 1269 919
-rect 1211 879 1269 885
-rect 859 871 917 877
-rect 1082 849 1110 879
-rect 1417 852 1475 858
-rect 1417 849 1429 852
-rect 1082 821 1429 849
-rect 1226 791 1254 821
-rect 1417 818 1429 821
-rect 1463 818 1475 852
-rect 1417 812 1475 818
-rect 1067 785 1125 791
-rect 1067 751 1079 785
-rect 1113 751 1125 785
-rect 1067 745 1125 751
-rect 1211 785 1269 791
-rect 1211 751 1223 785
-rect 1257 751 1269 785
-rect 1211 745 1269 751
-rect 1082 660 1110 745
-rect 1653 663 1711 669
-rect 1653 660 1665 663
-rect 1082 632 1665 660
-rect 1653 629 1665 632
-rect 1699 629 1711 663
-rect 1653 623 1711 629
-rect 0 577 1748 592
-rect 0 511 167 577
-rect 201 543 351 577
-rect 385 543 535 577
-rect 201 511 535 543
-rect 569 543 917 577
-rect 951 545 1748 577
-rect 951 543 1177 545
-rect 569 511 1177 543
-rect 1211 511 1547 545
-rect 1581 511 1748 545
-rect 0 496 1748 511
-rect 267 459 325 465
-rect 267 425 279 459
-rect 313 456 325 459
-rect 787 459 845 465
-rect 787 456 799 459
-rect 313 428 799 456
-rect 313 425 325 428
-rect 267 419 325 425
-rect 787 425 799 428
-rect 833 425 845 459
-rect 1653 459 1711 465
-rect 1653 456 1665 459
-rect 787 419 845 425
-rect 874 428 1665 456
-rect 874 383 902 428
-rect 859 377 917 383
-rect 859 343 871 377
-rect 905 343 917 377
-rect 115 327 161 339
-rect 115 293 121 327
-rect 155 324 161 327
-rect 457 327 503 339
-rect 859 337 917 343
-rect 457 324 463 327
-rect 155 296 463 324
-rect 155 293 161 296
-rect 115 281 161 293
-rect 457 293 463 296
-rect 497 293 503 327
-rect 457 281 503 293
-rect 529 257 575 269
-rect 529 223 535 257
-rect 569 223 575 257
-rect 529 211 575 223
-rect 37 119 95 125
-rect 37 85 49 119
-rect 83 116 95 119
-rect 538 116 566 211
-rect 1018 209 1046 428
-rect 1653 425 1665 428
-rect 1699 425 1711 459
-rect 1653 419 1711 425
-rect 859 203 917 209
-rect 859 169 871 203
-rect 905 169 917 203
-rect 859 163 917 169
-rect 1003 203 1061 209
-rect 1003 169 1015 203
-rect 1049 169 1061 203
-rect 1003 163 1061 169
-rect 83 88 566 116
-rect 874 116 902 163
-rect 1417 119 1475 125
-rect 1417 116 1429 119
-rect 874 88 1429 116
-rect 83 85 95 88
-rect 37 79 95 85
-rect 1417 85 1429 88
-rect 1463 85 1475 119
-rect 1417 79 1475 85
-rect 0 17 1748 48
+rect 1167 1071 1196 1105
+rect 0 1040 1196 1071
+rect 788 919 834 931
+rect 788 885 794 919
+rect 828 916 834 919
+rect 1035 919 1081 931
+rect 1035 916 1041 919
+rect 828 888 1041 916
+rect 828 885 834 888
+rect 788 873 834 885
+rect 1035 885 1041 888
+rect 1075 885 1081 919
+rect 1035 873 1081 885
+rect 0 577 1196 592
+rect 0 511 121 577
+rect 155 543 302 577
+rect 336 543 474 577
+rect 508 545 646 577
+rect 508 543 554 545
+rect 155 511 554 543
+rect 588 543 646 545
+rect 680 545 1127 577
+rect 680 543 1025 545
+rect 588 511 1025 543
+rect 1059 543 1127 545
+rect 1161 543 1196 577
+rect 1059 511 1196 543
+rect 0 496 1196 511
+rect 468 455 514 467
+rect 468 421 474 455
+rect 508 452 514 455
+rect 743 455 789 467
+rect 743 452 749 455
+rect 508 424 749 452
+rect 508 421 514 424
+rect 468 409 514 421
+rect 743 421 749 424
+rect 783 421 789 455
+rect 743 409 789 421
+rect 675 322 721 334
+rect 675 288 681 322
+rect 715 288 721 322
+rect 675 284 721 288
+rect 675 276 916 284
+rect 684 256 916 276
+rect 888 215 916 256
+rect 879 203 925 215
+rect 468 161 514 173
+rect 468 127 474 161
+rect 508 158 514 161
+rect 743 161 789 173
+rect 743 158 749 161
+rect 508 130 749 158
+rect 508 127 514 130
+rect 468 115 514 127
+rect 743 127 749 130
+rect 783 127 789 161
+rect 879 169 885 203
+rect 919 169 925 203
+rect 879 157 925 169
+rect 743 115 789 127
+rect 0 17 1196 48
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -918,49 +826,44 @@ rect 799 -17 857 17
 rect 891 -17 949 17
 rect 983 -17 1041 17
 rect 1075 -17 1133 17
-rect 1167 -17 1225 17
-rect 1259 -17 1317 17
-rect 1351 -17 1409 17
-rect 1443 -17 1501 17
-rect 1535 -17 1593 17
-rect 1627 -17 1685 17
-rect 1719 -17 1748 17
-rect 0 -48 1748 -17
+rect 1167 -17 1196 17
+rect 0 -48 1196 -17
 << labels >>
 rlabel locali 305 221 339 255 0 D
 port 2 nsew signal input
-rlabel locali 673 221 707 255 0 SI
+rlabel locali 489 221 523 255 0 SI
 port 4 nsew signal input
-rlabel locali 121 221 155 255 0 SE
+rlabel locali 213 85 247 119 0 SE
 port 3 nsew signal input
-rlabel locali 1501 221 1535 255 0 CLK
-port 1 nsew clock input
 rlabel pwell 40 60 80 100 0 VNB
 port 6 nsew ground bidirectional
-rlabel metal1 0 -48 1748 48 0 VGND
+rlabel metal1 0 -48 1196 48 0 VGND
 port 5 nsew ground bidirectional
-rlabel metal1 0 496 1748 592 0 VPWR
+rlabel metal1 0 496 1196 592 0 VPWR
 port 8 nsew power bidirectional
 rlabel nwell 40 520 80 560 0 VPB
 port 7 nsew power bidirectional
-rlabel locali 305 833 339 867 0 Q
+rlabel locali 834 180 834 180 0 m1
+rlabel locali 1060 316 1060 316 0 m2
+rlabel locali 1133 833 1167 867 0 CLK
+port 1 nsew clock input
+rlabel locali 213 833 247 867 0 Q
 port 9 nsew signal output
-rlabel locali 29 833 63 867 0 SO
+rlabel locali 29 969 63 1003 0 SO
 port 10 nsew signal output
 rlabel pwell 40 988 80 1028 0 VNB
 port 6 nsew ground bidirectional
-rlabel metal1 0 1040 1748 1136 0 VGND
+rlabel metal1 0 1040 1196 1136 0 VGND
 port 5 nsew ground bidirectional
-rlabel locali 960 320 960 320 0 m1
-rlabel locali 1312 320 1312 320 0 m2
-rlabel locali 1168 808 1168 808 0 s1
-rlabel locali 816 728 816 728 0 s2
+rlabel locali 854 688 854 688 0 s1
+rlabel locali 534 828 534 828 0 s2
 << properties >>
-string FIXED_BBOX 0 0 1748 1088
+string FIXED_BBOX 0 0 1196 1088
 string LEFclass CORE
 string LEFsite ogle2h
 string LEFsymmetry X Y
-string MASKHINTS_HVTP 0 250 1748 838
-string MASKHINTS_NSDM 0 885 1748 1126 0 -38 1748 203
-string MASKHINTS_PSDM 0 271 1748 817
+string MASKHINTS_HVTP 0 250 1196 838
+string MASKHINTS_NPC 1089 779 1196 893
+string MASKHINTS_NSDM 0 885 1196 1126 0 -38 1196 203
+string MASKHINTS_PSDM 0 271 1196 817
 << end >>

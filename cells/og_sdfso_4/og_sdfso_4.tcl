@@ -1,253 +1,288 @@
-# og_sdfso_4 drawing script, v0. Every placement below is chosen by hand; the
-# procedures of magic/draw.tcl only turn them into shapes from the rule table.
-# Bottom row (b): scan-enable inverter, scan mux, master latch (TG input, clocked
-# feedback), M2, clock inverters. Top row (t, drawn in row-local coordinates and
-# mirrored): slave latch (TG input, clocked feedback), S2, SO and the four Q fingers.
-# v0 joins some stages with short met1 links (SE, seb, mx, the clocks, s1); see
-# DESIGN.md and UNMET.md. Floorplan notes are in DESIGN.md.
+# og_sdfso_4 drawing script, v1: 13 sites, double height. Every placement below is chosen
+# by hand; rule-derived offsets come from template.rules through the names set at the top.
+# Bottom row: [seb] SEi [GV] X - D [mx] Y - SI [GV] C2 [ck] | [mx'] T1 [m1] F1c - F1d [GV] M2 [m2]
+# Top row:    [SO] SO [GV] Q1 [Q] Q2 [GV] Q3 [Q] Q4 [GV] S2a [s2] S2b [GV] F2d - F2c [s1] T2 [m2] | [ckb] C1 [GV]
+# ([x] a contact column on net x, GV a column tied to VGND and VPWR, '-' a series node
+# without contact, '|' a break between diffusions.) The latch cores are stacked: column xa
+# holds T1 (bottom, n ckb / p ck) and F2c (top, n ckb / p ck); column xb holds F1c (bottom,
+# n ck / p ckb) and T2 (top, n ck / p ckb). The p parts of each column are one poly through
+# the centre band (ck at xa, ckb at xb). met1 is left in four short links (the mux output's
+# two halves across C2's ck column, and one clock stub in each latch): see DESIGN.md.
+og::begin og_sdfso_4 13
+set W [expr {13 * [og::r site_width]}]
+set H [og::r cell_height]
+# offsets from the rule table: contact half size, li pad half length, poly half width,
+# diffusion past a contact centre, diffusion past a gate centre
+set ch [expr {[og::r licon_size] / 2.0}]
+set lh [expr {$ch + [og::r li_licon_enc1]}]
+set ph [expr {[og::r poly_width] / 2.0}]
+set ce [expr {$ch + [og::r licon_diff_enc]}]
+set ge [expr {$ph + [og::r diff_poly_ext]}]
 
-og::begin og_sdfso_4 19
-
-# --- vertical frame of a row (row-local um) -------------------------------------
-set nb 0.235   ;# n diffusion bottom
-set n42 0.655  ;# n top, W 0.42
-set n65 0.885  ;# n top, W 0.65
-set pt 2.485   ;# p top, as in the hd rows
-set p64 1.845  ;# p bottom, W 0.64
-set L1 0.93    ;# lowest gate-contact level
-set L2 1.27
-set L3 1.45
-set e 0.125    ;# diffusion beyond a contact column centre
-
-# ---- helpers local to this cell ---------------------------------------------------
-# n contacts keep their li 0.17 clear of the VGND rail's li strip
+# ---------------- local helpers (row-local um) ----------------
+proc lb {x0 y0 x1 y1} { og::paint_box locali $x0 $y0 $x1 $y1 }
+proc pb {x0 y0 x1 y1} { og::paint_box poly $x0 $y0 $x1 $y1 }
+proc ln {args} { og::li {*}$args }
+# diffusion contact at (x,yc) with an li pad: h (0.33 wide) or v (0.33 tall)
+proc dc {kind x yc {dir h}} {
+    global ch lh
+    set t [expr {$kind eq "n" ? "ndiffc" : "pdiffc"}]
+    og::paint_box $t [expr {$x-$ch}] [expr {$yc-$ch}] [expr {$x+$ch}] [expr {$yc+$ch}]
+    if {$dir eq "h"} { lb [expr {$x-$lh}] [expr {$yc-$ch}] [expr {$x+$lh}] [expr {$yc+$ch}] } \
+    else { lb [expr {$x-$ch}] [expr {$yc-$lh}] [expr {$x+$ch}] [expr {$yc+$lh}] }
+}
+# VGND tie: n contact low in the strip, li strap down to the outer rail
+proc gtie {x} {
+    global ch
+    dc n $x 0.38 v ; lb [expr {$x-$ch}] 0.0 [expr {$x+$ch}] 0.38
+}
+# VPWR tie: p contact high in the strip, li strap up to the centre rail contact
+proc vtie {x} { dc p $x 2.34 v ; og::tie $x 2.34 [og::r row_height] }
 proc cn {x yb yt} { og::dcon n $x $yb $yt 0.255 }
 proc cp {x yb yt} { og::dcon p $x $yb $yt }
-# a wall: li joining the n contact and the p contact of column x (yn, yp: the
-# diffusion edges facing the gap; the li starts inside the contacts' straps)
-proc wall {x yn yp} { og::li $x [expr {$yn-0.2}] $x [expr {$yp+0.2}] }
-# power ties of a column: n source to VGND, p source to VPWR
-proc vtie {x ynb ynt ypb ypt} {
-    og::tie $x [expr {($ynb+$ynt)/2.0}] 0.0
-    og::tie $x [expr {($ypb+$ypt)/2.0}] 2.72
-}
-# an unsplit gate from the n strip to the p strip
-proc fet2 {x nyb nyt pyb pyt} {
-    og::gate n $x $nyb $nyt
-    og::gate p $x $pyb $pyt
-    og::poly $x $nyt $x $pyb
-}
+proc gate {kind x y0 y1 {ylo ""} {yhi ""}} { og::gate $kind $x $y0 $y1 $ylo $yhi }
+proc fet2 {x nb nt pb_ pt} { gate n $x $nb $nt ; gate p $x $pb_ $pt ; og::poly $x $nt $x $pb_ }
+
+set nb 0.235 ; set pt 2.485
+set xa 4.055 ; set xb [expr {$xa + 0.475}]
 
 # ==================================================================================
-# Bottom row
-# ==================================================================================
-og::row b
-
-# ---- scan-enable inverter: [seb] SE [V] ----
-set x_seb 0.33 ; set g_se 0.69 ; set x_v1 0.92
-og::diff n [expr {$x_seb-$e}] $nb [expr {$x_v1+$e}] $n42
-og::diff p [expr {$x_seb-$e}] $p64 [expr {$x_v1+$e}] $pt
-foreach x [list $x_seb $x_v1] { cn $x $nb $n42 ; cp $x $p64 $pt }
-wall $x_seb $n42 $p64
-vtie $x_v1 $nb $n42 $p64 $pt
-fet2 $g_se $nb $n42 $p64 $pt
-og::pcon $g_se 1.19 v v
-og::li $g_se 1.19 $g_se 1.55
-
-# ---- mux, master and M2:
-#   [mx] D [nd] X [V] Y [ns] SI [mx] T1 [m1] F1c [nf1] F1d [V] M2 [m2]
-set x_mx1 1.48 ; set g_d 1.84 ; set x_nd 2.11 ; set g_x 2.40 ; set x_v2 2.76
-set g_y 3.12 ; set x_ns 3.41 ; set g_si 3.70 ; set x_mx2 4.08 ; set g_t1 4.44
-set x_m1 4.80 ; set g_f1c 5.16 ; set x_nf1 5.45 ; set g_f1d 5.74 ; set x_v3 5.97
-set g_m2 6.20 ; set x_m2 6.56
-# the mux and master p strips sit higher (W 0.42) so that a poly diagonal fits below
-set pmx 2.09 ; set pmxt 2.51   ;# mux
-set pm 2.12 ; set pmt 2.54     ;# master
-set Jx 1.35    ;# SE diagonal, X-p to Y-n
-set Ls 1.77    ;# contacts above the SE diagonal
-set Jm 1.38    ;# ckb diagonal, T1-n to F1c-p
-set Lt 1.80    ;# T1-p's contact, above the ckb diagonal
-set Lm1 1.40   ;# m1 from its wall to M2's gate
-og::diff n [expr {$x_mx1-$e}] $nb [expr {$x_m2+$e}] $n42
-og::diff p [expr {$x_mx1-$e}] $pmx [expr {$x_mx2+$e}] $pmxt
-og::diff p [expr {$x_mx2-$e}] $pm [expr {$x_m2+$e}] $pmt
-foreach x [list $x_mx1 $x_v2 $x_mx2 $x_m1 $x_v3 $x_m2] { cn $x $nb $n42 }
-foreach x [list $x_mx1 $x_v2] { cp $x $pmx $pmxt }
-foreach x [list $x_mx2 $x_m1 $x_v3 $x_m2] { cp $x $pm $pmxt }
-vtie $x_v2 $nb $n42 $pmx $pmxt
-vtie $x_v3 $nb $n42 $pm $pmt
-# mx1's wall bulges left through the gap, clearing the track crossing for D's pin
-og::li $x_mx1 [expr {$n42-0.2}] $x_mx1 0.80 1.25 0.80 1.25 1.62 $x_mx1 1.62 $x_mx1 [expr {$pmx+0.2}]
-foreach x [list $x_mx2 $x_m1 $x_m2] { wall $x $n42 $pm }
-# D and SI: unsplit, their contacts are the pins
-fet2 $g_d $nb $n42 $pmx $pmxt ; og::pcon $g_d $L2 v v
-fet2 $g_si $nb $n42 $pmx $pmxt ; og::pcon $g_si $L2 v v
-# pin arms: D and SI reach the track crossings (1.61, 1.19) and (3.45, 1.19)
-og::libox 1.525 1.105 $g_d 1.275
-og::libox 3.365 1.105 $g_si 1.275
-# X (n seb, p SE) and Y (n SE, p seb): the SE parts are one poly, a diagonal under
-# the V column; the seb parts are joined by li over it
-og::gate n $g_x $nb $n42 "" $L1 ; og::pcon $g_x $L1 h h
-og::gate p $g_x $pmx $pmxt $Jx ""
-og::poly $g_x $Jx $g_y $Jx
-og::gate n $g_y $nb $n42 "" $Jx
-og::pcon $g_x $Ls h v
-og::gate p $g_y $pmx $pmxt $Ls "" ; og::pcon $g_y $Ls h v
-og::li $g_x $L1 $x_v2 $L1 $x_v2 $Ls $g_y $Ls
-# T1 (n ckb, p ck) and F1c (n ck, p ckb): the ckb parts are one poly, a diagonal
-# under the m1 wall; T1-n carries the ckb contact, T1-p and F1c-n the ck contacts
-og::gate n $g_t1 $nb $n42 "" $Jm
-og::poly $g_t1 $Jm $g_f1c $Jm
-og::gate p $g_f1c $pm $pmt $Jm ""
-og::pcon $g_t1 $L1 v v
-og::gate p $g_t1 $pm $pmt $Lt "" ; og::pcon $g_t1 $Lt h v
-og::gate n $g_f1c $nb $n42 "" $L1 ; og::pcon $g_f1c $L1 v v
-# F1d (m2) and M2 (m1): unsplit
-fet2 $g_f1d $nb $n42 $pm $pmt ; og::pcon $g_f1d 0.97 v v
-fet2 $g_m2 $nb $n42 $pm $pmt ; og::pcon $g_m2 $Lm1 v v
-# m1 from its wall to M2's gate; m2 from its wall to F1d's gate
-og::li $x_m1 $Lm1 $g_m2 $Lm1
-og::li $x_m2 0.97 $g_f1d 0.97
-
-# ---- clock inverters: [ckb] CLK [V] ckb [ck] ----
-set x_ckb 7.23 ; set g_clk 7.59 ; set x_v4 7.82 ; set g_c2 8.05 ; set x_ck 8.41
-set p42 2.065
-og::diff n [expr {$x_ckb-$e}] $nb [expr {$x_ck+$e}] $n42
-og::diff p [expr {$x_ckb-$e}] $p42 [expr {$x_ck+$e}] $pt
-foreach x [list $x_ckb $x_v4 $x_ck] { cn $x $nb $n42 ; cp $x $p42 $pt }
-wall $x_ckb $n42 $p42
-wall $x_ck $n42 $p42
-vtie $x_v4 $nb $n42 $p42 $pt
-fet2 $g_clk $nb $n42 $p42 $pt ; og::pcon $g_clk 1.19 v v
-fet2 $g_c2 $nb $n42 $p42 $pt ; og::pcon $g_c2 1.61 v v
-# ckb to C2's gate over the CLK gate
-og::li $x_ckb 1.61 $g_c2 1.61
-# both clocks continue up through the centre into the top row
-og::li $x_ckb $pt $x_ckb [expr {5.44-0.40}]
-og::li $x_ck $pt $x_ck [expr {5.44-0.40}]
-
-# ---- met1 links of the bottom row ----
-# seb: from its wall to the li joining X-n and Y-p
-og::via $x_seb 0.51 h ; og::via $x_v2 1.20 v
-og::m1 $x_seb 0.51 $x_v2 0.51 $x_v2 1.20
-# SE: from the SE inverter's gate to the SE diagonal
-og::li $g_x $Ls $g_x 1.55
-og::via $g_se 1.55 v ; og::via $g_x 1.55 v
-og::m1 $g_se 1.55 $g_x 1.55
-# mx: its two walls
-og::via $x_mx1 2.21 h ; og::via $x_mx2 2.21 h
-og::m1 $x_mx1 2.21 $x_mx2 2.21
-# ck to T1-p and F1c-n; ckb to T1-n
-og::via $x_ck 2.21 h ; og::via $g_t1 $Lt h ; og::via $g_f1c $L1 h
-og::m1 $x_ck 2.21 $g_t1 2.21 $g_t1 $Lt
-og::m1 $g_f1c 2.21 $g_f1c $L1
-og::via $x_ckb 0.51 h ; og::via $g_t1 $L1 h
-og::m1 $x_ckb 0.51 $g_t1 0.51 $g_t1 $L1
-
-# ==================================================================================
-# Top row (row-local; mirrored). Its p strips end at 2.43 so that their gates face the
-# bottom row's raised p strips across the centre with the poly space to spare.
+# TOP ROW (row-local, mirrored): slave latch, S2, SO, Q, C1
 # ==================================================================================
 og::row t
-set tpt 2.43   ;# p top
-set tp94 1.49  ;# p bottom, W 0.94
-set tp42 2.01  ;# p bottom, W 0.42
-set tp64 1.79  ;# p bottom, W 0.64
-set Lq 1.165   ;# the s2 comb joining SO's and Q's gates
-set L3t 1.60   ;# p-part contacts of the slave's split gates
+set t_sow 0.26 ; set t_so 0.475 ; set t_g1 0.69
+set t_q1 0.95 ; set t_qa 1.165 ; set t_q2 1.38 ; set t_g2 1.595 ; set t_q3 1.81 ; set t_qb 2.025
+set t_q4 2.24 ; set t_g3 2.455 ; set t_s2a 2.67 ; set t_s2 2.885 ; set t_s2b 3.10 ; set t_g4 3.315
+set t_f2d 3.575 ; set t_s1 [expr {$xa+0.215}] ; set t_m2 [expr {$xb+0.215}]
+set t_bp [expr {$t_m2+0.34}] ; set t_ckb [expr {$t_bp+0.205}] ; set t_c1 [expr {$t_ckb+0.215}] ; set t_g5 [expr {$t_c1+0.215}]
 
-# ---- SO and the four Q fingers: [SO] s2 [V] s2 [Q] s2 [V] s2 [Q] s2 [V] ----
-set x_so 0.46 ; set g_so 0.69 ; set x_v5 0.92 ; set g_q1 1.15 ; set x_q1 1.38
-set g_q2 1.61 ; set x_v6 1.84 ; set g_q3 2.07 ; set x_q2 2.30 ; set g_q4 2.53
-set x_v7 2.76
-og::diff n [expr {$x_so-$e}] $nb [expr {$x_v7+$e}] $n65
-og::diff p [expr {$x_so-$e}] $tp94 [expr {$x_v7+$e}] $tpt
-foreach x [list $x_so $x_v5 $x_q1 $x_v6 $x_q2 $x_v7] { cn $x $nb $n65 ; cp $x $tp94 $tpt }
-foreach x [list $x_v5 $x_v6 $x_v7] { vtie $x $nb $n65 $tp94 $tpt }
-foreach x [list $x_so $x_q1 $x_q2] { wall $x $n65 $tp94 }
-foreach g [list $g_so $g_q1 $g_q2 $g_q3 $g_q4] {
-    og::gate n $g $nb $n65
-    og::gate p $g $tp94 $tpt
-    og::poly $g $n65 $g $tp94
-}
-# the comb: one poly joining the five s2 gates, out to a contact past the last V
-og::poly $g_so $Lq 3.18 $Lq
-og::pcon 3.18 $Lq v v
-# the two Q walls joined on the track y 1.19 (the Q pin's crossings); SO's stub to x 0.23
-og::li $x_q1 1.19 $x_q2 1.19
-og::libox 0.145 1.105 $x_so 1.275
+# --- diffusion (n from 0.235, p up to 2.485) ---
+og::diff n 0.135 $nb [expr {$t_so+0.15}] 0.655
+og::diff n [expr {$t_so+0.15}] $nb [expr {$t_f2d-0.15}] 0.885
+og::diff n [expr {$t_s2b+0.15}] $nb [expr {$t_m2+$ce}] 0.655
+og::diff p 0.135 2.065 [expr {$t_so+0.15}] $pt
+og::diff p [expr {$t_so+0.15}] 1.485 [expr {$t_f2d-0.15}] $pt
+og::diff p [expr {$t_s2b+0.15}] 2.065 [expr {$t_s1+$ce}] $pt
+og::diff p [expr {$xa+0.15}] 1.89 [expr {$t_m2+$ce}] $pt
+og::diff n [expr {$t_ckb-$ce}] $nb [expr {$t_g5+$ce}] 0.655
+og::diff p [expr {$t_ckb-$ce}] 1.845 [expr {$t_g5+$ce}] $pt
 
-# ---- slave and S2: [s2] S2 [V] F2d [nf2] F2c [s1] T2 [m2] ----
-set x_s2 4.08 ; set g_s2 4.44 ; set x_v8 4.67 ; set g_f2d 4.90 ; set x_nf2 5.19
-set g_f2c 5.48 ; set x_s1 5.84 ; set g_t2 6.20 ; set x_m2t 6.56
-og::diff n [expr {$x_s2-$e}] $nb [expr {$x_m2t+$e}] $n42
-og::diff p [expr {$x_s2-$e}] $tp42 [expr {$x_m2t+$e}] $tpt
-og::diff p [expr {$x_s2-$e}] $tp64 [expr {$x_v8+0.08}] $tpt
-cn $x_s2 $nb $n42 ; cp $x_s2 $tp64 $tpt
-cn $x_v8 $nb $n42 ; cp $x_v8 $tp42 $tpt
-foreach x [list $x_s1 $x_m2t] { cn $x $nb $n42 ; cp $x $tp42 $tpt }
-vtie $x_v8 $nb $n42 $tp42 $tpt
-wall $x_s2 $n42 $tp64
-wall $x_s1 $n42 $tp42
-wall $x_m2t $n42 $tp42
-# S2 (s1) and F2d (s2): unsplit
-fet2 $g_s2 $nb $n42 $tp64 $tpt
-og::pcon $g_s2 0.97 v v
-fet2 $g_f2d $nb $n42 $tp42 $tpt ; og::pcon $g_f2d 1.39 v v
-# s2 from its wall to F2d's gate and to the comb's contact
-og::li $x_s2 1.39 $g_f2d 1.39
-og::li $x_s2 $Lq 3.18 $Lq
-# F2c (n ckb, p ck) and T2 (n ck, p ckb): split, each part to its own contact
-og::gate n $g_f2c $nb $n42 "" $L1 ; og::pcon $g_f2c $L1 h v
-og::gate p $g_f2c $tp42 $tpt $L3t "" ; og::pcon $g_f2c $L3t h v
-og::gate n $g_t2 $nb $n42 "" $L1 ; og::pcon $g_t2 $L1 h v
-og::gate p $g_t2 $tp42 $tpt $L3t "" ; og::pcon $g_t2 $L3t h v
+# --- SO (pin wall), ties ---
+cn $t_sow $nb 0.655 ; cp $t_sow 2.065 $pt
+lb 0.145 0.30 0.345 2.42
+foreach x [list $t_g1 $t_g2 $t_g3 $t_g4 $t_g5] { gtie $x ; vtie $x }
+# --- Q walls; the right one jogs left around the comb contact; the Q pin bar on y 1.19 ---
+cn $t_qa $nb 0.885 ; cp $t_qa 1.485 $pt ; ln $t_qa 0.8 $t_qa 1.6
+dc n $t_qb 0.42 v ; cp $t_qb 1.825 $pt
+ln $t_qb 0.42 $t_qb 0.74 1.90 0.74 1.90 1.62 $t_qb 1.62 $t_qb 1.90
+lb 1.06 1.105 1.985 1.275
+# --- gates: SO, Q1..Q4 and the comb (s2) with its contact next to Q4 ---
+fet2 $t_so $nb 0.655 2.065 $pt
+foreach g [list $t_q1 $t_q2 $t_q3 $t_q4] { fet2 $g $nb 0.885 1.485 $pt }
+pb [expr {$t_so-$ph}] 1.085 [expr {$t_q4+$ph}] 1.235
+og::pcon $t_q4 1.16 v v
+# --- S2 two fingers (gate s1): poly bridge under the s2 wall, contact on S2b (0.01 left) ---
+fet2 $t_s2a $nb 0.885 1.485 $pt
+fet2 $t_s2b $nb 0.885 1.485 $pt
+pb $t_s2a 1.085 $t_s2b 1.235
+og::pcon [expr {$t_s2b-0.01}] 1.16 v h
+# --- s2 wall: n contact low, jog left over S2a, li to the comb contact; track to F2d ---
+dc n $t_s2 0.42 v ; cp $t_s2 1.825 $pt
+ln $t_s2 0.42 $t_s2 0.80 2.67 0.80 2.67 1.85 $t_s2 1.85 $t_s2 1.90
+lb [expr {$t_q4-$ch}] 1.075 2.755 1.245
+lb 2.67 0.715 [expr {$t_f2d+$ch}] 0.885
+# --- F2d (s2): contact at 1.16 (0.005 left), the s2 track rises into it ---
+fet2 $t_f2d $nb 0.655 2.065 $pt
+og::pcon [expr {$t_f2d-0.005}] 1.16 v v
+lb [expr {$t_f2d-0.09}] 0.715 [expr {$t_f2d+0.08}] 1.16
+# --- F2c (xa): n part (ckb) has its own contact low; p part (ck) comes down into the ck diagonal
+gate n $xa $nb 0.655 "" 0.80
+og::pcon $xa 0.93 v v
+gate p $xa 2.065 $pt 1.305 ""
+pb [expr {$xa-$ph}] 1.305 [expr {$xb+$ph}] 1.455
+# --- T2 (xb): n part (ck) rises into the diagonal; p part (ckb) runs right, steps down past
+#     T2n and ends on the ckb contact in the break
+gate n $xb $nb 0.655 "" 1.455
+gate p $xb 1.89 $pt 1.665 ""
+pb [expr {$xb-$ph}] 1.665 [expr {$xb+0.36}] 1.815
+pb [expr {$xb+0.285}] 1.40 [expr {$xb+0.435}] 1.815
+pb [expr {$xb+0.285}] 1.40 $t_bp 1.55
+og::pcon $t_bp 1.48 v v
+# --- s1 wall (jogs right around F2c's contact) and the s1 track to S2b's contact ---
+dc n $t_s1 0.42 v ; dc p $t_s1 2.34 v
+ln $t_s1 0.42 $t_s1 0.50 [expr {$t_s1+$ce}] 0.50 [expr {$t_s1+$ce}] 1.35 $t_s1 1.35 $t_s1 2.34
+lb [expr {$t_s2b+0.03}] 1.495 $t_s1 1.665
+lb [expr {$t_s2b+0.03}] 1.075 [expr {$t_s2b+0.20}] 1.665
+# --- m2 wall (continues down through the centre into the bottom row) ---
+cn $t_m2 $nb 0.655 ; cp $t_m2 1.89 $pt
+ln $t_m2 0.5 $t_m2 2.3
+# --- C1: ckb wall joined to the ckb contact; CLK contact right of the gate ---
+cn $t_ckb $nb 0.655 ; cp $t_ckb 1.845 $pt
+ln $t_ckb 0.5 $t_ckb 2.3
+lb $t_bp 1.315 $t_ckb 1.645
+fet2 $t_c1 $nb 0.655 1.845 $pt
+# CLK contact right of C1 (0.34 from the ckb wall) and the CLK pin li over the x=5.75 track
+set clk_x [expr {$t_ckb+0.34}] ; set clk_y 1.36
+og::pcon $clk_x $clk_y v v
+# The CLK contact's NPC ends closer to the right side than npc_space: carry it to the
+# boundary, over the kit's edge band and the contact's own NPC, so that it merges with a
+# neighbour's NPC instead of facing it (Magic DRC does not see NPC; the KLayout deck does).
+set npc_lo [expr {$clk_x - $ch - [og::r npc_licon_enc]}]
+lassign [og::r npc_edge_band] band_lo band_hi
+set npc_b [expr {min($band_lo, $clk_y - $ch - [og::r npc_licon_enc])}]
+set npc_t [expr {max($band_hi, $clk_y + $ch + [og::r npc_licon_enc])}]
+property MASKHINTS_NPC [og::u $npc_lo] [og::u [expr {$H - $npc_t}]] [og::u $W] [og::u [expr {$H - $npc_b}]]
+lb [expr {$t_ckb+0.255}] 1.105 5.835 1.615
 
-# ---- met1 links of the top row ----
-# ck: T2-n from below, F2c-p from above; ckb between them to T2-p and F2c-n
-og::via $x_ck 0.51 h ; og::via $g_t2 $L1 h
-og::m1 $x_ck 0.51 $g_t2 0.51 $g_t2 $L1
-og::via $x_ck 2.21 h ; og::via $g_f2c $L3t h
-og::m1 $x_ck 2.21 $g_f2c 2.21 $g_f2c $L3t
-og::via $x_ckb 1.265 h ; og::via $g_t2 $L3t h ; og::via $g_f2c $L1 h
-og::m1 $x_ckb 1.265 $g_f2c 1.265 $g_f2c $L1
-og::m1 $g_t2 1.265 $g_t2 $L3t
-# s1: its wall to S2's gate, under the clocks
-og::via $x_s1 0.51 h ; og::via $g_s2 0.97 h
-og::m1 $x_s1 0.51 $g_s2 0.51 $g_s2 0.97
-
-# ---- the m2 wall runs through the centre from the bottom row's m2 column ----
+# ==================================================================================
+# BOTTOM ROW: SE inverter, scan mux, C2, master latch, M2
+# ==================================================================================
 og::row b
-og::li $x_m2 $pmt $x_m2 [expr {5.44-$tpt}]
+set b_seb 0.26 ; set b_sei 0.505 ; set b_g1 0.72 ; set b_x 1.025 ; set b_xp 1.02 ; set b_sep 0.54
+set b_d 1.50 ; set b_mx 1.715 ; set b_y 2.115 ; set b_si 2.64 ; set b_g2 2.855 ; set b_c2 3.07
+set b_ck 3.285 ; set b_ckp 3.49 ; set b_mxq 3.83
+set b_m1 [expr {$xa+0.215}] ; set b_f1p [expr {$xb-0.02}] ; set b_f1d [expr {$xb+0.465}]
+set b_f1dp [expr {$b_f1d-0.005}] ; set b_g3 [expr {$b_f1d+0.215}] ; set b_m2g [expr {$b_f1d+0.475}]
+set b_m2 [expr {$b_m2g+0.215}] ; set b_via1 2.455
+
+# --- diffusion ---
+# SEi, X, D: n 0.55 / p 0.825; Y, SI, C2: 0.42 / 0.64
+og::diff n 0.135 $nb [expr {$b_d+$ge}] 0.785
+og::diff n [expr {$b_d+0.15}] $nb [expr {$b_ck+$ce}] 0.655
+og::diff p 0.135 1.66 [expr {$b_d+$ge}] $pt
+og::diff p [expr {$b_d+0.15}] 1.845 [expr {$b_ck+$ce}] $pt
+# master: T1 n 0.42 / p 0.595; F1 0.42 / 0.42; M2 0.65 / 1.0
+og::diff n [expr {$b_mxq-$ce}] $nb [expr {$b_m2+$ce}] 0.655
+og::diff n [expr {$b_m2g-$ge}] $nb [expr {$b_m2+$ce}] 0.885
+og::diff p [expr {$b_mxq-$ce}] 1.89 [expr {$xa+$ge}] $pt
+og::diff p [expr {$xa+0.15}] 2.065 [expr {$b_m2+$ce}] $pt
+og::diff p [expr {$b_m2g-$ge}] 1.485 [expr {$b_m2+$ce}] $pt
+
+# --- SE inverter: seb wall (jogs left around the SE contact); SE gate, its contact, bridge to X-p
+dc n $b_seb 0.42 v ; cp $b_seb 1.665 $pt
+ln 0.17 0.42 0.17 1.48 $b_seb 1.48 $b_seb 1.90
+lb 0.17 0.335 $b_seb 0.505
+fet2 $b_sei $nb 0.785 1.66 $pt
+og::pcon $b_sep 1.06 v v
+pb [expr {$b_sei-$ph}] 1.435 [expr {$b_x+$ph}] 1.585
+dc n $b_g1 0.38 h ; lb [expr {$b_g1-$ch}] 0.0 [expr {$b_g1+$ch}] 0.38
+# VPWR tie with its rail contact at x 0.69, under the top row's tie contact
+dc p $b_g1 2.34 v ; lb 0.605 2.34 [expr {$b_g1+$ch}] 2.725 ; og::mcon 0.69 2.64
+# --- X: n part (seb) with its contact; p part (SE) from the bridge ---
+gate n $b_x $nb 0.785 "" 0.95
+og::pcon $b_xp 1.06 v h
+gate p $b_x 1.66 $pt 1.435 ""
+# --- D (pin) ---
+fet2 $b_d $nb 0.785 1.66 $pt
+og::pcon $b_d 1.16 v v
+lb [expr {$b_d-$ch}] 1.105 1.695 1.615
+# --- mx: n and p contacts with h pads (no wall); the halves are joined to mx' by met1 ---
+dc n $b_mx 0.38 h ; dc p $b_mx 2.34 h
+# --- Y: n part (SE) contact low, p part (seb) contact high ---
+gate n $b_y $nb 0.655 "" 0.80
+og::pcon $b_y 0.93 h v
+gate p $b_y 1.845 $pt 1.60 ""
+og::pcon $b_y 1.46 v v
+# --- SI (pin) ---
+fet2 $b_si $nb 0.655 1.845 $pt
+og::pcon $b_si 1.30 v v
+lb 2.445 1.105 2.725 1.615
+# --- SE track: SE contact -> under X-n's contact -> Y-n contact; bump for the pin at (1.15,0.51)
+lb 0.515 0.635 [expr {$b_y+$ch}] 0.805
+lb 0.515 0.635 0.685 1.06
+lb 1.065 0.425 1.235 0.805
+lb 1.985 0.635 [expr {$b_y+$ch}] 0.935
+# --- seb: high track from the seb wall to Y-p's contact; descent onto X-n's contact ---
+lb $b_seb 1.835 [expr {$b_y+$ch}] 2.005
+lb [expr {$b_y-$ch}] 1.46 [expr {$b_y+$ch}] 2.005
+lb [expr {$b_xp-$ch}] 1.06 [expr {$b_xp+$ch}] 2.005
+# --- mx halves: n under the SE track to a riser, p over the seb track to a descent ---
+lb [expr {$b_mx-$lh}] 0.295 [expr {$b_via1+$ch}] 0.465
+lb [expr {$b_via1-$ch}] 0.295 [expr {$b_via1+$ch}] 0.805
+lb [expr {$b_mx-$lh}] 2.255 [expr {$b_via1+$ch}] 2.425
+lb [expr {$b_via1-$ch}] 2.105 [expr {$b_via1+$ch}] 2.425
+# --- GV2, C2, ck wall, ck contact (on T1p's run) ---
+gtie $b_g2 ; vtie $b_g2
+fet2 $b_c2 $nb 0.655 1.845 $pt
+cn $b_ck $nb 0.655 ; cp $b_ck 1.845 $pt
+ln $b_ck 0.5 $b_ck 2.3
+og::pcon $b_ckp 1.525 v v
+lb $b_ck 1.36 $b_ckp 1.69
+# --- mx' wall ---
+cn $b_mxq $nb 0.655 ; cp $b_mxq 1.89 $pt
+ln $b_mxq 0.5 $b_mxq 2.3
+# --- T1 (xa): n part (ckb) runs left to C2's gate and rises into the ckb diagonal;
+#     p part (ck) runs left to the ck contact
+gate n $xa $nb 0.655 "" 1.455
+pb [expr {$b_c2-$ph}] 0.73 [expr {$xa+$ph}] 0.88
+gate p $xa 1.89 $pt 1.665 ""
+pb $b_ckp 1.54 3.70 1.815 ; pb 3.70 1.665 [expr {$xa+$ph}] 1.815
+pb [expr {$xa-$ph}] 1.305 [expr {$xb+$ph}] 1.455
+# --- F1c (xb): n part (ck) with its contact low; p part (ckb) from the diagonal ---
+gate n $xb $nb 0.655 "" 0.80
+og::pcon $b_f1p 0.93 v v
+gate p $xb 2.065 $pt 1.305 ""
+# --- m1: n contact (h) and p contact joined by a wall jogged left around F1c's contact;
+#     the low m1 path runs under F1c's contact, rises past it and goes to M2's contact
+dc n $b_m1 0.445 h ; dc p $b_m1 2.30 v
+ln 4.17 0.445 4.17 1.35 $b_m1 1.35 $b_m1 2.30
+lb $b_m1 0.36 4.935 0.53
+lb 4.765 0.36 4.935 0.885
+lb 4.765 0.715 [expr {$b_m2g+$ch}] 0.885
+# --- F1d (m2) ---
+fet2 $b_f1d $nb 0.655 2.065 $pt
+og::pcon $b_f1dp 1.16 v h
+gtie $b_g3 ; vtie $b_g3
+# --- M2 (m1) ---
+fet2 $b_m2g $nb 0.885 1.485 $pt
+og::pcon $b_m2g 1.16 v v
+lb [expr {$b_m2g-$ch}] 0.715 [expr {$b_m2g+$ch}] 1.16
+# m2 wall: short n strap, jog right around M2's contact
+dc n $b_m2 0.38 h ; cp $b_m2 1.885 $pt
+ln $b_m2 0.38 5.81 0.38 5.81 1.62 $b_m2 1.62 $b_m2 2.2
+# m2 path: the top row's m2 wall comes down through the centre, to F1d's contact and the m2 wall
+ln $t_m2 3.2 $t_m2 1.58 $b_m2 1.58
+lb [expr {$b_f1dp-$ch}] 1.16 [expr {$b_f1dp+$ch}] 1.58
+# full-height clock polys: xa (ck) and xb (ckb) through the centre band
+pb [expr {$xa-$ph}] $pt [expr {$xa+$ph}] [expr {$H-$pt}]
+pb [expr {$xb-$ph}] $pt [expr {$xb+$ph}] [expr {$H-$pt}]
+
+# --- met1 links ---
+# mx: both halves to the mx' wall
+og::via $b_via1 0.72 v ; og::via $b_mxq 0.72 v ; og::m1 $b_via1 0.72 $b_mxq 0.72
+og::via $b_via1 2.19 v ; og::via $b_mxq 2.19 v ; og::m1 $b_via1 2.19 $b_mxq 2.19
+# ck: F1c-n's contact to the ck contact
+og::via $b_f1p 0.93 v ; og::via $b_ckp 1.525 v
+og::m1 $b_f1p 0.93 $b_f1p 1.35 $b_ckp 1.35 $b_ckp 1.525
+# top row: F2c-n's contact (ckb) to the ckb wall
+og::row t
+og::via $xa 0.93 v ; og::via $t_ckb 0.93 v ; og::m1 $xa 0.93 $t_ckb 0.93
+og::row b
 
 # ==================================================================================
-# Ports, numbered in the order of the schematic's subckt line. Signal pins are li1 shapes the router reaches from met1; power pins are the
-# rails; VPB is the shared nwell and VNB the p well under each row's n devices.
+# Ports, numbered in the order of the schematic's subckt line; names of the latch nets
 # ==================================================================================
-set W [expr {19 * [og::r site_width]}]
+set W [expr {13 * [og::r site_width]}]
 og::row b
 og::pin D locali 1.525 1.105 1.695 1.275 input signal 2
-og::pin SI locali 3.365 1.105 3.535 1.275 input signal 4
-og::pin SE locali [expr {$g_se-0.085}] 1.105 [expr {$g_se+0.085}] 1.275 input signal 3
-og::pin CLK locali [expr {$g_clk-0.085}] 1.105 [expr {$g_clk+0.085}] 1.275 input clock 1
+og::pin SI locali 2.445 1.105 2.615 1.275 input signal 4
+og::pin SE locali 1.065 0.425 1.235 0.595 input signal 3
 og::paint_box pwell 0 0 $W 1.0
 og::pin VNB pwell 0.2 0.3 0.4 0.5 inout ground 6
 og::pin VGND metal1 0 -0.24 $W 0.24 inout ground 5
 og::pin VPWR metal1 0 2.48 $W 2.96 inout power 8
 og::pin VPB nwell 0.2 2.6 0.4 2.8 inout power 7
+og::netlabel m1 locali 4.17 0.9
+og::netlabel m2 locali 5.3 1.58
 og::row t
-og::pin Q locali 1.525 1.105 1.695 1.275 output signal 9
-og::pin SO locali 0.145 1.105 0.315 1.275 output signal 10
+og::pin CLK locali 5.665 1.105 5.835 1.275 input clock 1
+og::pin Q locali 1.065 1.105 1.235 1.275 output signal 9
+og::pin SO locali 0.145 0.425 0.315 0.595 output signal 10
 og::paint_box pwell 0 0 $W 1.0
 og::pin VNB pwell 0.2 0.3 0.4 0.5 inout ground 6
 og::pin VGND metal1 0 -0.24 $W 0.24 inout ground 5
+og::netlabel s1 locali $t_s1 2.0
+og::netlabel s2 locali 2.67 1.3
 
-# names of the latch nets, which the characteriser holds at the start of each run
-og::row b
-og::netlabel m1 locali $x_m1 1.60
-og::netlabel m2 locali $x_m2 1.60
-og::row t
-og::netlabel s1 locali $x_s1 1.40
-og::netlabel s2 locali $x_s2 1.80
-
+# ==== END
 og::finish

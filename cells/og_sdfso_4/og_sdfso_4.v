@@ -83,44 +83,44 @@ module og_sdfso_4 (
     // Default corner tt_025C_1v80; `define OGLE_CORNER_<corner> selects another.
 `ifdef OGLE_CORNER_ss_100C_1v60
     // ss_100C_1v60 from lib/ogle__ss_100C_1v60.lib
-    specparam tpd_clk_q_r   = 0.868;
-    specparam tpd_clk_q_f   = 0.923;
-    specparam tpd_clk_so_r  = 0.896;
-    specparam tpd_clk_so_f  = 0.955;
-    specparam tsu_d_r       = 0.485;
-    specparam tsu_d_f       = 0.787;
-    specparam th_d_r        = -0.228;
-    specparam th_d_f        = -0.276;
-    specparam tsu_si_r      = 0.476;
-    specparam tsu_si_f      = 0.781;
-    specparam th_si_r       = -0.226;
-    specparam th_si_f       = -0.276;
-    specparam tsu_se_r      = 0.858;
-    specparam tsu_se_f      = 0.832;
-    specparam th_se_r       = -0.231;
-    specparam th_se_f       = -0.325;
-    specparam tw_clk_hi     = 0.584;
-    specparam tw_clk_lo     = 0.815;
+    specparam tpd_clk_q_r   = 0.611;
+    specparam tpd_clk_q_f   = 0.579;
+    specparam tpd_clk_so_r  = 0.711;
+    specparam tpd_clk_so_f  = 0.619;
+    specparam tsu_d_r       = 0.281;
+    specparam tsu_d_f       = 0.411;
+    specparam th_d_r        = -0.164;
+    specparam th_d_f        = -0.196;
+    specparam tsu_si_r      = 0.411;
+    specparam tsu_si_f      = 0.636;
+    specparam th_si_r       = -0.271;
+    specparam th_si_f       = -0.308;
+    specparam tsu_se_r      = 0.616;
+    specparam tsu_se_f      = 0.441;
+    specparam th_se_r       = -0.236;
+    specparam th_se_f       = -0.219;
+    specparam tw_clk_hi     = 0.486;
+    specparam tw_clk_lo     = 0.545;
 `else
     // tt_025C_1v80 from lib/ogle__tt_025C_1v80.lib
-    specparam tpd_clk_q_r   = 0.520;
-    specparam tpd_clk_q_f   = 0.582;
-    specparam tpd_clk_so_r  = 0.539;
-    specparam tpd_clk_so_f  = 0.605;
-    specparam tsu_d_r       = 0.268;
-    specparam tsu_d_f       = 0.416;
-    specparam th_d_r        = -0.133;
-    specparam th_d_f        = -0.203;
-    specparam tsu_si_r      = 0.267;
-    specparam tsu_si_f      = 0.414;
-    specparam th_si_r       = -0.130;
-    specparam th_si_f       = -0.203;
-    specparam tsu_se_r      = 0.458;
-    specparam tsu_se_f      = 0.446;
-    specparam th_se_r       = -0.131;
-    specparam th_se_f       = -0.211;
-    specparam tw_clk_hi     = 0.359;
-    specparam tw_clk_lo     = 0.465;
+    specparam tpd_clk_q_r   = 0.405;
+    specparam tpd_clk_q_f   = 0.381;
+    specparam tpd_clk_so_r  = 0.462;
+    specparam tpd_clk_so_f  = 0.405;
+    specparam tsu_d_r       = 0.162;
+    specparam tsu_d_f       = 0.266;
+    specparam th_d_r        = -0.107;
+    specparam th_d_f        = -0.159;
+    specparam tsu_si_r      = 0.224;
+    specparam tsu_si_f      = 0.394;
+    specparam th_si_r       = -0.159;
+    specparam th_si_f       = -0.234;
+    specparam tsu_se_r      = 0.377;
+    specparam tsu_se_f      = 0.283;
+    specparam th_se_r       = -0.150;
+    specparam th_se_f       = -0.174;
+    specparam tw_clk_hi     = 0.331;
+    specparam tw_clk_lo     = 0.364;
 `endif
     specify
         (posedge CLK => (Q  : state)) = (tpd_clk_q_r,  tpd_clk_q_f);

@@ -11,6 +11,7 @@ import klayout.db as db
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "common"))
 import rules  # noqa: E402
+import unmet  # noqa: E402
 
 
 class Report:
@@ -59,7 +60,7 @@ class Report:
         if self.unmet and self.write:
             keep = [ln for ln in self.lines if not self.mine(ln)]
             with open(self.unmet, "w") as f:
-                f.write("\n".join(keep + self.rows) + "\n")
+                f.write("\n".join(unmet.place(keep, self.rows)) + "\n")
             self.info("wrote %d rows of %s for %s to %s" % (len(self.rows), self.source, self.cell, self.unmet))
         elif self.unmet:
             stale = [r for r in self.have if r not in self.rows]

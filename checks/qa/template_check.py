@@ -19,6 +19,11 @@ Rules (ids as printed):
               covering the frame's width
   railnetN    labels on the rail's net are exactly the rail's net name
   met1.other  no met1 outside the rails (the extra met1's count, area, length are printed)
+  met1.twin   until then, the met1 outside the rails, as area over the kit's met1 width (the
+              comparison report's measure), at most the kit twin's (met1_twin_<cell>), measured
+              in the kit's GDS
+  met1.pins   no met1 outside the rails over any signal pin's li1
+  pins.rows   the signal pins' access points lie in both rows
   nwell       nwell is one box: nwell_y0..nwell_y1, overhanging the frame by nwell_overhang
   pin.NAME    every signal port of the schematic (ports minus rail and body nets) is labelled
               on li1, alone on its net, and reachable on the hd li1 track grid (below) at
@@ -37,6 +42,7 @@ li1, licon, poly, source/drain diffusion and mcon, the shape Magic writes as the
 Also printed: crossings merely inside the li1 (the weaker point criterion).
 """
 import argparse
+import os
 import re
 import sys
 
@@ -44,6 +50,9 @@ import klayout.db as db
 
 import qalib
 from qalib import fmt, rules, um
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "report"))
+import report  # noqa: E402
 
 
 def rail_section(met1, W, yc):
@@ -212,6 +221,19 @@ def main():
               row=("met1 outside the rails", "none (%s only in the rails)" % rules.r("rail_layer"),
                    "%d shapes, %.4f um2, length %s um (longer sides)" % (extra.count(), extra.area() / 1e6, fmt(length))))
 
+    # internal met1 against the kit twin's, by the comparison report's measure (area outside
+    # the rails over the met1 width); the twin is named in the rule table (T5: at most the
+    # twin's until none is left)
+    twin = rules.r("met1_twin_" + re.sub(r"^og_", "", a.cell))
+    kit = rules.kit()
+    w1 = report.met1_width(kit)
+    hd = rules.r("hd_lib")
+    kgds = os.path.join(kit, "libs.ref", hd, "gds", hd + ".gds")
+    ka = report.geometry(kgds, twin, [0.0, float(rules.r("row_height"))], kit, w1)[2]
+    ours = (extra & db.Region(F)).area() / 1e6 / w1
+    rep.check("met1.twin", ours <= ka / w1 + 1e-9, "internal met1 %.4f um (area %.4f um2 / width %s um), "
+              "kit twin %s %.4f um" % (ours, ours * w1, w1, twin, ka / w1))
+
     # --- well --------------------------------------------------------------------------
     nw = qalib.region(ly, top, "nwell.drawing")
     ov = um(rules.r("nwell_overhang"))
@@ -232,6 +254,7 @@ def main():
     alltexts = qalib.texts(ly, top, ["li1.label", "li1.pin", "met1.label", "met1.pin"])
     pinshapes = qalib.region(ly, top, "li1.pin")
     li1 = qalib.region(ly, top, "li1.drawing")
+    over, rows_of = [], {}
     for s in signals:
         where = sorted({n for t, p, n in alltexts if t == s})
         pn = nets.nets_named(s, "li1.drawing")
@@ -280,11 +303,24 @@ def main():
                                                               "OFF li1 by %.4f um2" % (offli.area() / 1e6))),
                   row=("pin %s access points" % s, ">= %d on-grid (pin_access_min)" % amin, "%d" % len(good))
                   if sound and good else None)
+        lap = extra & shape
+        if not lap.is_empty():
+            over.append("%s %.4f um2 at %s" % (s, lap.area() / 1e6, lap.bbox()))
+        for x, y in good:
+            rows_of.setdefault("bottom" if y < F.top // 2 else "top", []).append(s)
         if not good:
             b = shape.bbox()
             rep.info("%s li1 bbox (%s,%s;%s,%s); nearest crossing (%s,%s): %.0f%% of its square off the pin or on met1"
                      % (s, fmt(b.left), fmt(b.bottom), fmt(b.right), fmt(b.top), fmt(near[1]), fmt(near[2]),
                         100.0 * near[0] / (2 * h) ** 2) if near else "%s: no crossing in the frame" % s)
+
+    # met1 left inside the cell must leave every pin's li1 open to the router (the LEF turns
+    # it into an obstruction), and the pins are spread over both rows (T3)
+    rep.check("met1.pins", not over, "met1 outside the rails over a signal pin's li1: %s"
+              % ("; ".join(over) if over else "none"))
+    rep.check("pins.rows", set(rows_of) == {"bottom", "top"}, "access points in the bottom row: %s; in the top row: %s"
+              % (" ".join(sorted(set(rows_of.get("bottom", [])))) or "none",
+                 " ".join(sorted(set(rows_of.get("top", [])))) or "none"))
 
     # --- devices -------------------------------------------------------------------------
     devs, parasitics = read_netlist(a.netlist, a.cell)

@@ -22,6 +22,7 @@ sys.path.insert(0, os.path.join(ROOT, "common"))
 import entries as E     # noqa: E402
 import liberty as L     # noqa: E402
 import rules            # noqa: E402
+import unmet            # noqa: E402
 
 OURS, KIT_CELL = "og_sdfso_4", "sky130_fd_sc_hd__sdfxtp_4"
 REPORT = "reports/og_sdfso_4_vs_sdfxtp_4.md"
@@ -225,7 +226,7 @@ def render(rows, notes, w1):
 def unmet_text(old, rows):
     """UNMET.md with this report's rows replaced by 'rows' and every other line kept."""
     keep = [l for l in old.rstrip("\n").split("\n") if not (l.startswith("|") and l.rstrip().endswith("| %s |" % SOURCE))]
-    return "\n".join(keep + rows) + "\n"
+    return "\n".join(unmet.place(keep, rows)) + "\n"
 
 
 def main():

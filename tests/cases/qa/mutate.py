@@ -8,6 +8,7 @@ Usage: $PYTHON_EXE mutate.py KIND FILE CELL OP ARGS...   (FILE is edited in plac
   gds  addbox LAYER X0 Y0 X1 Y1    add a box on a kit layer (name as in the kit's .lyp)
   gds  movepin NAME DX DY          move the li1 polygon under pin label NAME, its li1.pin shape and labels
   gds  boxedges LAYER DL DB DR DT  move the edges of a layer that is one box
+  gds  unlabel NAME                delete the li1 labels (and pin texts) NAME: the port is gone
   gds  clear LAYER                 delete every shape of a kit layer
   gds  kitcopy KITCELL HALF X FLIP NUDGE
                                    replace diff, poly, met1 of the window at X (um) of row HALF
@@ -103,6 +104,15 @@ def gds(path, cell, op, a):
             for s in top.shapes(li(ly, ln)).each():
                 if s.is_text() and s.text.string == name:
                     s.text = s.text.moved(v)
+    elif op == "unlabel":
+        n = 0
+        for ln in ("li1.label", "li1.pin"):
+            sh = top.shapes(li(ly, ln))
+            for s in [s for s in sh.each() if s.is_text() and s.text.string == a[0]]:
+                sh.erase(s)
+                n += 1
+        if not n:
+            sys.exit("unlabel: no li1 label %s" % a[0])
     elif op == "clear":
         for ld in qalib.all_layers(a[0]):
             top.shapes(ly.layer(*ld)).clear()

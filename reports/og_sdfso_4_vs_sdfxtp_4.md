@@ -19,56 +19,49 @@ rows of UNMET.md that name it are exactly what the script writes. Do not edit by
 
 | figure | corner | condition | og_sdfso_4 | sdfxtp_4 | unit | og / kit | verdict | detail |
 | --- | --- | --- | ---: | ---: | --- | ---: | --- | --- |
-| area | - | - | 47.55 | 30.03 | um2 | 1.58 | worse | 8.74 x 5.44 um vs 11.04 x 2.72 um |
-| internal met1 length | - | - | 33.54 | 13.28 | um | 2.53 | worse | met1 area 4.6954 vs 1.8590 um2 |
-| CLK->Q rise | tt_025C_1v80 | 0.05 ns, 0.005 pF | 0.4862 | 0.3383 | ns | 1.44 | worse |  |
-| CLK->Q fall | tt_025C_1v80 | 0.05 ns, 0.005 pF | 0.5485 | 0.3437 | ns | 1.60 | worse |  |
-| CLK->Q rise | tt_025C_1v80 | 0.2 ns, 0.05 pF | 0.6535 | 0.4830 | ns | 1.35 | worse |  |
-| CLK->Q fall | tt_025C_1v80 | 0.2 ns, 0.05 pF | 0.6874 | 0.4564 | ns | 1.51 | worse |  |
-| D setup rise | tt_025C_1v80 | 0.05 ns | 0.2662 | 0.1160 | ns | 2.30 | worse |  |
-| D setup fall | tt_025C_1v80 | 0.05 ns | 0.4073 | 0.2112 | ns | 1.93 | worse |  |
-| D setup rise | tt_025C_1v80 | 0.2 ns | 0.2724 | 0.1305 | ns | 2.09 | worse |  |
-| D setup fall | tt_025C_1v80 | 0.2 ns | 0.4348 | 0.2361 | ns | 1.84 | worse |  |
-| clock pin energy per cycle | tt_025C_1v80 | 0.05 ns | 37.60 | 39.76 | fJ | 0.95 | met |  |
-| clock pin energy per cycle | tt_025C_1v80 | 0.2 ns | 37.29 | 39.94 | fJ | 0.93 | met |  |
-| leakage | tt_025C_1v80 | - | 0.0253 | 0.0100 | nW | 2.53 | worse | og_sdfso_4: mean of 32 when-states; sdfxtp_4: mean of 32 when-states |
-| CLK->Q rise | ss_100C_1v60 | 0.05 ns, 0.005 pF | 0.8219 | 0.6855 | ns | 1.20 | worse |  |
-| CLK->Q fall | ss_100C_1v60 | 0.05 ns, 0.005 pF | 0.8799 | 0.6574 | ns | 1.34 | worse |  |
-| CLK->Q rise | ss_100C_1v60 | 0.2 ns, 0.05 pF | 1.0545 | 0.9112 | ns | 1.16 | worse |  |
-| CLK->Q fall | ss_100C_1v60 | 0.2 ns, 0.05 pF | 1.0698 | 0.8314 | ns | 1.29 | worse |  |
-| D setup rise | ss_100C_1v60 | 0.05 ns | 0.4795 | 0.2645 | ns | 1.81 | worse |  |
-| D setup fall | ss_100C_1v60 | 0.05 ns | 0.7752 | 0.4550 | ns | 1.70 | worse |  |
-| D setup rise | ss_100C_1v60 | 0.2 ns | 0.4959 | 0.2805 | ns | 1.77 | worse |  |
-| D setup fall | ss_100C_1v60 | 0.2 ns | 0.8107 | 0.4713 | ns | 1.72 | worse |  |
-| clock pin energy per cycle | ss_100C_1v60 | 0.05 ns | 30.05 | 31.31 | fJ | 0.96 | met |  |
-| clock pin energy per cycle | ss_100C_1v60 | 0.2 ns | 29.78 | 30.47 | fJ | 0.98 | met |  |
-| leakage | ss_100C_1v60 | - | 0.0498 | 18.7108 | nW | 0.00 | met | og_sdfso_4: mean of 32 when-states; sdfxtp_4: mean of 32 when-states |
+| area | - | - | 32.53 | 30.03 | um2 | 1.08 | worse | 5.98 x 5.44 um vs 11.04 x 2.72 um |
+| internal met1 length | - | - | 8.42 | 13.28 | um | 0.63 | met | met1 area 1.1786 vs 1.8590 um2 |
+| CLK->Q rise | tt_025C_1v80 | 0.05 ns, 0.005 pF | 0.3742 | 0.3383 | ns | 1.11 | worse |  |
+| CLK->Q fall | tt_025C_1v80 | 0.05 ns, 0.005 pF | 0.3551 | 0.3437 | ns | 1.03 | worse |  |
+| CLK->Q rise | tt_025C_1v80 | 0.2 ns, 0.05 pF | 0.5276 | 0.4830 | ns | 1.09 | worse |  |
+| CLK->Q fall | tt_025C_1v80 | 0.2 ns, 0.05 pF | 0.4583 | 0.4564 | ns | 1.00 | worse |  |
+| D setup rise | tt_025C_1v80 | 0.05 ns | 0.1554 | 0.1160 | ns | 1.34 | worse |  |
+| D setup fall | tt_025C_1v80 | 0.05 ns | 0.2562 | 0.2112 | ns | 1.21 | worse |  |
+| D setup rise | tt_025C_1v80 | 0.2 ns | 0.1747 | 0.1305 | ns | 1.34 | worse |  |
+| D setup fall | tt_025C_1v80 | 0.2 ns | 0.2850 | 0.2361 | ns | 1.21 | worse |  |
+| clock pin energy per cycle | tt_025C_1v80 | 0.05 ns | 31.05 | 39.76 | fJ | 0.78 | met |  |
+| clock pin energy per cycle | tt_025C_1v80 | 0.2 ns | 30.50 | 39.94 | fJ | 0.76 | met |  |
+| leakage | tt_025C_1v80 | - | 0.0227 | 0.0100 | nW | 2.27 | worse | og_sdfso_4: mean of 32 when-states; sdfxtp_4: mean of 32 when-states |
+| CLK->Q rise | ss_100C_1v60 | 0.05 ns, 0.005 pF | 0.5716 | 0.6855 | ns | 0.83 | met |  |
+| CLK->Q fall | ss_100C_1v60 | 0.05 ns, 0.005 pF | 0.5454 | 0.6574 | ns | 0.83 | met |  |
+| CLK->Q rise | ss_100C_1v60 | 0.2 ns, 0.05 pF | 0.7813 | 0.9112 | ns | 0.86 | met |  |
+| CLK->Q fall | ss_100C_1v60 | 0.2 ns, 0.05 pF | 0.6907 | 0.8314 | ns | 0.83 | met |  |
+| D setup rise | ss_100C_1v60 | 0.05 ns | 0.2750 | 0.2645 | ns | 1.04 | worse |  |
+| D setup fall | ss_100C_1v60 | 0.05 ns | 0.4020 | 0.4550 | ns | 0.88 | met |  |
+| D setup rise | ss_100C_1v60 | 0.2 ns | 0.2920 | 0.2805 | ns | 1.04 | worse |  |
+| D setup fall | ss_100C_1v60 | 0.2 ns | 0.4283 | 0.4713 | ns | 0.91 | met |  |
+| clock pin energy per cycle | ss_100C_1v60 | 0.05 ns | 24.73 | 31.31 | fJ | 0.79 | met |  |
+| clock pin energy per cycle | ss_100C_1v60 | 0.2 ns | 24.29 | 30.47 | fJ | 0.80 | met |  |
+| leakage | ss_100C_1v60 | - | 0.0531 | 18.7108 | nW | 0.00 | met | og_sdfso_4: mean of 32 when-states; sdfxtp_4: mean of 32 when-states |
 
 ## Notes
 
-- A centre-line estimate of the same met1 (the long side of each merged shape's bounding box, right for straight straps): og_sdfso_4 24.31 um, sdfxtp_4 12.16 um.
-- tt_025C_1v80: Liberty area attribute og_sdfso_4 47.5456 um2, sdfxtp_4 30.0288 um2.
-- ss_100C_1v60: Liberty area attribute og_sdfso_4 47.5456 um2, sdfxtp_4 30.0288 um2.
-- Leakage ss_100C_1v60 over tt_025C_1v80: og_sdfso_4 x1.97, sdfxtp_4 x1.87e+03: the two Liberty files scale very differently with the corner, so the leakage comparison says more about how each was characterised than about the cells.
+- A centre-line estimate of the same met1 (the long side of each merged shape's bounding box, right for straight straps): og_sdfso_4 5.92 um, sdfxtp_4 12.16 um.
+- tt_025C_1v80: Liberty area attribute og_sdfso_4 32.5312 um2, sdfxtp_4 30.0288 um2.
+- ss_100C_1v60: Liberty area attribute og_sdfso_4 32.5312 um2, sdfxtp_4 30.0288 um2.
+- Leakage ss_100C_1v60 over tt_025C_1v80: og_sdfso_4 x2.33, sdfxtp_4 x1.87e+03: the two Liberty files scale very differently with the corner, so the leakage comparison says more about how each was characterised than about the cells.
 
 ## Rows written to UNMET.md
 
-| og_sdfso_4 vs sdfxtp_4: area | <= 30.03 um2 (sdfxtp_4) | 47.55 um2 | reports/og_sdfso_4_vs_sdfxtp_4.md |
-| og_sdfso_4 vs sdfxtp_4: internal met1 length | <= 13.28 um (sdfxtp_4) | 33.54 um | reports/og_sdfso_4_vs_sdfxtp_4.md |
-| og_sdfso_4 vs sdfxtp_4: CLK->Q rise, tt_025C_1v80, 0.05 ns, 0.005 pF | <= 0.3383 ns (sdfxtp_4) | 0.4862 ns | reports/og_sdfso_4_vs_sdfxtp_4.md |
-| og_sdfso_4 vs sdfxtp_4: CLK->Q fall, tt_025C_1v80, 0.05 ns, 0.005 pF | <= 0.3437 ns (sdfxtp_4) | 0.5485 ns | reports/og_sdfso_4_vs_sdfxtp_4.md |
-| og_sdfso_4 vs sdfxtp_4: CLK->Q rise, tt_025C_1v80, 0.2 ns, 0.05 pF | <= 0.4830 ns (sdfxtp_4) | 0.6535 ns | reports/og_sdfso_4_vs_sdfxtp_4.md |
-| og_sdfso_4 vs sdfxtp_4: CLK->Q fall, tt_025C_1v80, 0.2 ns, 0.05 pF | <= 0.4564 ns (sdfxtp_4) | 0.6874 ns | reports/og_sdfso_4_vs_sdfxtp_4.md |
-| og_sdfso_4 vs sdfxtp_4: D setup rise, tt_025C_1v80, 0.05 ns | <= 0.1160 ns (sdfxtp_4) | 0.2662 ns | reports/og_sdfso_4_vs_sdfxtp_4.md |
-| og_sdfso_4 vs sdfxtp_4: D setup fall, tt_025C_1v80, 0.05 ns | <= 0.2112 ns (sdfxtp_4) | 0.4073 ns | reports/og_sdfso_4_vs_sdfxtp_4.md |
-| og_sdfso_4 vs sdfxtp_4: D setup rise, tt_025C_1v80, 0.2 ns | <= 0.1305 ns (sdfxtp_4) | 0.2724 ns | reports/og_sdfso_4_vs_sdfxtp_4.md |
-| og_sdfso_4 vs sdfxtp_4: D setup fall, tt_025C_1v80, 0.2 ns | <= 0.2361 ns (sdfxtp_4) | 0.4348 ns | reports/og_sdfso_4_vs_sdfxtp_4.md |
-| og_sdfso_4 vs sdfxtp_4: leakage, tt_025C_1v80 | <= 0.0100 nW (sdfxtp_4) | 0.0253 nW | reports/og_sdfso_4_vs_sdfxtp_4.md |
-| og_sdfso_4 vs sdfxtp_4: CLK->Q rise, ss_100C_1v60, 0.05 ns, 0.005 pF | <= 0.6855 ns (sdfxtp_4) | 0.8219 ns | reports/og_sdfso_4_vs_sdfxtp_4.md |
-| og_sdfso_4 vs sdfxtp_4: CLK->Q fall, ss_100C_1v60, 0.05 ns, 0.005 pF | <= 0.6574 ns (sdfxtp_4) | 0.8799 ns | reports/og_sdfso_4_vs_sdfxtp_4.md |
-| og_sdfso_4 vs sdfxtp_4: CLK->Q rise, ss_100C_1v60, 0.2 ns, 0.05 pF | <= 0.9112 ns (sdfxtp_4) | 1.0545 ns | reports/og_sdfso_4_vs_sdfxtp_4.md |
-| og_sdfso_4 vs sdfxtp_4: CLK->Q fall, ss_100C_1v60, 0.2 ns, 0.05 pF | <= 0.8314 ns (sdfxtp_4) | 1.0698 ns | reports/og_sdfso_4_vs_sdfxtp_4.md |
-| og_sdfso_4 vs sdfxtp_4: D setup rise, ss_100C_1v60, 0.05 ns | <= 0.2645 ns (sdfxtp_4) | 0.4795 ns | reports/og_sdfso_4_vs_sdfxtp_4.md |
-| og_sdfso_4 vs sdfxtp_4: D setup fall, ss_100C_1v60, 0.05 ns | <= 0.4550 ns (sdfxtp_4) | 0.7752 ns | reports/og_sdfso_4_vs_sdfxtp_4.md |
-| og_sdfso_4 vs sdfxtp_4: D setup rise, ss_100C_1v60, 0.2 ns | <= 0.2805 ns (sdfxtp_4) | 0.4959 ns | reports/og_sdfso_4_vs_sdfxtp_4.md |
-| og_sdfso_4 vs sdfxtp_4: D setup fall, ss_100C_1v60, 0.2 ns | <= 0.4713 ns (sdfxtp_4) | 0.8107 ns | reports/og_sdfso_4_vs_sdfxtp_4.md |
+| og_sdfso_4 vs sdfxtp_4: area | <= 30.03 um2 (sdfxtp_4) | 32.53 um2 | reports/og_sdfso_4_vs_sdfxtp_4.md |
+| og_sdfso_4 vs sdfxtp_4: CLK->Q rise, tt_025C_1v80, 0.05 ns, 0.005 pF | <= 0.3383 ns (sdfxtp_4) | 0.3742 ns | reports/og_sdfso_4_vs_sdfxtp_4.md |
+| og_sdfso_4 vs sdfxtp_4: CLK->Q fall, tt_025C_1v80, 0.05 ns, 0.005 pF | <= 0.3437 ns (sdfxtp_4) | 0.3551 ns | reports/og_sdfso_4_vs_sdfxtp_4.md |
+| og_sdfso_4 vs sdfxtp_4: CLK->Q rise, tt_025C_1v80, 0.2 ns, 0.05 pF | <= 0.4830 ns (sdfxtp_4) | 0.5276 ns | reports/og_sdfso_4_vs_sdfxtp_4.md |
+| og_sdfso_4 vs sdfxtp_4: CLK->Q fall, tt_025C_1v80, 0.2 ns, 0.05 pF | <= 0.4564 ns (sdfxtp_4) | 0.4583 ns | reports/og_sdfso_4_vs_sdfxtp_4.md |
+| og_sdfso_4 vs sdfxtp_4: D setup rise, tt_025C_1v80, 0.05 ns | <= 0.1160 ns (sdfxtp_4) | 0.1554 ns | reports/og_sdfso_4_vs_sdfxtp_4.md |
+| og_sdfso_4 vs sdfxtp_4: D setup fall, tt_025C_1v80, 0.05 ns | <= 0.2112 ns (sdfxtp_4) | 0.2562 ns | reports/og_sdfso_4_vs_sdfxtp_4.md |
+| og_sdfso_4 vs sdfxtp_4: D setup rise, tt_025C_1v80, 0.2 ns | <= 0.1305 ns (sdfxtp_4) | 0.1747 ns | reports/og_sdfso_4_vs_sdfxtp_4.md |
+| og_sdfso_4 vs sdfxtp_4: D setup fall, tt_025C_1v80, 0.2 ns | <= 0.2361 ns (sdfxtp_4) | 0.2850 ns | reports/og_sdfso_4_vs_sdfxtp_4.md |
+| og_sdfso_4 vs sdfxtp_4: leakage, tt_025C_1v80 | <= 0.0100 nW (sdfxtp_4) | 0.0227 nW | reports/og_sdfso_4_vs_sdfxtp_4.md |
+| og_sdfso_4 vs sdfxtp_4: D setup rise, ss_100C_1v60, 0.05 ns | <= 0.2645 ns (sdfxtp_4) | 0.2750 ns | reports/og_sdfso_4_vs_sdfxtp_4.md |
+| og_sdfso_4 vs sdfxtp_4: D setup rise, ss_100C_1v60, 0.2 ns | <= 0.2805 ns (sdfxtp_4) | 0.2920 ns | reports/og_sdfso_4_vs_sdfxtp_4.md |

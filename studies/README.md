@@ -1,11 +1,11 @@
 # Studies
 
-Layout and circuit explorations that are not cells of the library: nothing here is built,
-characterised or shipped, and no Makefile target reads this folder.
+Layout and circuit explorations that are not cells of the library: the build never builds,
+characterises or ships anything here, and no Makefile target reads this folder.
 
 - `og_sdfso_4_c/`: a 13-site placement of og_sdfso_4's 40 devices with no signal routing,
   and the notes on why a met1-free layout at that width was not reached (NOTES.md).
-- `og_sdfso_4_v1/`: the floorplan study for og_sdfso_4 v1 (at most 13 sites): width budget,
-  the aligned master/slave cores on two full-height clock polys, the crossings left, what the
-  kit's sdfxtp_4 does in its mux, rules measured, and why a routed 13-site layout did not
-  close (NOTES.md). No layout is committed yet.
+- `og_sdfso_4_v1/`: the floorplan studies that preceded og_sdfso_4 v1 (width budget, aligned
+  cores on full-height clock polys, the crossings, the kit's mux, rules measured; NOTES.md,
+  attempt2.md) and `w14/`, a 14-site layout that keeps the sizing bench's D branch, drawn
+  as a fallback and characterised once (its README). v1 itself is the cell.

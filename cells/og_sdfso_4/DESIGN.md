@@ -44,21 +44,74 @@ What was learned drawing the cell, so that the next floorplan starts from it.
 - The scan mux with a single SE inverter always puts mx either in the middle or at both ends
   of its diffusion; feeding the two split SE/seb gates on both sides of mx needs a crossing.
 
-## v0 (this commit)
-Bottom row: SE inverter, mux, TG master (ckb diagonal under m1), M2, clock inverters.
-Top row: slave, S2, SO and Q. Stages are joined by short met1 links; the width and the
-internal met1 length are rows of UNMET.md until the compact floorplan replaces v0.
+## v0 (replaced by v1; in git history)
+19 sites. Bottom row: SE inverter, mux, TG master (ckb diagonal under m1), M2, clock
+inverters; top row: slave, S2, SO and Q; stages joined by met1 links (33.5 um).
 
-## v1 sizing (schematic only; no v1 layout yet)
-Sizes for v1 are in `sizing/candidate.spice` (42 devices; v0's 40 plus a second S2
-finger): C1 0.5/0.7, C2 0.65/0.9, mux D branch n 0.65 / p 1.0, SI branch p 0.64, T1, M2
-and T2 0.65/1.0, S2 two fingers of 0.65/1.0, Q fingers p 1.0, SO 0.42/0.42 (W in um,
-n/p). On one bench with the kit's sdfxtp_4 (same models, diffusion and v0's extracted
-wiring capacitance on both), they give CLK->Q 0.79-0.89 and D setup 0.77-0.89 of
-sdfxtp_4's at tt_025C_1v80 and ss_100C_1v60, both points; worst ratio 0.886 (setup D
-fall, 0.05 ns, tt). Made by `tclsh cells/og_sdfso_4/sizing/bench.tcl` at commit
-62ee6ba; the table, method and what the bench leaves out are in `sizing/README.md`.
-The margin is for wiring no more resistive than the kit's: v0's resistance alone added
-13-17 % to CLK->Q and 18-37 % to setup, which would use it all.
-The v1 floorplan study (width budget at 13 sites, forced crossings, why the first
-placements did not close) is `studies/og_sdfso_4_v1/NOTES.md`.
+## v1 (this commit): 13 sites, 5.98 x 5.44 um
+Columns (x in um; row-local y; the top row mirrored; `[x]` a contact column on net x, GV a
+column tied to VGND and VPWR, `-` a series node without contact, `|` a break):
+
+    bottom: [seb .26] SEi .505 [GV .72] X 1.025 - D 1.50 [mx 1.715] Y 2.115 - SI 2.64 [GV 2.855]
+            C2 3.07 [ck 3.285] | [mx' 3.83] T1 4.055 [m1 4.27] F1c 4.53 - F1d 4.995 [GV 5.21] M2 5.47 [m2 5.685]
+    top:    [SO .26] SO .475 [GV .69] Q1 .95 [Q 1.165] Q2 1.38 [GV 1.595] Q3 1.81 [Q 2.025] Q4 2.24
+            [GV 2.455] S2a 2.67 [s2 2.885] S2b 3.10 [GV 3.315] F2d 3.575 - F2c 4.055 [s1 4.27]
+            T2 4.53 [m2 4.745] | [ckb 5.29] C1 5.505 [GV 5.72]
+
+- Mux in the kit's order, `[GV] X - D [mx] Y - SI [GV]` (X: n seb / p SE; Y: n SE / p seb),
+  SE and seb crossing as the kit's do: SE on a poly bridge from the SE inverter's gate over
+  the GV column to X-p, and on a low li track over the n strips to Y-n; seb on a high li
+  track over the p strips to Y-p, with a descent over the SE bridge to X-n's contact.
+- Latch cores stacked: column xa = 4.055 holds T1 (bottom) and F2c (top), column xb = 4.53
+  holds F1c (bottom) and T2 (top); the p part of each column is one poly through the centre
+  band (ck at xa, ckb at xb). Each row joins the other clock by one poly diagonal under its
+  latch-node wall. No clock strap: C1 (top break) drives ckb through T2-p's poly run to xb,
+  C2 (bottom, between mux and core) drives ck through T1-p's poly run to xa.
+- Q fingers and SO on one poly comb, S2's two fingers on a poly bridge under the s2 wall.
+- Pins on li1: D, SE, SI in the bottom row, CLK, Q, SO in the top row; each has at least two
+  on-grid access points and none lies under met1 (template check, rules pin.*, met1.pins,
+  pins.rows).
+
+met1 left inside (8.42 um by the comparison report's measure, the kit's sdfxtp_4 13.28 um;
+four links, each on one horizontal track except the ck jog):
+1. and 2. the mux output's n and p halves to the master's mx' column, across C2's ck wall
+   (the halves cannot join in li inside the mux: the SI pin's li takes the only free column);
+3. bottom row: F1c-n's contact (ck) to the ck contact on T1-p's poly run;
+4. top row: F2c-n's contact (ckb) to the ckb wall.
+
+Sizes against the sizing bench's candidate (`sizing/candidate.spice` via `muxfit.spice`),
+W in um, n / p:
+
+| device | candidate | v1 | why |
+| --- | --- | --- | --- |
+| MDn2 / MDp2 (X: seb / SE) | 0.65 / 0.98 | 0.55 / 0.825 | X's gap holds X-n's contact and the SE bridge above it (two levels) |
+| MDn / MDp (D) | 0.65 / 1.0 | 0.55 / 0.825 | same height as X: a taller D puts its diffusion (0.25 past the gate) within licon and poly spacing of X-n's contact |
+| SEn / SEp | 0.42 / 0.64 | 0.55 / 0.825 | same height as X across the shared GV column |
+| MSp (Y-p, seb) | 0.42 | 0.64 | same height as SI's p device in its stack |
+| MSn, MSn2, MSp, MSp2 | SI next to mx | SE / seb next to mx | the kit's order |
+| C1, C2 | 0.5 / 0.7, 0.65 / 0.9 | 0.42 / 0.64 | C1 stands in the top row's break beside the ckb contact; C2 shares a GV column with SI (one height) |
+| T1p, T2p | 0.64, 0.94 | 0.595 | each p part's poly run passes 0.21 above the other clock's diagonal |
+
+A height change between two gates 0.43 apart is illegal (the taller diffusion must reach
+0.25 past its gate and stay 0.075 from the neighbour's poly): it costs 0.045 um of pitch,
+which is why neighbours were made one height. With these sizes the sizing bench
+(`tclsh cells/og_sdfso_4/sizing/bench.tcl cells/og_sdfso_4/og_sdfso_4.spice`, schematic
+with v0's wiring estimate) gives CLK->Q 0.92-0.97 and D setup 0.78-0.90 of sdfxtp_4's on
+the same bench, worst 0.967 (CLK->Q rise, 0.2 ns, 50 fF, tt).
+
+Characterised on its own R+C extraction (the committed Liberty), against the kit's
+Liberty (reports/og_sdfso_4_vs_sdfxtp_4.md): CLK->Q 1.00-1.11x at tt and 0.83-0.86x at ss;
+D setup 1.21-1.34x at tt, 0.88-1.04x at ss; clock energy 0.76-0.80x; area 1.08x. The
+extraction's resistance adds about 12 % to CLK->Q over the bench (0.374 against 0.334 ns,
+rise, 0.05 ns, 5 fF, tt): the clocks travel on poly (C2's ck over T1-p's run, C1's ckb over
+T2-p's run). The kit's own Liberty is not like for like with ours: re-simulated on its
+Magic R+C extraction by the capture boundary (0.5 ns slews, tt), sdfxtp_4 needs 0.168 ns of
+D setup where its Liberty says 0.155 ns, while ours is characterised at a 10 % push-out.
+The comparison with the kit twin's extraction by our characteriser is not built yet (row R
+of UNMET.md), so the setup ratios above carry part method, part circuit.
+
+Tried and not kept: a floorplan with master and slave cores aligned and full-height clock
+polys carrying both clocks at 13 sites (short by 0.005-0.17 um at several places); a
+14-site layout that keeps the candidate's D branch (0.65 / 0.98), clean in every cell gate
+but excluded by the width rule: `studies/og_sdfso_4_v1/w14/` (CLK->Q 0.94-0.99x and D
+setup 1.12-1.33x of the kit's Liberty at tt, area 1.17x).

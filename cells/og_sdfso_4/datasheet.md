@@ -7,14 +7,14 @@ Q and SO both show the stored state; SO is its own buffer, so a load on SO never
 
 | | |
 |---|---|
-| size | 8.740 x 5.440 um (19 sites of 0.46 um, two 2.72 um rows), 47.546 um2 |
+| size | 5.980 x 5.440 um (13 sites of 0.46 um, two 2.72 um rows), 32.531 um2 |
 | site | ogle2h (CLASS CORE, SYMMETRY X Y) |
-| devices | 20 sky130_fd_pr__nfet_01v8, 20 sky130_fd_pr__pfet_01v8_hvt |
+| devices | 21 sky130_fd_pr__nfet_01v8, 21 sky130_fd_pr__pfet_01v8_hvt |
 | rails | VGND at y = 0 and 5.44, VPWR at 2.72 (met1, 0.48 um) |
 
 | pin | direction | LEF layers | rows |
 |---|---|---|---|
-| CLK | input | li1 | bottom |
+| CLK | input | li1 | top |
 | D | input | li1 | bottom |
 | SE | input | li1 | bottom |
 | SI | input | li1 | bottom |
@@ -29,40 +29,40 @@ Q and SO both show the stored state; SO is its own buffer, so a load on SO never
 
 | figure | slew 0.05 ns, load 0.005 pF | slew 0.2 ns, load 0.05 pF |
 |---|---|---|
-| CLK->Q cell_rise (ns) | 0.4862 | 0.6535 |
-| CLK->Q cell_fall (ns) | 0.5485 | 0.6874 |
-| CLK->SO cell_rise (ns) | 0.5436 | 0.9848 |
-| CLK->SO cell_fall (ns) | 0.6051 | 0.8638 |
-| CLK->Q rise_transition (ns) | 0.0557 | 0.1896 |
-| CLK->Q fall_transition (ns) | 0.0590 | 0.1165 |
-| D setup_rising rise_constraint (ns) | 0.2662 | 0.2724 |
-| D setup_rising fall_constraint (ns) | 0.4073 | 0.4348 |
-| D hold_rising rise_constraint (ns) | -0.1234 | -0.1513 |
-| D hold_rising fall_constraint (ns) | -0.1878 | -0.2327 |
-| SI setup_rising rise_constraint (ns) | 0.2655 | 0.2699 |
-| SI setup_rising fall_constraint (ns) | 0.4047 | 0.4318 |
-| SE setup_rising rise_constraint (ns) | 0.4610 | 0.4523 |
-| SE setup_rising fall_constraint (ns) | 0.4390 | 0.4600 |
+| CLK->Q cell_rise (ns) | 0.3742 | 0.5276 |
+| CLK->Q cell_fall (ns) | 0.3551 | 0.4583 |
+| CLK->SO cell_rise (ns) | 0.4826 | 1.3718 |
+| CLK->SO cell_fall (ns) | 0.4021 | 0.6930 |
+| CLK->Q rise_transition (ns) | 0.0410 | 0.1816 |
+| CLK->Q fall_transition (ns) | 0.0300 | 0.0796 |
+| D setup_rising rise_constraint (ns) | 0.1554 | 0.1747 |
+| D setup_rising fall_constraint (ns) | 0.2562 | 0.2850 |
+| D hold_rising rise_constraint (ns) | -0.0982 | -0.1249 |
+| D hold_rising fall_constraint (ns) | -0.1470 | -0.1838 |
+| SI setup_rising rise_constraint (ns) | 0.2185 | 0.2344 |
+| SI setup_rising fall_constraint (ns) | 0.3860 | 0.4092 |
+| SE setup_rising rise_constraint (ns) | 0.3804 | 0.3709 |
+| SE setup_rising fall_constraint (ns) | 0.2751 | 0.2984 |
 
-input capacitance: CLK 1.64 fF, D 1.73 fF, SE 4.08 fF, SI 1.67 fF; leakage (cell_leakage_power): 0.0253426309 nW
+input capacitance: CLK 1.87 fF, D 2.27 fF, SE 4.51 fF, SI 1.83 fF; leakage (cell_leakage_power): 0.0227465117 nW
 
 ## ogle__ss_100C_1v60
 
 | figure | slew 0.05 ns, load 0.005 pF | slew 0.2 ns, load 0.05 pF |
 |---|---|---|
-| CLK->Q cell_rise (ns) | 0.8219 | 1.0545 |
-| CLK->Q cell_fall (ns) | 0.8799 | 1.0698 |
-| CLK->SO cell_rise (ns) | 0.9097 | 1.5169 |
-| CLK->SO cell_fall (ns) | 0.9637 | 1.3341 |
-| CLK->Q rise_transition (ns) | 0.0834 | 0.2632 |
-| CLK->Q fall_transition (ns) | 0.0841 | 0.1672 |
-| D setup_rising rise_constraint (ns) | 0.4795 | 0.4959 |
-| D setup_rising fall_constraint (ns) | 0.7752 | 0.8107 |
-| D hold_rising rise_constraint (ns) | -0.2196 | -0.2441 |
-| D hold_rising fall_constraint (ns) | -0.2632 | -0.3006 |
-| SI setup_rising rise_constraint (ns) | 0.4708 | 0.4874 |
-| SI setup_rising fall_constraint (ns) | 0.7693 | 0.8048 |
-| SE setup_rising rise_constraint (ns) | 0.8612 | 0.8531 |
-| SE setup_rising fall_constraint (ns) | 0.8221 | 0.8502 |
+| CLK->Q cell_rise (ns) | 0.5716 | 0.7813 |
+| CLK->Q cell_fall (ns) | 0.5454 | 0.6907 |
+| CLK->SO cell_rise (ns) | 0.7508 | 2.1457 |
+| CLK->SO cell_fall (ns) | 0.6225 | 1.0852 |
+| CLK->Q rise_transition (ns) | 0.0565 | 0.2427 |
+| CLK->Q fall_transition (ns) | 0.0420 | 0.1164 |
+| D setup_rising rise_constraint (ns) | 0.2750 | 0.2920 |
+| D setup_rising fall_constraint (ns) | 0.4020 | 0.4283 |
+| D hold_rising rise_constraint (ns) | -0.1582 | -0.1752 |
+| D hold_rising fall_constraint (ns) | -0.1881 | -0.2118 |
+| SI setup_rising rise_constraint (ns) | 0.4027 | 0.4270 |
+| SI setup_rising fall_constraint (ns) | 0.6279 | 0.6530 |
+| SE setup_rising rise_constraint (ns) | 0.6158 | 0.6171 |
+| SE setup_rising fall_constraint (ns) | 0.4314 | 0.4611 |
 
-input capacitance: CLK 1.60 fF, D 1.69 fF, SE 3.99 fF, SI 1.62 fF; leakage (cell_leakage_power): 0.0498359000 nW
+input capacitance: CLK 1.83 fF, D 2.22 fF, SE 4.43 fF, SI 1.79 fF; leakage (cell_leakage_power): 0.0530774700 nW

@@ -1,13 +1,8 @@
 # og_sdfso_4 v1: floorplan study (not a cell)
 
-Status: **no routed v1 layout exists yet.** A second attempt, on the floorplan only, is
-in `attempt2.md`: why the transmission gates take no contact, which compartments have one
-exit, the closest plan found (about five met1 links, about 4.5 um), and the sizes the
-floorplan would need. This study records the width budget, the
-structure found for the two latches, the crossings that remain, what the kit's
-`sky130_fd_sc_hd__sdfxtp_4` does about the same problems (read from its `.mag` and a
-Magic extraction of it, nothing copied), and the rules measured with Magic's full DRC
-while drawing trial skeletons. It continues `studies/og_sdfso_4_c/NOTES.md`.
+Status: v1 is drawn at 13 sites and is the cell (cells/og_sdfso_4: the drawing script and
+DESIGN.md give its floorplan). The notes below are the earlier floorplan attempts that did
+not close; `attempt2.md` is the second, and `w14/` a 14-site layout drawn as a fallback.
 
 ## Width budget (13 sites = 5.98 um)
 
