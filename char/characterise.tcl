@@ -49,13 +49,34 @@ proc fl {l s} { lmap x $l {expr {$x * $s}} }
 proc elapsed {} { format %.1f [expr {([clock milliseconds] - $::t_start) / 1000.0}] }
 proc note {s} { puts "[elapsed] s  $s"; flush stdout }
 
+# Cost of each part of a cell's characterisation, for the benchmark (make char-bench):
+# CPU seconds of ngspice and this process, simulations, transient time points, wall
+# seconds since the previous mark. Written to run.info; nothing reads it for a result.
+namespace eval stat { variable last ""; variable rows {} }
+proc stat::mark {name} {
+    variable last; variable rows
+    set now [list [ng::cpu] $ng::nsim $ng::nsteps [clock milliseconds]]
+    if {$last ne "" && $name ne ""} {
+        lassign $last c0 n0 s0 w0
+        lassign $now c1 n1 s1 w1
+        if {$n1 > $n0 || $c1 - $c0 > 0.05} {
+            lappend rows [format "part %s %s cpu %.2f sims %d steps %d wall %.1f" $m::c [string map {" " _} $name] \
+                [expr {$c1 - $c0}] [expr {$n1 - $n0}] [expr {$s1 - $s0}] [expr {($w1 - $w0) / 1000.0}]]
+        }
+    }
+    set last $now
+}
+
 # --- one cell -------------------------------------------------------------------------
 proc characterise {c netlist} {
     global V th rundir R
+    stat::mark ""
     setup_cell $c $netlist
+    stat::mark setup
     foreach part {clock_power arcs constraints pulse_widths caps leakage} {
         if {[info exists ::env(OG_CHAR_PARTS)] && $part ni $::env(OG_CHAR_PARTS)} continue
         part_$part $c
+        stat::mark $part
     }
     ng::stop
     return $R
@@ -185,6 +206,7 @@ proc part_arcs {c} {
             dict set R arc $o ${dir}_power $pl
         }
         note "$c: $clk -> $o tables ($ng::nsim simulations so far)"
+        stat::mark "$clk->$o tables"
     }
 }
 
@@ -276,6 +298,7 @@ proc part_constraints {c} {
                 }
                 dict set R con $p $kind $pdir $rows
             }
+            stat::mark "$kind $p"
         }
         note "$c: setup and hold of $p ($ng::nsim simulations so far)"
     }
@@ -523,4 +546,6 @@ note "wrote $out ($ng::nsim simulations)"
 # what the tests print and check: the netlist simulated, the effort
 set f [open [file join $rundir run.info] w]
 puts $f "netlists $netlists\nsimulations $ng::nsim\nseconds [elapsed]"
+puts $f "steps $ng::nsteps"
+foreach r $stat::rows { puts $f $r }
 close $f

@@ -19,3 +19,18 @@ $(BUILD)/lib/ogle__%.lib: $(CHAR_NETLIST) $(CHAR_SRC)
 	  -netlist og_sdfso_4=$(abspath $(CHAR_NETLIST)) >$(BUILD)/char/$*/char.log 2>&1 \
 	  || { tail -n 30 $(BUILD)/char/$*/char.log; exit 1; }
 	@tail -n 1 $(BUILD)/char/$*/char.log
+
+# Benchmark (not a test): one cell-corner characterised alone in a folder of its own, its
+# cost per part (CPU seconds of ngspice and the characteriser, simulations, transient time
+# points) and its Liberty compared with the committed one.
+#   make char-bench [CHAR_BENCH_CORNER=ss_100C_1v60]
+CHAR_BENCH_CORNER ?= tt_025C_1v80
+CHAR_BENCH_DIR    := $(BUILD)/char-bench/$(CHAR_BENCH_CORNER)
+.PHONY: char-bench
+char-bench: $(CHAR_NETLIST)
+	rm -rf $(CHAR_BENCH_DIR) && mkdir -p $(CHAR_BENCH_DIR)
+	tclsh $(ROOT)/char/characterise.tcl -corner $(CHAR_BENCH_CORNER) -out $(CHAR_BENCH_DIR)/ogle.lib \
+	  -run $(CHAR_BENCH_DIR) -netlist og_sdfso_4=$(abspath $(CHAR_NETLIST)) >$(CHAR_BENCH_DIR)/char.log 2>&1 \
+	  || { tail -n 30 $(CHAR_BENCH_DIR)/char.log; exit 1; }
+	tclsh $(ROOT)/char/bench_table.tcl $(CHAR_BENCH_DIR)/run.info
+	tclsh $(ROOT)/char/lib_compare.tcl $(ROOT)/lib/ogle__$(CHAR_BENCH_CORNER).lib $(CHAR_BENCH_DIR)/ogle.lib

@@ -4,7 +4,9 @@ namespace eval ng {
     variable chan ""
     variable seq 0
     variable nsim 0
+    variable nsteps 0
     variable log ""
+    variable tick ""
 }
 
 # Start ngspice on DECK inside DIR (where the .spiceinit that pins one thread lives).
@@ -63,6 +65,7 @@ proc ng::stop {} {
 # volts, ...); a measure that ngspice could not make is absent from the dict.
 proc ng::tran {alters stop tmax measures} {
     variable nsim
+    variable nsteps
     incr nsim
     set c $alters
     lappend c [format "tran %.6e %.9e 0 %.6e" $tmax [expr {$stop * 1.000001}] $tmax]
@@ -71,15 +74,39 @@ proc ng::tran {alters stop tmax measures} {
     }
     # prefixed names: a measure must not share its name with a node vector
     foreach m $measures { lappend c "print r_[lindex $m 0]" }
+    # the time points the transient took (the benchmark's measure of its work)
+    lappend c "print length(time)"
     lappend c "destroy all"
     set res [dict create]
     foreach l [ng::cmd $c] {
         if {[regexp {^r_(\w+) = (\S+)$} $l -> k v] && [string is double -strict $v]} {
             dict set res $k $v
         }
+        if {[regexp {^length\(time\) = (\S+)$} $l -> v] && [string is double -strict $v]} {
+            incr nsteps [expr {int(round($v))}]
+        }
         if {[regexp {timestep too small|singular matrix|simulation\(s\) aborted} $l]} {
             error "ngspice: $l"
         }
     }
     return $res
+}
+
+# CPU seconds (user + system) used so far by the ngspice session and by this process,
+# from /proc (Linux); the benchmark's measure of cost, never used for a result.
+proc ng::cpu {} {
+    variable chan
+    variable tick
+    if {$tick eq ""} { set tick [exec getconf CLK_TCK] }
+    set t 0
+    set pids [list [pid]]
+    if {$chan ne ""} { lappend pids {*}[pid $chan] }
+    foreach p $pids {
+        if {[catch {open /proc/$p/stat} f]} continue
+        set st [read $f]; close $f
+        # fields after the command name in parentheses: utime and stime are 14 and 15
+        set rest [lrange [string range $st [expr {[string last ")" $st] + 2}] end] 0 end]
+        incr t [expr {[lindex $rest 11] + [lindex $rest 12]}]
+    }
+    return [expr {double($t) / $tick}]
 }

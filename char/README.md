@@ -78,13 +78,60 @@ so a transient covers only the edge it measures. The deck is refused if a net is
 | 14 | structure of the regenerated and committed Liberty, both corners |
 | 15 | lib_check cases: one broken convention each fails, the base passes |
 | 16 | liberty.tcl reading and interpolation |
+| 18 | simulation budget: counts of this build against `budget` in cells.rules, and its cases |
 
-## Run time (one core each, `make -j2 lib`; machine shared with others)
+## Cost: `make char-bench`
 
-| corner | schematic: runs, s | R+C extraction of layout v0: runs, s | of which setup/hold (R+C) |
-| --- | --- | --- | --- |
-| tt_025C_1v80 | 910, 71 | 901, 129 | 73 s |
-| ss_100C_1v60 | 982, 108 | 962, 200 | 131 s |
+    make char-bench                                  # tt_025C_1v80
+    make char-bench CHAR_BENCH_CORNER=ss_100C_1v60
 
-(R+C: the v0 extraction with its four latch nets renamed m1 m2 s1 s2 by hand, since the
-layout does not label them yet.) Test 13 repeats the tt corner: byte-identical.
+characterises og_sdfso_4 at one corner in `build/char-bench/<corner>/`, prints its cost per
+part (`char/bench_table.tcl` on the run's `run.info`: CPU seconds of the ngspice session and
+the characteriser, read from /proc at the end of each part; simulations; transient time
+points, ngspice's `length(time)` of each run) and compares its Liberty with the committed
+one (`lib_compare.tcl`). It is a benchmark, not a test: seconds depend on the machine. What
+CI holds fixed are the counts (test 18: simulations, time points and cross-check runs per
+cell and corner against the `budget` row of `cells.rules`).
+
+Run on the v1 extraction (commit 9b5519d with this benchmark's instrumentation, which changes
+no simulation), one corner a process, other work on the machine's other cores; both Liberty
+files byte-identical to the committed ones:
+
+| part | tt CPU s | sims | time points | ss CPU s | sims | time points |
+| --- | ---: | ---: | ---: | ---: | ---: | ---: |
+| deck and models | 3.3 | 0 | 0 | 3.4 | 0 | 0 |
+| clock pin energy | 2.3 | 14 | 5543 | 3.4 | 14 | 9153 |
+| CLK->Q tables | 17.6 | 98 | 40050 | 24.2 | 98 | 54171 |
+| CLK->SO tables | 12.7 | 84 | 28035 | 15.7 | 84 | 34860 |
+| setup D | 11.6 | 85 | 23893 | 28.5 | 117 | 59934 |
+| hold D | 7.8 | 68 | 15077 | 23.4 | 109 | 46639 |
+| setup SE | 18.4 | 144 | 33954 | 39.4 | 183 | 78979 |
+| hold SE | 21.8 | 172 | 39605 | 40.4 | 194 | 80989 |
+| setup SI | 8.2 | 64 | 15497 | 22.5 | 101 | 43577 |
+| hold SI | 8.5 | 71 | 15951 | 19.9 | 88 | 39810 |
+| pulse widths | 3.5 | 26 | 6647 | 6.7 | 35 | 14006 |
+| pin capacitance | 3.9 | 32 | 7657 | 2.8 | 32 | 5296 |
+| leakage | 1.2 | 32 | 1952 | 1.2 | 32 | 1952 |
+| total | 121.4 | 890 | 233861 | 231.6 | 1087 | 469366 |
+
+The specification's budget (60 CPU-s a cell-corner) is not met: 2x over at tt, 3.9x at ss.
+Constraints are 63 % (tt) and 75 % (ss) of the cost: 144 searches a corner (3x3 points, rise
+and fall, setup and hold, D, SI and SE in its two sensitising states) of 4.2-5.4 trials each,
+at 230-510 time points a trial. Tried on the same extraction, each against the committed
+Liberty with lib_compare (1 % or 0.5 ps):
+
+| change | tt CPU s | ss CPU s | figures off by more than 1 % |
+| --- | ---: | ---: | --- |
+| trial step 0.5 of the output transition (from 0.3) | 102.4 | 183.1 | 0 tt, 3 ss (setup and hold, 1.2-1.4 %) |
+| trial step 1.0 of the output transition | 92.2 | 138.2 | 7 tt, 13 ss (up to 42 % on a 2 ps setup) |
+| reltol 1e-3 (from 1e-4) | 117.4 | 225.7 | 35 tt, 55 ss |
+| trtol 7 (from 1) for the constraints | 117.5 | 220.5 | 1 tt, 3 ss |
+| trtol 3 for the constraints | 118.4 | 220.3 | 0 tt, 5 ss |
+| trial step 1.0 of the transition, breakpoints every 0.3 of it where the output crosses | 163.2 | 271.1 | 5 tt, 10 ss |
+
+The time points follow the step cap (window over cap), not the error control: trtol moves
+them by 1-2 %, and breakpoints add points (ngspice restarts small after each one). A cheaper
+characterisation needs fewer or shorter trials, not a looser simulator.
+
+None keeps every figure within 1 %, so none is in the characteriser. (These runs shared the
+machine with each other, so their seconds are comparable only roughly; the counts are exact.)
