@@ -68,200 +68,200 @@ library ("ogle__ss_100C_1v60") {
     slew_upper_threshold_pct_rise : 80.00000000;
     cell ("og_sdfso_4") {
         leakage_power () {
-            value : 0.0507649600;
+            value : 0.0513464000;
             when : "!CLK&!D&!SE&!SI&!Q";
         }
         leakage_power () {
-            value : 0.0572552000;
+            value : 0.0578292800;
             when : "!CLK&!D&!SE&!SI&Q";
         }
         leakage_power () {
-            value : 0.0507811200;
+            value : 0.0513604800;
             when : "!CLK&!D&!SE&SI&!Q";
         }
         leakage_power () {
-            value : 0.0572708800;
+            value : 0.0578465600;
             when : "!CLK&!D&!SE&SI&Q";
         }
         leakage_power () {
-            value : 0.0462160000;
+            value : 0.0466433600;
             when : "!CLK&!D&SE&!SI&!Q";
         }
         leakage_power () {
-            value : 0.0527092800;
+            value : 0.0531280000;
             when : "!CLK&!D&SE&!SI&Q";
         }
         leakage_power () {
-            value : 0.0505857600;
+            value : 0.0522836800;
             when : "!CLK&!D&SE&SI&!Q";
         }
         leakage_power () {
-            value : 0.0555544000;
+            value : 0.0572540800;
             when : "!CLK&!D&SE&SI&Q";
         }
         leakage_power () {
-            value : 0.0521795200;
+            value : 0.0531424000;
             when : "!CLK&D&!SE&!SI&!Q";
         }
         leakage_power () {
-            value : 0.0571518400;
+            value : 0.0581091200;
             when : "!CLK&D&!SE&!SI&Q";
         }
         leakage_power () {
-            value : 0.0519686400;
+            value : 0.0531334400;
             when : "!CLK&D&!SE&SI&!Q";
         }
         leakage_power () {
-            value : 0.0569358400;
+            value : 0.0581057600;
             when : "!CLK&D&!SE&SI&Q";
         }
         leakage_power () {
-            value : 0.0496620800;
+            value : 0.0502025600;
             when : "!CLK&D&SE&!SI&!Q";
         }
         leakage_power () {
-            value : 0.0561531200;
+            value : 0.0566883200;
             when : "!CLK&D&SE&!SI&Q";
         }
         leakage_power () {
-            value : 0.0497382400;
+            value : 0.0510507200;
             when : "!CLK&D&SE&SI&!Q";
         }
         leakage_power () {
-            value : 0.0547081600;
+            value : 0.0560201600;
             when : "!CLK&D&SE&SI&Q";
         }
         leakage_power () {
-            value : 0.0506870400;
+            value : 0.0508348800;
             when : "CLK&!D&!SE&!SI&!Q";
         }
         leakage_power () {
-            value : 0.0594614400;
+            value : 0.0596254400;
             when : "CLK&!D&!SE&!SI&Q";
         }
         leakage_power () {
-            value : 0.0507032000;
+            value : 0.0508540800;
             when : "CLK&!D&!SE&SI&!Q";
         }
         leakage_power () {
-            value : 0.0594750400;
+            value : 0.0596443200;
             when : "CLK&!D&!SE&SI&Q";
         }
         leakage_power () {
-            value : 0.0461532800;
+            value : 0.0462048000;
             when : "CLK&!D&SE&!SI&!Q";
         }
         leakage_power () {
-            value : 0.0549313600;
+            value : 0.0549947200;
             when : "CLK&!D&SE&!SI&Q";
         }
         leakage_power () {
-            value : 0.0482668800;
+            value : 0.0495558400;
             when : "CLK&!D&SE&SI&!Q";
         }
         leakage_power () {
-            value : 0.0555307200;
+            value : 0.0568238400;
             when : "CLK&!D&SE&SI&Q";
         }
         leakage_power () {
-            value : 0.0498644800;
+            value : 0.0504102400;
             when : "CLK&D&!SE&!SI&!Q";
         }
         leakage_power () {
-            value : 0.0571235200;
+            value : 0.0576814400;
             when : "CLK&D&!SE&!SI&Q";
         }
         leakage_power () {
-            value : 0.0496574400;
+            value : 0.0504012800;
             when : "CLK&D&!SE&SI&!Q";
         }
         leakage_power () {
-            value : 0.0569156800;
+            value : 0.0576768000;
             when : "CLK&D&!SE&SI&Q";
         }
         leakage_power () {
-            value : 0.0495937600;
+            value : 0.0497396800;
             when : "CLK&D&SE&!SI&!Q";
         }
         leakage_power () {
-            value : 0.0583689600;
+            value : 0.0585257600;
             when : "CLK&D&SE&!SI&Q";
         }
         leakage_power () {
-            value : 0.0474248000;
+            value : 0.0483214400;
             when : "CLK&D&SE&SI&!Q";
         }
         leakage_power () {
-            value : 0.0546864000;
+            value : 0.0555939200;
             when : "CLK&D&SE&SI&Q";
         }
         area : 32.5312000000;
         cell_footprint : "og_sdfso";
-        cell_leakage_power : 0.0530774700;
+        cell_leakage_power : 0.0537822750;
         dont_touch : false;
         ff ("IQ","IQ_N") {
             clocked_on : "CLK";
             next_state : "(D&!SE) | (SE&SI)";
         }
         pin ("CLK") {
-            capacitance : 0.0018280256;
+            capacitance : 0.0018821247;
             clock : "true";
             direction : "input";
-            fall_capacitance : 0.0018260138;
+            fall_capacitance : 0.0018805056;
             internal_power () {
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
-                    values("0.0143411600, 0.0142795840, 0.0141698960, 0.0140400000, 0.0139216880, 0.0140916400, 0.0151533600");
+                    values("0.0144571120, 0.0143830640, 0.0142638240, 0.0141294560, 0.0140313760, 0.0142666320, 0.0154237760");
                 }
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
-                    values("0.0105896480, 0.0105442960, 0.0104375200, 0.0101886000, 0.0099410800, 0.0102607440, 0.0113861360");
+                    values("0.0105971280, 0.0105514160, 0.0104393040, 0.0101883600, 0.0100026400, 0.0103077840, 0.0115905760");
                 }
             }
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0018300375;
+            rise_capacitance : 0.0018837437;
             timing () {
                 fall_constraint ("constraint_3_0_1") {
                     index_1("0.0100000000, 2.5000000000, 5.0000000000");
-                    values("0.4087938756, 4.1666666667, 8.3333333333");
+                    values("0.4071209751, 4.1666666667, 8.3333333333");
                 }
                 related_output_pin : "Q";
                 related_pin : "CLK";
                 rise_constraint ("constraint_3_0_1") {
                     index_1("0.0100000000, 2.5000000000, 5.0000000000");
-                    values("0.3481494338, 4.1666666667, 8.3333333333");
+                    values("0.3297285323, 4.1666666667, 8.3333333333");
                 }
                 timing_type : "min_pulse_width";
                 violation_delay_degrade_pct : 10.0000000000;
             }
         }
         pin ("D") {
-            capacitance : 0.0022207841;
+            capacitance : 0.0024233319;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.0022226306;
+            fall_capacitance : 0.0024229575;
             max_transition : 1.5000000000;
             nextstate_type : "data";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0022189375;
+            rise_capacitance : 0.0024237063;
             timing () {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 2.5000000000, 5.0000000000");
                     index_2("0.0100000000, 2.5000000000, 5.0000000000");
-                    values("0.3949267412, 1.3089406193, 1.9049388554", \
-                        "-0.0808009982, 0.8181004538, 1.4143489509", \
-                        "-0.2460953545, 0.6428330027, 1.2408323915");
+                    values("0.3854850837, 1.2690619089, 1.8455455595", \
+                        "-0.0469997204, 0.8214133520, 1.3973875161", \
+                        "-0.1734114722, 0.6864479601, 1.2628344873");
                 }
                 related_pin : "CLK";
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 2.5000000000, 5.0000000000");
                     index_2("0.0100000000, 2.5000000000, 5.0000000000");
-                    values("0.2703453667, 0.8247274567, 1.0716013897", \
-                        "0.0035135884, 0.5088149422, 0.7187232248", \
-                        "-0.0412080208, 0.4580537059, 0.6600347994");
+                    values("0.2601787000, 0.7825515648, 0.9930163612", \
+                        "0.0310492540, 0.5027794333, 0.6870368928", \
+                        "0.0203740603, 0.4861550405, 0.6627116174");
                 }
                 timing_type : "setup_rising";
                 violation_delay_degrade_pct : 10.0000000000;
@@ -270,47 +270,47 @@ library ("ogle__ss_100C_1v60") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 2.5000000000, 5.0000000000");
                     index_2("0.0100000000, 2.5000000000, 5.0000000000");
-                    values("-0.1819298047, -0.9425155493, -1.3578376606", \
-                        "0.1944529901, -0.6671615432, -1.2106535954", \
-                        "0.3393321884, -0.5204513449, -1.0842070025");
+                    values("-0.1725781000, -0.8963263692, -1.2945399902", \
+                        "0.1622596053, -0.6670928489, -1.1910863601", \
+                        "0.2688698882, -0.5550808701, -1.0973511569");
                 }
                 related_pin : "CLK";
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 2.5000000000, 5.0000000000");
                     index_2("0.0100000000, 2.5000000000, 5.0000000000");
-                    values("-0.1536052172, -0.6360854269, -0.7907239631", \
-                        "0.0456354675, -0.4420723055, -0.6300959995", \
-                        "0.0788848014, -0.4070926492, -0.5954096492");
+                    values("-0.1428357829, -0.5911258568, -0.7198889725", \
+                        "0.0181735310, -0.4347172553, -0.5968753389", \
+                        "0.0189552684, -0.4332170220, -0.5957901959");
                 }
                 timing_type : "hold_rising";
                 violation_delay_degrade_pct : 10.0000000000;
             }
         }
         pin ("SE") {
-            capacitance : 0.0044278769;
+            capacitance : 0.0044759644;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.0044221912;
+            fall_capacitance : 0.0044673288;
             max_transition : 1.5000000000;
             nextstate_type : "scan_enable";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0044335625;
+            rise_capacitance : 0.0044846000;
             timing () {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 2.5000000000, 5.0000000000");
                     index_2("0.0100000000, 2.5000000000, 5.0000000000");
-                    values("0.4232158245, 1.2573551648, 1.8180681521", \
-                        "0.0981905827, 0.7717633316, 1.3291564969", \
-                        "0.0526037841, 0.7096996526, 1.1563515748");
+                    values("0.4098380307, 1.2710147768, 1.8405210302", \
+                        "0.1172484516, 0.8276503028, 1.3966449789", \
+                        "0.1065732579, 0.7629050126, 1.2642075500");
                 }
                 related_pin : "CLK";
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 2.5000000000, 5.0000000000");
                     index_2("0.0100000000, 2.5000000000, 5.0000000000");
-                    values("0.6156267770, 1.1038640592, 1.5029712293", \
-                        "0.1341519924, 0.7880059970, 1.1555146526", \
-                        "0.0556563870, 0.7384223804, 1.0985377875");
+                    values("0.8123522846, 1.1223134312, 1.5266470640", \
+                        "0.3685438109, 0.8464791534, 1.2226747754", \
+                        "0.2400680395, 0.8310071198, 1.1977962484");
                 }
                 timing_type : "setup_rising";
                 violation_delay_degrade_pct : 10.0000000000;
@@ -319,47 +319,47 @@ library ("ogle__ss_100C_1v60") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 2.5000000000, 5.0000000000");
                     index_2("0.0100000000, 2.5000000000, 5.0000000000");
-                    values("-0.2073793592, -0.9050190581, -1.2744295286", \
-                        "0.1690034356, -0.6280722812, -1.0758218530", \
-                        "0.3102548442, -0.4902923278, -1.0111191091");
+                    values("-0.1949278558, -0.8857461371, -1.2607077634", \
+                        "0.1399098495, -0.6782646565, -1.0994502182", \
+                        "0.2465201324, -0.5774306259, -1.0982831030");
                 }
                 related_pin : "CLK";
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 2.5000000000, 5.0000000000");
                     index_2("0.0100000000, 2.5000000000, 5.0000000000");
-                    values("-0.2317537683, -0.6027411346, -0.6428958013", \
-                        "0.0086539551, -0.2730816027, -0.3148688350", \
-                        "0.1433664868, -0.1304279890, -0.1777240386");
+                    values("-0.2375158829, -0.6701305482, -0.6895132148", \
+                        "-0.0911377094, -0.4409552381, -0.4643978980", \
+                        "-0.0935096712, -0.3454729342, -0.3655400074");
                 }
                 timing_type : "hold_rising";
                 violation_delay_degrade_pct : 10.0000000000;
             }
         }
         pin ("SI") {
-            capacitance : 0.0017931497;
+            capacitance : 0.0017977516;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.0017806494;
+            fall_capacitance : 0.0017848656;
             max_transition : 1.5000000000;
             nextstate_type : "scan_in";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0018056500;
+            rise_capacitance : 0.0018106375;
             timing () {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 2.5000000000, 5.0000000000");
                     index_2("0.0100000000, 2.5000000000, 5.0000000000");
-                    values("0.6212584271, 1.5167441916, 2.1638074328", \
-                        "0.1416252304, 1.0354000383, 1.6804449800", \
-                        "-0.0236691259, 0.8680622173, 1.5145363486");
+                    values("0.8212909526, 1.6352872584, 2.2536060958", \
+                        "0.3802305578, 1.1986939196, 1.8182614767", \
+                        "0.2554360210, 1.0733113350, 1.6956327996");
                 }
                 related_pin : "CLK";
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 2.5000000000, 5.0000000000");
                     index_2("0.0100000000, 2.5000000000, 5.0000000000");
-                    values("0.3962445067, 1.0771224784, 1.4899797066", \
-                        "0.1200274893, 0.7832083708, 1.1681191520", \
-                        "0.0784971293, 0.7400507567, 1.1197312703");
+                    values("0.4048732011, 1.0872701698, 1.4968160117", \
+                        "0.1641558309, 0.8274315148, 1.2114959494", \
+                        "0.1571862272, 0.8182874825, 1.1978180479");
                 }
                 timing_type : "setup_rising";
                 violation_delay_degrade_pct : 10.0000000000;
@@ -368,17 +368,17 @@ library ("ogle__ss_100C_1v60") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 2.5000000000, 5.0000000000");
                     index_2("0.0100000000, 2.5000000000, 5.0000000000");
-                    values("-0.2914035278, -1.0519892724, -1.5606447171", \
-                        "0.0067561814, -0.8548583519, -1.4661656191", \
-                        "0.1414687131, -0.7304630191, -1.3523112712");
+                    values("-0.3712400521, -1.0949883213, -1.5865352756", \
+                        "-0.1865065203, -0.9877472490, -1.5699408090", \
+                        "-0.1029319505, -0.9075410761, -1.5004113916");
                 }
                 related_pin : "CLK";
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 2.5000000000, 5.0000000000");
                     index_2("0.0100000000, 2.5000000000, 5.0000000000");
-                    values("-0.2543229111, -0.8961613452, -1.2483450285", \
-                        "-0.0667068546, -0.7189534749, -1.0900865819", \
-                        "-0.0361793265, -0.6911897685, -1.0624991175");
+                    values("-0.2554524789, -0.8969957093, -1.2464826361", \
+                        "-0.1087022664, -0.7592578318, -1.1302508147", \
+                        "-0.1116526230, -0.7652344358, -1.1370705862");
                 }
                 timing_type : "hold_rising";
                 violation_delay_degrade_pct : 10.0000000000;
@@ -411,29 +411,29 @@ library ("ogle__ss_100C_1v60") {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281726900, 0.0793700500, 0.2236068000, 0.6299605000, 1.7747680000, 5.0000000000");
                     index_2("0.0005000000, 0.0018175340, 0.0066068610, 0.0240163900, 0.0873012300, 0.3173460000, 1.1535740000");
-                    values("0.0371157920, 0.0355501536, 0.0298610912, 0.0084658400, -0.0716647840, -0.3658139680, -1.4360634080", \
-                        "0.0371126640, 0.0355598256, 0.0298528432, 0.0084636720, -0.0716911120, -0.3658188560, -1.4360863760", \
-                        "0.0371064800, 0.0355554016, 0.0298399392, 0.0084586080, -0.0717270560, -0.3658365600, -1.4360624800", \
-                        "0.0371600400, 0.0356041616, 0.0299046992, 0.0085211280, -0.0716941360, -0.3658006000, -1.4359041200", \
-                        "0.0373414800, 0.0357876816, 0.0300902992, 0.0087024080, -0.0714141360, -0.3655930800, -1.4357247600", \
-                        "0.0373323760, 0.0357715376, 0.0300736752, 0.0086813040, -0.0714637200, -0.3657687440, -1.4357823440", \
-                        "0.0374943440, 0.0359403856, 0.0302217232, 0.0088453520, -0.0713607920, -0.3654954160, -1.4356944560");
+                    values("0.0373799920, 0.0358300336, 0.0301443312, 0.0087924400, -0.0713529040, -0.3654340880, -1.4357190480", \
+                        "0.0373745040, 0.0358237456, 0.0301158032, 0.0087679120, -0.0713625520, -0.3654077360, -1.4356368560", \
+                        "0.0373664560, 0.0358163376, 0.0301160752, 0.0087633840, -0.0714016400, -0.3654399440, -1.4356365840", \
+                        "0.0374266800, 0.0358813616, 0.0301786992, 0.0088312880, -0.0713758160, -0.3654211600, -1.4355352400", \
+                        "0.0375644000, 0.0360109216, 0.0303088992, 0.0089566880, -0.0711902560, -0.3652964000, -1.4354063200", \
+                        "0.0375963760, 0.0360406576, 0.0303368752, 0.0089931440, -0.0711478800, -0.3653501840, -1.4353761040", \
+                        "0.0377332640, 0.0361837856, 0.0304833632, 0.0091340320, -0.0709778720, -0.3651496160, -1.4353593760");
                 }
                 related_pin : "CLK";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281726900, 0.0793700500, 0.2236068000, 0.6299605000, 1.7747680000, 5.0000000000");
                     index_2("0.0005000000, 0.0018175340, 0.0066068610, 0.0240163900, 0.0873012300, 0.3173460000, 1.1535740000");
-                    values("0.0392015520, 0.0409989536, 0.0474124512, 0.0703204000, 0.1522440160, 0.4472202720, 1.5173527520", \
-                        "0.0392142640, 0.0409967856, 0.0473971632, 0.0703151920, 0.1521581680, 0.4472816240, 1.5173661040", \
-                        "0.0392072800, 0.0409883616, 0.0474117792, 0.0703066080, 0.1522377440, 0.4473068000, 1.5173768800", \
-                        "0.0391829200, 0.0409702416, 0.0473818192, 0.0702820880, 0.1521922640, 0.4473205200, 1.5174498000", \
-                        "0.0391802000, 0.0409560016, 0.0473706192, 0.0702921680, 0.1522701840, 0.4472880400, 1.5175373200", \
-                        "0.0388928560, 0.0406764976, 0.0470896752, 0.0699678640, 0.1519633200, 0.4469123760, 1.5175376560", \
-                        "0.0386689040, 0.0404442256, 0.0468572432, 0.0697527120, 0.1516203280, 0.4466509840, 1.5171162640");
+                    values("0.0394791920, 0.0412674736, 0.0476779312, 0.0705687600, 0.1525117360, 0.4474767920, 1.5176332720", \
+                        "0.0394821840, 0.0412621456, 0.0476745232, 0.0705543120, 0.1524534480, 0.4475113040, 1.5176309840", \
+                        "0.0394747760, 0.0412523376, 0.0476714352, 0.0705811440, 0.1523783600, 0.4475258160, 1.5176470960", \
+                        "0.0394468400, 0.0412237616, 0.0476359792, 0.0704965680, 0.1523413040, 0.4475399600, 1.5176420400", \
+                        "0.0393890400, 0.0411674016, 0.0475836192, 0.0704667680, 0.1524406240, 0.4474440800, 1.5177317600", \
+                        "0.0391538160, 0.0409428976, 0.0473523952, 0.0702285040, 0.1522298800, 0.4469517360, 1.5176986160", \
+                        "0.0389195040, 0.0407079456, 0.0471132832, 0.0700127520, 0.1518510880, 0.4469361440, 1.5172318240");
                 }
             }
             max_capacitance : 1.1535700000;
-            max_transition : 4.9776520000;
+            max_transition : 4.7315890000;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -441,47 +441,47 @@ library ("ogle__ss_100C_1v60") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0018175300, 0.0066068600, 0.0240164000, 0.0873012000, 0.3173460000, 1.1535700000");
-                    values("0.5127736667, 0.5180485667, 0.5332747667, 0.5710283667, 0.6647046667, 0.9538158667, 1.9903946667", \
-                        "0.5206417500, 0.5258880500, 0.5411260500, 0.5786163500, 0.6723317500, 0.9616477500, 1.9979697500", \
-                        "0.5426160500, 0.5478850500, 0.5631360500, 0.6008182500, 0.6943767500, 0.9831462500, 2.0197862500", \
-                        "0.6039597333, 0.6092240333, 0.6244714333, 0.6622370333, 0.7559539333, 1.0435998333, 2.0826788333", \
-                        "0.7304155000, 0.7356785000, 0.7509645000, 0.7887165000, 0.8826015000, 1.1709865000, 2.2061575000", \
-                        "0.9393510000, 0.9446360000, 0.9599160000, 0.9976600000, 1.0915820000, 1.3817820000, 2.4150870000", \
-                        "1.2333313333, 1.2385833333, 1.2538753333, 1.2916163333, 1.3854053333, 1.6748463333, 2.7081283333");
+                    values("0.4981191667, 0.5032586667, 0.5180928667, 0.5550537667, 0.6476889667, 0.9364229667, 1.9727486667", \
+                        "0.5059784500, 0.5110800500, 0.5258946500, 0.5626578500, 0.6549944500, 0.9438011500, 1.9799787500", \
+                        "0.5278764500, 0.5329842500, 0.5478433500, 0.5847434500, 0.6771679500, 0.9657152500, 2.0017702500", \
+                        "0.5877048333, 0.5928121333, 0.6076947333, 0.6446565333, 0.7374579333, 1.0245938333, 2.0625418333", \
+                        "0.7047045000, 0.7098445000, 0.7247005000, 0.7616725000, 0.8544895000, 1.1424935000, 2.1777345000", \
+                        "0.8910850000, 0.8961870000, 0.9110720000, 0.9480490000, 1.0409180000, 1.3308270000, 2.3638400000", \
+                        "1.1319933333, 1.1371073333, 1.1519943333, 1.1889503333, 1.2816893333, 1.5706333333, 2.6042053333");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0018175300, 0.0066068600, 0.0240164000, 0.0873012000, 0.3173460000, 1.1535700000");
-                    values("0.5342593667, 0.5408899667, 0.5612652667, 0.6211685667, 0.8170542667, 1.5157826667, 4.0503566667", \
-                        "0.5421834500, 0.5488099500, 0.5690788500, 0.6284700500, 0.8249551500, 1.5232417500, 4.0580237500", \
-                        "0.5640031500, 0.5706507500, 0.5909846500, 0.6506558500, 0.8461162500, 1.5449882500, 4.0780702500", \
-                        "0.6244711333, 0.6311214333, 0.6514861333, 0.7112833333, 0.9058918333, 1.6054978333, 4.1397298333", \
-                        "0.7516035000, 0.7582545000, 0.7786315000, 0.8384875000, 1.0352385000, 1.7299995000, 4.2656305000", \
-                        "0.9640810000, 0.9707340000, 0.9911110000, 1.0509610000, 1.2474630000, 1.9440970000, 4.4724240000", \
-                        "1.2764213333, 1.2830853333, 1.3034783333, 1.3633463333, 1.5597313333, 2.2568763333, 4.7865663333");
+                    values("0.5153757667, 0.5217468667, 0.5413183667, 0.5984517667, 0.7843286667, 1.4453356667, 3.8451466667", \
+                        "0.5232847500, 0.5296540500, 0.5491252500, 0.6056694500, 0.7916397500, 1.4525867500, 3.8528657500", \
+                        "0.5450106500, 0.5514042500, 0.5709316500, 0.6278885500, 0.8132285500, 1.4748252500, 3.8725452500", \
+                        "0.6042101333, 0.6106042333, 0.6301659333, 0.6872346333, 0.8723548333, 1.5336168333, 3.9320268333", \
+                        "0.7221695000, 0.7285685000, 0.7481305000, 0.8052175000, 0.9914565000, 1.6488505000, 4.0492235000", \
+                        "0.9119550000, 0.9183540000, 0.9379290000, 0.9949900000, 1.1812830000, 1.8374740000, 4.2343730000", \
+                        "1.1696453333, 1.1760523333, 1.1956373333, 1.2527113333, 1.4389223333, 2.0985373333, 4.4918343333");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0018175300, 0.0066068600, 0.0240164000, 0.0873012000, 0.3173460000, 1.1535700000");
-                    values("0.0322185000, 0.0353958000, 0.0453456000, 0.0755313000, 0.1751157000, 0.5569310000, 1.9810990000", \
-                        "0.0322711000, 0.0354401000, 0.0453704000, 0.0755401000, 0.1754462000, 0.5570598000, 1.9816370000", \
-                        "0.0322631000, 0.0354674000, 0.0453892000, 0.0754521000, 0.1751561000, 0.5568514000, 1.9805730000", \
-                        "0.0322426000, 0.0354099000, 0.0453735000, 0.0753881000, 0.1751651000, 0.5570540000, 1.9791000000", \
-                        "0.0322680000, 0.0353810000, 0.0453740000, 0.0754800000, 0.1752550000, 0.5556390000, 1.9815150000", \
-                        "0.0321970000, 0.0354490000, 0.0453760000, 0.0754980000, 0.1752820000, 0.5570470000, 1.9823190000", \
-                        "0.0322330000, 0.0354000000, 0.0453740000, 0.0754180000, 0.1754450000, 0.5567620000, 1.9798670000");
+                    values("0.0316351000, 0.0347214000, 0.0444636000, 0.0741515000, 0.1740806000, 0.5552040000, 1.9805020000", \
+                        "0.0316255000, 0.0346893000, 0.0443754000, 0.0741377000, 0.1738877000, 0.5560903000, 1.9812900000", \
+                        "0.0316435000, 0.0347150000, 0.0444592000, 0.0741683000, 0.1739067000, 0.5564487000, 1.9816300000", \
+                        "0.0316477000, 0.0346769000, 0.0444208000, 0.0741772000, 0.1738273000, 0.5564526000, 1.9806680000", \
+                        "0.0316420000, 0.0347220000, 0.0444240000, 0.0742060000, 0.1740580000, 0.5562820000, 1.9803010000", \
+                        "0.0316390000, 0.0346900000, 0.0444280000, 0.0741900000, 0.1738070000, 0.5552450000, 1.9771270000", \
+                        "0.0316610000, 0.0347580000, 0.0444200000, 0.0741820000, 0.1739020000, 0.5563580000, 1.9775390000");
                 }
                 related_pin : "CLK";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0018175300, 0.0066068600, 0.0240164000, 0.0873012000, 0.3173460000, 1.1535700000");
-                    values("0.0384207000, 0.0437018000, 0.0628805000, 0.1332615000, 0.4000829000, 1.3845949000, 4.9707200000", \
-                        "0.0383587000, 0.0437884000, 0.0629190000, 0.1331999000, 0.3996517000, 1.3863893000, 4.9724810000", \
-                        "0.0384081000, 0.0436678000, 0.0628793000, 0.1332263000, 0.3999868000, 1.3844580000, 4.9776520000", \
-                        "0.0383837000, 0.0438031000, 0.0628407000, 0.1333168000, 0.3996721000, 1.3848110000, 4.9733860000", \
-                        "0.0384250000, 0.0438020000, 0.0628540000, 0.1333170000, 0.3996020000, 1.3843000000, 4.9730890000", \
-                        "0.0384220000, 0.0438500000, 0.0628170000, 0.1332020000, 0.3999620000, 1.3845990000, 4.9773210000", \
-                        "0.0385360000, 0.0437580000, 0.0629650000, 0.1332660000, 0.3998370000, 1.3852190000, 4.9770190000");
+                    values("0.0375709000, 0.0424953000, 0.0608871000, 0.1273696000, 0.3806670000, 1.3182831000, 4.7240670000", \
+                        "0.0374909000, 0.0427089000, 0.0608872000, 0.1275622000, 0.3810889000, 1.3183192000, 4.7298330000", \
+                        "0.0375722000, 0.0426792000, 0.0608164000, 0.1274728000, 0.3804356000, 1.3184389000, 4.7305830000", \
+                        "0.0375317000, 0.0426813000, 0.0608640000, 0.1275894000, 0.3810705000, 1.3183460000, 4.7315890000", \
+                        "0.0374370000, 0.0424940000, 0.0608800000, 0.1273810000, 0.3810820000, 1.3170120000, 4.7281790000", \
+                        "0.0376030000, 0.0427400000, 0.0609140000, 0.1273760000, 0.3809460000, 1.3182780000, 4.7304130000", \
+                        "0.0376640000, 0.0427830000, 0.0609410000, 0.1274720000, 0.3810220000, 1.3184640000, 4.7313890000");
                 }
                 timing_sense : "non_unate";
                 timing_type : "rising_edge";
@@ -494,29 +494,29 @@ library ("ogle__ss_100C_1v60") {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281726900, 0.0793700500, 0.2236068000, 0.6299605000, 1.7747680000, 5.0000000000");
                     index_2("0.0005000000, 0.0014867630, 0.0044209300, 0.0131457500, 0.0390892400, 0.1162329000, 0.3456215000");
-                    values("0.0000000000, -0.0011944128, -0.0048583104, -0.0158648640, -0.0491663360, -0.1476291200, -0.4412174400", \
-                        "0.0000000000, -0.0011979328, -0.0048634304, -0.0159464640, -0.0491773760, -0.1475908800, -0.4412657600", \
-                        "0.0000000000, -0.0011942528, -0.0048560704, -0.0159090240, -0.0491845760, -0.1475928000, -0.4413035200", \
-                        "0.0000000000, -0.0011908928, -0.0048519104, -0.0159474240, -0.0492856960, -0.1476704000, -0.4411928000", \
-                        "0.0000000000, -0.0011942528, -0.0048504704, -0.0159338240, -0.0490901760, -0.1475880000, -0.4412017600", \
-                        "0.0000000000, -0.0012008128, -0.0048584704, -0.0159592640, -0.0490706560, -0.1478260800, -0.4412241600", \
-                        "0.0000000000, -0.0011960128, -0.0048599104, -0.0159453440, -0.0491778560, -0.1477398400, -0.4412657600");
+                    values("0.0000000000, -0.0011920128, -0.0048503104, -0.0159669440, -0.0491660160, -0.1476472000, -0.4414425600", \
+                        "0.0000000000, -0.0011964928, -0.0048520704, -0.0159760640, -0.0491797760, -0.1475860800, -0.4412630400", \
+                        "0.0000000000, -0.0011908928, -0.0048429504, -0.0158885440, -0.0491752960, -0.1475558400, -0.4413113600", \
+                        "0.0000000000, -0.0011886528, -0.0048479104, -0.0159138240, -0.0491565760, -0.1475619200, -0.4412219200", \
+                        "0.0000000000, -0.0012003328, -0.0048549504, -0.0159533440, -0.0491847360, -0.1477392000, -0.4411572800", \
+                        "0.0000000000, -0.0011966528, -0.0048475904, -0.0158971840, -0.0490852160, -0.1477004800, -0.4412004800", \
+                        "0.0000000000, -0.0011886528, -0.0048435904, -0.0158842240, -0.0491482560, -0.1478478400, -0.4412755200");
                 }
                 related_pin : "CLK";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0281726900, 0.0793700500, 0.2236068000, 0.6299605000, 1.7747680000, 5.0000000000");
                     index_2("0.0005000000, 0.0014867630, 0.0044209300, 0.0131457500, 0.0390892400, 0.1162329000, 0.3456215000");
-                    values("0.0000000000, 0.0013217472, 0.0051784896, 0.0161055360, 0.0446176640, 0.1221969600, 0.3489710400", \
-                        "0.0000000000, 0.0013095872, 0.0051247296, 0.0160392960, 0.0449327040, 0.1229032000, 0.3491108800", \
-                        "0.0000000000, 0.0013113472, 0.0051736896, 0.0161770560, 0.0457192640, 0.1241033600, 0.3512646400", \
-                        "0.0000000000, 0.0013111872, 0.0051730496, 0.0162736960, 0.0471168640, 0.1275574400, 0.3549683200", \
-                        "0.0000000000, 0.0013083072, 0.0051432896, 0.0164759360, 0.0490827840, 0.1347500800, 0.3666073600", \
-                        "0.0000000000, 0.0013129472, 0.0051724096, 0.0164943360, 0.0497813440, 0.1442873600, 0.3903302400", \
-                        "0.0000000000, 0.0013083072, 0.0051405696, 0.0165117760, 0.0499141440, 0.1483523200, 0.4232128000");
+                    values("0.0000000000, 0.0013145472, 0.0051476096, 0.0159956160, 0.0447458240, 0.1224286400, 0.3492299200", \
+                        "0.0000000000, 0.0013091072, 0.0051509696, 0.0160362560, 0.0450133440, 0.1231913600, 0.3494150400", \
+                        "0.0000000000, 0.0013086272, 0.0051372096, 0.0163061760, 0.0457896640, 0.1243284800, 0.3515345600", \
+                        "0.0000000000, 0.0013070272, 0.0051543296, 0.0162802560, 0.0471706240, 0.1277657600, 0.3553094400", \
+                        "0.0000000000, 0.0013067072, 0.0051455296, 0.0165074560, 0.0490882240, 0.1348700800, 0.3668281600", \
+                        "0.0000000000, 0.0013143872, 0.0051592896, 0.0163135360, 0.0497919040, 0.1443601600, 0.3908046400", \
+                        "0.0000000000, 0.0013113472, 0.0051655296, 0.0163772160, 0.0499298240, 0.1484444800, 0.4239897600");
                 }
             }
             max_capacitance : 0.3456220000;
-            max_transition : 14.3495110000;
+            max_transition : 14.3487400000;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -524,47 +524,47 @@ library ("ogle__ss_100C_1v60") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014867600, 0.0044209300, 0.0131458000, 0.0390892000, 0.1162330000, 0.3456220000");
-                    values("0.5406649667, 0.5602371667, 0.5995847667, 0.6856517667, 0.9112356667, 1.5719616667, 3.5374546667", \
-                        "0.5485401500, 0.5681426500, 0.6073911500, 0.6928673500, 0.9189670500, 1.5797817500, 3.5452447500", \
-                        "0.5705208500, 0.5901195500, 0.6294206500, 0.7153144500, 0.9400392500, 1.6012452500, 3.5667492500", \
-                        "0.6318442333, 0.6514358333, 0.6907732333, 0.7768006333, 1.0017608333, 1.6628958333, 3.6295178333", \
-                        "0.7583165000, 0.7778995000, 0.8172555000, 0.9033385000, 1.1295715000, 1.7873595000, 3.7537185000", \
-                        "0.9672710000, 0.9868410000, 1.0261870000, 1.1122790000, 1.3385750000, 1.9988580000, 3.9618390000", \
-                        "1.2612203333, 1.2808143333, 1.3201513333, 1.4062083333, 1.6321683333, 2.2916973333, 4.2541123333");
+                    values("0.5248514667, 0.5438990667, 0.5824264667, 0.6675821667, 0.8927357667, 1.5535796667, 3.5189736667", \
+                        "0.5326967500, 0.5517729500, 0.5902072500, 0.6747458500, 0.9000970500, 1.5609247500, 3.5263447500", \
+                        "0.5545849500, 0.5736561500, 0.6121632500, 0.6972093500, 0.9215622500, 1.5829622500, 3.5484042500", \
+                        "0.6144098333, 0.6334730333, 0.6720155333, 0.7571510333, 0.9823788333, 1.6424068333, 3.6088398333", \
+                        "0.7314375000, 0.7504775000, 0.7890295000, 0.8741965000, 1.0997415000, 1.7579405000, 3.7239945000", \
+                        "0.9177840000, 0.9368520000, 0.9753920000, 1.0605770000, 1.2863920000, 1.9474370000, 3.9096520000", \
+                        "1.1586973333, 1.1777643333, 1.2163083333, 1.3014563333, 1.5269923333, 2.1865303333, 4.1494993333");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014867600, 0.0044209300, 0.0131458000, 0.0390892000, 0.1162330000, 0.3456220000");
-                    values("0.5914166667, 0.6256871667, 0.7164482667, 0.9772446667, 1.7449756667, 4.0230176667, 10.7938866667", \
-                        "0.5993337500, 0.6335883500, 0.7241452500, 0.9848157500, 1.7528407500, 4.0308287500, 10.8017327500", \
-                        "0.6211621500, 0.6554376500, 0.7461271500, 1.0066542500, 1.7740532500, 4.0521982500, 10.8230282500", \
-                        "0.6816321333, 0.7159140333, 0.8066748333, 1.0671918333, 1.8328898333, 4.1128498333, 10.8839308333", \
-                        "0.8087615000, 0.8430515000, 0.9338225000, 1.1946435000, 1.9613425000, 4.2358355000, 11.0095925000", \
-                        "1.0212550000, 1.0555440000, 1.1463080000, 1.4071000000, 2.1756490000, 4.4476480000, 11.2180350000", \
-                        "1.3336473333, 1.3679413333, 1.4587033333, 1.7194553333, 2.4877823333, 4.7633543333, 11.5317333333");
+                    values("0.5731876667, 0.6071865667, 0.6977924667, 0.9584670667, 1.7263396667, 4.0042186667, 10.7747266667", \
+                        "0.5810929500, 0.6150835500, 0.7054779500, 0.9657517500, 1.7335907500, 4.0114467500, 10.7821727500", \
+                        "0.6028232500, 0.6368364500, 0.7273698500, 0.9878152500, 1.7554212500, 4.0332642500, 10.8038982500", \
+                        "0.6620179333, 0.6960443333, 0.7866522333, 1.0472168333, 1.8131148333, 4.0924478333, 10.8632808333", \
+                        "0.7799735000, 0.8140025000, 0.9046065000, 1.1654055000, 1.9324505000, 4.2058865000, 10.9793925000", \
+                        "0.9697810000, 1.0038070000, 1.0944230000, 1.3551470000, 2.1234940000, 4.3981540000, 11.1642850000", \
+                        "1.2275183333, 1.2615423333, 1.3521463333, 1.6128523333, 2.3812023333, 4.6566883333, 11.4235033333");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014867600, 0.0044209300, 0.0131458000, 0.0390892000, 0.1162330000, 0.3456220000");
-                    values("0.0487370000, 0.0604285000, 0.0890297000, 0.1785488000, 0.4660731000, 1.3514971000, 3.9886370000", \
-                        "0.0487549000, 0.0604646000, 0.0891413000, 0.1784923000, 0.4657457000, 1.3514920000, 3.9885270000", \
-                        "0.0487485000, 0.0604778000, 0.0890322000, 0.1785222000, 0.4660531000, 1.3514990000, 3.9898590000", \
-                        "0.0487533000, 0.0604512000, 0.0890452000, 0.1785401000, 0.4660684000, 1.3515190000, 3.9900890000", \
-                        "0.0487550000, 0.0604080000, 0.0891140000, 0.1785480000, 0.4660500000, 1.3514390000, 3.9895250000", \
-                        "0.0487640000, 0.0604290000, 0.0890520000, 0.1785520000, 0.4659670000, 1.3501820000, 3.9892280000", \
-                        "0.0487480000, 0.0604860000, 0.0890360000, 0.1785440000, 0.4660910000, 1.3514350000, 3.9899770000");
+                    values("0.0472105000, 0.0588084000, 0.0875663000, 0.1771454000, 0.4655745000, 1.3513318000, 3.9872490000", \
+                        "0.0472694000, 0.0588404000, 0.0874948000, 0.1771406000, 0.4655253000, 1.3513008000, 3.9879280000", \
+                        "0.0472902000, 0.0588482000, 0.0875280000, 0.1772288000, 0.4656267000, 1.3513760000, 3.9888960000", \
+                        "0.0472939000, 0.0588347000, 0.0875014000, 0.1772327000, 0.4656086000, 1.3513690000, 3.9905060000", \
+                        "0.0472080000, 0.0587990000, 0.0875570000, 0.1771370000, 0.4655580000, 1.3503970000, 3.9885220000", \
+                        "0.0472880000, 0.0588470000, 0.0874960000, 0.1772420000, 0.4654330000, 1.3514000000, 3.9905080000", \
+                        "0.0472990000, 0.0588350000, 0.0875130000, 0.1771610000, 0.4656110000, 1.3511390000, 3.9893450000");
                 }
                 related_pin : "CLK";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0014867600, 0.0044209300, 0.0131458000, 0.0390892000, 0.1162330000, 0.3456220000");
-                    values("0.0827509000, 0.1187656000, 0.2325467000, 0.5905746000, 1.6636900000, 4.8562990000, 14.3465040000", \
-                        "0.0827788000, 0.1187582000, 0.2325640000, 0.5905937000, 1.6637210000, 4.8563650000, 14.3479350000", \
-                        "0.0827386000, 0.1187472000, 0.2325210000, 0.5905367000, 1.6636190000, 4.8563230000, 14.3472690000", \
-                        "0.0827289000, 0.1187540000, 0.2325585000, 0.5905700000, 1.6637370000, 4.8562620000, 14.3469020000", \
-                        "0.0827590000, 0.1187280000, 0.2325100000, 0.5905930000, 1.6634260000, 4.8558330000, 14.3482440000", \
-                        "0.0827740000, 0.1187670000, 0.2325240000, 0.5905930000, 1.6636830000, 4.8562210000, 14.3495110000", \
-                        "0.0828370000, 0.1187740000, 0.2325830000, 0.5904440000, 1.6637460000, 4.8555450000, 14.3492650000");
+                    values("0.0821337000, 0.1181018000, 0.2322165000, 0.5905084000, 1.6635950000, 4.8560490000, 14.3457120000", \
+                        "0.0821342000, 0.1180811000, 0.2322852000, 0.5905186000, 1.6636370000, 4.8560040000, 14.3463610000", \
+                        "0.0821288000, 0.1181133000, 0.2322377000, 0.5905135000, 1.6636490000, 4.8559020000, 14.3470510000", \
+                        "0.0821457000, 0.1181219000, 0.2322555000, 0.5905213000, 1.6635000000, 4.8559400000, 14.3468740000", \
+                        "0.0821620000, 0.1181170000, 0.2322530000, 0.5903880000, 1.6636520000, 4.8560700000, 14.3469130000", \
+                        "0.0821640000, 0.1180850000, 0.2322790000, 0.5904340000, 1.6636550000, 4.8559120000, 14.3487400000", \
+                        "0.0821870000, 0.1181100000, 0.2322320000, 0.5904540000, 1.6636230000, 4.8560640000, 14.3472490000");
                 }
                 timing_sense : "non_unate";
                 timing_type : "rising_edge";

@@ -68,200 +68,200 @@ library ("ogle__tt_025C_1v80") {
     slew_upper_threshold_pct_rise : 80.00000000;
     cell ("og_sdfso_4") {
         leakage_power () {
-            value : 0.0261921600;
+            value : 0.0262746000;
             when : "!CLK&!D&!SE&!SI&!Q";
         }
         leakage_power () {
-            value : 0.0145923120;
+            value : 0.0146804220;
             when : "!CLK&!D&!SE&!SI&Q";
         }
         leakage_power () {
-            value : 0.0262368000;
+            value : 0.0263244600;
             when : "!CLK&!D&!SE&SI&!Q";
         }
         leakage_power () {
-            value : 0.0146347020;
+            value : 0.0147285360;
             when : "!CLK&!D&!SE&SI&Q";
         }
         leakage_power () {
-            value : 0.0286095600;
+            value : 0.0286308000;
             when : "!CLK&!D&SE&!SI&!Q";
         }
         leakage_power () {
-            value : 0.0170061300;
+            value : 0.0170243460;
             when : "!CLK&!D&SE&!SI&Q";
         }
         leakage_power () {
-            value : 0.0278760600;
+            value : 0.0278398800;
             when : "!CLK&!D&SE&SI&!Q";
         }
         leakage_power () {
-            value : 0.0161435700;
+            value : 0.0161104500;
             when : "!CLK&!D&SE&SI&Q";
         }
         leakage_power () {
-            value : 0.0303235200;
+            value : 0.0319140000;
             when : "!CLK&D&!SE&!SI&!Q";
         }
         leakage_power () {
-            value : 0.0185936400;
+            value : 0.0201814200;
             when : "!CLK&D&!SE&!SI&Q";
         }
         leakage_power () {
-            value : 0.0303159600;
+            value : 0.0319078800;
             when : "!CLK&D&!SE&SI&!Q";
         }
         leakage_power () {
-            value : 0.0185896800;
+            value : 0.0201753000;
             when : "!CLK&D&!SE&SI&Q";
         }
         leakage_power () {
-            value : 0.0286988400;
+            value : 0.0287481600;
             when : "!CLK&D&SE&!SI&!Q";
         }
         leakage_power () {
-            value : 0.0170988660;
+            value : 0.0171375660;
             when : "!CLK&D&SE&!SI&Q";
         }
         leakage_power () {
-            value : 0.0303809400;
+            value : 0.0304304400;
             when : "!CLK&D&SE&SI&!Q";
         }
         leakage_power () {
-            value : 0.0186451200;
+            value : 0.0186921000;
             when : "!CLK&D&SE&SI&Q";
         }
         leakage_power () {
-            value : 0.0250140600;
+            value : 0.0250777800;
             when : "CLK&!D&!SE&!SI&!Q";
         }
         leakage_power () {
-            value : 0.0121949640;
+            value : 0.0122509620;
             when : "CLK&!D&!SE&!SI&Q";
         }
         leakage_power () {
-            value : 0.0250628400;
+            value : 0.0251227800;
             when : "CLK&!D&!SE&SI&!Q";
         }
         leakage_power () {
-            value : 0.0122454360;
+            value : 0.0122982660;
             when : "CLK&!D&!SE&SI&Q";
         }
         leakage_power () {
-            value : 0.0274338000;
+            value : 0.0274147200;
             when : "CLK&!D&SE&!SI&!Q";
         }
         leakage_power () {
-            value : 0.0146167020;
+            value : 0.0145976580;
             when : "CLK&!D&SE&!SI&Q";
         }
         leakage_power () {
-            value : 0.0302670000;
+            value : 0.0302209200;
             when : "CLK&!D&SE&SI&!Q";
         }
         leakage_power () {
-            value : 0.0173217060;
+            value : 0.0172611000;
             when : "CLK&!D&SE&SI&Q";
         }
         leakage_power () {
-            value : 0.0327141000;
+            value : 0.0342765000;
             when : "CLK&D&!SE&!SI&!Q";
         }
         leakage_power () {
-            value : 0.0197746200;
+            value : 0.0213296400;
             when : "CLK&D&!SE&!SI&Q";
         }
         leakage_power () {
-            value : 0.0327101400;
+            value : 0.0342723600;
             when : "CLK&D&!SE&SI&!Q";
         }
         leakage_power () {
-            value : 0.0197634600;
+            value : 0.0213294600;
             when : "CLK&D&!SE&SI&Q";
         }
         leakage_power () {
-            value : 0.0275239800;
+            value : 0.0275326200;
             when : "CLK&D&SE&!SI&!Q";
         }
         leakage_power () {
-            value : 0.0147093660;
+            value : 0.0147192660;
             when : "CLK&D&SE&!SI&Q";
         }
         leakage_power () {
-            value : 0.0327713400;
+            value : 0.0327963600;
             when : "CLK&D&SE&SI&!Q";
         }
         leakage_power () {
-            value : 0.0198270000;
+            value : 0.0198453600;
             when : "CLK&D&SE&SI&Q";
         }
         area : 32.5312000000;
         cell_footprint : "og_sdfso";
-        cell_leakage_power : 0.0227465117;
+        cell_leakage_power : 0.0231608160;
         dont_touch : false;
         ff ("IQ","IQ_N") {
             clocked_on : "CLK";
             next_state : "(D&!SE) | (SE&SI)";
         }
         pin ("CLK") {
-            capacitance : 0.0018666189;
+            capacitance : 0.0019221206;
             clock : "true";
             direction : "input";
-            fall_capacitance : 0.0018628433;
+            fall_capacitance : 0.0019185856;
             internal_power () {
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0181849500, 0.0180893700, 0.0179626950, 0.0178509960, 0.0177026310, 0.0179133390, 0.0189805500");
+                    values("0.0183055500, 0.0181988100, 0.0180643500, 0.0179475030, 0.0178314030, 0.0180570600, 0.0191501100");
                 }
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0132464970, 0.0131861880, 0.0130633380, 0.0128458710, 0.0125936100, 0.0128091960, 0.0136714230");
+                    values("0.0132427350, 0.0131827320, 0.0130593510, 0.0128337390, 0.0125768160, 0.0128994840, 0.0137661660");
                 }
             }
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0018703944;
+            rise_capacitance : 0.0019256556;
             timing () {
                 fall_constraint ("constraint_3_0_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.2583746525, 0.8333333333, 2.5000000000");
+                    values("0.2552526360, 0.8333333333, 2.5000000000");
                 }
                 related_output_pin : "Q";
                 related_pin : "CLK";
                 rise_constraint ("constraint_3_0_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.2177105579, 0.8333333333, 2.5000000000");
+                    values("0.2063559693, 0.8333333333, 2.5000000000");
                 }
                 timing_type : "min_pulse_width";
                 violation_delay_degrade_pct : 10.0000000000;
             }
         }
         pin ("D") {
-            capacitance : 0.0022660525;
+            capacitance : 0.0024736975;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.0022625106;
+            fall_capacitance : 0.0024667228;
             max_transition : 1.5000000000;
             nextstate_type : "data";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0022695944;
+            rise_capacitance : 0.0024806722;
             timing () {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.2485045129, 0.4455969391, 0.7733383596", \
-                        "0.1451003705, 0.3435372629, 0.6690153253", \
-                        "0.0984427215, 0.2967316898, 0.6196867308");
+                    values("0.2386879980, 0.4341810076, 0.7498027901", \
+                        "0.1407243749, 0.3368335214, 0.6486664744", \
+                        "0.1033317706, 0.2973079079, 0.6092285373");
                 }
                 related_pin : "CLK";
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.1499538552, 0.2831703484, 0.3981601459", \
-                        "0.0842116879, 0.2083082696, 0.3137944435", \
-                        "0.0972028169, 0.2201159443, 0.3155322037");
+                    values("0.1439541440, 0.2692383148, 0.3746257148", \
+                        "0.0825462112, 0.2006554326, 0.2921820120", \
+                        "0.1036833112, 0.2190316112, 0.3025816874");
                 }
                 timing_type : "setup_rising";
                 violation_delay_degrade_pct : 10.0000000000;
@@ -270,47 +270,47 @@ library ("ogle__tt_025C_1v80") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.1373661195, -0.3320601195, -0.5973596195", \
-                        "-0.0608752069, -0.2592313069, -0.5538277069", \
-                        "-0.0236040948, -0.2219601948, -0.5238807948");
+                    values("-0.1278215178, -0.3177135501, -0.5743221802", \
+                        "-0.0589389942, -0.2506896863, -0.5371196987", \
+                        "-0.0271601263, -0.2213180597, -0.5125197817");
                 }
                 related_pin : "CLK";
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.0910139613, -0.2144187576, -0.2993674991", \
-                        "-0.0562797513, -0.1763752714, -0.2663056143", \
-                        "-0.0757392431, -0.1961351477, -0.2836575397");
+                    values("-0.0848573875, -0.2014089060, -0.2738373060", \
+                        "-0.0548004847, -0.1677682870, -0.2454732139", \
+                        "-0.0813319955, -0.1942388955, -0.2703293955");
                 }
                 timing_type : "hold_rising";
                 violation_delay_degrade_pct : 10.0000000000;
             }
         }
         pin ("SE") {
-            capacitance : 0.0045112417;
+            capacitance : 0.0045579539;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.0045049778;
+            fall_capacitance : 0.0045522078;
             max_transition : 1.5000000000;
             nextstate_type : "scan_enable";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0045175056;
+            rise_capacitance : 0.0045637000;
             timing () {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.2689749780, 0.4477679281, 0.7468282611", \
-                        "0.1655708356, 0.3456578474, 0.6428317446", \
-                        "0.1623620287, 0.3360801257, 0.5966694899");
+                    values("0.2566909454, 0.4433576276, 0.7476549668", \
+                        "0.1587273222, 0.3452040692, 0.6483526691", \
+                        "0.1629380183, 0.3344808059, 0.6093809135");
                 }
                 related_pin : "CLK";
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.3829484684, 0.4552973503, 0.5102564459", \
-                        "0.2795443260, 0.3517916629, 0.4252833657", \
-                        "0.2328866771, 0.3057681464, 0.4291601462");
+                    values("0.4690978628, 0.5362217430, 0.5332629075", \
+                        "0.3696774917, 0.4369168438, 0.4417762547", \
+                        "0.3335413452, 0.4019971005, 0.4520307438");
                 }
                 timing_type : "setup_rising";
                 violation_delay_degrade_pct : 10.0000000000;
@@ -319,47 +319,47 @@ library ("ogle__tt_025C_1v80") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.1560307273, -0.3295380460, -0.5325248918", \
-                        "-0.0806354077, -0.2606581744, -0.4971126426", \
-                        "-0.0433642956, -0.2263035081, -0.5056428408");
+                    values("-0.1445968894, -0.3171608268, -0.5196220528", \
+                        "-0.0770333318, -0.2601963919, -0.4884513849", \
+                        "-0.0452544639, -0.2343759124, -0.5150278401");
                 }
                 related_pin : "CLK";
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.1289136012, -0.2746285387, -0.3174055421", \
-                        "-0.0964635935, -0.2394417707, -0.2541831290", \
-                        "-0.1186217712, -0.2146093678, -0.2208877531");
+                    values("-0.1324313062, -0.2798481060, -0.3562624824", \
+                        "-0.1053667636, -0.2501132085, -0.3140473344", \
+                        "-0.1353131320, -0.2794520994, -0.2928254144");
                 }
                 timing_type : "hold_rising";
                 violation_delay_degrade_pct : 10.0000000000;
             }
         }
         pin ("SI") {
-            capacitance : 0.0018335097;
+            capacitance : 0.0018392728;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.0018215806;
+            fall_capacitance : 0.0018274400;
             max_transition : 1.5000000000;
             nextstate_type : "scan_in";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0018454389;
+            rise_capacitance : 0.0018511056;
             timing () {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.3798401870, 0.5587655717, 0.8810990881", \
-                        "0.2764360446, 0.4556094964, 0.7794301142", \
-                        "0.2344811174, 0.4144006599, 0.7384961893");
+                    values("0.4651790181, 0.6264527507, 0.9258664899", \
+                        "0.3664763928, 0.5280600916, 0.8291891360", \
+                        "0.3357718473, 0.4991549389, 0.8015182032");
                 }
                 related_pin : "CLK";
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.2141692190, 0.3397483902, 0.4897381877", \
-                        "0.1413751923, 0.2654717741, 0.4097874364", \
-                        "0.1555019171, 0.2810250599, 0.4194396710");
+                    values("0.2143924512, 0.3427493166, 0.4917019533", \
+                        "0.1470263020, 0.2726202559, 0.4150719484", \
+                        "0.1698071923, 0.2953255408, 0.4350574747");
                 }
                 timing_type : "setup_rising";
                 violation_delay_degrade_pct : 10.0000000000;
@@ -368,17 +368,17 @@ library ("ogle__tt_025C_1v80") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.2097826341, -0.3861433007, -0.6650071816", \
-                        "-0.1630527243, -0.3430754910, -0.6450998387", \
-                        "-0.1359482789, -0.3159710455, -0.6299400982");
+                    values("-0.2526667373, -0.4179693627, -0.6745779928", \
+                        "-0.2302884072, -0.3944709952, -0.6809010075", \
+                        "-0.2220883531, -0.3865151723, -0.6777168944");
                 }
                 related_pin : "CLK";
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.1419769312, -0.2661348050, -0.3988660939", \
-                        "-0.1099412891, -0.2336751170, -0.3680337509", \
-                        "-0.1319071382, -0.2569620403, -0.3904765984");
+                    values("-0.1423093314, -0.2671138113, -0.3981438916", \
+                        "-0.1154737856, -0.2388870370, -0.3734539995", \
+                        "-0.1449890125, -0.2701738103, -0.4037485050");
                 }
                 timing_type : "hold_rising";
                 violation_delay_degrade_pct : 10.0000000000;
@@ -411,29 +411,29 @@ library ("ogle__tt_025C_1v80") {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230505800, 0.0531329300, 0.1224745000, 0.2823108000, 0.6507428000, 1.5000000000");
                     index_2("0.0005000000, 0.0016011820, 0.0051275690, 0.0164203500, 0.0525839300, 0.1683929000, 0.5392554000");
-                    values("0.0472306230, 0.0455565114, 0.0402120396, 0.0227751570, -0.0347912550, -0.2219143770, -0.8223819570", \
-                        "0.0472432320, 0.0455718204, 0.0402212286, 0.0227694060, -0.0347982660, -0.2219156280, -0.8223932880", \
-                        "0.0472404420, 0.0455672304, 0.0402198786, 0.0227594160, -0.0347835960, -0.2218791780, -0.8223876180", \
-                        "0.0472651290, 0.0455960574, 0.0402415056, 0.0227776230, -0.0347697090, -0.2218676310, -0.8223436710", \
-                        "0.0474259500, 0.0457539984, 0.0403971066, 0.0229526640, -0.0346069080, -0.2216490300, -0.8221358700", \
-                        "0.0474256440, 0.0457506324, 0.0403914006, 0.0229370580, -0.0346225140, -0.2216982960, -0.8222781960", \
-                        "0.0475100370, 0.0458384454, 0.0404732736, 0.0230275710, -0.0345415410, -0.2216769030, -0.8224114230");
+                    values("0.0475679250, 0.0458997534, 0.0405572616, 0.0231671790, -0.0343245330, -0.2213477550, -0.8218403550", \
+                        "0.0475759080, 0.0459097164, 0.0405701046, 0.0231629220, -0.0343262700, -0.2214002520, -0.8218446120", \
+                        "0.0475686090, 0.0458970174, 0.0405597456, 0.0231477030, -0.0343492290, -0.2213630910, -0.8218310310", \
+                        "0.0476045010, 0.0459377694, 0.0405947376, 0.0231794550, -0.0343298970, -0.2213360190, -0.8217816390", \
+                        "0.0477840240, 0.0461151324, 0.0407730006, 0.0233609580, -0.0341131140, -0.2210898960, -0.8216201160", \
+                        "0.0476971560, 0.0460266444, 0.0406845126, 0.0232679700, -0.0342214020, -0.2211936840, -0.8219118240", \
+                        "0.0478339740, 0.0461667024, 0.0408213306, 0.0234024480, -0.0340948440, -0.2211664860, -0.8217058860");
                 }
                 related_pin : "CLK";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230505800, 0.0531329300, 0.1224745000, 0.2823108000, 0.6507428000, 1.5000000000");
                     index_2("0.0005000000, 0.0016011820, 0.0051275690, 0.0164203500, 0.0525839300, 0.1683929000, 0.5392554000");
-                    values("0.0490858830, 0.0509811714, 0.0569986596, 0.0759363570, 0.1355459850, 0.3240632430, 0.9242304030", \
-                        "0.0491526720, 0.0510335604, 0.0570157686, 0.0759171060, 0.1355522940, 0.3240065520, 0.9242727120", \
-                        "0.0492058620, 0.0510784704, 0.0570399786, 0.0759413160, 0.1353979440, 0.3240178020, 0.9243415620", \
-                        "0.0491950890, 0.0510583374, 0.0570005856, 0.0758700630, 0.1354192110, 0.3240642690, 0.9244690290", \
-                        "0.0492054300, 0.0510639984, 0.0570057066, 0.0758627640, 0.1354752720, 0.3239889300, 0.9247572900", \
-                        "0.0489851640, 0.0508399524, 0.0567786006, 0.0756246780, 0.1351246860, 0.3239119440, 0.9249917040", \
-                        "0.0487723770, 0.0506331054, 0.0565739136, 0.0754174710, 0.1349968590, 0.3235609170, 0.9249574770");
+                    values("0.0494779050, 0.0513692334, 0.0573633216, 0.0762792390, 0.1357963470, 0.3243802050, 0.9250081650", \
+                        "0.0495209880, 0.0514033164, 0.0573677046, 0.0762587820, 0.1358293500, 0.3243610080, 0.9249781680", \
+                        "0.0495457290, 0.0514122174, 0.0573690456, 0.0762666030, 0.1357277310, 0.3243529890, 0.9250295490", \
+                        "0.0495218610, 0.0513825894, 0.0573221376, 0.0761822550, 0.1356743430, 0.3243662010, 0.9250751610", \
+                        "0.0495343440, 0.0513911124, 0.0573326406, 0.0761922180, 0.1357620660, 0.3243027240, 0.9253500840", \
+                        "0.0492264360, 0.0510859044, 0.0570204126, 0.0758864700, 0.1354357980, 0.3240880560, 0.9252974160", \
+                        "0.0490759740, 0.0509341824, 0.0568670706, 0.0757309680, 0.1352747160, 0.3238099740, 0.9251147340");
                 }
             }
             max_capacitance : 0.5392550000;
-            max_transition : 1.7724206000;
+            max_transition : 1.6719010000;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -441,47 +441,47 @@ library ("ogle__tt_025C_1v80") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0016011800, 0.0051275700, 0.0164203000, 0.0525839000, 0.1683930000, 0.5392550000");
-                    values("0.3289862667, 0.3321845667, 0.3405848667, 0.3597881667, 0.4014751667, 0.5037403667, 0.8092875667", \
-                        "0.3337983667, 0.3370013667, 0.3454194667, 0.3646085667, 0.4061219667, 0.5084287667, 0.8139563667", \
-                        "0.3449058833, 0.3481061833, 0.3565404833, 0.3757449833, 0.4174197833, 0.5192301833, 0.8248576833", \
-                        "0.3695121333, 0.3727261333, 0.3811641333, 0.4003763333, 0.4420781333, 0.5442171333, 0.8495383333", \
-                        "0.4090067333, 0.4122225333, 0.4206577333, 0.4398891333, 0.4816012333, 0.5842305333, 0.8882578333", \
-                        "0.4591901667, 0.4623881667, 0.4708321667, 0.4900571667, 0.5317771667, 0.6343631667, 0.9387931667", \
-                        "0.5082060000, 0.5114120000, 0.5198460000, 0.5390620000, 0.5807850000, 0.6832760000, 0.9886840000");
+                    values("0.3198557667, 0.3229457667, 0.3310783667, 0.3497686667, 0.3905652667, 0.4919509667, 0.7970362667", \
+                        "0.3246796667, 0.3277725667, 0.3359383667, 0.3545892667, 0.3952706667, 0.4966798667, 0.8018441667", \
+                        "0.3358160833, 0.3389280833, 0.3470920833, 0.3657674833, 0.4065868833, 0.5075231833, 0.8127372833", \
+                        "0.3599910333, 0.3630878333, 0.3712686333, 0.3899581333, 0.4308106333, 0.5318526333, 0.8371951333", \
+                        "0.3974589333, 0.4005533333, 0.4087217333, 0.4274233333, 0.4683070333, 0.5700433333, 0.8734508333", \
+                        "0.4438491667, 0.4469561667, 0.4551171667, 0.4738131667, 0.5146891667, 0.6163901667, 0.9199541667", \
+                        "0.4857290000, 0.4888290000, 0.4970040000, 0.5156900000, 0.5565520000, 0.6582030000, 0.9634660000");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0016011800, 0.0051275700, 0.0164203000, 0.0525839000, 0.1683930000, 0.5392550000");
-                    values("0.3446650667, 0.3487169667, 0.3598996667, 0.3896162667, 0.4743891667, 0.7365488667, 1.5724776667", \
-                        "0.3495008667, 0.3535548667, 0.3647650667, 0.3943742667, 0.4789517667, 0.7412981667, 1.5769931667", \
-                        "0.3604212833, 0.3644835833, 0.3757051833, 0.4053800833, 0.4899201833, 0.7518640833, 1.5877305833", \
-                        "0.3846614333, 0.3887204333, 0.3999482333, 0.4296509333, 0.5141765333, 0.7759259333, 1.6120953333", \
-                        "0.4245263333, 0.4285876333, 0.4398187333, 0.4695320333, 0.5543560333, 0.8154488333, 1.6519118333", \
-                        "0.4759761667, 0.4800371667, 0.4912721667, 0.5209851667, 0.6057921667, 0.8675791667, 1.7019341667", \
-                        "0.5277350000, 0.5318000000, 0.5430290000, 0.5727440000, 0.6575210000, 0.9199740000, 1.7543500000");
+                    values("0.3321871667, 0.3360555667, 0.3467020667, 0.3749039667, 0.4547669667, 0.7013633667, 1.4872726667", \
+                        "0.3370339667, 0.3408997667, 0.3515828667, 0.3796771667, 0.4593380667, 0.7061840667, 1.4918571667", \
+                        "0.3479847833, 0.3518559833, 0.3625557833, 0.3907287833, 0.4703754833, 0.7169884833, 1.5028075833", \
+                        "0.3719023333, 0.3757727333, 0.3864781333, 0.4146612333, 0.4945418333, 0.7408577333, 1.5268193333", \
+                        "0.4098452333, 0.4137201333, 0.4244253333, 0.4526258333, 0.5326432333, 0.7783858333, 1.5644758333", \
+                        "0.4574941667, 0.4613691667, 0.4720751667, 0.5002741667, 0.5801801667, 0.8266981667, 1.6111861667", \
+                        "0.5021390000, 0.5060140000, 0.5167190000, 0.5449030000, 0.6248620000, 0.8716800000, 1.6563690000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0016011800, 0.0051275700, 0.0164203000, 0.0525839000, 0.1683930000, 0.5392550000");
-                    values("0.0231714000, 0.0250642000, 0.0302293000, 0.0440049000, 0.0822874000, 0.2044820000, 0.6160622000", \
-                        "0.0231721000, 0.0250483000, 0.0302156000, 0.0439800000, 0.0823373000, 0.2044406000, 0.6160794000", \
-                        "0.0231595000, 0.0250761000, 0.0301760000, 0.0440061000, 0.0822966000, 0.2046802000, 0.6159781000", \
-                        "0.0231679000, 0.0250260000, 0.0302179000, 0.0439937000, 0.0823107000, 0.2044342000, 0.6171767000", \
-                        "0.0231780000, 0.0250290000, 0.0302002000, 0.0439837000, 0.0823624000, 0.2045289000, 0.6167280000", \
-                        "0.0231770000, 0.0250550000, 0.0302040000, 0.0439670000, 0.0822010000, 0.2042360000, 0.6172160000", \
-                        "0.0231740000, 0.0250630000, 0.0301970000, 0.0440030000, 0.0823570000, 0.2044070000, 0.6162680000");
+                    values("0.0226014000, 0.0244240000, 0.0294025000, 0.0428669000, 0.0809092000, 0.2035293000, 0.6168263000", \
+                        "0.0226125000, 0.0244314000, 0.0293696000, 0.0428860000, 0.0809577000, 0.2032300000, 0.6164620000", \
+                        "0.0226230000, 0.0243890000, 0.0294069000, 0.0428656000, 0.0809234000, 0.2033605000, 0.6155814000", \
+                        "0.0225653000, 0.0244297000, 0.0293995000, 0.0428656000, 0.0809454000, 0.2032130000, 0.6166815000", \
+                        "0.0225889000, 0.0243933000, 0.0294505000, 0.0428797000, 0.0809342000, 0.2033064000, 0.6165970000", \
+                        "0.0225861000, 0.0243912000, 0.0294430000, 0.0428570000, 0.0809590000, 0.2033660000, 0.6162890000", \
+                        "0.0226130000, 0.0243660000, 0.0294070000, 0.0428660000, 0.0809290000, 0.2034150000, 0.6159130000");
                 }
                 related_pin : "CLK";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0016011800, 0.0051275700, 0.0164203000, 0.0525839000, 0.1683930000, 0.5392550000");
-                    values("0.0275505000, 0.0308663000, 0.0414252000, 0.0755655000, 0.1899176000, 0.5650744000, 1.7702070000", \
-                        "0.0275593000, 0.0308995000, 0.0413710000, 0.0755443000, 0.1897969000, 0.5650589000, 1.7723682000", \
-                        "0.0275123000, 0.0308932000, 0.0414235000, 0.0755454000, 0.1899452000, 0.5651874000, 1.7724021000", \
-                        "0.0275665000, 0.0308613000, 0.0414320000, 0.0755750000, 0.1897728000, 0.5650924000, 1.7724206000", \
-                        "0.0275271000, 0.0308417000, 0.0414326000, 0.0755785000, 0.1897631000, 0.5649680000, 1.7722560000", \
-                        "0.0275510000, 0.0308530000, 0.0413280000, 0.0756230000, 0.1898960000, 0.5647570000, 1.7717020000", \
-                        "0.0275240000, 0.0309080000, 0.0414180000, 0.0755910000, 0.1898190000, 0.5650140000, 1.7723470000");
+                    values("0.0266624000, 0.0297807000, 0.0397196000, 0.0717935000, 0.1796224000, 0.5328255000, 1.6707146000", \
+                        "0.0266408000, 0.0298093000, 0.0397240000, 0.0719455000, 0.1795851000, 0.5329191000, 1.6717455000", \
+                        "0.0266314000, 0.0297580000, 0.0397158000, 0.0719357000, 0.1796455000, 0.5328441000, 1.6698688000", \
+                        "0.0266320000, 0.0297474000, 0.0397164000, 0.0718919000, 0.1796483000, 0.5333143000, 1.6710024000", \
+                        "0.0266453000, 0.0298165000, 0.0397128000, 0.0719295000, 0.1796462000, 0.5333728000, 1.6713740000", \
+                        "0.0266390000, 0.0297930000, 0.0397300000, 0.0719380000, 0.1795560000, 0.5328740000, 1.6716090000", \
+                        "0.0266020000, 0.0297970000, 0.0397230000, 0.0718390000, 0.1796490000, 0.5331360000, 1.6719010000");
                 }
                 timing_sense : "non_unate";
                 timing_type : "rising_edge";
@@ -494,29 +494,29 @@ library ("ogle__tt_025C_1v80") {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230505800, 0.0531329300, 0.1224745000, 0.2823108000, 0.6507428000, 1.5000000000");
                     index_2("0.0005000000, 0.0013116800, 0.0034410100, 0.0090270100, 0.0236811000, 0.0621240600, 0.1629738000");
-                    values("0.0000000000, -0.0012328416, -0.0045844362, -0.0135034362, -0.0371152620, -0.0992197620, -0.2625046200", \
-                        "0.0000000000, -0.0012418416, -0.0045783162, -0.0134908362, -0.0371354220, -0.0992554020, -0.2625609600", \
-                        "0.0000000000, -0.0012429216, -0.0045757962, -0.0134924562, -0.0370463220, -0.0992057220, -0.2624805000", \
-                        "0.0000000000, -0.0012461616, -0.0045815562, -0.0135320562, -0.0370799820, -0.0992964420, -0.2624482800", \
-                        "0.0000000000, -0.0012420216, -0.0045824562, -0.0135514962, -0.0372203820, -0.0994663620, -0.2625501600", \
-                        "0.0000000000, -0.0012474216, -0.0045761562, -0.0134998362, -0.0371633220, -0.0991286820, -0.2627132400", \
-                        "0.0000000000, -0.0012458016, -0.0045885762, -0.0135500562, -0.0372662820, -0.0992804220, -0.2626794000");
+                    values("0.0000000000, -0.0012371616, -0.0045867762, -0.0134746362, -0.0371600820, -0.0991430820, -0.2624286600", \
+                        "0.0000000000, -0.0012443616, -0.0045788562, -0.0135270162, -0.0371809620, -0.0992181420, -0.2625201000", \
+                        "0.0000000000, -0.0012481416, -0.0045838962, -0.0135363762, -0.0371635020, -0.0991637820, -0.2624626800", \
+                        "0.0000000000, -0.0012441816, -0.0045840762, -0.0135120762, -0.0371820420, -0.0992185020, -0.2624437800", \
+                        "0.0000000000, -0.0012452616, -0.0045799362, -0.0135001962, -0.0371613420, -0.0994588020, -0.2625408000", \
+                        "0.0000000000, -0.0012438216, -0.0045797562, -0.0135198162, -0.0371026620, -0.0992273220, -0.2624641200", \
+                        "0.0000000000, -0.0012450816, -0.0045797562, -0.0135203562, -0.0371786220, -0.0992768220, -0.2627850600");
                 }
                 related_pin : "CLK";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230505800, 0.0531329300, 0.1224745000, 0.2823108000, 0.6507428000, 1.5000000000");
                     index_2("0.0005000000, 0.0013116800, 0.0034410100, 0.0090270100, 0.0236811000, 0.0621240600, 0.1629738000");
-                    values("0.0000000000, 0.0013514184, 0.0049105638, 0.0134330238, 0.0327277980, 0.0802731780, 0.2034113400", \
-                        "0.0000000000, 0.0013586184, 0.0049021038, 0.0135293238, 0.0331518780, 0.0809506980, 0.2033310600", \
-                        "0.0000000000, 0.0013568184, 0.0049201038, 0.0138322638, 0.0339712380, 0.0822839580, 0.2054149200", \
-                        "0.0000000000, 0.0013602384, 0.0049067838, 0.0140295438, 0.0354564180, 0.0852463980, 0.2091657600", \
-                        "0.0000000000, 0.0013602384, 0.0048961638, 0.0141701238, 0.0370389780, 0.0904005180, 0.2172394800", \
-                        "0.0000000000, 0.0013584384, 0.0048961638, 0.0141164838, 0.0379287180, 0.0965215980, 0.2309331600", \
-                        "0.0000000000, 0.0013595184, 0.0049039038, 0.0141154038, 0.0378221580, 0.0997997580, 0.2485717200");
+                    values("0.0000000000, 0.0013523184, 0.0049175838, 0.0135446238, 0.0329220180, 0.0805239180, 0.2037232800", \
+                        "0.0000000000, 0.0013631184, 0.0049017438, 0.0136472238, 0.0332638380, 0.0811330380, 0.2035584000", \
+                        "0.0000000000, 0.0013593384, 0.0049058838, 0.0138130038, 0.0340786980, 0.0826104780, 0.2058332400", \
+                        "0.0000000000, 0.0013591584, 0.0048945438, 0.0140043438, 0.0354583980, 0.0854321580, 0.2094793200", \
+                        "0.0000000000, 0.0013580784, 0.0049003038, 0.0141719238, 0.0368755380, 0.0905743980, 0.2176617600", \
+                        "0.0000000000, 0.0013611384, 0.0049060638, 0.0141089238, 0.0378772380, 0.0966508380, 0.2311992000", \
+                        "0.0000000000, 0.0013595184, 0.0048904038, 0.0141652638, 0.0376565580, 0.0998370180, 0.2487475800");
                 }
             }
             max_capacitance : 0.1629740000;
-            max_transition : 4.4011960000;
+            max_transition : 4.4009000000;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -524,47 +524,47 @@ library ("ogle__tt_025C_1v80") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013116800, 0.0034410100, 0.0090270100, 0.0236811000, 0.0621241000, 0.1629740000");
-                    values("0.3439721667, 0.3556495667, 0.3765579667, 0.4151375667, 0.4966071667, 0.6963644667, 1.2166016667", \
-                        "0.3487843667, 0.3604530667, 0.3813910667, 0.4199010667, 0.5011452667, 0.7010517667, 1.2212761667", \
-                        "0.3598863833, 0.3715501833, 0.3924984833, 0.4310618833, 0.5125215833, 0.7119041833, 1.2321295833", \
-                        "0.3844977333, 0.3961612333, 0.4171107333, 0.4556991333, 0.5372025333, 0.7364578333, 1.2568803333", \
-                        "0.4239929333, 0.4356579333, 0.4566101333, 0.4952019333, 0.5767529333, 0.7764678333, 1.2948158333", \
-                        "0.4741681667, 0.4858381667, 0.5067861667, 0.5453781667, 0.6269191667, 0.8271191667, 1.3451201667", \
-                        "0.5231820000, 0.5348480000, 0.5557950000, 0.5943910000, 0.6759240000, 0.8759760000, 1.3956900000");
+                    values("0.3341281667, 0.3454127667, 0.3657117667, 0.4034911667, 0.4842233667, 0.6834842667, 1.2036966667", \
+                        "0.3389553667, 0.3502288667, 0.3705541667, 0.4082738667, 0.4887520667, 0.6882945667, 1.2085521667", \
+                        "0.3500983833, 0.3613680833, 0.3817055833, 0.4194833833, 0.5001922833, 0.6991957833, 1.2194145833", \
+                        "0.3742662333, 0.3855336333, 0.4058872333, 0.4436801333, 0.5244193333, 0.7235555333, 1.2439173333", \
+                        "0.4117308333, 0.4230036333, 0.4433491333, 0.4811492333, 0.5619686333, 0.7613458333, 1.2803778333", \
+                        "0.4581221667, 0.4693911667, 0.4897351667, 0.5275381667, 0.6083501667, 0.8083291667, 1.3265661667", \
+                        "0.5000000000, 0.5112710000, 0.5316160000, 0.5694110000, 0.6502080000, 0.8502400000, 1.3691680000");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013116800, 0.0034410100, 0.0090270100, 0.0236811000, 0.0621241000, 0.1629740000");
-                    values("0.3765903667, 0.3953483667, 0.4382705667, 0.5447860667, 0.8202767667, 1.5397536667, 3.4246956667", \
-                        "0.3814244667, 0.4001962667, 0.4431017667, 0.5493218667, 0.8249611667, 1.5444631667, 3.4294031667", \
-                        "0.3923497833, 0.4111265833, 0.4540639833, 0.5605438833, 0.8355516833, 1.5552305833, 3.4401755833", \
-                        "0.4165841333, 0.4353655333, 0.4783167333, 0.5847803333, 0.8594724333, 1.5796683333, 3.4644393333", \
-                        "0.4564520333, 0.4752337333, 0.5181909333, 0.6246975333, 0.9005398333, 1.6187258333, 3.5041718333", \
-                        "0.5079051667, 0.5266891667, 0.5696431667, 0.6761581667, 0.9519901667, 1.6708361667, 3.5545601667", \
-                        "0.5596680000, 0.5784490000, 0.6214020000, 0.7278980000, 1.0035460000, 1.7230980000, 3.6067500000");
+                    values("0.3648839667, 0.3834301667, 0.4261264667, 0.5326109667, 0.8079858667, 1.5273816667, 3.4121136667", \
+                        "0.3697280667, 0.3882895667, 0.4309864667, 0.5371840667, 0.8128013667, 1.5321991667, 3.4168971667", \
+                        "0.3806806833, 0.3992486833, 0.4419856833, 0.5484298833, 0.8235420833, 1.5429475833, 3.4276585833", \
+                        "0.4045954333, 0.4231661333, 0.4659141333, 0.5723293333, 0.8474000333, 1.5670413333, 3.4517673333", \
+                        "0.4425413333, 0.4611120333, 0.5038656333, 0.6103423333, 0.8859678333, 1.6043348333, 3.4894258333", \
+                        "0.4901911667, 0.5087631667, 0.5515151667, 0.6579781667, 0.9336361667, 1.6520361667, 3.5359741667", \
+                        "0.5348370000, 0.5534090000, 0.5961590000, 0.7026170000, 0.9781930000, 1.6974940000, 3.5812640000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013116800, 0.0034410100, 0.0090270100, 0.0236811000, 0.0621241000, 0.1629740000");
-                    values("0.0327870000, 0.0393856000, 0.0526689000, 0.0855183000, 0.1779515000, 0.4358820000, 1.1277498000", \
-                        "0.0327869000, 0.0393821000, 0.0526909000, 0.0856167000, 0.1779268000, 0.4358629000, 1.1277798000", \
-                        "0.0327713000, 0.0393861000, 0.0526711000, 0.0856087000, 0.1779542000, 0.4358838000, 1.1277929000", \
-                        "0.0327861000, 0.0393804000, 0.0526782000, 0.0855191000, 0.1779556000, 0.4357532000, 1.1277719000", \
-                        "0.0327889000, 0.0393855000, 0.0526695000, 0.0856137000, 0.1779482000, 0.4358998000, 1.1277220000", \
-                        "0.0327560000, 0.0393740000, 0.0526770000, 0.0855860000, 0.1778060000, 0.4356960000, 1.1276610000", \
-                        "0.0327610000, 0.0393770000, 0.0526790000, 0.0855750000, 0.1779560000, 0.4358490000, 1.1272020000");
+                    values("0.0315957000, 0.0380528000, 0.0512250000, 0.0841079000, 0.1768719000, 0.4355560000, 1.1275990000", \
+                        "0.0315909000, 0.0380548000, 0.0512108000, 0.0841430000, 0.1768834000, 0.4355454000, 1.1277217000", \
+                        "0.0315996000, 0.0380525000, 0.0512184000, 0.0841272000, 0.1768755000, 0.4355484000, 1.1276212000", \
+                        "0.0316048000, 0.0380419000, 0.0512299000, 0.0841109000, 0.1769029000, 0.4355342000, 1.1277075000", \
+                        "0.0316006000, 0.0380456000, 0.0512311000, 0.0841103000, 0.1768817000, 0.4355777000, 1.1276940000", \
+                        "0.0316020000, 0.0380350000, 0.0512070000, 0.0841560000, 0.1768760000, 0.4355830000, 1.1273530000", \
+                        "0.0315930000, 0.0380350000, 0.0512290000, 0.0840970000, 0.1768880000, 0.4355290000, 1.1267400000");
                 }
                 related_pin : "CLK";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013116800, 0.0034410100, 0.0090270100, 0.0236811000, 0.0621241000, 0.1629740000");
-                    values("0.0538727000, 0.0733339000, 0.1253779000, 0.2716487000, 0.6641170000, 1.6953959000, 4.4007380000", \
-                        "0.0538474000, 0.0733422000, 0.1253908000, 0.2716608000, 0.6641328000, 1.6954043000, 4.4011960000", \
-                        "0.0538607000, 0.0733219000, 0.1253761000, 0.2716867000, 0.6641230000, 1.6951233000, 4.4006730000", \
-                        "0.0538592000, 0.0733262000, 0.1253847000, 0.2716446000, 0.6641255000, 1.6953784000, 4.4010810000", \
-                        "0.0538692000, 0.0733336000, 0.1253871000, 0.2716605000, 0.6641258000, 1.6953560000, 4.4005880000", \
-                        "0.0538740000, 0.0733210000, 0.1253990000, 0.2716830000, 0.6640150000, 1.6952020000, 4.4004360000", \
-                        "0.0538640000, 0.0733300000, 0.1253860000, 0.2716490000, 0.6640950000, 1.6954280000, 4.4009540000");
+                    values("0.0533915000, 0.0727771000, 0.1249841000, 0.2715304000, 0.6640184000, 1.6952395000, 4.4005870000", \
+                        "0.0534108000, 0.0727672000, 0.1249710000, 0.2715175000, 0.6640062000, 1.6952359000, 4.4009000000", \
+                        "0.0533980000, 0.0727508000, 0.1249732000, 0.2715625000, 0.6639922000, 1.6951702000, 4.4005120000", \
+                        "0.0534130000, 0.0727663000, 0.1249782000, 0.2715495000, 0.6639867000, 1.6951989000, 4.4006350000", \
+                        "0.0533930000, 0.0727825000, 0.1249649000, 0.2715776000, 0.6640160000, 1.6950380000, 4.4001800000", \
+                        "0.0534170000, 0.0727690000, 0.1249640000, 0.2715690000, 0.6639250000, 1.6952390000, 4.4008440000", \
+                        "0.0533990000, 0.0727830000, 0.1249340000, 0.2715780000, 0.6639630000, 1.6949760000, 4.4006460000");
                 }
                 timing_sense : "non_unate";
                 timing_type : "rising_edge";

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797553406
+timestamp 1797555475
 << checkpaint >>
 rect -1260 2087 2456 2396
 rect -1298 -999 2494 2087
@@ -19,19 +19,19 @@ rect 347 911 377 1041
 rect 433 911 463 1041
 rect 519 911 549 1041
 rect 605 911 635 1041
-rect 700 957 730 1041
+rect 703 957 733 1041
 rect 796 957 826 1041
 rect 891 957 921 1041
-rect 1086 957 1116 1041
-rect 86 47 116 157
-rect 190 47 220 157
-rect 285 47 315 157
+rect 1086 949 1116 1041
+rect 86 47 116 167
+rect 190 47 220 167
+rect 285 47 315 167
 rect 408 47 438 131
 rect 513 47 543 131
 rect 599 47 629 131
 rect 796 47 826 131
 rect 891 47 921 131
-rect 984 47 1014 131
+rect 981 47 1011 131
 rect 1079 47 1109 177
 << scpmoshvt >>
 rect 80 591 110 675
@@ -41,19 +41,19 @@ rect 347 591 377 791
 rect 433 591 463 791
 rect 519 591 549 791
 rect 605 591 635 791
-rect 700 591 730 675
+rect 703 591 733 675
 rect 796 591 826 675
 rect 891 591 921 710
 rect 1086 591 1116 719
-rect 86 332 116 497
-rect 190 332 220 497
-rect 285 332 315 497
-rect 408 369 438 497
+rect 86 336 116 497
+rect 190 336 220 497
+rect 285 297 315 497
+rect 408 413 438 497
 rect 513 369 543 497
 rect 599 369 629 497
 rect 796 378 826 497
 rect 891 413 921 497
-rect 984 413 1014 497
+rect 981 413 1011 497
 rect 1079 297 1109 497
 << ndiff >>
 rect 27 1012 80 1041
@@ -85,11 +85,11 @@ rect 549 1021 605 1041
 rect 549 987 560 1021
 rect 594 987 605 1021
 rect 549 911 605 987
-rect 635 1029 700 1041
+rect 635 1029 703 1041
 rect 635 995 646 1029
-rect 680 995 700 1029
-rect 635 957 700 995
-rect 730 957 796 1041
+rect 680 995 703 1029
+rect 635 957 703 995
+rect 733 957 796 1041
 rect 826 1021 891 1041
 rect 826 987 837 1021
 rect 871 987 891 1021
@@ -98,26 +98,26 @@ rect 921 1012 974 1041
 rect 921 978 932 1012
 rect 966 978 974 1012
 rect 921 957 974 978
-rect 1033 1012 1086 1041
-rect 1033 978 1041 1012
-rect 1075 978 1086 1012
-rect 1033 957 1086 978
+rect 1033 1008 1086 1041
+rect 1033 974 1041 1008
+rect 1075 974 1086 1008
+rect 635 911 688 957
+rect 1033 949 1086 974
 rect 1116 1029 1169 1041
 rect 1116 995 1127 1029
 rect 1161 995 1169 1029
-rect 1116 957 1169 995
-rect 635 911 685 957
-rect 27 101 86 157
+rect 1116 949 1169 995
+rect 27 101 86 167
 rect 27 67 35 101
 rect 69 67 86 101
 rect 27 47 86 67
-rect 116 93 190 157
+rect 116 93 190 167
 rect 116 59 127 93
 rect 161 59 190 93
 rect 116 47 190 59
-rect 220 47 285 157
-rect 315 131 365 157
-rect 1029 131 1079 177
+rect 220 47 285 167
+rect 315 131 365 167
+rect 1026 131 1079 177
 rect 315 93 408 131
 rect 315 59 326 93
 rect 360 59 408 93
@@ -139,11 +139,11 @@ rect 826 106 891 131
 rect 826 72 837 106
 rect 871 72 891 106
 rect 826 47 891 72
-rect 921 47 984 131
-rect 1014 93 1079 131
-rect 1014 59 1025 93
-rect 1059 59 1079 93
-rect 1014 47 1079 59
+rect 921 47 981 131
+rect 1011 93 1079 131
+rect 1011 59 1034 93
+rect 1068 59 1079 93
+rect 1011 47 1079 59
 rect 1109 93 1162 177
 rect 1109 59 1120 93
 rect 1154 59 1162 93
@@ -168,7 +168,10 @@ rect 205 640 261 674
 rect 205 606 216 640
 rect 250 606 261 640
 rect 205 591 261 606
-rect 291 637 347 791
+rect 291 705 347 791
+rect 291 671 302 705
+rect 336 671 347 705
+rect 291 637 347 671
 rect 291 603 302 637
 rect 336 603 347 637
 rect 291 591 347 603
@@ -179,24 +182,33 @@ rect 377 640 433 674
 rect 377 606 388 640
 rect 422 606 433 640
 rect 377 591 433 606
-rect 463 637 519 791
-rect 463 603 474 637
-rect 508 603 519 637
-rect 463 591 519 603
-rect 549 708 605 791
+rect 463 713 519 791
+rect 463 679 474 713
+rect 508 679 519 713
+rect 463 645 519 679
+rect 463 611 474 645
+rect 508 611 519 645
+rect 463 591 519 611
+rect 549 776 605 791
+rect 549 742 560 776
+rect 594 742 605 776
+rect 549 708 605 742
 rect 549 674 560 708
 rect 594 674 605 708
 rect 549 640 605 674
 rect 549 606 560 640
 rect 594 606 605 640
 rect 549 591 605 606
-rect 635 675 685 791
+rect 635 705 688 791
+rect 635 671 646 705
+rect 680 675 688 705
 rect 841 675 891 710
-rect 635 637 700 675
+rect 680 671 703 675
+rect 635 637 703 671
 rect 635 603 646 637
-rect 680 603 700 637
-rect 635 591 700 603
-rect 730 591 796 675
+rect 680 603 703 637
+rect 635 591 703 603
+rect 733 591 796 675
 rect 826 637 891 675
 rect 826 603 837 637
 rect 871 603 891 637
@@ -216,27 +228,36 @@ rect 1116 637 1169 719
 rect 1116 603 1127 637
 rect 1161 603 1169 637
 rect 1116 591 1169 603
-rect 27 466 86 497
-rect 27 432 35 466
-rect 69 432 86 466
-rect 27 398 86 432
-rect 27 364 35 398
-rect 69 364 86 398
-rect 27 332 86 364
+rect 27 468 86 497
+rect 27 434 35 468
+rect 69 434 86 468
+rect 27 400 86 434
+rect 27 366 35 400
+rect 69 366 86 400
+rect 27 336 86 366
 rect 116 485 190 497
 rect 116 451 127 485
 rect 161 451 190 485
-rect 116 332 190 451
-rect 220 332 285 497
+rect 116 417 190 451
+rect 116 383 127 417
+rect 161 383 190 417
+rect 116 336 190 383
+rect 220 336 285 497
+rect 235 297 285 336
 rect 315 485 408 497
 rect 315 451 326 485
 rect 360 451 408 485
-rect 315 369 408 451
-rect 438 369 513 497
-rect 543 485 599 497
-rect 543 451 554 485
-rect 588 451 599 485
-rect 543 369 599 451
+rect 315 413 408 451
+rect 438 413 513 497
+rect 315 297 365 413
+rect 463 369 513 413
+rect 543 484 599 497
+rect 543 450 554 484
+rect 588 450 599 484
+rect 543 416 599 450
+rect 543 382 554 416
+rect 588 382 599 416
+rect 543 369 599 382
 rect 629 484 682 497
 rect 629 450 640 484
 rect 674 450 682 484
@@ -252,18 +273,26 @@ rect 826 477 891 497
 rect 826 443 837 477
 rect 871 443 891 477
 rect 826 413 891 443
-rect 921 413 984 497
-rect 1014 485 1079 497
-rect 1014 451 1025 485
-rect 1059 451 1079 485
-rect 1014 413 1079 451
+rect 921 413 981 497
+rect 1011 485 1079 497
+rect 1011 451 1034 485
+rect 1068 451 1079 485
+rect 1011 417 1079 451
+rect 1011 413 1034 417
 rect 826 378 876 413
-rect 315 332 365 369
-rect 1029 297 1079 413
-rect 1109 454 1162 497
-rect 1109 420 1120 454
-rect 1154 420 1162 454
-rect 1109 297 1162 420
+rect 1026 383 1034 413
+rect 1068 383 1079 417
+rect 1026 297 1079 383
+rect 1109 485 1162 497
+rect 1109 451 1120 485
+rect 1154 451 1162 485
+rect 1109 417 1162 451
+rect 1109 383 1120 417
+rect 1154 383 1162 417
+rect 1109 349 1162 383
+rect 1109 315 1120 349
+rect 1154 315 1162 349
+rect 1109 297 1162 315
 << ndiffc >>
 rect 35 978 69 1012
 rect 121 995 155 1029
@@ -275,7 +304,7 @@ rect 560 987 594 1021
 rect 646 995 680 1029
 rect 837 987 871 1021
 rect 932 978 966 1012
-rect 1041 978 1075 1012
+rect 1041 974 1075 1008
 rect 1127 995 1161 1029
 rect 35 67 69 101
 rect 127 59 161 93
@@ -284,7 +313,7 @@ rect 554 59 588 93
 rect 640 76 674 110
 rect 749 76 783 110
 rect 837 72 871 106
-rect 1025 59 1059 93
+rect 1034 59 1068 93
 rect 1120 59 1154 93
 << pdiffc >>
 rect 35 616 69 650
@@ -292,29 +321,38 @@ rect 121 603 155 637
 rect 216 742 250 776
 rect 216 674 250 708
 rect 216 606 250 640
+rect 302 671 336 705
 rect 302 603 336 637
 rect 388 674 422 708
 rect 388 606 422 640
-rect 474 603 508 637
+rect 474 679 508 713
+rect 474 611 508 645
+rect 560 742 594 776
 rect 560 674 594 708
 rect 560 606 594 640
+rect 646 671 680 705
 rect 646 603 680 637
 rect 837 603 871 637
 rect 932 634 966 668
 rect 1041 672 1075 706
 rect 1041 604 1075 638
 rect 1127 603 1161 637
-rect 35 432 69 466
-rect 35 364 69 398
+rect 35 434 69 468
+rect 35 366 69 400
 rect 127 451 161 485
+rect 127 383 161 417
 rect 326 451 360 485
-rect 554 451 588 485
+rect 554 450 588 484
+rect 554 382 588 416
 rect 640 450 674 484
 rect 640 382 674 416
 rect 749 421 783 455
 rect 837 443 871 477
-rect 1025 451 1059 485
-rect 1120 420 1154 454
+rect 1034 451 1068 485
+rect 1034 383 1068 417
+rect 1120 451 1154 485
+rect 1120 383 1154 417
+rect 1120 315 1154 349
 << poly >>
 rect 80 1041 110 1067
 rect 175 1041 205 1067
@@ -323,7 +361,7 @@ rect 347 1041 377 1067
 rect 433 1041 463 1067
 rect 519 1041 549 1067
 rect 605 1041 635 1067
-rect 700 1041 730 1067
+rect 703 1041 733 1067
 rect 796 1041 826 1067
 rect 891 1041 921 1067
 rect 1086 1041 1116 1067
@@ -344,7 +382,7 @@ rect 465 839 475 873
 rect 421 823 475 839
 rect 519 871 549 911
 rect 605 889 635 911
-rect 700 889 730 957
+rect 703 889 733 957
 rect 796 935 826 957
 rect 784 919 838 935
 rect 591 873 645 889
@@ -364,9 +402,9 @@ rect 784 869 838 885
 rect 687 823 741 839
 rect 891 827 921 957
 rect 605 791 635 823
-rect 700 675 730 823
+rect 703 675 733 823
 rect 796 797 921 827
-rect 1086 849 1116 957
+rect 1086 849 1116 949
 rect 1086 833 1153 849
 rect 990 809 1044 825
 rect 990 808 1000 809
@@ -388,7 +426,7 @@ rect 347 565 377 591
 rect 433 565 463 591
 rect 519 565 549 591
 rect 605 565 635 591
-rect 700 565 730 591
+rect 703 565 733 591
 rect 86 497 116 523
 rect 190 497 220 523
 rect 285 497 315 523
@@ -398,39 +436,39 @@ rect 599 497 629 523
 rect 796 497 826 591
 rect 891 497 921 591
 rect 1086 565 1116 591
-rect 984 497 1014 523
+rect 981 497 1011 523
 rect 1079 497 1109 523
-rect 86 317 116 332
-rect 190 317 220 332
-rect 86 287 220 317
-rect 86 245 116 287
-rect 285 265 315 332
-rect 408 325 438 369
-rect 396 309 450 325
-rect 396 275 406 309
-rect 440 275 450 309
+rect 86 321 116 336
+rect 190 321 220 336
+rect 86 291 220 321
+rect 408 325 438 413
+rect 402 309 456 325
+rect 86 255 129 291
+rect 285 265 315 297
+rect 402 275 412 309
+rect 446 275 456 309
 rect 513 293 543 369
-rect 273 249 327 265
-rect 396 259 450 275
+rect 75 239 129 255
+rect 281 249 335 265
+rect 402 259 456 275
 rect 501 277 555 293
-rect 81 229 135 245
-rect 81 195 91 229
-rect 125 195 135 229
-rect 81 179 135 195
-rect 177 229 231 245
-rect 177 195 187 229
-rect 221 195 231 229
-rect 273 215 283 249
-rect 317 215 327 249
+rect 75 205 85 239
+rect 119 205 129 239
+rect 75 189 129 205
+rect 173 239 239 249
+rect 173 205 189 239
+rect 223 205 239 239
+rect 173 195 239 205
+rect 281 215 291 249
+rect 325 215 335 249
 rect 501 243 511 277
 rect 545 243 555 277
 rect 501 227 555 243
-rect 273 199 327 215
+rect 281 199 335 215
 rect 390 203 456 213
-rect 177 179 231 195
-rect 86 157 116 179
-rect 190 157 220 179
-rect 285 157 315 199
+rect 86 167 116 189
+rect 190 167 220 195
+rect 285 167 315 199
 rect 390 169 406 203
 rect 440 169 456 203
 rect 390 159 456 169
@@ -447,7 +485,7 @@ rect 715 288 725 308
 rect 891 291 921 413
 rect 671 272 725 288
 rect 796 261 921 291
-rect 984 265 1014 413
+rect 981 265 1011 413
 rect 1079 265 1109 297
 rect 796 176 826 261
 rect 971 249 1025 265
@@ -466,7 +504,7 @@ rect 875 153 929 169
 rect 599 131 629 146
 rect 796 131 826 146
 rect 891 131 921 153
-rect 984 131 1014 199
+rect 981 131 1011 199
 rect 1079 177 1109 199
 rect 86 21 116 47
 rect 190 21 220 47
@@ -476,7 +514,7 @@ rect 513 21 543 47
 rect 599 21 629 47
 rect 796 21 826 47
 rect 891 21 921 47
-rect 984 21 1014 47
+rect 981 21 1011 47
 rect 1079 21 1109 47
 << polycont >>
 rect 431 839 465 873
@@ -485,10 +523,10 @@ rect 697 839 731 873
 rect 794 885 828 919
 rect 1000 775 1034 809
 rect 1109 799 1143 833
-rect 406 275 440 309
-rect 91 195 125 229
-rect 187 195 221 229
-rect 283 215 317 249
+rect 412 275 446 309
+rect 85 205 119 239
+rect 189 205 223 239
+rect 291 215 325 249
 rect 511 243 545 277
 rect 406 169 440 203
 rect 681 288 715 322
@@ -538,15 +576,18 @@ rect 517 911 732 945
 rect 794 919 828 935
 rect 212 833 397 867
 rect 216 776 250 833
-rect 363 781 397 833
+rect 363 789 397 833
 rect 431 873 465 889
 rect 517 873 551 911
 rect 697 873 731 911
 rect 465 839 551 873
 rect 585 839 601 873
-rect 635 839 660 873
+rect 635 839 662 873
 rect 431 823 465 839
-rect 363 747 422 781
+rect 517 805 551 839
+rect 363 755 422 789
+rect 517 776 594 805
+rect 517 771 560 776
 rect 216 708 250 742
 rect 29 616 35 650
 rect 29 604 69 616
@@ -554,35 +595,36 @@ rect 35 600 69 604
 rect 121 637 155 653
 rect 121 577 155 603
 rect 216 640 250 674
-rect 388 708 422 747
-rect 517 735 551 839
-rect 626 789 660 839
+rect 216 590 250 606
+rect 302 705 336 721
+rect 302 637 336 671
+rect 302 577 336 603
+rect 388 708 422 755
+rect 628 789 662 839
 rect 794 869 828 885
 rect 697 823 731 839
 rect 862 835 896 971
 rect 837 801 896 835
 rect 837 789 871 801
-rect 626 755 871 789
-rect 517 708 594 735
-rect 517 701 560 708
-rect 216 590 250 606
-rect 302 637 336 653
-rect 302 577 336 603
+rect 628 755 871 789
 rect 388 640 422 674
 rect 388 590 422 606
-rect 474 637 508 653
+rect 474 713 508 729
+rect 474 645 508 679
 rect 155 511 161 545
-rect 474 577 508 603
+rect 474 577 508 611
+rect 560 708 594 742
 rect 560 640 594 674
 rect 560 590 594 606
-rect 646 637 680 653
+rect 646 705 680 721
+rect 646 637 680 671
 rect 646 577 680 603
 rect 837 637 871 755
 rect 837 587 871 603
 rect 932 668 966 978
-rect 1041 1012 1075 1028
+rect 1041 1008 1075 1024
 rect 1127 979 1161 995
-rect 1041 919 1075 978
+rect 1041 919 1075 974
 rect 1041 825 1075 885
 rect 1000 809 1075 825
 rect 1034 775 1075 809
@@ -591,44 +633,47 @@ rect 1109 833 1167 867
 rect 1143 799 1167 833
 rect 1109 765 1167 799
 rect 121 485 161 511
-rect 554 485 588 511
-rect 35 466 69 482
+rect 35 468 69 484
 rect 121 468 127 485
+rect 35 400 69 434
 rect 310 451 326 485
 rect 360 455 508 485
 rect 360 451 474 455
-rect 127 435 161 451
-rect 35 401 69 432
-rect 554 435 588 451
+rect 127 417 161 451
+rect 554 484 588 511
+rect 554 416 588 450
+rect 127 367 161 383
+rect 195 367 446 401
+rect 35 333 69 366
+rect 195 333 229 367
+rect 17 299 229 333
+rect 17 117 51 299
+rect 85 239 119 255
+rect 189 239 223 299
+rect 283 249 339 323
+rect 412 309 446 367
+rect 554 366 588 382
 rect 640 484 674 500
 rect 837 477 871 493
 rect 640 416 674 450
-rect 35 398 440 401
-rect 69 367 440 398
-rect 35 313 69 364
-rect 17 279 69 313
-rect 17 117 51 279
-rect 91 229 125 245
-rect 187 229 221 367
-rect 283 249 339 323
-rect 406 309 440 367
 rect 640 338 674 382
 rect 749 455 783 477
-rect 406 259 440 275
+rect 412 259 446 275
 rect 489 277 545 323
-rect 125 195 137 212
-rect 171 195 187 229
-rect 221 195 237 229
-rect 317 221 339 249
+rect 119 205 137 222
+rect 173 205 189 239
+rect 223 205 239 239
+rect 283 221 291 249
+rect 325 221 339 249
 rect 489 243 511 277
 rect 489 221 545 243
 rect 640 322 715 338
 rect 640 288 681 322
 rect 640 272 715 288
-rect 283 199 317 215
+rect 85 189 137 205
+rect 291 199 325 215
 rect 406 203 440 219
-rect 91 179 137 195
-rect 103 161 137 179
+rect 103 161 137 189
 rect 397 169 406 187
 rect 397 161 440 169
 rect 103 127 440 161
@@ -652,12 +697,15 @@ rect 1041 638 1075 672
 rect 1041 588 1075 604
 rect 1127 637 1161 653
 rect 1127 577 1161 603
-rect 1025 485 1059 511
-rect 1025 435 1059 451
-rect 1120 454 1154 470
-rect 1120 341 1154 420
-rect 1120 333 1179 341
-rect 932 299 1179 333
+rect 1034 485 1068 511
+rect 1034 417 1068 451
+rect 1034 367 1068 383
+rect 1120 485 1154 501
+rect 1120 417 1154 451
+rect 1120 349 1154 383
+rect 932 315 1120 333
+rect 1154 315 1179 341
+rect 932 299 1179 315
 rect 749 110 783 127
 rect 749 60 783 76
 rect 817 253 871 287
@@ -673,13 +721,13 @@ rect 953 143 1111 177
 rect 953 106 987 143
 rect 817 72 837 106
 rect 871 72 987 106
-rect 1025 93 1059 109
+rect 1034 93 1068 109
 rect 1145 93 1179 299
 rect 127 17 161 59
 rect 554 17 588 59
 rect 1104 59 1120 93
 rect 1154 59 1179 93
-rect 1025 17 1059 59
+rect 1034 17 1068 59
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -708,8 +756,8 @@ rect 857 1071 891 1105
 rect 949 1071 983 1105
 rect 1041 1071 1075 1105
 rect 1133 1071 1167 1105
-rect 794 885 828 919
 rect 121 511 155 577
+rect 794 885 828 919
 rect 302 543 336 577
 rect 474 543 508 577
 rect 1041 885 1075 919
@@ -719,7 +767,7 @@ rect 474 421 508 455
 rect 749 421 783 455
 rect 681 288 715 322
 rect 474 127 508 161
-rect 1025 511 1059 545
+rect 1034 511 1068 545
 rect 1127 543 1161 577
 rect 749 127 783 161
 rect 885 169 919 203
@@ -773,11 +821,11 @@ rect 508 543 554 545
 rect 155 511 554 543
 rect 588 543 646 545
 rect 680 545 1127 577
-rect 680 543 1025 545
-rect 588 511 1025 543
-rect 1059 543 1127 545
+rect 680 543 1034 545
+rect 588 511 1034 543
+rect 1068 543 1127 545
 rect 1161 543 1196 577
-rect 1059 511 1196 543
+rect 1068 511 1196 543
 rect 0 496 1196 511
 rect 468 455 514 467
 rect 468 421 474 455

@@ -9,33 +9,35 @@
 * Q: four fingers from s2; SO: its own inverter from s2, so a load on SO never reaches Q.
 * Sizes (v1): the sizing bench's candidate (cells/og_sdfso_4/sizing), cut where the 13-site
 * floorplan needs it: neighbours across a shared contact take one height (a height step
-* costs 0.045 um of pitch), and split clock columns need room for a poly run and a diagonal.
-* DESIGN.md lists each change; the bench's worst ratio to sdfxtp_4 for these sizes is 0.967.
+* costs 0.045 um of pitch), split clock columns need room for a poly run and a diagonal, and
+* the split X column holds n + p = 1.405 um. DESIGN.md lists each change; the bench's worst
+* ratio to sdfxtp_4 for these sizes is 0.953.
 
 .subckt og_sdfso_4 CLK D SE SI VGND VNB VPB VPWR Q SO
 
 * scan-enable inverter
-XSEn seb SE VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
-XSEp seb SE VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.825 l=0.15
+XSEn seb SE VGND VNB sky130_fd_pr__nfet_01v8 w=0.6 l=0.15
+XSEp seb SE VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.805 l=0.15
 
-* clock inverters: the kit's sizes (C1 stands in the top row's break, C2 shares a VGND/VPWR
-* column with SI and takes its height)
-XC1n ckb CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* clock inverters: near the kit's sizes (C1 stands in the top row's break, C2 shares a
+* VGND/VPWR column with SI and takes its height); C1's n at 0.46 rather than 0.42 moves a
+* little delay from setup to CLK->Q
+XC1n ckb CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.46 l=0.15
 XC1p ckb CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
 XC2n ck ckb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XC2p ck ckb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
 
 * scan mux: mx low when (D and !SE) or (SI and SE); high when both branches are off.
 * The D branch is as wide as its split column X (n seb / p SE) allows, since it sets D setup;
-* the SI branch has the kit's sizes and order (SE and seb next to mx): wider, its diffusion
-* on mx would slow D
-XMDn  mx D   nd   VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
-XMDn2 nd seb VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
+* the SI branch is small (n 0.42, p 0.42 / 0.64), in the kit's order (SE and seb next to mx):
+* wider, its diffusion on mx would slow D
+XMDn  mx D   nd   VNB sky130_fd_pr__nfet_01v8 w=0.6 l=0.15
+XMDn2 nd seb VGND VNB sky130_fd_pr__nfet_01v8 w=0.6 l=0.15
 XMSn  mx SE  ns   VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMSn2 ns SI  VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMDp  mx D   pd   VPB sky130_fd_pr__pfet_01v8_hvt w=0.825 l=0.15
-XMDp2 pd SE  VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.825 l=0.15
-XMSp  mx seb ps   VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+XMDp  mx D   pd   VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+XMDp2 pd SE  VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.805 l=0.15
+XMSp  mx seb ps   VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XMSp2 ps SI  VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
 
 * master

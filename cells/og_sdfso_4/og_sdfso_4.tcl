@@ -38,6 +38,9 @@ proc gtie {x} {
 }
 # VPWR tie: p contact high in the strip, li strap up to the centre rail contact
 proc vtie {x} { dc p $x 2.34 v ; og::tie $x 2.34 [og::r row_height] }
+# VPWR tie with a column of contacts over the p strip from yb up (a second contact halves
+# the tie's resistance, which sets more of CLK->Q and setup than the clock wiring), li from lo up
+proc vtien {x yb lo} { global pt ; og::dcon p $x $yb $pt $lo ; og::tie $x 2.34 [og::r row_height] }
 proc cn {x yb yt} { og::dcon n $x $yb $yt 0.255 }
 proc cp {x yb yt} { og::dcon p $x $yb $yt }
 proc gate {kind x y0 y1 {ylo ""} {yhi ""}} { og::gate $kind $x $y0 $y1 $ylo $yhi }
@@ -53,7 +56,7 @@ og::row t
 set t_sow 0.26 ; set t_so 0.475 ; set t_g1 0.69
 set t_q1 0.95 ; set t_qa 1.165 ; set t_q2 1.38 ; set t_g2 1.595 ; set t_q3 1.81 ; set t_qb 2.025
 set t_q4 2.24 ; set t_g3 2.455 ; set t_s2a 2.67 ; set t_s2 2.885 ; set t_s2b 3.10 ; set t_g4 3.315
-set t_f2d 3.575 ; set t_s1 [expr {$xa+0.215}] ; set t_m2 [expr {$xb+0.215}]
+set t_f2d 3.59 ; set t_s1 [expr {$xa+0.215}] ; set t_m2 [expr {$xb+0.215}]
 set t_bp [expr {$t_m2+0.34}] ; set t_ckb [expr {$t_bp+0.205}] ; set t_c1 [expr {$t_ckb+0.215}] ; set t_g5 [expr {$t_c1+0.215}]
 
 # --- diffusion (n from 0.235, p up to 2.485) ---
@@ -64,17 +67,20 @@ og::diff p 0.135 2.065 [expr {$t_so+0.15}] $pt
 og::diff p [expr {$t_so+0.15}] 1.485 [expr {$t_f2d-0.15}] $pt
 og::diff p [expr {$t_s2b+0.15}] 2.065 [expr {$t_s1+$ce}] $pt
 og::diff p [expr {$xa+0.15}] 1.89 [expr {$t_m2+$ce}] $pt
-og::diff n [expr {$t_ckb-$ce}] $nb [expr {$t_g5+$ce}] 0.655
+og::diff n [expr {$t_ckb-$ce}] $nb [expr {$t_g5+$ce}] 0.695
 og::diff p [expr {$t_ckb-$ce}] 1.845 [expr {$t_g5+$ce}] $pt
 
 # --- SO (pin wall), ties ---
 cn $t_sow $nb 0.655 ; cp $t_sow 2.065 $pt
 lb 0.145 0.30 0.345 2.42
-foreach x [list $t_g1 $t_g2 $t_g3 $t_g4 $t_g5] { gtie $x ; vtie $x }
+foreach x [list $t_g1 $t_g2 $t_g3 $t_g4 $t_g5] { gtie $x ; if {$x != $t_g2 && $x != $t_g3 && $x != $t_g4} { vtie $x } }
+vtien $t_g4 1.485 1.835
+vtien $t_g2 1.485 1.835
+vtien $t_g3 1.485 1.755
 # --- Q walls; the right one jogs left around the comb contact; the Q pin bar on y 1.19 ---
 cn $t_qa $nb 0.885 ; cp $t_qa 1.485 $pt ; ln $t_qa 0.8 $t_qa 1.6
 dc n $t_qb 0.42 v ; cp $t_qb 1.825 $pt
-ln $t_qb 0.42 $t_qb 0.74 1.90 0.74 1.90 1.62 $t_qb 1.62 $t_qb 1.90
+ln $t_qb 0.42 $t_qb 0.74 1.90 0.74 1.90 1.58 $t_qb 1.58 $t_qb 1.90
 lb 1.06 1.105 1.985 1.275
 # --- gates: SO, Q1..Q4 and the comb (s2) with its contact next to Q4 ---
 fet2 $t_so $nb 0.655 2.065 $pt
@@ -87,14 +93,14 @@ fet2 $t_s2b $nb 0.885 1.485 $pt
 pb $t_s2a 1.085 $t_s2b 1.235
 og::pcon [expr {$t_s2b-0.01}] 1.16 v h
 # --- s2 wall: n contact low, jog left over S2a, li to the comb contact; track to F2d ---
-dc n $t_s2 0.42 v ; cp $t_s2 1.825 $pt
-ln $t_s2 0.42 $t_s2 0.80 2.67 0.80 2.67 1.85 $t_s2 1.85 $t_s2 1.90
+dc n $t_s2 0.42 v ; og::dcon p $t_s2 1.485 $pt 1.415
+ln $t_s2 0.42 $t_s2 0.80 2.67 0.80 2.67 1.50 $t_s2 1.50 $t_s2 1.90
 lb [expr {$t_q4-$ch}] 1.075 2.755 1.245
-lb 2.67 0.715 [expr {$t_f2d+$ch}] 0.885
+lb 2.67 0.715 [expr {$t_f2d-0.015+$ch}] 0.885
 # --- F2d (s2): contact at 1.16 (0.005 left), the s2 track rises into it ---
 fet2 $t_f2d $nb 0.655 2.065 $pt
-og::pcon [expr {$t_f2d-0.005}] 1.16 v v
-lb [expr {$t_f2d-0.09}] 0.715 [expr {$t_f2d+0.08}] 1.16
+og::pcon [expr {$t_f2d-0.02}] 1.16 v v
+lb [expr {$t_f2d-0.105}] 0.715 [expr {$t_f2d+0.065}] 1.16
 # --- F2c (xa): n part (ckb) has its own contact low; p part (ck) comes down into the ck diagonal
 gate n $xa $nb 0.655 "" 0.80
 og::pcon $xa 0.93 v v
@@ -111,16 +117,16 @@ og::pcon $t_bp 1.48 v v
 # --- s1 wall (jogs right around F2c's contact) and the s1 track to S2b's contact ---
 dc n $t_s1 0.42 v ; dc p $t_s1 2.34 v
 ln $t_s1 0.42 $t_s1 0.50 [expr {$t_s1+$ce}] 0.50 [expr {$t_s1+$ce}] 1.35 $t_s1 1.35 $t_s1 2.34
-lb [expr {$t_s2b+0.03}] 1.495 $t_s1 1.665
-lb [expr {$t_s2b+0.03}] 1.075 [expr {$t_s2b+0.20}] 1.665
+lb [expr {$t_s2b+0.04}] 1.495 $t_s1 1.665
+lb [expr {$t_s2b+0.04}] 1.075 [expr {$t_s2b+0.21}] 1.665
 # --- m2 wall (continues down through the centre into the bottom row) ---
 cn $t_m2 $nb 0.655 ; cp $t_m2 1.89 $pt
 ln $t_m2 0.5 $t_m2 2.3
 # --- C1: ckb wall joined to the ckb contact; CLK contact right of the gate ---
-cn $t_ckb $nb 0.655 ; cp $t_ckb 1.845 $pt
+cn $t_ckb $nb 0.695 ; cp $t_ckb 1.845 $pt
 ln $t_ckb 0.5 $t_ckb 2.3
 lb $t_bp 1.315 $t_ckb 1.645
-fet2 $t_c1 $nb 0.655 1.845 $pt
+fet2 $t_c1 $nb 0.695 1.845 $pt
 # CLK contact right of C1 (0.34 from the ckb wall) and the CLK pin li over the x=5.75 track
 set clk_x [expr {$t_ckb+0.34}] ; set clk_y 1.36
 og::pcon $clk_x $clk_y v v
@@ -138,71 +144,76 @@ lb [expr {$t_ckb+0.255}] 1.105 5.835 1.615
 # BOTTOM ROW: SE inverter, scan mux, C2, master latch, M2
 # ==================================================================================
 og::row b
-set b_seb 0.26 ; set b_sei 0.505 ; set b_g1 0.72 ; set b_x 1.025 ; set b_xp 1.02 ; set b_sep 0.54
+set b_seb 0.26 ; set b_sei 0.505 ; set b_g1 0.72 ; set b_x 1.025 ; set b_xp 1.03 ; set b_sep 0.51
 set b_d 1.50 ; set b_mx 1.715 ; set b_y 2.115 ; set b_si 2.64 ; set b_g2 2.855 ; set b_c2 3.07
 set b_ck 3.285 ; set b_ckp 3.49 ; set b_mxq 3.83
-set b_m1 [expr {$xa+0.215}] ; set b_f1p [expr {$xb-0.02}] ; set b_f1d [expr {$xb+0.465}]
-set b_f1dp [expr {$b_f1d-0.005}] ; set b_g3 [expr {$b_f1d+0.215}] ; set b_m2g [expr {$b_f1d+0.475}]
+set b_m1 [expr {$xa+0.215}] ; set b_f1p [expr {$xb-0.02}] ; set b_f1d [expr {$xb+0.45}]
+set b_f1dp [expr {$b_f1d+0.01}] ; set b_g3 [expr {$b_f1d+0.275}] ; set b_m2g [expr {$b_f1d+0.49}]
 set b_m2 [expr {$b_m2g+0.215}] ; set b_via1 2.455
 
 # --- diffusion ---
 # SEi, X, D: n 0.55 / p 0.825; Y, SI, C2: 0.42 / 0.64
-og::diff n 0.135 $nb [expr {$b_d+$ge}] 0.785
+og::diff n 0.135 $nb [expr {$b_d+$ge}] 0.835
 og::diff n [expr {$b_d+0.15}] $nb [expr {$b_ck+$ce}] 0.655
-og::diff p 0.135 1.66 [expr {$b_d+$ge}] $pt
-og::diff p [expr {$b_d+0.15}] 1.845 [expr {$b_ck+$ce}] $pt
+og::diff p 0.135 1.68 [expr {$b_d+$ge}] $pt
+og::diff p [expr {$b_d-$ge}] 1.485 [expr {$b_d+$ge}] $pt
+og::diff p [expr {$b_d+0.15}] 2.065 [expr {$b_si-$ge}] $pt
+og::diff p [expr {$b_si-$ge}] 1.845 [expr {$b_ck+$ce}] $pt
 # master: T1 n 0.42 / p 0.595; F1 0.42 / 0.42; M2 0.65 / 1.0
 og::diff n [expr {$b_mxq-$ce}] $nb [expr {$b_m2+$ce}] 0.655
-og::diff n [expr {$b_m2g-$ge}] $nb [expr {$b_m2+$ce}] 0.885
+og::diff n [expr {$b_m2g-$ge-0.015}] $nb [expr {$b_m2+$ce}] 0.885
 og::diff p [expr {$b_mxq-$ce}] 1.89 [expr {$xa+$ge}] $pt
 og::diff p [expr {$xa+0.15}] 2.065 [expr {$b_m2+$ce}] $pt
-og::diff p [expr {$b_m2g-$ge}] 1.485 [expr {$b_m2+$ce}] $pt
+og::diff p [expr {$b_m2g-$ge-0.015}] 1.485 [expr {$b_m2+$ce}] $pt
 
 # --- SE inverter: seb wall (jogs left around the SE contact); SE gate, its contact, bridge to X-p
-dc n $b_seb 0.42 v ; cp $b_seb 1.665 $pt
-ln 0.17 0.42 0.17 1.48 $b_seb 1.48 $b_seb 1.90
+dc n $b_seb 0.42 v ; cp $b_seb 1.685 $pt
+ln 0.17 0.42 0.17 1.58 $b_seb 1.58 $b_seb 1.90
+lb 0.17 1.495 1.145 1.665
 lb 0.17 0.335 $b_seb 0.505
-fet2 $b_sei $nb 0.785 1.66 $pt
-og::pcon $b_sep 1.06 v v
-pb [expr {$b_sei-$ph}] 1.435 [expr {$b_x+$ph}] 1.585
+fet2 $b_sei $nb 0.835 1.68 $pt
+og::pcon $b_sep 1.11 v v
+pb [expr {$b_sei-$ph}] 1.25 [expr {$b_sep+0.135}] 1.50
+pb [expr {$b_sei-$ph}] 1.455 [expr {$b_x+$ph}] 1.605
 dc n $b_g1 0.38 h ; lb [expr {$b_g1-$ch}] 0.0 [expr {$b_g1+$ch}] 0.38
 # VPWR tie with its rail contact at x 0.69, under the top row's tie contact
-dc p $b_g1 2.34 v ; lb 0.605 2.34 [expr {$b_g1+$ch}] 2.725 ; og::mcon 0.69 2.64
+og::dcon p $b_g1 1.68 $pt 1.835 ; lb 0.605 2.34 [expr {$b_g1+$ch}] 2.725 ; og::mcon 0.69 2.64
 # --- X: n part (seb) with its contact; p part (SE) from the bridge ---
-gate n $b_x $nb 0.785 "" 0.95
-og::pcon $b_xp 1.06 v h
-gate p $b_x 1.66 $pt 1.435 ""
+gate n $b_x $nb 0.835 "" 1.05
+og::pcon $b_xp 1.11 h h
+gate p $b_x 1.68 $pt 1.455 ""
 # --- D (pin) ---
-fet2 $b_d $nb 0.785 1.66 $pt
-og::pcon $b_d 1.16 v v
+fet2 $b_d $nb 0.835 1.485 $pt
+og::pcon [expr {$b_d+0.04}] 1.16 v v
 lb [expr {$b_d-$ch}] 1.105 1.695 1.615
 # --- mx: n and p contacts with h pads (no wall); the halves are joined to mx' by met1 ---
 dc n $b_mx 0.38 h ; dc p $b_mx 2.34 h
 # --- Y: n part (SE) contact low, p part (seb) contact high ---
 gate n $b_y $nb 0.655 "" 0.80
 og::pcon $b_y 0.93 h v
-gate p $b_y 1.845 $pt 1.60 ""
-og::pcon $b_y 1.46 v v
+gate p $b_y 2.065 $pt 1.60 ""
+og::pcon [expr {$b_y+0.03}] 1.46 v v
 # --- SI (pin) ---
 fet2 $b_si $nb 0.655 1.845 $pt
 og::pcon $b_si 1.30 v v
 lb 2.445 1.105 2.725 1.615
 # --- SE track: SE contact -> under X-n's contact -> Y-n contact; bump for the pin at (1.15,0.51)
 lb 0.515 0.635 [expr {$b_y+$ch}] 0.805
-lb 0.515 0.635 0.685 1.06
+lb 0.515 0.635 0.685 1.11
 lb 1.065 0.425 1.235 0.805
 lb 1.985 0.635 [expr {$b_y+$ch}] 0.935
 # --- seb: high track from the seb wall to Y-p's contact; descent onto X-n's contact ---
-lb $b_seb 1.835 [expr {$b_y+$ch}] 2.005
-lb [expr {$b_y-$ch}] 1.46 [expr {$b_y+$ch}] 2.005
-lb [expr {$b_xp-$ch}] 1.06 [expr {$b_xp+$ch}] 2.005
+lb 0.975 1.835 [expr {$b_y+0.03+$ch}] 2.005
+lb [expr {$b_y+0.03-$ch}] 1.46 [expr {$b_y+0.03+$ch}] 2.005
+lb [expr {$b_xp-$ch}] 1.11 [expr {$b_xp+$ch}] 1.665
+lb 0.975 1.495 1.145 2.005
 # --- mx halves: n under the SE track to a riser, p over the seb track to a descent ---
 lb [expr {$b_mx-$lh}] 0.295 [expr {$b_via1+$ch}] 0.465
 lb [expr {$b_via1-$ch}] 0.295 [expr {$b_via1+$ch}] 0.805
 lb [expr {$b_mx-$lh}] 2.255 [expr {$b_via1+$ch}] 2.425
 lb [expr {$b_via1-$ch}] 2.105 [expr {$b_via1+$ch}] 2.425
 # --- GV2, C2, ck wall, ck contact (on T1p's run) ---
-gtie $b_g2 ; vtie $b_g2
+gtie $b_g2 ; vtien $b_g2 1.845 1.785
 fet2 $b_c2 $nb 0.655 1.845 $pt
 cn $b_ck $nb 0.655 ; cp $b_ck 1.845 $pt
 ln $b_ck 0.5 $b_ck 2.3
@@ -232,13 +243,13 @@ lb 4.765 0.715 [expr {$b_m2g+$ch}] 0.885
 # --- F1d (m2) ---
 fet2 $b_f1d $nb 0.655 2.065 $pt
 og::pcon $b_f1dp 1.16 v h
-gtie $b_g3 ; vtie $b_g3
+gtie $b_g3 ; vtien $b_g3 1.485 1.835
 # --- M2 (m1) ---
 fet2 $b_m2g $nb 0.885 1.485 $pt
 og::pcon $b_m2g 1.16 v v
 lb [expr {$b_m2g-$ch}] 0.715 [expr {$b_m2g+$ch}] 1.16
 # m2 wall: short n strap, jog right around M2's contact
-dc n $b_m2 0.38 h ; cp $b_m2 1.885 $pt
+dc n $b_m2 0.38 h ; og::dcon p $b_m2 1.485 $pt 1.495
 ln $b_m2 0.38 5.81 0.38 5.81 1.62 $b_m2 1.62 $b_m2 2.2
 # m2 path: the top row's m2 wall comes down through the centre, to F1d's contact and the m2 wall
 ln $t_m2 3.2 $t_m2 1.58 $b_m2 1.58

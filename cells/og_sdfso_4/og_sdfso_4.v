@@ -83,44 +83,44 @@ module og_sdfso_4 (
     // Default corner tt_025C_1v80; `define OGLE_CORNER_<corner> selects another.
 `ifdef OGLE_CORNER_ss_100C_1v60
     // ss_100C_1v60 from lib/ogle__ss_100C_1v60.lib
-    specparam tpd_clk_q_r   = 0.611;
-    specparam tpd_clk_q_f   = 0.579;
-    specparam tpd_clk_so_r  = 0.711;
-    specparam tpd_clk_so_f  = 0.619;
-    specparam tsu_d_r       = 0.281;
-    specparam tsu_d_f       = 0.411;
-    specparam th_d_r        = -0.164;
-    specparam th_d_f        = -0.196;
-    specparam tsu_si_r      = 0.411;
-    specparam tsu_si_f      = 0.636;
-    specparam th_si_r       = -0.271;
-    specparam th_si_f       = -0.308;
-    specparam tsu_se_r      = 0.616;
-    specparam tsu_se_f      = 0.441;
-    specparam th_se_r       = -0.236;
-    specparam th_se_f       = -0.219;
-    specparam tw_clk_hi     = 0.486;
-    specparam tw_clk_lo     = 0.545;
+    specparam tpd_clk_q_r   = 0.591;
+    specparam tpd_clk_q_f   = 0.564;
+    specparam tpd_clk_so_r  = 0.692;
+    specparam tpd_clk_so_f  = 0.602;
+    specparam tsu_d_r       = 0.271;
+    specparam tsu_d_f       = 0.402;
+    specparam th_d_r        = -0.153;
+    specparam th_d_f        = -0.187;
+    specparam tsu_si_r      = 0.421;
+    specparam tsu_si_f      = 0.835;
+    specparam th_si_r       = -0.273;
+    specparam th_si_f       = -0.391;
+    specparam tsu_se_r      = 0.808;
+    specparam tsu_se_f      = 0.430;
+    specparam th_se_r       = -0.248;
+    specparam th_se_f       = -0.208;
+    specparam tw_clk_hi     = 0.468;
+    specparam tw_clk_lo     = 0.543;
 `else
     // tt_025C_1v80 from lib/ogle__tt_025C_1v80.lib
-    specparam tpd_clk_q_r   = 0.405;
-    specparam tpd_clk_q_f   = 0.381;
-    specparam tpd_clk_so_r  = 0.462;
-    specparam tpd_clk_so_f  = 0.405;
-    specparam tsu_d_r       = 0.162;
-    specparam tsu_d_f       = 0.266;
-    specparam th_d_r        = -0.107;
-    specparam th_d_f        = -0.159;
-    specparam tsu_si_r      = 0.224;
-    specparam tsu_si_f      = 0.394;
-    specparam th_si_r       = -0.159;
-    specparam th_si_f       = -0.234;
-    specparam tsu_se_r      = 0.377;
-    specparam tsu_se_f      = 0.283;
-    specparam th_se_r       = -0.150;
-    specparam th_se_f       = -0.174;
-    specparam tw_clk_hi     = 0.331;
-    specparam tw_clk_lo     = 0.364;
+    specparam tpd_clk_q_r   = 0.391;
+    specparam tpd_clk_q_f   = 0.371;
+    specparam tpd_clk_so_r  = 0.449;
+    specparam tpd_clk_so_f  = 0.394;
+    specparam tsu_d_r       = 0.155;
+    specparam tsu_d_f       = 0.257;
+    specparam th_d_r        = -0.101;
+    specparam th_d_f        = -0.150;
+    specparam tsu_si_r      = 0.226;
+    specparam tsu_si_f      = 0.477;
+    specparam th_si_r       = -0.160;
+    specparam th_si_f       = -0.279;
+    specparam tsu_se_r      = 0.463;
+    specparam tsu_se_f      = 0.273;
+    specparam th_se_r       = -0.154;
+    specparam th_se_f       = -0.164;
+    specparam tw_clk_hi     = 0.322;
+    specparam tw_clk_lo     = 0.361;
 `endif
     specify
         (posedge CLK => (Q  : state)) = (tpd_clk_q_r,  tpd_clk_q_f);

@@ -4,19 +4,18 @@ One row a figure the library does not yet meet. CI prints this list; no release 
 
 | figure | target | measured | where it comes from |
 | --- | --- | --- | --- |
-| og_sdfso_4 met1 outside the rails | none (met1 only in the rails) | 4 shapes, 1.1786 um2, length 5.925 um (longer sides) | checks/qa/template_check.py |
 | og_sdfso_4 vs sdfxtp_4: area | <= 30.03 um2 (sdfxtp_4) | 32.53 um2 | reports/og_sdfso_4_vs_sdfxtp_4.md |
-| og_sdfso_4 vs sdfxtp_4: CLK->Q rise, tt_025C_1v80, 0.05 ns, 0.005 pF | <= 0.3383 ns (sdfxtp_4) | 0.3742 ns | reports/og_sdfso_4_vs_sdfxtp_4.md |
-| og_sdfso_4 vs sdfxtp_4: CLK->Q fall, tt_025C_1v80, 0.05 ns, 0.005 pF | <= 0.3437 ns (sdfxtp_4) | 0.3551 ns | reports/og_sdfso_4_vs_sdfxtp_4.md |
-| og_sdfso_4 vs sdfxtp_4: CLK->Q rise, tt_025C_1v80, 0.2 ns, 0.05 pF | <= 0.4830 ns (sdfxtp_4) | 0.5276 ns | reports/og_sdfso_4_vs_sdfxtp_4.md |
-| og_sdfso_4 vs sdfxtp_4: CLK->Q fall, tt_025C_1v80, 0.2 ns, 0.05 pF | <= 0.4564 ns (sdfxtp_4) | 0.4583 ns | reports/og_sdfso_4_vs_sdfxtp_4.md |
-| og_sdfso_4 vs sdfxtp_4: D setup rise, tt_025C_1v80, 0.05 ns | <= 0.1160 ns (sdfxtp_4) | 0.1554 ns | reports/og_sdfso_4_vs_sdfxtp_4.md |
-| og_sdfso_4 vs sdfxtp_4: D setup fall, tt_025C_1v80, 0.05 ns | <= 0.2112 ns (sdfxtp_4) | 0.2562 ns | reports/og_sdfso_4_vs_sdfxtp_4.md |
-| og_sdfso_4 vs sdfxtp_4: D setup rise, tt_025C_1v80, 0.2 ns | <= 0.1305 ns (sdfxtp_4) | 0.1747 ns | reports/og_sdfso_4_vs_sdfxtp_4.md |
-| og_sdfso_4 vs sdfxtp_4: D setup fall, tt_025C_1v80, 0.2 ns | <= 0.2361 ns (sdfxtp_4) | 0.2850 ns | reports/og_sdfso_4_vs_sdfxtp_4.md |
-| og_sdfso_4 vs sdfxtp_4: leakage, tt_025C_1v80 | <= 0.0100 nW (sdfxtp_4) | 0.0227 nW | reports/og_sdfso_4_vs_sdfxtp_4.md |
-| og_sdfso_4 vs sdfxtp_4: D setup rise, ss_100C_1v60, 0.05 ns | <= 0.2645 ns (sdfxtp_4) | 0.2750 ns | reports/og_sdfso_4_vs_sdfxtp_4.md |
-| og_sdfso_4 vs sdfxtp_4: D setup rise, ss_100C_1v60, 0.2 ns | <= 0.2805 ns (sdfxtp_4) | 0.2920 ns | reports/og_sdfso_4_vs_sdfxtp_4.md |
+| og_sdfso_4 vs sdfxtp_4: CLK->Q rise, tt_025C_1v80, 0.05 ns, 0.005 pF | <= 0.3383 ns (sdfxtp_4) | 0.3610 ns | reports/og_sdfso_4_vs_sdfxtp_4.md |
+| og_sdfso_4 vs sdfxtp_4: CLK->Q fall, tt_025C_1v80, 0.05 ns, 0.005 pF | <= 0.3437 ns (sdfxtp_4) | 0.3456 ns | reports/og_sdfso_4_vs_sdfxtp_4.md |
+| og_sdfso_4 vs sdfxtp_4: CLK->Q rise, tt_025C_1v80, 0.2 ns, 0.05 pF | <= 0.4830 ns (sdfxtp_4) | 0.5073 ns | reports/og_sdfso_4_vs_sdfxtp_4.md |
+| og_sdfso_4 vs sdfxtp_4: D setup rise, tt_025C_1v80, 0.05 ns | <= 0.1160 ns (sdfxtp_4) | 0.1491 ns | reports/og_sdfso_4_vs_sdfxtp_4.md |
+| og_sdfso_4 vs sdfxtp_4: D setup fall, tt_025C_1v80, 0.05 ns | <= 0.2112 ns (sdfxtp_4) | 0.2467 ns | reports/og_sdfso_4_vs_sdfxtp_4.md |
+| og_sdfso_4 vs sdfxtp_4: D setup rise, tt_025C_1v80, 0.2 ns | <= 0.1305 ns (sdfxtp_4) | 0.1676 ns | reports/og_sdfso_4_vs_sdfxtp_4.md |
+| og_sdfso_4 vs sdfxtp_4: D setup fall, tt_025C_1v80, 0.2 ns | <= 0.2361 ns (sdfxtp_4) | 0.2766 ns | reports/og_sdfso_4_vs_sdfxtp_4.md |
+| og_sdfso_4 vs sdfxtp_4: leakage, tt_025C_1v80 | <= 0.0100 nW (sdfxtp_4) | 0.0232 nW | reports/og_sdfso_4_vs_sdfxtp_4.md |
+| og_sdfso_4 vs sdfxtp_4: D setup rise, ss_100C_1v60, 0.05 ns | <= 0.2645 ns (sdfxtp_4) | 0.2649 ns | reports/og_sdfso_4_vs_sdfxtp_4.md |
+| og_sdfso_4 vs sdfxtp_4: D setup rise, ss_100C_1v60, 0.2 ns | <= 0.2805 ns (sdfxtp_4) | 0.2823 ns | reports/og_sdfso_4_vs_sdfxtp_4.md |
+| og_sdfso_4 met1 outside the rails | none (met1 only in the rails) | 4 shapes, 1.1786 um2, length 5.925 um (longer sides) | checks/qa/template_check.py |
 
 ## Not yet built
 

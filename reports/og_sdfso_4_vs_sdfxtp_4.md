@@ -21,47 +21,46 @@ rows of UNMET.md that name it are exactly what the script writes. Do not edit by
 | --- | --- | --- | ---: | ---: | --- | ---: | --- | --- |
 | area | - | - | 32.53 | 30.03 | um2 | 1.08 | worse | 5.98 x 5.44 um vs 11.04 x 2.72 um |
 | internal met1 length | - | - | 8.42 | 13.28 | um | 0.63 | met | met1 area 1.1786 vs 1.8590 um2 |
-| CLK->Q rise | tt_025C_1v80 | 0.05 ns, 0.005 pF | 0.3742 | 0.3383 | ns | 1.11 | worse |  |
-| CLK->Q fall | tt_025C_1v80 | 0.05 ns, 0.005 pF | 0.3551 | 0.3437 | ns | 1.03 | worse |  |
-| CLK->Q rise | tt_025C_1v80 | 0.2 ns, 0.05 pF | 0.5276 | 0.4830 | ns | 1.09 | worse |  |
-| CLK->Q fall | tt_025C_1v80 | 0.2 ns, 0.05 pF | 0.4583 | 0.4564 | ns | 1.00 | worse |  |
-| D setup rise | tt_025C_1v80 | 0.05 ns | 0.1554 | 0.1160 | ns | 1.34 | worse |  |
-| D setup fall | tt_025C_1v80 | 0.05 ns | 0.2562 | 0.2112 | ns | 1.21 | worse |  |
-| D setup rise | tt_025C_1v80 | 0.2 ns | 0.1747 | 0.1305 | ns | 1.34 | worse |  |
-| D setup fall | tt_025C_1v80 | 0.2 ns | 0.2850 | 0.2361 | ns | 1.21 | worse |  |
-| clock pin energy per cycle | tt_025C_1v80 | 0.05 ns | 31.05 | 39.76 | fJ | 0.78 | met |  |
-| clock pin energy per cycle | tt_025C_1v80 | 0.2 ns | 30.50 | 39.94 | fJ | 0.76 | met |  |
-| leakage | tt_025C_1v80 | - | 0.0227 | 0.0100 | nW | 2.27 | worse | og_sdfso_4: mean of 32 when-states; sdfxtp_4: mean of 32 when-states |
-| CLK->Q rise | ss_100C_1v60 | 0.05 ns, 0.005 pF | 0.5716 | 0.6855 | ns | 0.83 | met |  |
-| CLK->Q fall | ss_100C_1v60 | 0.05 ns, 0.005 pF | 0.5454 | 0.6574 | ns | 0.83 | met |  |
-| CLK->Q rise | ss_100C_1v60 | 0.2 ns, 0.05 pF | 0.7813 | 0.9112 | ns | 0.86 | met |  |
-| CLK->Q fall | ss_100C_1v60 | 0.2 ns, 0.05 pF | 0.6907 | 0.8314 | ns | 0.83 | met |  |
-| D setup rise | ss_100C_1v60 | 0.05 ns | 0.2750 | 0.2645 | ns | 1.04 | worse |  |
-| D setup fall | ss_100C_1v60 | 0.05 ns | 0.4020 | 0.4550 | ns | 0.88 | met |  |
-| D setup rise | ss_100C_1v60 | 0.2 ns | 0.2920 | 0.2805 | ns | 1.04 | worse |  |
-| D setup fall | ss_100C_1v60 | 0.2 ns | 0.4283 | 0.4713 | ns | 0.91 | met |  |
-| clock pin energy per cycle | ss_100C_1v60 | 0.05 ns | 24.73 | 31.31 | fJ | 0.79 | met |  |
-| clock pin energy per cycle | ss_100C_1v60 | 0.2 ns | 24.29 | 30.47 | fJ | 0.80 | met |  |
-| leakage | ss_100C_1v60 | - | 0.0531 | 18.7108 | nW | 0.00 | met | og_sdfso_4: mean of 32 when-states; sdfxtp_4: mean of 32 when-states |
+| CLK->Q rise | tt_025C_1v80 | 0.05 ns, 0.005 pF | 0.3610 | 0.3383 | ns | 1.07 | worse |  |
+| CLK->Q fall | tt_025C_1v80 | 0.05 ns, 0.005 pF | 0.3456 | 0.3437 | ns | 1.01 | worse |  |
+| CLK->Q rise | tt_025C_1v80 | 0.2 ns, 0.05 pF | 0.5073 | 0.4830 | ns | 1.05 | worse |  |
+| CLK->Q fall | tt_025C_1v80 | 0.2 ns, 0.05 pF | 0.4461 | 0.4564 | ns | 0.98 | met |  |
+| D setup rise | tt_025C_1v80 | 0.05 ns | 0.1491 | 0.1160 | ns | 1.29 | worse |  |
+| D setup fall | tt_025C_1v80 | 0.05 ns | 0.2467 | 0.2112 | ns | 1.17 | worse |  |
+| D setup rise | tt_025C_1v80 | 0.2 ns | 0.1676 | 0.1305 | ns | 1.29 | worse |  |
+| D setup fall | tt_025C_1v80 | 0.2 ns | 0.2766 | 0.2361 | ns | 1.17 | worse |  |
+| clock pin energy per cycle | tt_025C_1v80 | 0.05 ns | 31.15 | 39.76 | fJ | 0.78 | met |  |
+| clock pin energy per cycle | tt_025C_1v80 | 0.2 ns | 30.60 | 39.94 | fJ | 0.77 | met |  |
+| leakage | tt_025C_1v80 | - | 0.0232 | 0.0100 | nW | 2.31 | worse | og_sdfso_4: mean of 32 when-states; sdfxtp_4: mean of 32 when-states |
+| CLK->Q rise | ss_100C_1v60 | 0.05 ns, 0.005 pF | 0.5519 | 0.6855 | ns | 0.81 | met |  |
+| CLK->Q fall | ss_100C_1v60 | 0.05 ns, 0.005 pF | 0.5303 | 0.6574 | ns | 0.81 | met |  |
+| CLK->Q rise | ss_100C_1v60 | 0.2 ns, 0.05 pF | 0.7535 | 0.9112 | ns | 0.83 | met |  |
+| CLK->Q fall | ss_100C_1v60 | 0.2 ns, 0.05 pF | 0.6729 | 0.8314 | ns | 0.81 | met |  |
+| D setup rise | ss_100C_1v60 | 0.05 ns | 0.2649 | 0.2645 | ns | 1.00 | worse |  |
+| D setup fall | ss_100C_1v60 | 0.05 ns | 0.3927 | 0.4550 | ns | 0.86 | met |  |
+| D setup rise | ss_100C_1v60 | 0.2 ns | 0.2823 | 0.2805 | ns | 1.01 | worse |  |
+| D setup fall | ss_100C_1v60 | 0.2 ns | 0.4198 | 0.4713 | ns | 0.89 | met |  |
+| clock pin energy per cycle | ss_100C_1v60 | 0.05 ns | 24.84 | 31.31 | fJ | 0.79 | met |  |
+| clock pin energy per cycle | ss_100C_1v60 | 0.2 ns | 24.38 | 30.47 | fJ | 0.80 | met |  |
+| leakage | ss_100C_1v60 | - | 0.0538 | 18.7108 | nW | 0.00 | met | og_sdfso_4: mean of 32 when-states; sdfxtp_4: mean of 32 when-states |
 
 ## Notes
 
 - A centre-line estimate of the same met1 (the long side of each merged shape's bounding box, right for straight straps): og_sdfso_4 5.92 um, sdfxtp_4 12.16 um.
 - tt_025C_1v80: Liberty area attribute og_sdfso_4 32.5312 um2, sdfxtp_4 30.0288 um2.
 - ss_100C_1v60: Liberty area attribute og_sdfso_4 32.5312 um2, sdfxtp_4 30.0288 um2.
-- Leakage ss_100C_1v60 over tt_025C_1v80: og_sdfso_4 x2.33, sdfxtp_4 x1.87e+03: the two Liberty files scale very differently with the corner, so the leakage comparison says more about how each was characterised than about the cells.
+- Leakage ss_100C_1v60 over tt_025C_1v80: og_sdfso_4 x2.32, sdfxtp_4 x1.87e+03: the two Liberty files scale very differently with the corner, so the leakage comparison says more about how each was characterised than about the cells.
 
 ## Rows written to UNMET.md
 
 | og_sdfso_4 vs sdfxtp_4: area | <= 30.03 um2 (sdfxtp_4) | 32.53 um2 | reports/og_sdfso_4_vs_sdfxtp_4.md |
-| og_sdfso_4 vs sdfxtp_4: CLK->Q rise, tt_025C_1v80, 0.05 ns, 0.005 pF | <= 0.3383 ns (sdfxtp_4) | 0.3742 ns | reports/og_sdfso_4_vs_sdfxtp_4.md |
-| og_sdfso_4 vs sdfxtp_4: CLK->Q fall, tt_025C_1v80, 0.05 ns, 0.005 pF | <= 0.3437 ns (sdfxtp_4) | 0.3551 ns | reports/og_sdfso_4_vs_sdfxtp_4.md |
-| og_sdfso_4 vs sdfxtp_4: CLK->Q rise, tt_025C_1v80, 0.2 ns, 0.05 pF | <= 0.4830 ns (sdfxtp_4) | 0.5276 ns | reports/og_sdfso_4_vs_sdfxtp_4.md |
-| og_sdfso_4 vs sdfxtp_4: CLK->Q fall, tt_025C_1v80, 0.2 ns, 0.05 pF | <= 0.4564 ns (sdfxtp_4) | 0.4583 ns | reports/og_sdfso_4_vs_sdfxtp_4.md |
-| og_sdfso_4 vs sdfxtp_4: D setup rise, tt_025C_1v80, 0.05 ns | <= 0.1160 ns (sdfxtp_4) | 0.1554 ns | reports/og_sdfso_4_vs_sdfxtp_4.md |
-| og_sdfso_4 vs sdfxtp_4: D setup fall, tt_025C_1v80, 0.05 ns | <= 0.2112 ns (sdfxtp_4) | 0.2562 ns | reports/og_sdfso_4_vs_sdfxtp_4.md |
-| og_sdfso_4 vs sdfxtp_4: D setup rise, tt_025C_1v80, 0.2 ns | <= 0.1305 ns (sdfxtp_4) | 0.1747 ns | reports/og_sdfso_4_vs_sdfxtp_4.md |
-| og_sdfso_4 vs sdfxtp_4: D setup fall, tt_025C_1v80, 0.2 ns | <= 0.2361 ns (sdfxtp_4) | 0.2850 ns | reports/og_sdfso_4_vs_sdfxtp_4.md |
-| og_sdfso_4 vs sdfxtp_4: leakage, tt_025C_1v80 | <= 0.0100 nW (sdfxtp_4) | 0.0227 nW | reports/og_sdfso_4_vs_sdfxtp_4.md |
-| og_sdfso_4 vs sdfxtp_4: D setup rise, ss_100C_1v60, 0.05 ns | <= 0.2645 ns (sdfxtp_4) | 0.2750 ns | reports/og_sdfso_4_vs_sdfxtp_4.md |
-| og_sdfso_4 vs sdfxtp_4: D setup rise, ss_100C_1v60, 0.2 ns | <= 0.2805 ns (sdfxtp_4) | 0.2920 ns | reports/og_sdfso_4_vs_sdfxtp_4.md |
+| og_sdfso_4 vs sdfxtp_4: CLK->Q rise, tt_025C_1v80, 0.05 ns, 0.005 pF | <= 0.3383 ns (sdfxtp_4) | 0.3610 ns | reports/og_sdfso_4_vs_sdfxtp_4.md |
+| og_sdfso_4 vs sdfxtp_4: CLK->Q fall, tt_025C_1v80, 0.05 ns, 0.005 pF | <= 0.3437 ns (sdfxtp_4) | 0.3456 ns | reports/og_sdfso_4_vs_sdfxtp_4.md |
+| og_sdfso_4 vs sdfxtp_4: CLK->Q rise, tt_025C_1v80, 0.2 ns, 0.05 pF | <= 0.4830 ns (sdfxtp_4) | 0.5073 ns | reports/og_sdfso_4_vs_sdfxtp_4.md |
+| og_sdfso_4 vs sdfxtp_4: D setup rise, tt_025C_1v80, 0.05 ns | <= 0.1160 ns (sdfxtp_4) | 0.1491 ns | reports/og_sdfso_4_vs_sdfxtp_4.md |
+| og_sdfso_4 vs sdfxtp_4: D setup fall, tt_025C_1v80, 0.05 ns | <= 0.2112 ns (sdfxtp_4) | 0.2467 ns | reports/og_sdfso_4_vs_sdfxtp_4.md |
+| og_sdfso_4 vs sdfxtp_4: D setup rise, tt_025C_1v80, 0.2 ns | <= 0.1305 ns (sdfxtp_4) | 0.1676 ns | reports/og_sdfso_4_vs_sdfxtp_4.md |
+| og_sdfso_4 vs sdfxtp_4: D setup fall, tt_025C_1v80, 0.2 ns | <= 0.2361 ns (sdfxtp_4) | 0.2766 ns | reports/og_sdfso_4_vs_sdfxtp_4.md |
+| og_sdfso_4 vs sdfxtp_4: leakage, tt_025C_1v80 | <= 0.0100 nW (sdfxtp_4) | 0.0232 nW | reports/og_sdfso_4_vs_sdfxtp_4.md |
+| og_sdfso_4 vs sdfxtp_4: D setup rise, ss_100C_1v60, 0.05 ns | <= 0.2645 ns (sdfxtp_4) | 0.2649 ns | reports/og_sdfso_4_vs_sdfxtp_4.md |
+| og_sdfso_4 vs sdfxtp_4: D setup rise, ss_100C_1v60, 0.2 ns | <= 0.2805 ns (sdfxtp_4) | 0.2823 ns | reports/og_sdfso_4_vs_sdfxtp_4.md |

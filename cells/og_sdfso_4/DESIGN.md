@@ -84,31 +84,38 @@ W in um, n / p:
 
 | device | candidate | v1 | why |
 | --- | --- | --- | --- |
-| MDn2 / MDp2 (X: seb / SE) | 0.65 / 0.98 | 0.55 / 0.825 | X's gap holds X-n's contact and the SE bridge above it (two levels) |
-| MDn / MDp (D) | 0.65 / 1.0 | 0.55 / 0.825 | same height as X: a taller D puts its diffusion (0.25 past the gate) within licon and poly spacing of X-n's contact |
-| SEn / SEp | 0.42 / 0.64 | 0.55 / 0.825 | same height as X across the shared GV column |
-| MSp (Y-p, seb) | 0.42 | 0.64 | same height as SI's p device in its stack |
+| MDn2 / MDp2 (X: seb / SE) | 0.65 / 0.98 | 0.60 / 0.805 | X's gap holds X-n's contact and the SE bridge above it (two levels): n + p = 1.405 |
+| MDn / MDp (D) | 0.65 / 1.0 | 0.60 / 1.0 | D's n takes X's height; its p stands on a diffusion block of its own |
+| SEn / SEp | 0.42 / 0.64 | 0.60 / 0.805 | same height as X across the shared GV column |
 | MSn, MSn2, MSp, MSp2 | SI next to mx | SE / seb next to mx | the kit's order |
-| C1, C2 | 0.5 / 0.7, 0.65 / 0.9 | 0.42 / 0.64 | C1 stands in the top row's break beside the ckb contact; C2 shares a GV column with SI (one height) |
+| C1, C2 | 0.5 / 0.7, 0.65 / 0.9 | 0.46 / 0.64, 0.42 / 0.64 | C1 stands in the top row's break beside the ckb contact; C2 shares a GV column with SI (one height) |
 | T1p, T2p | 0.64, 0.94 | 0.595 | each p part's poly run passes 0.21 above the other clock's diagonal |
 
 A height change between two gates 0.43 apart is illegal (the taller diffusion must reach
 0.25 past its gate and stay 0.075 from the neighbour's poly): it costs 0.045 um of pitch,
-which is why neighbours were made one height. With these sizes the sizing bench
+which is why neighbours were made one height. Six VPWR ties (x 0.72, 2.855, 5.255 in the
+bottom row, 1.595, 2.455, 3.315 in the top) carry two contacts instead of one, and M2's p
+drain three: Magic's R+C extraction charges 585 ohm a p-diffusion contact, and with one
+contact a tie's resistance set more of CLK->Q and setup (3.7-5.7 % and 4.5-5.3 % when it is
+taken out) than the clock wiring on poly (1-2 %). With these sizes the sizing bench
 (`tclsh cells/og_sdfso_4/sizing/bench.tcl cells/og_sdfso_4/og_sdfso_4.spice`, schematic
-with v0's wiring estimate) gives CLK->Q 0.92-0.97 and D setup 0.78-0.90 of sdfxtp_4's on
-the same bench, worst 0.967 (CLK->Q rise, 0.2 ns, 50 fF, tt).
+with v0's wiring estimate) gives CLK->Q 0.90-0.95 and D setup 0.75-0.86 of sdfxtp_4's on
+the same bench, worst 0.953 (CLK->Q rise, 0.2 ns, 50 fF, tt).
 
 Characterised on its own R+C extraction (the committed Liberty), against the kit's
-Liberty (reports/og_sdfso_4_vs_sdfxtp_4.md): CLK->Q 1.00-1.11x at tt and 0.83-0.86x at ss;
-D setup 1.21-1.34x at tt, 0.88-1.04x at ss; clock energy 0.76-0.80x; area 1.08x. The
-extraction's resistance adds about 12 % to CLK->Q over the bench (0.374 against 0.334 ns,
-rise, 0.05 ns, 5 fF, tt): the clocks travel on poly (C2's ck over T1-p's run, C1's ckb over
-T2-p's run). The kit's own Liberty is not like for like with ours: re-simulated on its
-Magic R+C extraction by the capture boundary (0.5 ns slews, tt), sdfxtp_4 needs 0.168 ns of
-D setup where its Liberty says 0.155 ns, while ours is characterised at a 10 % push-out.
+Liberty (reports/og_sdfso_4_vs_sdfxtp_4.md): CLK->Q 0.98-1.07x at tt and 0.81-0.83x at ss;
+D setup 1.17-1.29x at tt, 0.86-1.01x at ss; clock energy 0.77-0.80x; area 1.08x. The
+extraction adds about 10 % to CLK->Q over the bench (0.361 against 0.329 ns, rise,
+0.05 ns, 5 fF, tt). The kit's own Liberty is not like for like with ours: re-simulated on
+its Magic R+C extraction by the capture boundary (0.5 ns slews, tt), sdfxtp_4 needs 0.168 ns
+of D setup where its Liberty says 0.155 ns, while ours is characterised at a 10 % push-out.
 The comparison with the kit twin's extraction by our characteriser is not built yet (row R
-of UNMET.md), so the setup ratios above carry part method, part circuit.
+of UNMET.md), so the setup ratios above carry part method, part circuit. What was tried
+for speed inside the floorplan and did not pay: clock wiring moved off poly, m1 or m2 on
+other layers, wider clock inverters (they move delay between CLK->Q and setup); the slave
+and master paths cannot widen (the clock poly runs and diagonals), and cutting wiring
+capacitance on s1, m1, mx and m2 would (30 % on s1: CLK->Q -16/-9 ps) but no reroute tried
+lowered it.
 
 Tried and not kept: a floorplan with master and slave cores aligned and full-height clock
 polys carrying both clocks at 13 sites (short by 0.005-0.17 um at several places); a

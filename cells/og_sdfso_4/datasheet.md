@@ -29,40 +29,40 @@ Q and SO both show the stored state; SO is its own buffer, so a load on SO never
 
 | figure | slew 0.05 ns, load 0.005 pF | slew 0.2 ns, load 0.05 pF |
 |---|---|---|
-| CLK->Q cell_rise (ns) | 0.3742 | 0.5276 |
-| CLK->Q cell_fall (ns) | 0.3551 | 0.4583 |
-| CLK->SO cell_rise (ns) | 0.4826 | 1.3718 |
-| CLK->SO cell_fall (ns) | 0.4021 | 0.6930 |
-| CLK->Q rise_transition (ns) | 0.0410 | 0.1816 |
-| CLK->Q fall_transition (ns) | 0.0300 | 0.0796 |
-| D setup_rising rise_constraint (ns) | 0.1554 | 0.1747 |
-| D setup_rising fall_constraint (ns) | 0.2562 | 0.2850 |
-| D hold_rising rise_constraint (ns) | -0.0982 | -0.1249 |
-| D hold_rising fall_constraint (ns) | -0.1470 | -0.1838 |
-| SI setup_rising rise_constraint (ns) | 0.2185 | 0.2344 |
-| SI setup_rising fall_constraint (ns) | 0.3860 | 0.4092 |
-| SE setup_rising rise_constraint (ns) | 0.3804 | 0.3709 |
-| SE setup_rising fall_constraint (ns) | 0.2751 | 0.2984 |
+| CLK->Q cell_rise (ns) | 0.3610 | 0.5073 |
+| CLK->Q cell_fall (ns) | 0.3456 | 0.4461 |
+| CLK->SO cell_rise (ns) | 0.4705 | 1.3584 |
+| CLK->SO cell_fall (ns) | 0.3911 | 0.6790 |
+| CLK->Q rise_transition (ns) | 0.0394 | 0.1719 |
+| CLK->Q fall_transition (ns) | 0.0292 | 0.0782 |
+| D setup_rising rise_constraint (ns) | 0.1491 | 0.1676 |
+| D setup_rising fall_constraint (ns) | 0.2467 | 0.2766 |
+| D hold_rising rise_constraint (ns) | -0.0919 | -0.1179 |
+| D hold_rising fall_constraint (ns) | -0.1377 | -0.1750 |
+| SI setup_rising rise_constraint (ns) | 0.2194 | 0.2376 |
+| SI setup_rising fall_constraint (ns) | 0.4703 | 0.4895 |
+| SE setup_rising rise_constraint (ns) | 0.4665 | 0.4566 |
+| SE setup_rising fall_constraint (ns) | 0.2639 | 0.2911 |
 
-input capacitance: CLK 1.87 fF, D 2.27 fF, SE 4.51 fF, SI 1.83 fF; leakage (cell_leakage_power): 0.0227465117 nW
+input capacitance: CLK 1.92 fF, D 2.47 fF, SE 4.56 fF, SI 1.84 fF; leakage (cell_leakage_power): 0.0231608160 nW
 
 ## ogle__ss_100C_1v60
 
 | figure | slew 0.05 ns, load 0.005 pF | slew 0.2 ns, load 0.05 pF |
 |---|---|---|
-| CLK->Q cell_rise (ns) | 0.5716 | 0.7813 |
-| CLK->Q cell_fall (ns) | 0.5454 | 0.6907 |
-| CLK->SO cell_rise (ns) | 0.7508 | 2.1457 |
-| CLK->SO cell_fall (ns) | 0.6225 | 1.0852 |
-| CLK->Q rise_transition (ns) | 0.0565 | 0.2427 |
-| CLK->Q fall_transition (ns) | 0.0420 | 0.1164 |
-| D setup_rising rise_constraint (ns) | 0.2750 | 0.2920 |
-| D setup_rising fall_constraint (ns) | 0.4020 | 0.4283 |
-| D hold_rising rise_constraint (ns) | -0.1582 | -0.1752 |
-| D hold_rising fall_constraint (ns) | -0.1881 | -0.2118 |
-| SI setup_rising rise_constraint (ns) | 0.4027 | 0.4270 |
-| SI setup_rising fall_constraint (ns) | 0.6279 | 0.6530 |
-| SE setup_rising rise_constraint (ns) | 0.6158 | 0.6171 |
-| SE setup_rising fall_constraint (ns) | 0.4314 | 0.4611 |
+| CLK->Q cell_rise (ns) | 0.5519 | 0.7535 |
+| CLK->Q cell_fall (ns) | 0.5303 | 0.6729 |
+| CLK->SO cell_rise (ns) | 0.7321 | 2.1260 |
+| CLK->SO cell_fall (ns) | 0.6052 | 1.0658 |
+| CLK->Q rise_transition (ns) | 0.0548 | 0.2316 |
+| CLK->Q fall_transition (ns) | 0.0412 | 0.1151 |
+| D setup_rising rise_constraint (ns) | 0.2649 | 0.2823 |
+| D setup_rising fall_constraint (ns) | 0.3927 | 0.4198 |
+| D hold_rising rise_constraint (ns) | -0.1475 | -0.1648 |
+| D hold_rising fall_constraint (ns) | -0.1789 | -0.2029 |
+| SI setup_rising rise_constraint (ns) | 0.4120 | 0.4385 |
+| SI setup_rising fall_constraint (ns) | 0.8273 | 0.8498 |
+| SE setup_rising rise_constraint (ns) | 0.8102 | 0.8031 |
+| SE setup_rising fall_constraint (ns) | 0.4189 | 0.4523 |
 
-input capacitance: CLK 1.83 fF, D 2.22 fF, SE 4.43 fF, SI 1.79 fF; leakage (cell_leakage_power): 0.0530774700 nW
+input capacitance: CLK 1.88 fF, D 2.42 fF, SE 4.48 fF, SI 1.80 fF; leakage (cell_leakage_power): 0.0537822750 nW

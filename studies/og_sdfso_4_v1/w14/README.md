@@ -18,5 +18,5 @@ fallback. The width rule (`max_sites_sdfso_4 13` in template.rules) excludes it.
 - Characterised like the cell (its files copied into cells/og_sdfso_4/, `make mag`,
   `make lib`, `report.py write`, in a scratch clone of the v1 commit), against the kit's
   sdfxtp_4 Liberty at tt_025C_1v80: CLK->Q 0.94-0.99x, D setup 1.12-1.33x; at ss_100C_1v60
-  CLK->Q 0.72-0.77x, D setup 0.82-1.00x; area 1.17x (the 13-site cell: CLK->Q 1.00-1.11x,
-  D setup 1.21-1.34x at tt, area 1.08x).
+  CLK->Q 0.72-0.77x, D setup 0.82-1.00x; area 1.17x (the 13-site cell: CLK->Q 0.98-1.07x,
+  D setup 1.17-1.29x at tt, area 1.08x).
