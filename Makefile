@@ -10,7 +10,7 @@ CORNERS := $(shell awk '$$1=="corner"{print $$2}' corners.rules)
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc
 export ROOT BUILD
 
-.PHONY: all test views lef lib block stage1 stage2 kit clean
+.PHONY: all test views lef lib block stage1 stage2 kit clean fixtures
 all: views lib block
 
 # Stage 1 of the tests: the central cell's physical views and the routed block.
@@ -30,5 +30,9 @@ views lef lib block stage1 stage2: kit
 
 clean:
 	rm -rf $(BUILD)
+
+# the documents the tests read, copied from the shared folder next to the repository
+fixtures:
+	tests/fixtures/copy.sh
 
 include $(sort $(wildcard magic/*.mk char/*.mk block/*.mk checks/*.mk checks/*/*.mk))

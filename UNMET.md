@@ -36,8 +36,13 @@ One row an id of the specification that is not built and passing yet.
 | C12 og_sdf2so_4 | built, every view (V), Liberty content (L), gate (G) and fault (F) passing | not built | specification, C |
 | C13 og_sedf2so_4 | built, every view (V), Liberty content (L), gate (G) and fault (F) passing | not built | specification, C |
 | C14 og_sdfso_16 | built, every view (V), Liberty content (L), gate (G) and fault (F) passing | not built | specification, C |
+| N1 og_sdf4so_4, og_sedf4so_4 | four-bit scan banks (one clock buffer, internal chain, one SO) | not built (next release, after the first) | specification, C |
+| N2 first-release functions at drive 1 | the C functions at drive 1 for power-sensitive blocks | not built (next release, after the first) | specification, C |
+| T5 met1 only in the rails | no met1 outside the rails in any cell | og_sdfso_4 keeps 8.42 um in four links (at most its kit twin's 13.28 um, which the template check holds: rule met1.twin); its figure row is above | specification, T |
 | K3 ff_n40C_1v95 | Liberty, co-simulation and block STA at this corner, hold for every cell | not built (only K1 and K2 are characterised and timed) | specification, K |
 | L6 og_sdfso_4 internal power of every pin | internal_power on every input (D, SE, SI) as on CLK, Q and SO | none on D, SE, SI | specification, L |
+| L3 recovery and removal | recovery_rising and removal_rising of RESET_B and SET_B, their clear and preset arcs to Q and SO | not built: no cell with RESET_B or SET_B yet (C5-C9, C11), and the characteriser has no such arcs | specification, L |
+| G9 QA checks as gates | Q1-Q6 on every cell, each failing CI on a miss | not built (rows Q1-Q6) | specification, G |
 | V7 og_sdfso_4 datasheet | one page with a picture of the layout and the key tables | tables only, no picture of the layout | specification, V |
 | Q1 gate, nfet, pfet counts | Magic Tcl on the kit's derived layers (Table C3), counts equal the schematic's, with cases | not built | specification, Q |
 | Q2 source_diffusion / drain_diffusion | Magic Tcl, by abutment to a tap of the same well, with cases | not built | specification, Q |
