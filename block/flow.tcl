@@ -3,7 +3,6 @@
 # engineer reads and a figures file (OG_OUT/OG_TOP.metrics, "name value" lines).
 # Run: openroad -no_init -exit -log LOG block/flow.tcl (environment: see setup.tcl)
 #   OG_UNTIL  floorplan | place | route (default): stop after that step, saving OG_TOP.odb
-#   OG_PDN_KEEP_ROWS 1  run pdngen with the double rows in (the known hazard; tests only)
 #   OG_THREADS  thread count (default 2; fixed, so runs repeat exactly)
 set here [file dirname [info script]]
 source [file join $here setup.tcl]
@@ -64,7 +63,7 @@ foreach layer {li1 met1 met2 met3 met4 met5} {
 # taps every 14 um in a checkerboard: the kit's latch-up distance (15 um) less margin
 tapcell -distance 14 -tapcell_master [og::r tap_cell]
 set block [ord::get_db_block]
-metric double_rows_restored [og::pdn [og::env OG_PDN_KEEP_ROWS 0]]
+metric double_rows_restored [og::pdn]
 set core [$block getCoreArea]
 metric core_um2 [format %.1f [expr {[$core dx] * [$core dy] / 1e6}]]
 metric die_um [format "%.3fx%.3f" [expr {[[$block getDieArea] dx] / 1000.0}] [expr {[[$block getDieArea] dy] / 1000.0}]]

@@ -4,19 +4,16 @@
 # (OGLE site) rows come first -- they do, rows are made in alphabetical order of
 # site -- it draws VPWR on the VGND lines without any warning (FACTS.md). So the
 # OGLE rows are taken out for pdngen and put back unchanged afterwards; the rail
-# check (rails.tcl) proves the result.
-# og::pdn 1 keeps the OGLE rows in (the hazard), for the test that shows the check fails.
-proc og::pdn {{keep_double_rows 0}} {
+# check (rails.tcl) proves the result. Returns the number of rows put back.
+proc og::pdn {} {
     set block [ord::get_db_block]
     set saved {}
-    if {!$keep_double_rows} {
-        foreach row [$block getRows] {
-            set site [$row getSite]
-            if {[$site getName] ne [og::r site]} continue
-            lappend saved [list [$row getName] $site {*}[$row getOrigin] [$row getOrient] \
-                               [$row getDirection] [$row getSiteCount] [$row getSpacing]]
-            odb::dbRow_destroy $row
-        }
+    foreach row [$block getRows] {
+        set site [$row getSite]
+        if {[$site getName] ne [og::r site]} continue
+        lappend saved [list [$row getName] $site {*}[$row getOrigin] [$row getOrient] \
+                           [$row getDirection] [$row getSiteCount] [$row getSpacing]]
+        odb::dbRow_destroy $row
     }
 
     add_global_connection -net VPWR -inst_pattern .* -pin_pattern {^VPWR$} -power

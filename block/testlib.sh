@@ -17,18 +17,42 @@ finish() { echo "$fails failed"; [ "$fails" -eq 0 ]; }
 metric() { awk -v k="$1" '$1 == k { print $2 }' "${2:-$B/og_block.metrics}"; }
 
 # mini NAME [VAR=value...]: the flow on the small case design into $OG_RUN/NAME
-mini() {
-    local name=$1; shift
+mini() { mini_in "$OG_ROOT" "$@"; }
+# mini_in TREE NAME [VAR=value...]: the same with the flow of TREE, the project or a copy of
+# it that a test has damaged (tree_copy)
+mini_in() {
+    local tree=$1 name=$2; shift 2
     env OG_UTIL=35 OG_NETLIST="$C/mini.v" OG_TOP=mini OG_OUT="$OG_RUN/$name" OG_THREADS=1 "$@" \
-        openroad -no_init -exit -log "$OG_RUN/$name.log" "$OG_ROOT/block/flow.tcl" > /dev/null 2>&1
+        openroad -no_init -exit -log "$OG_RUN/$name.log" "$tree/block/flow.tcl" > /dev/null 2>&1
+}
+
+# tree_copy DIR: a fresh copy of what the block's scripts read from the project (block/,
+# common/ and the rule tables), for a test to damage; the project itself is never changed
+tree_copy() {
+    rm -rf "$1"; mkdir -p "$1"
+    cp -r "$OG_ROOT/block" "$OG_ROOT/common" "$OG_ROOT/template.rules" "$OG_ROOT/corners.rules" "$1/"
 }
 
 # check NAME ODB GATES [VAR=value...]: block/check.tcl; its gate lines and errors go to stdout
-check() {
-    local name=$1 odb=$2 gates=$3; shift 3
+check() { run_check "$OG_ROOT/block/check.tcl" "$@"; }
+
+# check_case NAME ODB GATES CASE [VAR=value...]: the same on a copy of block/check.tcl that
+# applies the damage script CASE (tests/cases/block) to the database once it is loaded
+# (check_copy.sh); a copy that cannot be made stops the case with a "damage:" line
+check_case() {
+    local name=$1 odb=$2 gates=$3 case=$4; shift 4
+    mkdir -p "$OG_RUN/$name"
+    bash "$C/check_copy.sh" "$OG_ROOT/block" "$case" "$OG_RUN/$name/check.tcl" ||
+        { echo "    [$name] damage: no copy of check.tcl with $(basename "$case")"; return 2; }
+    run_check "$OG_RUN/$name/check.tcl" "$name" "$odb" "$gates" "$@"
+}
+
+# run_check SCRIPT NAME ODB GATES [VAR=value...]
+run_check() {
+    local script=$1 name=$2 odb=$3 gates=$4; shift 4
     mkdir -p "$OG_RUN/$name"
     env OG_ODB="$odb" OG_GATES="$gates" OG_OUT="$OG_RUN/$name" "$@" \
-        openroad -no_init -exit -log "$OG_RUN/$name.log" "$OG_ROOT/block/check.tcl" > "$OG_RUN/$name.out" 2>&1
+        openroad -no_init -exit -log "$OG_RUN/$name.log" "$script" > "$OG_RUN/$name.out" 2>&1
     local rc=$?
     { grep -E '^(gate|case|damage)' "$OG_RUN/$name.log"; grep '^  > ' "$OG_RUN/$name.log" | head -6
       grep -E '^(Error|\[ERROR)' "$OG_RUN/$name.out"; } |

@@ -1,5 +1,6 @@
-# Copy of a schematic with one change made by a case script (tests/cases/lvs/schematic),
-# for the LVS cases that damage the schematic rather than the layout. The case sees the
+# Harness, not a bug itself: applies one case script (a deliberate test bug of
+# tests/cases/lvs/schematic, or its passing twin) to a COPY of a schematic, for the LVS cases
+# that damage the schematic rather than the layout. The case sees the
 # schematic as a list of logical lines (continuations joined) in ::lines and the finders
 # below, which pick what it changes by connectivity, never by a device name of one
 # schematic version. A case that finds nothing to change stops with an error: an edit

@@ -1,5 +1,7 @@
-# Copy of a cell with one change made by a case script, saved under the cell's own name
-# in OG_OUT so that every gate runs on it unchanged. The case script sees the cell
+# Harness, not a bug itself: applies one case script (a deliberate test bug of tests/cases, or
+# its passing twin) to a COPY of a cell; the cell's own .mag is never written. The copy, with
+# the one change the case script makes, is saved under the cell's own name in OG_OUT so that
+# every gate runs on it unchanged. The case script sees the cell
 # loaded, the drawing procedures of draw.tcl (coordinates in um) and the finders below,
 # which locate what a case changes on whatever layout the cell has (by label, by net, by
 # geometry), so that no case depends on one draft's coordinates.

@@ -1,4 +1,5 @@
-# Damaged copy of an og_sdfso_4 netlist: the SO buffer's input cut. The SO inverter is
+# Deliberate test bug (F4), written to a copy of an og_sdfso_4 netlist (IN is never changed):
+# breaks the SO buffer's input (cut). The SO inverter is
 # found as the MOSFETs with a diffusion on the SO net (SO and, in an R+C extraction,
 # every node joined to SO through resistors); their gates move to a new node tied to
 # VGND, so SO stays high whatever the state.

@@ -1,4 +1,5 @@
-# Damaged copy of an og_sdfso_4 netlist: the D and SI ports swapped in the .subckt line,
+# Deliberate test bug (F3), written to a copy of an og_sdfso_4 netlist (IN is never changed):
+# breaks the port order (D and SI swapped in the .subckt line),
 # so whatever drives the cell's D pin reaches the scan input and the reverse.
 # Usage: tclsh checks/cosim/damage_swap_d_si.tcl IN.spice OUT.spice
 source [file join [file dirname [info script]] netlist.tcl]

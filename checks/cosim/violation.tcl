@@ -1,12 +1,11 @@
 # Timing checks of the og_sdfso_4 model firing in Icarus: each case of CASES moves one
 # pin 1 ps inside or outside a setup, hold or pulse-width limit of CORNER (read from the
 # model's generated specparams) and says whether Q must turn X. Compiles viol_tb.v with
-# the model; EXTRA is passed to iverilog (e.g. -DOGLE_NO_ICARUS_CHECKS).
+# the model (the test of a model without its checks passes a damaged copy as MODEL).
 # Prints one line a case and "violation cases: N run W wrong"; exits 1 if any is wrong.
-# Usage: tclsh checks/cosim/violation.tcl MODEL CORNER CASES DIR [EXTRA...]
+# Usage: tclsh checks/cosim/violation.tcl MODEL CORNER CASES DIR
 set here [file dirname [info script]]
 lassign $argv model corner cases dir
-set extra [lrange $argv 4 end]
 file mkdir $dir
 
 # specparams of the corner: the lines after "// <corner> from"
@@ -22,7 +21,7 @@ if {[dict size $sp] == 0} { puts stderr "no specparams of $corner in $model"; ex
 proc ps {name} { expr {round([dict get $::sp $name] * 1000)} }
 
 set vvp [file join $dir viol_tb_$corner.vvp]
-if {[catch {exec iverilog -gspecify -DOGLE_CORNER_$corner {*}$extra -o $vvp [file join $here viol_tb.v] $model 2>@1} msg]} {
+if {[catch {exec iverilog -gspecify -DOGLE_CORNER_$corner -o $vvp [file join $here viol_tb.v] $model 2>@1} msg]} {
     if {![file exists $vvp]} { puts stderr $msg; exit 2 }
 }
 set run 0; set wrong 0

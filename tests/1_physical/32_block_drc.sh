@@ -36,10 +36,10 @@ expect pass "TritonRoute check of the routed block" check block "$B/og_block.odb
 mini routed || bad "mini flow"
 [ "$(metric drt_violations "$OG_RUN/routed/mini.metrics")" = 0 ] && ok "mini routed clean" || bad "mini routing violations"
 expect pass "mini routed as is" check as_is "$OG_RUN/routed/mini.odb" drc
-expect_fail 'gate drc FAIL .*violations=[1-9]' "met1 wire at min spacing - 5 nm" check close "$OG_RUN/routed/mini.odb" drc OG_DAMAGE="$C/drc_spacing.tcl" OG_CASE_DELTA=-5
-expect pass "met1 wire at min spacing" check at_min "$OG_RUN/routed/mini.odb" drc OG_DAMAGE="$C/drc_spacing.tcl" OG_CASE_DELTA=0
+expect_fail 'gate drc FAIL .*violations=[1-9]' "met1 wire at min spacing - 5 nm" check_case close "$OG_RUN/routed/mini.odb" drc "$C/drc_spacing.tcl" OG_CASE_DELTA=-5
+expect pass "met1 wire at min spacing" check_case at_min "$OG_RUN/routed/mini.odb" drc "$C/drc_spacing.tcl" OG_CASE_DELTA=0
 for how in deleted emptied cut; do
     expect_fail "$(sed -n 's/^# expect: *//p' "$C/drc_report_$how.tcl")" "checker's DRC report $how" \
-        check report_$how "$OG_RUN/routed/mini.odb" drc OG_DAMAGE="$C/drc_report_$how.tcl"
+        check_case report_$how "$OG_RUN/routed/mini.odb" drc "$C/drc_report_$how.tcl"
 done
 finish

@@ -10,7 +10,7 @@ expect pass "block placement" check block "$B/og_block.odb" placement
 mini placed OG_UTIL=20 OG_UNTIL=place || bad "mini placement"
 P=$OG_RUN/placed/mini.odb
 expect pass "mini as placed" check as_is "$P" placement
-m() { check "$1" "$P" "placement rails" OG_DAMAGE="$C/move_inst.tcl" OG_CASE_DX="$2" OG_CASE_DY="$3" OG_CASE_FLIP="$4"; }
+m() { check_case "$1" "$P" "placement rails" "$C/move_inst.tcl" OG_CASE_DX="$2" OG_CASE_DY="$3" OG_CASE_FLIP="$4"; }
 expect_fail 'gate placement FAIL' "half a site right" m dx05 0.5 0 0
 expect pass "one site right" m dx1 1 0 0
 expect_fail 'gate placement FAIL' "one hd row up" m dy1 0 1 0
@@ -18,7 +18,7 @@ expect pass "two hd rows up, row orientation" m dy2 0 2 1
 expect_fail 'gate placement FAIL' "two hd rows up, wrong orientation" m dy2o 0 2 0
 # every instance must sit on a site of a row: one whose master has none is a miss, not skipped
 expect_fail "$(sed -n 's/^# expect: *//p' "$C/place_no_site.tcl")" "og_sdfso_4 of a master without a site" \
-    check no_site "$P" placement OG_DAMAGE="$C/place_no_site.tcl"
+    check_case no_site "$P" placement "$C/place_no_site.tcl"
 expect_fail "$(sed -n 's/^# expect: *//p' "$C/place_unknown_site.tcl")" "og_sdfso_4 of a master with a site no row has" \
-    check unknown_site "$P" placement OG_DAMAGE="$C/place_unknown_site.tcl"
+    check_case unknown_site "$P" placement "$C/place_unknown_site.tcl"
 finish

@@ -1,3 +1,5 @@
+# Deliberate test bug at OG_CASE_DELTA=-5 (its passing twin at 0), applied to the loaded
+# design in a copy of block/check.tcl (check_copy.sh): breaks met1 spacing by one grid step.
 # Case for the detailed-routing check: a routed met1 wire of a new net laid parallel
 # to the bottom VGND rail, in the core margin, at the layer's minimum spacing plus
 # OG_CASE_DELTA database units (-5: one grid step too close, 0: exactly legal).

@@ -1,3 +1,6 @@
+# Deliberate test bug for the off-grid moves (passing twins for the legal ones), applied to
+# the loaded design in a copy of block/check.tcl (check_copy.sh): breaks the placement of one
+# og_sdfso_4.
 # Case for the placement check: moves one og_sdfso_4 by OG_CASE_DX sites and
 # OG_CASE_DY hd rows (fractions allowed), plus a whole number of sites to the right
 # where needed to land on free space. Instance and extra shift are the first (by

@@ -1,4 +1,5 @@
-# Deliberate test bug: one og_sdfso_4 of the copy is given a master whose SITE names a site
+# Deliberate test bug, applied to the loaded design in a copy of block/check.tcl
+# (check_copy.sh): one og_sdfso_4 of the copy is given a master whose SITE names a site
 # no row of the block has (the macro's SITE statement garbled in its LEF): the placement
 # gate must find no row for it.
 # expect: no og_case_site row

@@ -1,3 +1,5 @@
+# Deliberate test bug, applied to the loaded design in a copy of block/check.tcl
+# (check_copy.sh): breaks one instance's power (VPWR tied to VGND); the rails gate must fail.
 # Damage for the rail check: the VPWR pin of one instance tied to VGND (a rail net
 # swapped at that instance). OG_CASE_MASTER picks the master (glob, default any hd
 # logic cell); the first such instance by name is damaged.

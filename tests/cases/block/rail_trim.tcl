@@ -1,3 +1,5 @@
+# Deliberate test bug at OG_CASE_TRIM=5 (its passing twin at 0), applied to the loaded design
+# in a copy of block/check.tcl (check_copy.sh): breaks one VPWR rail (5 nm too narrow).
 # Case for the rail check: the first VPWR follow-pin rail on the rail layer is
 # rebuilt with its top edge lowered by OG_CASE_TRIM database units (0 = rebuilt
 # unchanged: the twin). The cells' VPWR pins are exactly as wide as the rail, so

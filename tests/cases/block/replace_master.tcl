@@ -1,4 +1,6 @@
-# Shared by the place_* cases (not a case itself): og_case_replace_master M makes the first
+# Part of deliberate test bugs (the place_* cases, applied to the loaded design in a copy of
+# block/check.tcl by check_copy.sh): breaks one og_sdfso_4's master.
+# Not a case itself: og_case_replace_master M makes the first
 # og_sdfso_4 of the block again from master M, in the same place and orientation, and
 # returns its name. M is og_sdfso_4 as it is (size, pin names) in a library of the case's own.
 proc og_case_master {lib name} {

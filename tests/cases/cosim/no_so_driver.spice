@@ -1,3 +1,4 @@
+* Deliberate test bug: a made-up netlist whose SO is broken (driven by no transistor).
 * Case for tests/2_timing/26_cosim_damage_scripts.sh: SO reaches no transistor (only a
 * resistor to a dangling node and a capacitor); damage_cut_so must refuse rather than
 * write an undamaged copy.

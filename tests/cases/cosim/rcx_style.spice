@@ -1,3 +1,4 @@
+* Test input, not a bug: a made-up netlist that breaks nothing; the damage scripts run on it.
 * Case for tests/2_timing/26_cosim_damage_scripts.sh: a made-up netlist in the manner of a
 * Magic R+C extraction (split nets with .n/.t suffixes joined by resistors, SO on the
 * source side of one device, continuation lines, a wrapped .subckt line).

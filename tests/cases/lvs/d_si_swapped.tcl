@@ -1,6 +1,8 @@
+# Deliberate test bug (F3), made on a copy of the cell by magic/damage.tcl: breaks the scan
+# mux (D and SI exchanged); LVS must fail.
 # expect: fail
 # reason: circuits do not match uniquely
-# Planted bug (F3): the D and SI pins exchanged, each label with its own port number moved
+# The D and SI pins exchanged, each label with its own port number moved
 # onto the other's place (found by label): the mux now selects D on SE=1.
 foreach p {D SI} {
     set layer [og::at $p]

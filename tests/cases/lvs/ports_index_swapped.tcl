@@ -1,6 +1,8 @@
+# Deliberate test bug (F8, layout side), made on a copy of the cell by magic/damage.tcl:
+# breaks the port order (D and SI numbers exchanged); LVS must fail.
 # expect: fail
 # reason: port order
-# Planted bug (F8 on the layout side), a deliberate test bug: the port numbers of D and SI
+# The port numbers of D and SI
 # exchanged, labels left in place. The connectivity is unchanged, so netgen still matches,
 # but the extracted .subckt line (ordered by port number) lists SI before D, and the LEF
 # and every netlist that connects by position follow that order.

@@ -1,6 +1,8 @@
+# Deliberate test bug (F4), made on a copy of the cell by magic/damage.tcl: breaks the SO
+# buffer's input (cut); LVS must fail.
 # expect: fail
 # reason: circuits do not match uniquely
-# Planted bug (F4): the SO buffer's input cut. Its transistors are those with a diffusion
+# The SO buffer's input cut. Its transistors are those with a diffusion
 # on the net of the SO label; the poly of each of their gates is cut where it leaves the
 # channel, on both sides, so the SO inverter's input floats, whatever the layout.
 set so [og::net SO]

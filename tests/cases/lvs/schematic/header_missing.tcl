@@ -1,5 +1,7 @@
+# Deliberate test bug (garbled input), made on a copy of the schematic by
+# checks/damage_spice.tcl: breaks the file (no .subckt line); the check must stop.
 # expect: fail
 # reason: no .subckt line
-# Garbled input, a deliberate test bug: the schematic's .subckt line removed. The check
+# The schematic's .subckt line removed. The check
 # must stop rather than compare nothing.
 set ::lines [lreplace $::lines [header] [header]]

@@ -1,5 +1,7 @@
+# Deliberate test bug (F7), made on a copy of the schematic by checks/damage_spice.tcl: breaks
+# one nfet's L, 1.1 times netgen's tolerance too long; LVS must fail.
 # expect: fail
 # reason: property errors
-# Planted bug (F7), a deliberate test bug: one nfet's L (a device netgen cannot merge
+# One nfet's L (a device netgen cannot merge
 # with a parallel twin) made longer by 1.1 times netgen's tolerance.
 scale [lone_fet sky130_fd_pr__nfet_01v8] l [expr {1 + 1.1 * $tol(l)}]

@@ -1,3 +1,5 @@
+# Test case, not a bug: the passing twin of the port swaps, made on a copy of the schematic by
+# checks/damage_spice.tcl; it breaks nothing (same order, wrapped).
 # expect: pass
 # reason:
 # Twin of the port swaps: the same .subckt line split after its fourth port onto a "+"

@@ -24,7 +24,9 @@ Gates (`check.tcl` runs them on any database; tests 31-34): pin access (no DRT-0
 VPWR/VGND pin shape inside a met1 special wire of its net; pdngen gets the rows without
 the double rows, see `pdn.tcl`), placement (check_placement and row orientation).
 Test 30 checks the views and the scan chains (`chains.tcl`), 35 the spec, 36 timing.
-The tests' small design and damaged cases are in `tests/cases/block/`. A gate that cannot
+The tests' small design and damaged cases are in `tests/cases/block/`: each damage script
+runs in a copy of `check.tcl` (`check_copy.sh`) or, for the pdngen hazard, in a copy of the
+flow with `pdn.tcl` patched (`pdn_keep_rows.sh`); nothing here has a switch for them. A gate that cannot
 read its input fails, naming it: the cases `input_*.sh` (there and in `tests/cases/signoff/`)
 delete, empty or garble a copy of one input each (`input_cases` in `testlib.sh`).
 

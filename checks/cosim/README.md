@@ -15,8 +15,10 @@
 - Icarus 13 reads `$setuphold`/`$width` but does not check them (it warns "Timing checks
   are not supported" and makes the delayed signals plain copies). Under `__ICARUS__` the
   model checks the same specparams itself (a data change inside (rise - setup,
-  rise + hold) or a short CLK pulse sets the state to X with a message);
-  `OGLE_NO_ICARUS_CHECKS` leaves that out. With a negative hold limit Icarus still
+  rise + hold) or a short CLK pulse sets the state to X with a message). No define
+  leaves these checks out alone (the kit's hd models have none either: their defines are
+  `USE_POWER_PINS`, `FUNCTIONAL`, `NO_PRIMITIVES`, `UNIT_DELAY`); test 22 shows the
+  cases going wrong on a copy with the checks compiled out. With a negative hold limit Icarus still
   samples the new value for a change between rise + hold and rise (no delayed signals).
 - `yosys read_verilog -specify` rejects the 9-argument `$setuphold` (so does it the kit's
   models); plain `read_verilog` and `read_slang` read the model.

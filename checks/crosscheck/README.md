@@ -9,17 +9,21 @@ the R+C extraction at the index points of the committed `lib/ogle__<corner>.lib`
     make xc-report                   # rewrite reports/og_sdfso_4_vs_sdfxtp_4.md and its UNMET rows
     python3 checks/crosscheck/compare.py build/crosscheck/tt_025C_1v80/measured.json lib/ogle__tt_025C_1v80.lib
 
-Development before the extraction and the Liberty exist:
+Development of the bench without the extraction or a Liberty to check: run its parts by
+hand on the schematic against a stand-in Liberty, in a scratch folder of your own. Nothing
+under build/crosscheck is written, and neither the build nor the tests have a switch that
+takes a stand-in:
 
-    make crosscheck XC_NETLIST=cells/og_sdfso_4/og_sdfso_4.spice XC_STANDIN=1
-    OG_XC_STANDIN=1 OG_ROOT=$PWD OG_BUILD=$PWD/build OG_RUN=$SCRATCH bash tests/2_timing/32_crosscheck_cases.sh
+    d=$SCRATCH/xc; c=tt_025C_1v80; py=${PYTHON_EXE:-python3}; mkdir -p $d
+    $py checks/crosscheck/standin.py skeleton $c $d/skeleton.lib
+    $py checks/crosscheck/measure.py $c $PWD/cells/og_sdfso_4/og_sdfso_4.spice $d/skeleton.lib $d/measured.json
+    $py checks/crosscheck/standin.py fill $d/skeleton.lib $d/measured.json $d/standin.lib
+    $py checks/crosscheck/compare.py $d/measured.json $d/standin.lib
+    $py checks/crosscheck/cases.py $d/measured.json $d/standin.lib tests/cases/crosscheck $d/cases
 
-(this writes the same build/crosscheck/<corner>/measured.json as the real run: rebuild after).
-
-`XC_STANDIN=1` writes a skeleton Liberty (`standin.py skeleton`: every entry type, values 0),
-simulates at its points and fills it with the results (`standin.lib`); it only proves the
-reading, comparing and the cases. The tests refuse a measurement that was not made on
-`build/cells/og_sdfso_4/og_sdfso_4.rcx.spice` unless `OG_XC_STANDIN=1`.
+The skeleton (`standin.py skeleton`) holds every entry type with values 0; `fill` puts this
+bench's results in. It proves only the reading, comparing and the cases. The tests refuse a
+measurement that was not made on `build/cells/og_sdfso_4/og_sdfso_4.rcx.spice`.
 
 ## Files
 
@@ -31,7 +35,7 @@ reading, comparing and the cases. The tests refuse a measurement that was not ma
 | `liberty.py` | Liberty reader/writer, tables at exact index values, `when` conditions |
 | `compare.py` | one Liberty against `measured.json`; exit 1 on any miss |
 | `mutate.py`, `cases.py` | the test cases of `tests/cases/crosscheck/*.case` |
-| `standin.py` | skeleton and stand-in Liberty (development only) |
+| `standin.py` | skeleton and stand-in Liberty (development by hand, above) |
 
 ## What is simulated and how
 
