@@ -10,7 +10,7 @@ CORNERS := $(shell awk '$$1=="corner"{print $$2}' corners.rules)
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc
 export ROOT BUILD
 
-.PHONY: all test views lef lib block stage1 stage2 kit clean
+.PHONY: all test views lef lib block stage1 stage2 kit clean fixtures
 all: views lib block
 
 # Stage 1 of the tests: the central cell's physical views and the routed block.
@@ -30,5 +30,10 @@ views lef lib block stage1 stage2: kit
 
 clean:
 	rm -rf $(BUILD)
+
+# Copies of the reference documents the project cites, into tests/fixtures/ (tests/fixtures.list
+# names each by title; the reference folder sits beside the repository, or OG_REFERENCE=DIR).
+fixtures:
+	tests/fixtures.sh
 
 include $(sort $(wildcard magic/*.mk char/*.mk block/*.mk checks/*.mk checks/*/*.mk))

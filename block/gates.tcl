@@ -62,7 +62,8 @@ proc og::gate_drc {file} {
 }
 
 # Placement legal: check_placement (sites, overlaps, rows) plus what it does not
-# look at (FACTS.md): the instance orientation must be its row's, or that mirrored
+# look at (with OpenROAD 26Q2 it passes an og_sdfso_4 moved two hd rows up, MX on an R0 row:
+# test 34, case dy2o): the instance orientation must be its row's, or that mirrored
 # about Y (which keeps the rails where they are); every instance placed, on a site.
 proc og::gate_placement {{maxmsg 20}} {
     set block [ord::get_db_block]

@@ -2,7 +2,9 @@
 # met5 straps tied down to them.
 # pdngen derives the follow-pin rails from all rows, and where the double-height
 # (OGLE site) rows come first -- they do, rows are made in alphabetical order of
-# site -- it draws VPWR on the VGND lines without any warning (FACTS.md). So the
+# site -- it draws VPWR on the VGND lines without any warning (OpenROAD 26Q2, test 33's small
+# design with these rows kept in: pdngen prints only 'Inserting grid', and VGND pins of four
+# og_sdfso_4 and five hd cells lie on VPWR rails). So the
 # OGLE rows are taken out for pdngen and put back unchanged afterwards; the rail
 # check (rails.tcl) proves the result.
 # og::pdn 1 keeps the OGLE rows in (the hazard), for the test that shows the check fails.

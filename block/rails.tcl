@@ -1,7 +1,9 @@
 # Rail check: every VPWR and VGND pin shape on the rail layer, of every instance,
 # must lie inside a special wire of the same net on that layer, and touch no special
 # wire of another net. pdngen, check_placement and DRT stay silent when rails are
-# swapped under double-height cells (FACTS.md); this check does not.
+# swapped under double-height cells; this check does not. (OpenROAD 26Q2, test 33's small
+# design with the OGLE rows kept in for pdngen: no pdngen warning, check_placement clean,
+# detailed routing 0 violations; this check: 31 bad shapes among the 104 VPWR/VGND pins.)
 # og::rail_check -> dict: pins (pin terminals checked), shapes (shapes checked),
 # bad (shapes that fail, plus terminals with no rail-layer shape), msgs (first few).
 proc og::rail_check {{maxmsg 20}} {

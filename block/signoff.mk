@@ -1,7 +1,7 @@
 # Sign-off of the routed block (block/signoff/): merged GDS, the kit's KLayout DRC deck, Magic +
 # netgen LVS, met2 net area ratios (reported, not a pass mark). Everything lands in $(SO_DIR);
-# tests/1_physical/4[0-4]_*.sh read it and run the failing cases. `make signoff_report` rewrites
-# the committed block/signoff/report.md from the last run.
+# tests/1_physical/4[0-4]_*.sh read it and run the failing cases. `make signoff_report` writes
+# $(SO_DIR)/report.md from the last run (wall times, tool versions, the tests' verdicts).
 # The only input from the block flow is its database (og_block.odb) with the OGLE LEF it was
 # built with (OGLE_LEF of block.mk); DEF and power-pin Verilog are written from the database.
 # The SO_* inputs can be pointed at another routed design (the gcd of ORFS served to develop this).
@@ -77,4 +77,5 @@ $(SO_DIR)/block.ar.txt: $(SO_DIR)/block.gds $(SO_SRC)/ar_met2.py
 	$(call so_timed,ar_met2,$(SO_PY) $(SO_SRC)/ar_met2.py $< $(SO_DIR)/block.ar.tsv > $@.tmp) && mv $@.tmp $@
 
 signoff_report: signoff
-	tclsh $(SO_SRC)/report.tcl $(SO_DIR) > $(ROOT)/block/signoff/report.md
+	tclsh $(SO_SRC)/report.tcl $(SO_DIR) > $(SO_DIR)/report.md.tmp && mv $(SO_DIR)/report.md.tmp $(SO_DIR)/report.md
+	@echo "wrote $(SO_DIR)/report.md"

@@ -20,7 +20,8 @@ file mkdir $rundir
 cells::read [file join $here cells.rules]
 set netlists [dict get $opt -netlist]
 
-# --- the kit Liberty of this corner: header and the cells we take indices from ----------
+# --- the kit Liberty of this corner: header, and the kit cells whose indices and loads ---
+# --- each cell row of cells.rules names (kit_cell, kit_load) ---------------------------
 set kitcells {}
 foreach c [cells::names] {
     lappend kitcells [cells::get $c kit_cell]

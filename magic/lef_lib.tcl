@@ -1,7 +1,8 @@
-# Library LEF: the OGLE site, then each cell's macro as Magic wrote it, with two
-# corrections Magic leaves to us: each signal pin gets the DIRECTION of its port in the
-# .mag, and only li1 stays in a signal pin's ports (any other layer of the net is an
-# obstruction to the router, not an access point).
+# Library LEF: the OGLE site, then each cell's macro as Magic wrote it, made sure of two
+# things: each signal pin has the DIRECTION of its port in the .mag (Magic's own for
+# og_sdfso_4), and only li1 stays in a signal pin's ports (any other layer of the net is an
+# obstruction to the router, not an access point; og_sdfso_4's signal pins are li1 only).
+# The LEF check's lef.macro (checks/qa/lef_check.py) holds the result to Magic's macro.
 # Usage: tclsh lef_lib.tcl OUT.lef CELL:MAGFILE:LEFFILE ...
 source [file join [file dirname [info script]] .. common rules.tcl]
 

@@ -1,7 +1,8 @@
 """Met2 net area ratios AR_met2_A and AR_met2_B of a layout, per routed net.
 
-Definitions: SKY130 design rules, Table C3 (Layers Definitions),
-rows 2-3 and 24-25, quoted:
+Definitions: SKY130 Process Design Rules, Layers Reference, Table C3, rows AR_met2_A,
+AR_met2_B, met2GroundOrFloat, met2GroundOrFloatVia and P+_tap, quoted (copy of the table:
+tests/fixtures/sky130_design_rules_table_c3.txt; test 24 holds the constants below to it):
   AR_met2_A  Net Area Ratio of met2 not connected to via and of via2 >=0.05
              [Equation: (AREA(via2))/(2 * AREA(met2NotConnVia) + PERIMETER(met2NotConnVia) * 0.35)]
   AR_met2_B  Net Area Ratio of met2GroundOrFloat, via, and via2 <=0.032

@@ -1,4 +1,6 @@
-# The committed sign-off report (block/signoff/report.md) from one run folder of signoff.mk.
+# The block's sign-off report from one run folder of signoff.mk (`make signoff_report` writes
+# it to that folder as report.md; it holds wall times and tool versions of one run, so it is a
+# build product, not committed).
 # usage: tclsh report.tcl SO_DIR > report.md
 lassign $argv dir
 proc slurp {p} { set f [open $p]; set t [read $f]; close $f; return [string trimright $t] }
@@ -49,8 +51,9 @@ foreach sec [lsort [glob -nocomplain $build/tests/1_physical/4\[0-4\]_*.sec]] {
 puts ""
 puts "## Met2 net area ratios (not a pass mark)"
 puts ""
-puts "Definitions: SKY130 design rules, Table C3 (Layers Definitions), rows AR_met2_A, AR_met2_B,"
-puts "met2GroundOrFloat, met2GroundOrFloatVia; ratio = AREA(via2) / (2*AREA(met2) + PERIMETER(met2)*0.35)."
+puts "Definitions: SKY130 Process Design Rules, Layers Reference, Table C3, rows AR_met2_A, AR_met2_B,"
+puts "met2GroundOrFloat, met2GroundOrFloatVia (copy: tests/fixtures/sky130_design_rules_table_c3.txt);"
+puts "ratio = AREA(via2) / (2*AREA(met2) + PERIMETER(met2)*0.35)."
 puts "How the table is read (connectivity at via2 etch, per-polygon classes, sums per routed net) is"
 puts "written at the top of block/signoff/ar_met2.py. \"Past\" a threshold means inside the derived"
 puts "layer: AR_met2_A >= 0.05, AR_met2_B <= 0.032; the worst value is the extreme on that side."

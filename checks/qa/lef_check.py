@@ -2,12 +2,19 @@
 and the cell's GDS.
 
 Usage: $PYTHON_EXE lef_check.py --lef lef/ogle.lef --built build/lef/ogle.lef --gds CELL.gds
-                                --cell NAME
+                                --cell NAME --cell-lef build/cells/NAME/NAME.lef
 Prints one PASS/FAIL line a rule with the measured value; exit 0 all pass, 1 a rule failed,
 2 unusable input.
 
 Rules (ids as printed), all on the committed LEF:
   lef.equal      committed == rebuilt, line by line after normalising numbers and spacing
+  lef.macro      the rebuilt library's MACRO == the MACRO of the cell LEF Magic wrote, normalised
+                 as lef.equal: magic/lef_lib.tcl copies it, setting each signal pin's DIRECTION
+                 from the .mag and keeping only li1 in signal pins' ports, and for og_sdfso_4
+                 neither changes a line; so a library LEF edited after Magic (both committed and
+                 rebuilt, which lef.equal cannot see) fails here. A cell whose signal pins have
+                 ports off li1 will fail it too, by lef_lib.tcl's move to OBS, and then this rule
+                 must learn that move.
   site           SITE <site>: CLASS CORE, SIZE site_width BY cell_height
   macro.class    CLASS CORE
   macro.site     SITE <site>
@@ -53,6 +60,11 @@ def norm_lines(text):
     return out
 
 
+def macro_text(text, cell):
+    m = re.search(r"^\s*MACRO %s\b.*?^\s*END %s\b" % (cell, cell), text, re.S | re.M)
+    return m.group(0) if m else None
+
+
 def compare(rep, rule, a_name, a, b_name, b):
     la, lb = norm_lines(a), norm_lines(b)
     diff = [d for d in difflib.unified_diff(la, lb, lineterm="", n=0) if d[:1] in "+-" and d[:3] not in ("+++", "---")]
@@ -69,11 +81,12 @@ def main():
     ap.add_argument("--built", required=True, help="rebuilt library LEF")
     ap.add_argument("--gds", required=True)
     ap.add_argument("--cell", required=True)
+    ap.add_argument("--cell-lef", required=True, help="the cell's own LEF, as Magic wrote it")
     a = ap.parse_args()
     rules.kit()
     rep = qalib.Report("lef_check")
     texts = {}
-    for k in ("lef", "built"):
+    for k in ("lef", "built", "cell_lef"):
         p = getattr(a, k)
         if p is None:
             continue
@@ -84,6 +97,11 @@ def main():
         if not re.search(r"^\s*END\s+LIBRARY\b", texts[k], re.M):
             qalib.die("LEF %s is empty or cut: no END LIBRARY" % p)
     compare(rep, "lef.equal", a.lef, texts["lef"], a.built, texts["built"])
+    ma, mb = macro_text(texts["built"], a.cell), macro_text(texts["cell_lef"], a.cell)
+    if ma is None or mb is None:
+        rep.check("lef.macro", False, "no MACRO %s in %s" % (a.cell, a.built if ma is None else a.cell_lef))
+    else:
+        compare(rep, "lef.macro", "MACRO of " + a.built, ma, "MACRO of " + a.cell_lef, mb)
 
     lib = qalib.parse_lef(a.lef)
     site, sw, H = rules.r("site"), um(rules.r("site_width")), um(rules.r("cell_height"))

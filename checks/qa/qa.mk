@@ -16,7 +16,7 @@ qa:
 	for c in $(CELLS); do v=$(BUILD)/cells/$$c; \
 	  $(QA_PY) checks/qa/template_check.py --gds $$v/$$c.gds --netlist $$v/$$c.lvs.spice --cell $$c \
 	    --unmet UNMET.md >$(QA_DIR)/$$c.template.txt 2>&1 || rc=1; \
-	  $(QA_PY) checks/qa/lef_check.py --lef lef/ogle.lef --built $(BUILD)/lef/ogle.lef \
+	  $(QA_PY) checks/qa/lef_check.py --lef lef/ogle.lef --built $(BUILD)/lef/ogle.lef --cell-lef $$v/$$c.lef \
 	    --gds $$v/$$c.gds --cell $$c >$(QA_DIR)/$$c.lef.txt 2>&1 || rc=1; \
 	  $(QA_PY) checks/qa/xor_kit.py --gds $$v/$$c.gds --cell $$c >$(QA_DIR)/$$c.xor.txt 2>&1 || rc=1; \
 	  tail -qn1 $(QA_DIR)/$$c.template.txt $(QA_DIR)/$$c.lef.txt $(QA_DIR)/$$c.xor.txt; \

@@ -3,7 +3,7 @@
 # first half): it must stop with a non-zero exit and a message naming what is wrong, never
 # give a verdict on nothing. Gates: Magic DRC (magic/drc.tcl), the kit's KLayout deck
 # (checks/klayout_drc.sh), LVS (checks/lvs.sh, layout and schematic side), the template
-# check (GDS and netlist), the LEF check (committed and rebuilt LEF) and the XOR against
+# check (GDS and netlist), the LEF check (committed, rebuilt and cell LEF) and the XOR against
 # the kit (cell and kit GDS). The pin-order check has its own broken cases (16_pin_order).
 set -u
 . "$OG_ROOT/tests/lib.sh"
@@ -30,7 +30,7 @@ for k in $kinds; do
         env OG_CELL=$CELL OG_MAG="$OG_RUN/$k" OG_OUT="$OG_RUN/o_$k" $MAGIC "$R/magic/drc.tcl" </dev/null
 done
 broken "$v/$CELL.gds" gds gds; broken "$v/$CELL.lvs.spice" lvs spice; broken "$sch" sch spice
-broken "$R/lef/ogle.lef" lef lef
+broken "$R/lef/ogle.lef" lef lef; broken "$v/$CELL.lef" cell_lef lef
 for k in $kinds; do
     expect_broken "klayout deck, $k GDS" "missing or empty GDS|no report from the deck" \
         "$R/checks/klayout_drc.sh" "$k/gds.gds" "$CELL" "$OG_RUN/k_$k.lyrdb"
@@ -43,9 +43,11 @@ for k in $kinds; do
     expect_broken "template, $k netlist" "no netlist|has no .subckt|is cut" \
         "$PYTHON_EXE" "$R/checks/qa/template_check.py" --gds "$v/$CELL.gds" --netlist "$k/lvs.spice" --cell $CELL
     expect_broken "lef, $k committed LEF" "no LEF file|empty or cut" \
-        "$PYTHON_EXE" "$R/checks/qa/lef_check.py" --lef "$k/lef.lef" --built "$R/lef/ogle.lef" --gds "$v/$CELL.gds" --cell $CELL
+        "$PYTHON_EXE" "$R/checks/qa/lef_check.py" --lef "$k/lef.lef" --built "$R/lef/ogle.lef" --gds "$v/$CELL.gds" --cell $CELL --cell-lef "$v/$CELL.lef"
     expect_broken "lef, $k rebuilt LEF" "no LEF file|empty or cut" \
-        "$PYTHON_EXE" "$R/checks/qa/lef_check.py" --lef "$R/lef/ogle.lef" --built "$k/lef.lef" --gds "$v/$CELL.gds" --cell $CELL
+        "$PYTHON_EXE" "$R/checks/qa/lef_check.py" --lef "$R/lef/ogle.lef" --built "$k/lef.lef" --gds "$v/$CELL.gds" --cell $CELL --cell-lef "$v/$CELL.lef"
+    expect_broken "lef, $k cell LEF" "no LEF file|empty or cut" \
+        "$PYTHON_EXE" "$R/checks/qa/lef_check.py" --lef "$R/lef/ogle.lef" --built "$R/lef/ogle.lef" --gds "$v/$CELL.gds" --cell $CELL --cell-lef "$k/cell_lef.lef"
     expect_broken "xor, $k cell GDS" "no GDS file|unreadable GDS" \
         "$PYTHON_EXE" "$R/checks/qa/xor_kit.py" --gds "$k/gds.gds" --cell $CELL
     expect_broken "xor, $k kit GDS" "no kit GDS|unreadable kit GDS" \

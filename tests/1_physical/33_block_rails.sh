@@ -1,6 +1,7 @@
 # Gate: rails. Every instance's VPWR and VGND pin shapes lie on met1 special wires of
 # the same net (block/rails.tcl). On the block, and on cases that must fail: pdngen
-# run with the double-height rows in (the hazard of FACTS.md), VPWR of one hd cell
+# run with the double-height rows in (pdngen then puts VPWR rails on VGND pins, as block/pdn.tcl
+# says), VPWR of one hd cell
 # and of one og_sdfso_4 tied to VGND, one VPWR rail 5 nm narrower than the pins;
 # twins: the normal flow, the same rail rebuilt at full width.
 source "$OG_ROOT/block/testlib.sh"

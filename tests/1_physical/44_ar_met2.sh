@@ -1,8 +1,9 @@
 #!/usr/bin/env bash
-# ar_met2.py (AR_met2_A, AR_met2_B; reported, not a pass mark) against values worked out from the shapes of
+# ar_met2.py (AR_met2_A, AR_met2_B; reported, not a pass mark) against values computed from the formula
+# of SKY130 Process Design Rules, Layers Reference, Table C3, rows AR_met2_A and AR_met2_B, on the shapes of
 # small nets (tests/cases/signoff/ar_met2_units.txt): each net's class and both ratios to 1e-6,
 # and the summary (nets with a ratio, worst value, count past 0.05 / 0.032).
-# Then the block's figures must exist, whole (they are reported in block/signoff/report.md): the
+# Then the block's figures must exist, whole (`make signoff_report` reports them): the
 # summary deleted, emptied, cut or garbled must fail.
 set -euo pipefail
 so=$OG_BUILD/signoff/og_block

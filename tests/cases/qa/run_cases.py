@@ -31,7 +31,7 @@ def command(check, d):
         return ["template_check.py", "--gds", f(CELL + ".gds"), "--netlist", f(CELL + ".lvs.spice"), "--cell", CELL]
     if check == "lef":
         return ["lef_check.py", "--lef", f("lib_committed.lef"), "--built", f("lib.lef"),
-                "--gds", f(CELL + ".gds"), "--cell", CELL]
+                "--cell-lef", f(CELL + ".lef"), "--gds", f(CELL + ".gds"), "--cell", CELL]
     if check == "xor":
         return ["xor_kit.py", "--gds", f(CELL + ".gds"), "--cell", CELL]
     sys.exit("unknown check " + check)

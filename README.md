@@ -11,6 +11,8 @@ positive-edge scan flop, next state `SE ? SI : D`, Q of drive 4, SO a separate s
     make test    # the test stages (tests/run); the last line is "N passed, N failed"
 
 CI runs `.ci/run`, which installs what it needs, prints `UNMET.md` and calls `make test`.
+The machine names where its tools are: `PDK_ROOT`, `PYTHON_EXE` and `FLOW_HOME` (the ORFS
+flow scripts) must be set; `.ci/run` stops naming the one that is not.
 
 ## What is where
 - `template.rules` — the one rule table (site, rails, wells, devices, drawing rules);
@@ -28,7 +30,10 @@ CI runs `.ci/run`, which installs what it needs, prints `UNMET.md` and calls `ma
   model/SPICE co-simulation, the independent cross-check bench and the comparison report.
 - `tests/` — the runner and its stages: `1_physical` (cells and routed block), then
   `2_timing` (Liberty arcs, model, cross-check); `tests/cases/` holds inputs the project
-  writes itself, `tests/fixtures/` files taken from elsewhere.
+  writes itself, `tests/fixtures/` files taken from elsewhere: byte-for-byte copies of the
+  reference documents the project cites (SKY130 Process Design Rules, Layers Reference,
+  Table C3), which `make fixtures` copies from the reference folder beside the repository
+  (`tests/fixtures.list` names each by title; test 24 compares them).
 - `UNMET.md` — the one list of figures not yet met; no release while it holds a row.
 - `reports/` — short committed reports (comparison with `sky130_fd_sc_hd__sdfxtp_4`).
 
@@ -40,10 +45,10 @@ OpenROAD, OpenSTA and Icarus Verilog are used where the machine has them; the ki
 any other kit stops with a message naming it `nokit`.
 
 ## Status
-See `UNMET.md`. The v0 layout of og_sdfso_4 is clean in DRC and LVS and routes in the
-block, but is wider than the 13-site target and still joins some stages with met1; the
-compact met1-free floorplan is the next step (`cells/og_sdfso_4/DESIGN.md`; a 13-site
-placement study and why it did not close are in `studies/og_sdfso_4_c/`, a second floorplan
-study in `studies/og_sdfso_4_v1/`, and the device sizes chosen for it, with a bench that
-compares them with `sky130_fd_sc_hd__sdfxtp_4`, in `cells/og_sdfso_4/sizing/`). No v1 layout
-exists yet. `UNMET.md` also lists every id of the specification that is not built yet.
+See `UNMET.md`. The v1 layout of og_sdfso_4 is 13 sites wide (5.98 x 5.44 um), clean in DRC
+and LVS, and routes in the block; it still joins some stages with met1 (an `UNMET.md` row),
+and its figures against `sky130_fd_sc_hd__sdfxtp_4` are in `reports/` (each worse one is a
+row). The design notes are in `cells/og_sdfso_4/DESIGN.md`, the device sizes and the bench
+that compares them with sdfxtp_4 in `cells/og_sdfso_4/sizing/`, the floorplan studies in
+`studies/`, and the wider v0 layout in git history. `UNMET.md` also lists every id of the
+specification that is not built yet.

@@ -7,7 +7,7 @@ from `template.rules` (`common/rules.py`); GDS layer numbers from the kit's `sky
 | script | compares | rules |
 | --- | --- | --- |
 | `template_check.py --gds --netlist --cell` | GDS and LVS netlist with the template | frame, height, width.grid, width.max, areaid, rail0-2, railnet0-2, met1.other, nwell, pin.NAME, device.type, device.w, tap |
-| `lef_check.py --lef --built --gds --cell` | committed library LEF with the rebuilt one, the template and the GDS | lef.equal, site, macro.class/site/symmetry/size, pins.set, pin.NAME, railpin0-2, obs |
+| `lef_check.py --lef --built --gds --cell --cell-lef` | committed library LEF with the rebuilt one, the rebuilt macro with the cell LEF Magic wrote, the template and the GDS | lef.equal, lef.macro, site, macro.class/site/symmetry/size, pins.set, pin.NAME, railpin0-2, obs |
 | `xor_kit.py --gds --cell` | diff, poly, met1 with every hd kit cell, per row and whole | xor.bottom, xor.top, xor.whole |
 
 Run: `make qa` (reports in `build/qa/`), or the stage-1 tests `tests/1_physical/20_qa_template.sh`,

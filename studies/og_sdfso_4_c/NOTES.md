@@ -73,14 +73,14 @@ Top row (slave side, mirrored):
   needed next to a wall).
 - Clock inverters: in every arrangement found X is reachable from one side of the core only and
   Y from the other, so C2 (ckb in, ck out) needs one crossing.
-- Lead's split-clock core (A/B with diagonals): the ckb and ck feedthrough verticals through the
+- Split-clock core (A/B with diagonals): the ckb and ck feedthrough verticals through the
   channel box in the m1 and s1 contacts between them, so it needs more than the one link for C2.
 - Scan mux: the conventional form has the SE/seb X (needs a poly layer of its own or a second SE
   inverter, which is one slot too many); the AOI22 form (pull-up V-{D||seb}-pm-{SI||SE}-mx,
   equal by consensus, all four columns full) has pm on three contacts around mx, which knots with
   the mx exit unless mx leaves through the gap, which the SE inverter insertion then blocks.
 
-## Router experiments (tools not committed; /tmp)
+## Router experiments (the router was run from a scratch folder and is not committed)
 
 A grid router (0.005 um cells, li + poly + optional met1, negotiated congestion, Magic-checked
 geometry rules) on the study floorplan and on a variant with the AOI22 mux: li + poly only left
