@@ -11,8 +11,6 @@ positive-edge scan flop, next state `SE ? SI : D`, Q of drive 4, SO a separate s
     make test    # the test stages (tests/run); the last line is "N passed, N failed"
 
 CI runs `.ci/run`, which installs what it needs, prints `UNMET.md` and calls `make test`.
-The machine names where its tools are: `PDK_ROOT`, `PYTHON_EXE` and `FLOW_HOME` (the ORFS
-flow scripts) must be set; `.ci/run` stops naming the one that is not.
 
 ## What is where
 - `template.rules` — the one rule table (site, rails, wells, devices, drawing rules);
@@ -42,7 +40,9 @@ Magic, netgen, KLayout (with `$PYTHON_EXE` holding its Python module), ngspice 4
 OpenROAD, OpenSTA and Icarus Verilog are used where the machine has them; the kit is
 `$PDK_ROOT/$PDK` (sky130A). The cross-check bench also needs numpy in `$PYTHON_EXE`
 (`.ci/run` installs it from pip where it is missing). Nothing of theirs is copied into the repository. A run against
-any other kit stops with a message naming it `nokit`.
+any other kit stops with a message naming it `nokit`. The machine names where its tools are:
+`.ci/run` needs `PDK_ROOT`, `PYTHON_EXE` and `FLOW_HOME` (the ORFS flow scripts, whose sky130hd
+RC settings the block flow reads) set, and stops naming the one that is not.
 
 ## Status
 See `UNMET.md`. The v1 layout of og_sdfso_4 is 13 sites wide (5.98 x 5.44 um), clean in DRC
