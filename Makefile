@@ -31,8 +31,11 @@ views lef lib block stage1 stage2: kit
 clean:
 	rm -rf $(BUILD)
 
-# the documents the tests read, copied from the shared folder next to the repository
+# Copies of the reference documents the project cites, into tests/fixtures/ (tests/fixtures.list
+# names each by title; the reference folder sits beside the repository, or OG_REFERENCE=DIR),
+# and of the specification (tests/fixtures/copy.sh).
 fixtures:
+	tests/fixtures.sh
 	tests/fixtures/copy.sh
 
 include $(sort $(wildcard magic/*.mk char/*.mk block/*.mk checks/*.mk checks/*/*.mk))

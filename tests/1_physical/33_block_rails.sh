@@ -1,10 +1,10 @@
 # Gate: rails. Every instance's VPWR and VGND pin shapes lie on met1 special wires of
 # the same net (block/rails.tcl). On the block, and on cases that must fail: pdngen
-# run with the double-height rows in (the hazard of FACTS.md: the flow of a copy of the
-# project with pdn.tcl patched by tests/cases/block/pdn_keep_rows.sh), VPWR of one hd cell
-# and of one og_sdfso_4 tied to VGND, one VPWR rail 5 nm narrower than the pins (damage
-# scripts run by a copy of check.tcl, check_copy.sh); twins: the normal flow, the same
-# rail rebuilt at full width.
+# run with the double-height rows in (pdngen then puts VPWR rails on VGND pins, as
+# block/pdn.tcl says; the flow of a copy of the project with pdn.tcl patched by
+# tests/cases/block/pdn_keep_rows.sh), VPWR of one hd cell and of one og_sdfso_4 tied to
+# VGND, one VPWR rail 5 nm narrower than the pins (damage scripts run by a copy of
+# check.tcl, check_copy.sh); twins: the normal flow, the same rail rebuilt at full width.
 source "$OG_ROOT/block/testlib.sh"
 out=$(check block "$B/og_block.odb" rails); rc=$?; echo "$out"
 inst=$(metric instances)
