@@ -21,3 +21,40 @@ qa:
 	  $(QA_PY) checks/qa/xor_kit.py --gds $$v/$$c.gds --cell $$c >$(QA_DIR)/$$c.xor.txt 2>&1 || rc=1; \
 	  tail -qn1 $(QA_DIR)/$$c.template.txt $(QA_DIR)/$$c.lef.txt $(QA_DIR)/$$c.xor.txt; \
 	done; exit $$rc
+
+# QA checks on the kit's derived layers (SKY130 design rules, Table C3): checks/qa/derived.tcl
+# runs Magic with the kit's technology plus the output style of checks/qa/table_c3.cifout,
+# spliced here into a copy (the kit's file is never edited, the copy never committed).
+# make qa-derived: every cell; make qa-derived-unmet rewrites the check's rows of UNMET.md;
+# make qa-derived-report rewrites reports/qa_<cell>.md from a run.
+QA_TECH    := $(QA_DIR)/table_c3.tech
+KIT_TECH   := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).tech
+QA_DERIVED = OG_CELL=$(1) $(2) OG_MAG=cells/$(1) OG_SPICE=cells/$(1)/$(1).spice OG_TECH=$(QA_TECH) \
+	OG_OUT=$(QA_DIR)/$(1).derived $(MAGIC) checks/qa/derived.tcl </dev/null
+
+.PHONY: qa-tech qa-derived qa-derived-unmet qa-derived-report
+qa-tech: $(QA_TECH)
+stage1: $(QA_TECH)
+$(QA_TECH): checks/qa/table_c3.cifout $(KIT_TECH)
+	@mkdir -p $(@D)
+	awk -v f=checks/qa/table_c3.cifout '{print} /^cifoutput[ \t]*$$/ && !d {while ((getline l < f) > 0) print l; print ""; d=1}' \
+	  $(KIT_TECH) >$@.tmp
+	@grep -q '^style table_c3' $@.tmp || { echo "no cifoutput section in $(KIT_TECH)"; rm -f $@.tmp; exit 1; }
+	mv $@.tmp $@
+
+qa-derived: $(QA_TECH)
+	@mkdir -p $(QA_DIR)
+	@rc=0; for c in $(CELLS); do \
+	  $(call QA_DERIVED,$$c,OG_UNMET=UNMET.md) 2>/dev/null \
+	    | grep -E '^(FIND|INFO|PASS|FAIL|UNMET|ERROR|derived_check)' >$(QA_DIR)/$$c.derived.txt; \
+	  cat $(QA_DIR)/$$c.derived.txt; grep -q '^derived_check .*, 0 failed' $(QA_DIR)/$$c.derived.txt || rc=1; done; exit $$rc
+
+qa-derived-unmet: $(QA_TECH)
+	for c in $(CELLS); do $(call QA_DERIVED,$$c,OG_UNMET=UNMET.md OG_WRITE_UNMET=1) 2>/dev/null \
+	  | grep -E '^(PASS|FAIL|UNMET|INFO  --)'; done
+
+qa-derived-report: $(QA_TECH)
+	@mkdir -p $(QA_DIR)
+	for c in $(CELLS); do $(call QA_DERIVED,$$c,OG_UNMET=UNMET.md) 2>/dev/null \
+	  | grep -E '^(FIND|INFO|PASS|FAIL|UNMET|ERROR|derived_check)' >$(QA_DIR)/$$c.derived.txt; \
+	  $(QA_PY) checks/qa/derived_report.py $$c $(QA_DIR)/$$c.derived.txt >reports/qa_$$c.md || exit 1; done

@@ -1,0 +1,445 @@
+# QA checks on the kit's derived layers, SKY130 design rules, Table C3 (Layers Definitions),
+# run by Magic on a cell as built from its committed .mag. The derived layers are Magic's own
+# booleans: the CIF output style "table_c3" (checks/qa/table_c3.cifout, spliced by
+# checks/qa/qa.mk into a copy of the kit's technology) written flat with "cif flat"; nets are
+# Magic's own connectivity ("select net").
+#   Q1  gate, nfet, pfet: gate regions (one a finger) under each well equal the schematic's
+#       nfet and pfet counts; a device of the wrong type for its well is named
+#   Q3  isolated_tap: no tap of the cell's own that does not abut diff (in the tapped context:
+#       the kit's tap cells' taps are reported, not judged)
+#   Q4  poly_licon1: every poly contact's licon1 is one, and every poly_licon1 lies on poly
+#       (a licon1 is then either a poly contact or a diffusion contact, nothing else)
+#   Q6  floating_met*: every metal shape reaches diffusion or tap through the metals, vias and
+#       contacts; a pin or rail shape (a port label on it) that does not is an exception,
+#       named, not a failure
+# Env: OG_CELL, OG_MAG (folder of the .mag), OG_SPICE (schematic), OG_TECH (the technology
+# with the table_c3 style), OG_OUT (work folder), OG_CHECKS (default: every check built),
+# OG_UNMET (UNMET.md: a miss whose row it holds, word for word, prints UNMET and does not
+# fail; a row of this script and cell the run does not produce fails as stale),
+# OG_WRITE_UNMET=1 (rewrite this script's rows of the cell in OG_UNMET).
+# Prints "FIND <check> ..." a finding, "INFO <check> ..." context, "PASS|FAIL|UNMET <check>
+# <measured>" a check, and "derived_check <cell>: N checks, N failed". Exit 0 all pass, 1 a
+# check failed, 2 a check could not run (missing, empty or garbled input).
+source [file join [file dirname [info script]] .. .. common rules.tcl]
+
+namespace eval c3 {
+    variable failed {}
+    variable count 0
+    variable unmet_have {}
+    variable unmet_rows {}
+    variable unmet_lines {}
+    variable n_unmet 0
+    variable source checks/qa/derived.tcl
+}
+
+# --- geometry: rectangles {x0 y0 x1 y1} in Magic internal units ---------------------------
+
+# The layers of a "cif flat" file: dict layer -> rects. Only boxes are expected (the cells
+# are Manhattan); anything else is input this check cannot read, never a silent skip.
+proc c3::read_cif {path} {
+    set f [open $path]; set text [read $f]; close $f
+    set out [dict create]
+    set layer ""
+    set scale ""
+    # one internal unit in nm (the CIF file's unit is 10 nm times a/b of its DS line)
+    set unit_nm [expr {round([lindex [cif scale out] 0] * 1e6) / 1000.0}]
+    foreach cmd [split [regsub -all {\(.*?\);} $text ""] ";"] {
+        set cmd [string trim $cmd]
+        if {$cmd eq ""} continue
+        switch -regexp -matchvar m -- $cmd {
+            {^DS\s+\d+\s+(\d+)\s+(\d+)$} { set scale [expr {10.0 * [lindex $m 1] / [lindex $m 2] / $unit_nm}] }
+            {^L\s+(\S+)$} { set layer [lindex $m 1] }
+            {^B\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)$} {
+                if {$scale eq "" || $layer eq ""} { error "$path: box before its DS or L line" }
+                lassign [lrange $m 1 4] l w cx cy
+                set r {}
+                foreach v [list [expr {$cx - $l/2.0}] [expr {$cy - $w/2.0}] [expr {$cx + $l/2.0}] [expr {$cy + $w/2.0}]] {
+                    set u [expr {$v * $scale}]
+                    if {abs($u - round($u)) > 1e-6} { error "$path: layer $layer off the internal grid ($v)" }
+                    lappend r [expr {int(round($u))}]
+                }
+                dict lappend out $layer $r
+            }
+            {^(DF|E|End|C\s.*|9\s.*|94\s.*|9[0-9]\s.*)$} {}
+            default { error "$path: unreadable CIF command '$cmd'" }
+        }
+    }
+    if {$scale eq ""} { error "$path: no DS line (empty or cut CIF)" }
+    return $out
+}
+
+proc c3::rects {cif layer} {
+    if {[dict exists $cif $layer]} { return [dict get $cif $layer] }
+    return {}
+}
+
+# Two rectangles share area, or an edge of positive length (a corner alone does not count).
+proc c3::touch {a b} {
+    lassign $a a0 b0 a1 b1
+    lassign $b c0 d0 c1 d1
+    set ox [expr {min($a1,$c1) - max($a0,$c0)}]
+    set oy [expr {min($b1,$d1) - max($b0,$d0)}]
+    return [expr {($ox >= 0 && $oy > 0) || ($ox > 0 && $oy >= 0)}]
+}
+proc c3::overlap {a b} {
+    lassign $a a0 b0 a1 b1
+    lassign $b c0 d0 c1 d1
+    return [expr {min($a1,$c1) > max($a0,$c0) && min($b1,$d1) > max($b0,$d0)}]
+}
+proc c3::inside {a b} {
+    lassign $a a0 b0 a1 b1
+    lassign $b c0 d0 c1 d1
+    return [expr {$a0 >= $c0 && $b0 >= $d0 && $a1 <= $c1 && $b1 <= $d1}]
+}
+proc c3::area {rs} {
+    set s 0
+    foreach r $rs { lassign $r x0 y0 x1 y1; incr s [expr {($x1-$x0)*($y1-$y0)}] }
+    return $s
+}
+proc c3::bbox {rs} {
+    set x0 {}; set y0 {}; set x1 {}; set y1 {}
+    foreach r $rs {
+        lassign $r a b c d
+        if {$x0 eq "" || $a < $x0} { set x0 $a }
+        if {$y0 eq "" || $b < $y0} { set y0 $b }
+        if {$x1 eq "" || $c > $x1} { set x1 $c }
+        if {$y1 eq "" || $d > $y1} { set y1 $d }
+    }
+    return [list $x0 $y0 $x1 $y1]
+}
+
+# Regions of a layer: the rectangles grouped by shared area or edge -> list of rect lists.
+proc c3::regions {rs} {
+    set n [llength $rs]
+    set parent {}
+    for {set i 0} {$i < $n} {incr i} { lappend parent $i }
+    for {set i 0} {$i < $n} {incr i} {
+        for {set j [expr {$i+1}]} {$j < $n} {incr j} {
+            if {[touch [lindex $rs $i] [lindex $rs $j]]} {
+                set a [root parent $i]; set b [root parent $j]
+                if {$a != $b} { lset parent $a $b }
+            }
+        }
+    }
+    set groups [dict create]
+    for {set i 0} {$i < $n} {incr i} { dict lappend groups [root parent $i] [lindex $rs $i] }
+    # in reading order (bottom-left first), so that findings come out in a stable order
+    return [lsort -command c3::by_ll [dict values $groups]]
+}
+proc c3::root {pv i} {
+    upvar $pv parent
+    while {[lindex $parent $i] != $i} { set i [lindex $parent $i] }
+    return $i
+}
+proc c3::by_ll {a b} {
+    lassign [bbox $a] ax ay; lassign [bbox $b] bx by
+    if {$ay != $by} { return [expr {$ay < $by ? -1 : 1}] }
+    return [expr {$ax < $bx ? -1 : ($ax > $bx)}]
+}
+# A region (rect list) has any rect touching / overlapping any of RS.
+proc c3::any {pred region rs} {
+    foreach a $region { foreach b $rs { if {[$pred $a $b]} { return 1 } } }
+    return 0
+}
+
+# um text of internal units
+proc c3::um {v} { return [format %.3f [expr {$v * [lindex [cif scale out] 0]}]] }
+proc c3::where {rs} {
+    lassign [bbox $rs] x0 y0 x1 y1
+    return "([um $x0],[um $y0];[um $x1],[um $y1])"
+}
+
+# --- verdicts -----------------------------------------------------------------------------
+
+# One check's verdict. ROW {figure target measured}: a miss that UNMET.md may record.
+proc c3::verdict {id ok text {row ""}} {
+    variable failed; variable count; variable unmet_have; variable unmet_rows; variable n_unmet
+    variable source
+    incr count
+    set tag [expr {$ok ? "PASS" : "FAIL"}]
+    if {!$ok && $row ne ""} {
+        lassign $row figure target measured
+        set r "| $::c3::cell $id $figure | $target | $measured | $source |"
+        lappend unmet_rows $r
+        if {[info exists ::env(OG_WRITE_UNMET)] || $r in $unmet_have} {
+            set tag UNMET; set ok 1; incr n_unmet
+        }
+    }
+    puts [format "%-5s %-3s %s" $tag $id $text]
+    if {!$ok} { lappend failed $id }
+}
+proc c3::find {id text} { puts "FIND  $id  $text" }
+proc c3::note {id text} { puts "INFO  $id  $text" }
+
+proc c3::mine {line} {
+    variable source
+    set c [lmap x [split [string trim [string trim $line] |] |] {string trim $x}]
+    return [expr {[llength $c] == 4 && [lindex $c 3] eq $source && [string match "$::c3::cell *" [lindex $c 0]]}]
+}
+proc c3::read_unmet {path} {
+    variable unmet_have; variable unmet_lines
+    if {![file readable $path]} { error "no UNMET file $path" }
+    set f [open $path]; set unmet_lines [split [string trimright [read $f] \n] \n]; close $f
+    set unmet_have [lmap l $unmet_lines {expr {[mine $l] ? [string trim $l] : [continue]}}]
+}
+# Rows go at the end of the file's first table (the figures), as common/unmet.py places them.
+proc c3::write_unmet {path} {
+    variable unmet_lines; variable unmet_rows
+    set keep [lmap l $unmet_lines {expr {[mine $l] ? [continue] : $l}}]
+    set start [lsearch -regexp $keep {^\|}]
+    if {$start < 0} {
+        set out [concat $keep $unmet_rows]
+    } else {
+        set end $start
+        while {$end < [llength $keep] && [string index [lindex $keep $end] 0] eq "|"} { incr end }
+        set out [concat [lrange $keep 0 [expr {$end-1}]] $unmet_rows [lrange $keep $end end]]
+    }
+    set f [open $path w]; puts $f [join $out \n]; close $f
+    puts "INFO  --  wrote [llength $unmet_rows] rows of $::c3::source for $::c3::cell"
+}
+
+# --- inputs ------------------------------------------------------------------------------
+
+# Devices of the cell's schematic: list of {name model nets}; the .subckt must be whole.
+proc c3::schematic {path cell} {
+    if {![file readable $path]} { error "no schematic $path" }
+    set f [open $path]; set raw [split [read $f] \n]; close $f
+    set lines {}
+    foreach l $raw {
+        if {[string index $l 0] eq "+" && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range $l 1 end]"
+        } else { lappend lines $l }
+    }
+    set in 0; set devs {}; set closed 0
+    foreach l $lines {
+        set w [regexp -all -inline {\S+} $l]
+        if {![llength $w] || [string index [lindex $w 0] 0] eq "*"} continue
+        set k [string tolower [lindex $w 0]]
+        if {$k eq ".subckt"} { set in [expr {[lindex $w 1] eq $cell}]; continue }
+        if {$k eq ".ends" && $in} { set closed 1; break }
+        if {$in && [string index $k 0] in {x m}} {
+            set pos [lmap t [lrange $w 1 end] {expr {[string first = $t] < 0 ? $t : [continue]}}]
+            lappend devs [list [lindex $w 0] [lindex $pos end] [lrange $pos 0 end-1]]
+        }
+    }
+    if {!$closed} { error "schematic $path has no whole .subckt $cell (missing or cut before .ends)" }
+    if {![llength $devs]} { error "schematic $path: .subckt $cell holds no device" }
+    return $devs
+}
+
+proc c3::place {cell x y orient name} {
+    box values [og::u $x] [og::u $y] [og::u $x] [og::u $y]
+    if {$orient eq "0"} { getcell $cell } else { getcell $cell $orient }
+    identify $name
+}
+proc og::u {um} { return [expr {int(round($um * 200.0))}] }
+
+# The derived layers of the loaded top cell, flat: dict layer -> rects.
+proc c3::derive {tag} {
+    set path [file join $::c3::out $tag]
+    file delete -force $path.cif
+    cif ostyle table_c3
+    cif flat $path
+    if {![file exists $path.cif]} { error "Magic wrote no CIF for $tag" }
+    return [read_cif $path.cif]
+}
+
+# --- checks ------------------------------------------------------------------------------
+
+proc c3::q1 {cif devs} {
+    set nfet [og::r nfet]; set pfet [og::r pfet]
+    set sn 0; set sp 0
+    foreach d $devs {
+        if {[lindex $d 1] eq $nfet} { incr sn } elseif {[lindex $d 1] eq $pfet} { incr sp }
+    }
+    set gates [regions [rects $cif GATE]]
+    set nf [regions [rects $cif NFET]]
+    set pf [regions [rects $cif PFET]]
+    # a finding: a gate under the well of the other device type (its source/drain diffusion is
+    # of the other implant), or a gate region split between the wells
+    foreach r $nf { if {[any touch $r [rects $cif PSD]]} { find Q1 "nfet (gate NOT nwell) at [where $r] between p diffusion: a p device outside nwell" } }
+    foreach r $pf { if {[any touch $r [rects $cif NSD]]} { find Q1 "pfet (gate AND nwell) at [where $r] between n diffusion: an n device under nwell" } }
+    foreach g $gates {
+        if {[any overlap $g [rects $cif NWELL]] && [any overlap $g [rects $cif NFET]]} { find Q1 "gate at [where $g] lies partly in nwell and partly outside" }
+    }
+    if {[llength $nf] != $sn} { find Q1 "nfet regions [llength $nf], the schematic's $nfet devices $sn" }
+    if {[llength $pf] != $sp} { find Q1 "pfet regions [llength $pf], the schematic's $pfet devices $sp" }
+    verdict Q1 [expr {[llength $nf] == $sn && [llength $pf] == $sp && [llength $gates] == $sn + $sp}] \
+        "gate regions [llength $gates]: nfet [llength $nf] (schematic $sn), pfet [llength $pf] (schematic $sp)" \
+        [list "gate, nfet, pfet regions" "nfet $sn, pfet $sp (the schematic's)" "nfet [llength $nf], pfet [llength $pf]"]
+}
+
+proc c3::q3 {cif frame} {
+    set own 0; set ctx 0; set iso_own 0; set iso_ctx 0
+    set diff [rects $cif DIFF]
+    foreach t [regions [rects $cif TAP]] {
+        set abut [any touch $t $diff]
+        if {[any overlap $t [list $frame]]} {
+            incr own
+            if {!$abut} { incr iso_own; find Q3 "isolated_tap of the cell at [where $t]: a tap that does not abut diff" }
+        } else {
+            incr ctx
+            if {!$abut} { incr iso_ctx }
+        }
+    }
+    note Q3 "tapped context: the kit's tap cells give $ctx tap regions outside the cell, $iso_ctx of them isolated_tap (not judged)"
+    verdict Q3 [expr {$iso_own == 0}] "isolated_tap in the cell: $iso_own (taps of the cell's own: $own)" \
+        [list "isolated_tap" "none in the cell" "$iso_own"]
+}
+
+proc c3::q4 {cif} {
+    set cuts [regions [rects $cif LICON]]
+    set sdt [rects $cif LICSDT]; set poly [rects $cif POLY]; set pc [rects $cif PCON]
+    set npl 0; set npc 0; set bad 0
+    foreach c $cuts {
+        set pl [expr {![any overlap $c $sdt]}]
+        set ispc [any overlap $c $pc]
+        incr npl $pl; incr npc $ispc
+        if {$ispc && !$pl} { incr bad; find Q4 "licon1 of a poly contact at [where $c] overlaps (diff or tap) NOT poly: not a poly_licon1" }
+        if {$pl} {
+            # a poly_licon1 must lie on poly, or it is a licon1 on neither poly nor diffusion
+            set on 0
+            foreach r $c { set on [expr {$on + [area [clip $r $poly]]}] }
+            if {$on != [area $c]} { incr bad; find Q4 "poly_licon1 at [where $c] is not on poly: a licon1 that is neither a poly nor a diffusion contact" }
+        }
+    }
+    verdict Q4 [expr {$bad == 0 && [llength $cuts] > 0}] \
+        "licon1 cuts [llength $cuts]: poly_licon1 $npl, of poly contacts $npc; findings $bad" \
+        [list "poly_licon1" "every poly contact's licon1 one, each on poly" "$bad findings"]
+}
+# The part of rect R covered by RS (RS disjoint, as Magic writes one layer).
+proc c3::clip {r rs} {
+    lassign $r a0 b0 a1 b1
+    set out {}
+    foreach s $rs {
+        lassign $s c0 d0 c1 d1
+        set x0 [expr {max($a0,$c0)}]; set y0 [expr {max($b0,$d0)}]
+        set x1 [expr {min($a1,$c1)}]; set y1 [expr {min($b1,$d1)}]
+        if {$x1 > $x0 && $y1 > $y0} { lappend out [list $x0 $y0 $x1 $y1] }
+    }
+    return $out
+}
+
+# floating_met*: each metal region, from a point inside it, through Magic's "select net";
+# the net reaches diffusion or tap when it holds a diffusion or tap type (its contacts too)
+proc c3::q6 {cif cell} {
+    set float 0; set excused {}; set n 0
+    set metals {}
+    foreach {layer name} {MET1 met1 MET2 met2 MET3 met3 MET4 met4 MET5 met5} {
+        foreach r [regions [rects $cif $layer]] { lappend metals [list $name $r] }
+    }
+    foreach m $metals {
+        lassign $m name region
+        incr n
+        lassign [lindex $region 0] x0 y0 x1 y1
+        load $cell
+        select clear
+        box values $x0 $y0 [expr {$x0 + 1}] [expr {$y0 + 1}]
+        select net [dict get {met1 metal1 met2 metal2 met3 metal3 met4 metal4 met5 metal5} $name]
+        lassign [what -list] types labels
+        select clear
+        set reach 0
+        foreach t $types {
+            if {[regexp {^(ndiff|pdiff|nsubdiff|psubdiff)} $t]} { set reach 1 }
+        }
+        if {$reach} continue
+        set ports [lsort -unique [lmap l [port_labels_on $name $region] {set l}]]
+        if {[llength $ports]} {
+            lappend excused "$name [join $ports /] at [where $region]"
+            note Q6 "exception: $name shape of port [join $ports /] at [where $region] reaches no diffusion or tap (a pin or rail shape)"
+        } else {
+            incr float
+            find Q6 "floating_$name at [where $region]: reaches no diffusion or tap (net types: [join $types ,])"
+        }
+    }
+    verdict Q6 [expr {$float == 0 && $n > 0}] \
+        "metal regions $n, floating $float, exceptions [llength $excused][expr {[llength $excused] ? " ([join $excused {; }])" : ""}]" \
+        [list "floating_met" "none but pin and rail shapes" "$float"]
+}
+# Port labels of the top cell whose rectangle lies on a metal region (pins and rails).
+proc c3::port_labels_on {name region} {
+    set out {}
+    foreach {text r} $::c3::ports($name) { if {[any touch $region [list $r]] || [any overlap $region [list $r]]} { lappend out $text } }
+    return $out
+}
+
+# --- main ----------------------------------------------------------------------------------
+
+if {[catch {
+    set kit [og::kit]
+    set c3::cell $env(OG_CELL)
+    set c3::out [file normalize $env(OG_OUT)]
+    set cell $c3::cell
+    file mkdir $c3::out
+    # the checks wired into CI; a run of all of them also judges UNMET.md's rows for staleness
+    set built {Q1}
+    set checks [expr {[info exists env(OG_CHECKS)] ? $env(OG_CHECKS) : $built}]
+    if {[info exists env(OG_UNMET)]} { c3::read_unmet $env(OG_UNMET) }
+    if {![file readable $env(OG_TECH)]} { error "no technology $env(OG_TECH) (make qa-tech builds it)" }
+    tech load $env(OG_TECH) -noprompt
+    if {"table_c3" ni [cif listall ostyle]} { error "technology $env(OG_TECH) has no table_c3 output style" }
+    snap internal
+    addpath $kit/libs.ref/[og::r hd_lib]/mag
+    set mag [file join [file normalize $env(OG_MAG)] $cell.mag]
+    if {![file readable $mag] || [file size $mag] == 0} { error "no cell $mag" }
+    # load by path: a stray .mag of the same name elsewhere must never be picked up
+    load [file rootname $mag]
+    set bb [property FIXED_BBOX]
+    if {[llength $bb] != 4} { error "$cell has no FIXED_BBOX (not a library cell, or a garbled one)" }
+    set frame $bb
+    # port labels on each metal, from the cell's own .mag (its rectangles, internal units)
+    foreach n {met1 met2 met3 met4 met5} { set c3::ports($n) {} }
+    set f [open $mag]; set lines [split [read $f] \n]; close $f
+    foreach l $lines {
+        if {[regexp {^[rf]label\s+metal([1-5])\s+(?:s\s+)?(-?\d+)\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)\s+\d+\s+(?:.*\s)?(\S+)$} $l -> k a b c d text]} {
+            set pending [list met$k $text [list $a $b $c $d]]
+        } elseif {[info exists pending] && [string match "port *" $l]} {
+            lassign $pending k text r
+            lappend c3::ports($k) $text $r
+            unset pending
+        } else { catch {unset pending} }
+    }
+    set alone [c3::derive alone]
+    # a cell without diffusion or poly is no cell of the library: nothing to judge is never a pass
+    foreach l {DIFF POLY} { if {![llength [c3::rects $alone $l]]} { error "$cell has no $l: empty or garbled layout" } }
+
+    # tapped context (as the DRC gate's): the kit's tap cell at each end of both rows
+    set w [expr {[lindex $bb 2] / 200.0}]
+    set row [og::r row_height]
+    load ${cell}_c3_tapped -force
+    c3::place $cell 0 0 0 dut
+    for {set r 0} {$r < 2} {incr r} {
+        set o [expr {$r ? "v" : "0"}]
+        c3::place [og::r tap_cell] -[og::r site_width] [expr {$r * $row}] $o tl$r
+        c3::place [og::r tap_cell] $w [expr {$r * $row}] $o tr$r
+    }
+    set tapped [c3::derive tapped]
+    if {![llength [c3::rects $tapped TAP]]} { error "the tapped context has no tap: the kit's [og::r tap_cell] was not found" }
+    load [file rootname $mag]
+
+    foreach q $checks {
+        switch $q {
+            Q1 { c3::q1 $alone [c3::schematic $env(OG_SPICE) $cell] }
+            Q3 { c3::q3 $tapped $frame }
+            Q4 { c3::q4 $alone }
+            Q6 { c3::q6 $alone [file rootname $mag] }
+            default { error "unknown check '$q'" }
+        }
+    }
+    if {[info exists env(OG_UNMET)]} {
+        if {[info exists env(OG_WRITE_UNMET)]} {
+            c3::write_unmet $env(OG_UNMET)
+        } elseif {$checks eq $built} {
+            # stale rows: only a run of every check can tell which rows it no longer produces
+            set stale [lmap r $c3::unmet_have {expr {$r in $c3::unmet_rows ? [continue] : $r}}]
+            c3::verdict rows [expr {![llength $stale]}] "UNMET.md: [llength $c3::unmet_have] rows of $c3::source for $cell[expr {[llength $stale] ? "; stale: [join $stale { ; }]" : ""}]"
+        }
+    }
+    puts "derived_check $cell: $c3::count checks, [llength $c3::failed] failed[expr {[llength $c3::failed] ? ": [join $c3::failed]" : ""}][expr {$c3::n_unmet ? ", $c3::n_unmet unmet (recorded in UNMET.md)" : ""}]"
+    if {[llength $c3::failed]} { exit 1 }
+} err]} {
+    puts "ERROR $err"
+    puts stderr "derived.tcl: $err"
+    exit 2
+}
+quit -noprompt

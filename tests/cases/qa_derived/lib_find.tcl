@@ -1,0 +1,48 @@
+# Finders shared by the cases of checks/qa/derived.tcl (sourced by a case inside
+# magic/damage.tcl, the cell loaded, internal units): they locate what a case changes on
+# whatever layout the cell has, so that no case depends on one draft's coordinates.
+namespace eval q {}
+
+# Types on the active plane (diffusion, tap, poly, their contacts and channels) under a box.
+proc q::active {x0 y0 x1 y1} {
+    box values $x0 $y0 $x1 $y1
+    select clear
+    select area
+    set t [lindex [what -list] 0]
+    select clear
+    return [lmap x $t {expr {[regexp {diff|poly|mos|cont|subd|psd|nsd} $x] ? $x : [continue]}}]
+}
+
+# Types on the metal1 plane (metal1, mcon, via1) under a box.
+proc q::met1 {x0 y0 x1 y1} {
+    box values $x0 $y0 $x1 $y1
+    select clear
+    select area
+    set t [lindex [what -list] 0]
+    select clear
+    return [lmap x $t {expr {[regexp {metal1|viali|mcon|via1|m2c} $x] ? $x : [continue]}}]
+}
+
+# The rects of TYPE in the cell, sorted by TYPE's key (a proc taking a rect).
+proc q::rects {type} {
+    set s [og::shapes]
+    if {![dict exists $s $type]} { error "no $type in the cell" }
+    return [dict get $s $type]
+}
+
+# The bottom row's nfet channel nearest to the nwell band: {x0 x1 y1} of its topmost tile
+# (internal units), with no diffusion or channel between it and the band (checked).
+proc q::nfet_top {} {
+    set band [og::u [og::r nwell_y0]]
+    set best ""
+    foreach c [og::channels [og::shapes]] {
+        lassign $c type x0 y0 x1 y1
+        if {![regexp {nmos} $type] || $y1 >= $band} continue
+        if {$best eq "" || $y1 > [lindex $best 2]} { set best [list $x0 $x1 $y1] }
+    }
+    if {$best eq ""} { error "no nfet channel below the nwell band" }
+    lassign $best x0 x1 y1
+    set on [q::active $x0 $y1 $x1 $band]
+    foreach t $on { if {[regexp {diff|mos} $t]} { error "between the nfet at $best and the well lies $t" } }
+    return $best
+}

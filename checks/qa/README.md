@@ -41,3 +41,24 @@ any grid step where a poly shape of the row is the kit cell's first poly shape m
 without diffusion and poly (fill, tap) are skipped. The narrowest double-height kit cells are
 6.44 um wide, so `xor.whole` compares nothing for a cell of 13 sites or fewer (its case uses a
 14-site stand-in).
+
+## Derived-layer checks (specification Q; Magic Tcl)
+
+`derived.tcl` computes the kit's derived layers of SKY130 design rules, Table C3 (Layers
+Definitions) with Magic itself: `table_c3.cifout` is a Magic CIF output style (`qa.mk` splices
+it into a copy of the kit's technology, `build/qa/table_c3.tech`) whose layers are the mask
+layers as the kit's own GDS style draws them and the derived layers on them; the check writes
+them with `cif flat` and groups each layer into regions; nets come from Magic's `select net`.
+It runs on the cell as built from its committed `.mag` and, where a definition needs taps, in
+its tapped context (the kit's tap cell at each end of both rows, as the DRC gate places them).
+Each finding is a `FIND` line, each check a `PASS`/`FAIL`/`UNMET` line with its figures; exit 0,
+1 (a check failed) or 2 (it could not run: a missing, empty or garbled input never passes).
+A miss prints `UNMET` only while UNMET.md holds its row word for word (`make qa-derived-unmet`
+writes the rows). `make qa-derived` runs every cell; `make qa-derived-report` writes
+`reports/qa_<cell>.md`; `tests/1_physical/27_qa_derived.sh` runs both with the cases of
+`tests/cases/qa_derived/` (damaged copies by `magic/damage.tcl`; each says what it breaks, the
+check it is for and its expected end: fail with a named finding, pass, or error).
+
+| check | Table C3 | measure |
+| --- | --- | --- |
+| Q1 | gate, nfet, pfet | gate regions (one a finger) NOT / AND nwell, equal to the schematic's nfet and pfet counts; a gate beside diffusion of the other implant, or split by the well edge, is named |

@@ -1,0 +1,11 @@
+# og_sdfso_4: QA checks on the kit's derived layers
+
+Each check computes a derived layer of SKY130 design rules, Table C3 (Layers Definitions), with Magic (checks/qa/derived.tcl; the layers are the output style of checks/qa/table_c3.cifout) on the cell as built from its committed .mag. Written by `make qa-derived-report`; tests/1_physical/27_qa_derived.sh checks that it is current.
+
+| check | Table C3 | verdict | figures |
+| --- | --- | --- | --- |
+| Q1 | rows gate, nfet, pfet | PASS | gate regions 42: nfet 21 (schematic 21), pfet 21 (schematic 21) |
+
+Findings and context:
+
+- none
