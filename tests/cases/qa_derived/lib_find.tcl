@@ -46,3 +46,21 @@ proc q::nfet_top {} {
     foreach t $on { if {[regexp {diff|mos} $t]} { error "between the nfet at $best and the well lies $t" } }
     return $best
 }
+
+# A place for a small tap square of side S just below an n diffusion of the bottom row:
+# {x y0} with the square x..x+S, y0-S..y0 (y0 the diffusion's lower edge), on an active plane
+# that is free one grid step around it, so that the tap can be drawn butted against the
+# diffusion or one step below it with nothing else touched.
+proc q::under_ndiff {s} {
+    set band [og::u [og::r nwell_y0]]
+    foreach r [lsort -index 1 -integer [q::rects ndiff]] {
+        lassign $r x0 y0 x1 y1
+        if {$y1 >= $band} continue
+        for {set x $x0} {$x + $s <= $x1} {incr x 2} {
+            if {![llength [q::active [expr {$x - 1}] [expr {$y0 - $s - 2}] [expr {$x + $s + 1}] [expr {$y0 - 1}]]]} {
+                return [list $x $y0]
+            }
+        }
+    }
+    error "no free place below an n diffusion"
+}

@@ -5,7 +5,8 @@ Each check computes a derived layer of SKY130 design rules, Table C3 (Layers Def
 | check | Table C3 | verdict | figures |
 | --- | --- | --- | --- |
 | Q1 | rows gate, nfet, pfet | PASS | gate regions 42: nfet 21 (schematic 21), pfet 21 (schematic 21) |
+| Q3 | row isolated_tap | PASS | isolated_tap in the cell: 0 (taps of the cell's own: 0) |
 
 Findings and context:
 
-- none
+- Q3 context: tapped context: the kit's tap cells give 8 tap regions outside the cell, 8 of them isolated_tap (not judged)

@@ -62,3 +62,4 @@ check it is for and its expected end: fail with a named finding, pass, or error)
 | check | Table C3 | measure |
 | --- | --- | --- |
 | Q1 | gate, nfet, pfet | gate regions (one a finger) NOT / AND nwell, equal to the schematic's nfet and pfet counts; a gate beside diffusion of the other implant, or split by the well edge, is named |
+| Q3 | isolated_tap | tap regions sharing no edge with diff, in the tapped context; the kit's tap cells' taps are counted (their taps abut no diffusion, so all are isolated_tap) and not judged; one of the cell's own fails |
