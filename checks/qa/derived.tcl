@@ -372,7 +372,7 @@ if {[catch {
     set cell $c3::cell
     file mkdir $c3::out
     # the checks wired into CI; a run of all of them also judges UNMET.md's rows for staleness
-    set built {Q1 Q3}
+    set built {Q1 Q3 Q4}
     set checks [expr {[info exists env(OG_CHECKS)] ? $env(OG_CHECKS) : $built}]
     if {[info exists env(OG_UNMET)]} { c3::read_unmet $env(OG_UNMET) }
     if {![file readable $env(OG_TECH)]} { error "no technology $env(OG_TECH) (make qa-tech builds it)" }

@@ -64,3 +64,14 @@ proc q::under_ndiff {s} {
     }
     error "no free place below an n diffusion"
 }
+
+# The first diffusion contact of the cell that is one licon1 cut exactly (a square of the
+# licon size): {x0 y0 x1 y1}.
+proc q::one_cut_ndiffc {} {
+    set c [og::u [og::r licon_size]]
+    foreach r [lsort -index 0 -integer [q::rects ndiffc]] {
+        lassign $r x0 y0 x1 y1
+        if {$x1 - $x0 == $c && $y1 - $y0 == $c} { return $r }
+    }
+    error "no n diffusion contact of one cut"
+}
