@@ -2,16 +2,16 @@
 # run by Magic on a cell as built from its committed .mag. The derived layers are Magic's own
 # booleans: the CIF output style "table_c3" (checks/qa/table_c3.cifout, spliced by
 # checks/qa/qa.mk into a copy of the kit's technology) written flat with "cif flat"; nets are
-# Magic's own connectivity ("select net").
+# Magic's own extraction.
 #   Q1  gate, nfet, pfet: gate regions (one a finger) under each well equal the schematic's
 #       nfet and pfet counts; a device of the wrong type for its well is named
 #   Q3  isolated_tap: no tap of the cell's own that does not abut diff (in the tapped context:
 #       the kit's tap cells' taps are reported, not judged)
 #   Q4  poly_licon1: every poly contact's licon1 is one, and every poly_licon1 lies on poly
 #       (a licon1 is then either a poly contact or a diffusion contact, nothing else)
-#   Q6  floating_met*: every metal shape reaches diffusion or tap through the metals, vias and
-#       contacts; a pin or rail shape (a port label on it) that does not is an exception,
-#       named, not a failure
+#   Q6  floating_met*: every metal net (Magic's extraction) reaches diffusion or tap through
+#       the metals, vias and contacts; a pin or rail (a net named by a port) that does not is
+#       an exception, named, not a failure
 # Env: OG_CELL, OG_MAG (folder of the .mag), OG_SPICE (schematic), OG_TECH (the technology
 # with the table_c3 style), OG_OUT (work folder), OG_CHECKS (default: every check built),
 # OG_UNMET (UNMET.md: a miss whose row it holds, word for word, prints UNMET and does not
@@ -320,47 +320,72 @@ proc c3::clip {r rs} {
     return $out
 }
 
-# floating_met*: each metal region, from a point inside it, through Magic's "select net";
-# the net reaches diffusion or tap when it holds a diffusion or tap type (its contacts too)
-proc c3::q6 {cif cell} {
-    set float 0; set excused {}; set n 0
-    set metals {}
-    foreach {layer name} {MET1 met1 MET2 met2 MET3 met3 MET4 met4 MET5 met5} {
-        foreach r [regions [rects $cif $layer]] { lappend metals [list $name $r] }
+# floating_met*: Magic's extraction (one node a net, through every metal, via and contact)
+# gives each net's area in each resistance class of the technology; a net with metal area and
+# no diffusion or tap area reaches no diffusion or tap. (Magic's "select net" was tried first:
+# it joins two shapes one internal unit apart, so a metal island one grid step from a rail
+# read as the rail's; the extractor keeps them apart.) A net named by a port (a pin or a rail)
+# is an exception, named.
+proc c3::q6 {cif mag tech} {
+    # resistance classes of the technology's first extraction style (the one Magic uses), in order
+    set f [open $tech]; set lines [split [read $f] \n]; close $f
+    set classes {}; set in 0; set styles 0
+    foreach l $lines {
+        if {[regexp {^extract\s*$} $l]} { set in 1; continue }
+        if {!$in} continue
+        if {[regexp {^end\s*$} $l]} break
+        if {[regexp {^\s*style\s} $l]} { if {[incr styles] > 1} break; continue }
+        # the style's first variant only (each variant lists the same classes again)
+        if {[regexp {^\s*variants?\s} $l] && [llength $classes]} break
+        if {[regexp {^\s*resist\s+\(?([^)/\s]+)\)?/} $l -> types]} { lappend classes $types }
     }
-    foreach m $metals {
-        lassign $m name region
+    set diffc {}; set metc {}
+    set i 0
+    foreach c $classes {
+        if {[regexp {diff|nsd|psd} $c]} { lappend diffc $i }
+        if {[regexp {^allm([1-5])$} $c -> k]} { lappend metc $i met$k }
+        incr i
+    }
+    if {![llength $diffc] || [llength $metc] != 10} { error "no diffusion or metal resistance classes in $tech" }
+    set dir [file join $::c3::out ext]
+    file delete -force $dir; file mkdir $dir
+    set here [pwd]; cd $dir
+    load $mag
+    extract do local
+    extract no capacitance
+    extract no coupling
+    extract no resistance
+    extract all
+    cd $here
+    set ext [file join $dir [file tail $mag].ext]
+    if {![file readable $ext]} { error "Magic wrote no extraction of [file tail $mag]" }
+    set f [open $ext]; set lines [split [read $f] \n]; close $f
+    set ports {}
+    foreach l $lines { if {[regexp {^port\s+"([^"]+)"} $l -> p]} { lappend ports $p } }
+    set float 0; set excused {}; set n 0
+    foreach l $lines {
+        if {![regexp {^node\s+"([^"]+)"\s+\S+\s+\S+\s+(-?\d+)\s+(-?\d+)\s+(\S+)\s+(.*)$} $l -> name x y type rest]} continue
+        set ap [regexp -all -inline {\S+} $rest]
+        set metals {}
+        foreach {k m} $metc { if {[lindex $ap [expr {2*$k}]] > 0} { lappend metals $m } }
+        if {![llength $metals]} continue
         incr n
-        lassign [lindex $region 0] x0 y0 x1 y1
-        load $cell
-        select clear
-        box values $x0 $y0 [expr {$x0 + 1}] [expr {$y0 + 1}]
-        select net [dict get {met1 metal1 met2 metal2 met3 metal3 met4 metal4 met5 metal5} $name]
-        lassign [what -list] types labels
-        select clear
         set reach 0
-        foreach t $types {
-            if {[regexp {^(ndiff|pdiff|nsubdiff|psubdiff)} $t]} { set reach 1 }
-        }
+        foreach k $diffc { if {[lindex $ap [expr {2*$k}]] > 0} { set reach 1 } }
         if {$reach} continue
-        set ports [lsort -unique [lmap l [port_labels_on $name $region] {set l}]]
-        if {[llength $ports]} {
-            lappend excused "$name [join $ports /] at [where $region]"
-            note Q6 "exception: $name shape of port [join $ports /] at [where $region] reaches no diffusion or tap (a pin or rail shape)"
+        if {$name in $ports} {
+            lappend excused "$name ([join $metals /])"
+            note Q6 "exception: [join $metals /] of port $name (from ([um $x],[um $y])) reaches no diffusion or tap: a pin or rail shape"
         } else {
             incr float
-            find Q6 "floating_$name at [where $region]: reaches no diffusion or tap (net types: [join $types ,])"
+            find Q6 "floating_[join $metals /] at ([um $x],[um $y]): a net of [join $metals /] that reaches no diffusion or tap"
         }
     }
+    set regs 0
+    foreach layer {MET1 MET2 MET3 MET4 MET5} { incr regs [llength [regions [rects $cif $layer]]] }
     verdict Q6 [expr {$float == 0 && $n > 0}] \
-        "metal regions $n, floating $float, exceptions [llength $excused][expr {[llength $excused] ? " ([join $excused {; }])" : ""}]" \
+        "metal regions $regs in $n nets, floating $float, exceptions [llength $excused][expr {[llength $excused] ? " ([join $excused {; }])" : ""}]" \
         [list "floating_met" "none but pin and rail shapes" "$float"]
-}
-# Port labels of the top cell whose rectangle lies on a metal region (pins and rails).
-proc c3::port_labels_on {name region} {
-    set out {}
-    foreach {text r} $::c3::ports($name) { if {[any touch $region [list $r]] || [any overlap $region [list $r]]} { lappend out $text } }
-    return $out
 }
 
 # --- main ----------------------------------------------------------------------------------
@@ -372,7 +397,7 @@ if {[catch {
     set cell $c3::cell
     file mkdir $c3::out
     # the checks wired into CI; a run of all of them also judges UNMET.md's rows for staleness
-    set built {Q1 Q3 Q4}
+    set built {Q1 Q3 Q4 Q6}
     set checks [expr {[info exists env(OG_CHECKS)] ? $env(OG_CHECKS) : $built}]
     if {[info exists env(OG_UNMET)]} { c3::read_unmet $env(OG_UNMET) }
     if {![file readable $env(OG_TECH)]} { error "no technology $env(OG_TECH) (make qa-tech builds it)" }
@@ -387,18 +412,6 @@ if {[catch {
     set bb [property FIXED_BBOX]
     if {[llength $bb] != 4} { error "$cell has no FIXED_BBOX (not a library cell, or a garbled one)" }
     set frame $bb
-    # port labels on each metal, from the cell's own .mag (its rectangles, internal units)
-    foreach n {met1 met2 met3 met4 met5} { set c3::ports($n) {} }
-    set f [open $mag]; set lines [split [read $f] \n]; close $f
-    foreach l $lines {
-        if {[regexp {^[rf]label\s+metal([1-5])\s+(?:s\s+)?(-?\d+)\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)\s+\d+\s+(?:.*\s)?(\S+)$} $l -> k a b c d text]} {
-            set pending [list met$k $text [list $a $b $c $d]]
-        } elseif {[info exists pending] && [string match "port *" $l]} {
-            lassign $pending k text r
-            lappend c3::ports($k) $text $r
-            unset pending
-        } else { catch {unset pending} }
-    }
     set alone [c3::derive alone]
     # a cell without diffusion or poly is no cell of the library: nothing to judge is never a pass
     foreach l {DIFF POLY} { if {![llength [c3::rects $alone $l]]} { error "$cell has no $l: empty or garbled layout" } }
@@ -422,7 +435,7 @@ if {[catch {
             Q1 { c3::q1 $alone [c3::schematic $env(OG_SPICE) $cell] }
             Q3 { c3::q3 $tapped $frame }
             Q4 { c3::q4 $alone }
-            Q6 { c3::q6 $alone [file rootname $mag] }
+            Q6 { c3::q6 $alone [file rootname $mag] $env(OG_TECH) }
             default { error "unknown check '$q'" }
         }
     }

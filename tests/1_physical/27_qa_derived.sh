@@ -5,7 +5,8 @@
 # (reports/qa_<cell>.md) must be the one a run writes now; and each case of
 # tests/cases/qa_derived (a damaged copy made by magic/damage.tcl, or a damaged input named by
 # its "# input:" line) must end as its "# expect:" line says: fail (naming its "# finding:"),
-# pass, or error (the check stops: a garbled input never passes).
+# pass (naming its "# finding:", if any, as an exception), or error (the check stops: a garbled
+# input never passes).
 set -u
 . "$OG_ROOT/tests/lib.sh"
 TECH=$OG_BUILD/qa/table_c3.tech
@@ -22,7 +23,7 @@ derived() {
 field() { sed -n "s/^# $1: *//p" "$2" | head -1; }
 [ -s "$TECH" ] || bad "no $TECH: the technology with the table_c3 style is not built (make qa-tech)"
 # the checks built (derived.tcl's default list): each must give every cell a verdict
-all="Q1 Q3 Q4"
+all="Q1 Q3 Q4 Q6"
 # the definitions the output style implements read as the committed copy of Table C3 holds them
 fixture=$OG_ROOT/tests/fixtures/sky130_table_c3_layer_definitions.txt
 nd=0
@@ -61,11 +62,10 @@ for dir in "$OG_ROOT"/cells/*/; do
         sed 's/^/    /' "$d.txt" | grep -v '^    INFO'
         got=$(case $rc in 0) echo pass ;; 1) echo fail ;; 2) echo error ;; *) echo "exit $rc" ;; esac)
         if [ "$got" != "$want" ]; then bad "$name: $got, expected $want"; continue; fi
-        if [ "$want" = fail ]; then
-            n=$(grep -c "^FIND" "$d.txt")
-            if [ -n "$finding" ] && ! grep -q "^FIND .*$finding" "$d.txt"; then bad "$name: fails, but no finding '$finding'"; continue; fi
-            ok "$name: fails ($n findings)"
-        else ok "$name: $got"; fi
+        # a "# finding:" line must be a FIND line of a failing case, a FIND or INFO line (an
+        # exception the check names) of a passing one
+        if [ -n "$finding" ] && ! grep -E '^(FIND|INFO) ' "$d.txt" | grep -qF -- "$finding"; then bad "$name: $got, but no line '$finding'"; continue; fi
+        if [ "$want" = fail ]; then ok "$name: fails ($(grep -c "^FIND" "$d.txt") findings)"; else ok "$name: $got"; fi
     done
 done
 finish

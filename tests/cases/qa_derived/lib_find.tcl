@@ -75,3 +75,17 @@ proc q::one_cut_ndiffc {} {
     }
     error "no n diffusion contact of one cut"
 }
+
+# A place for a met1 square of side S just above the bottom VGND rail: {x y1} with the square
+# x..x+S, y1..y1+S (y1 the rail's upper edge), on a metal1 plane free one grid step around it,
+# so that the square can be drawn touching the rail or one step above it, nothing else touched.
+proc q::above_rail {s} {
+    set y1 [og::u [expr {[og::r rail_width] / 2.0}]]
+    set w [lindex [property FIXED_BBOX] 2]
+    for {set x 2} {$x + $s + 2 <= $w} {incr x 2} {
+        if {![llength [q::met1 [expr {$x - 1}] [expr {$y1 + 1}] [expr {$x + $s + 1}] [expr {$y1 + $s + 2}]]]} {
+            return [list $x $y1]
+        }
+    }
+    error "no free place above the bottom rail"
+}

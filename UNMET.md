@@ -42,11 +42,10 @@ One row an id of the specification that is not built and passing yet.
 | K3 ff_n40C_1v95 | Liberty, co-simulation and block STA at this corner, hold for every cell | not built (only K1 and K2 are characterised and timed) | specification, K |
 | L6 og_sdfso_4 internal power of every pin | internal_power on every input (D, SE, SI) as on CLK, Q and SO | none on D, SE, SI | specification, L |
 | L3 recovery and removal | recovery_rising and removal_rising of RESET_B and SET_B, their clear and preset arcs to Q and SO | not built: no cell with RESET_B or SET_B yet (C5-C9, C11), and the characteriser has no such arcs | specification, L |
-| G9 QA checks as gates | Q1-Q6 on every cell, each failing CI on a miss | Q1, Q3, Q4 built (test 27); Q2, Q5, Q6 not (their rows) | specification, G |
+| G9 QA checks as gates | Q1-Q6 on every cell, each failing CI on a miss | Q1, Q3, Q4, Q6 built (test 27); Q2, Q5 not (their rows) | specification, G |
 | V7 og_sdfso_4 datasheet | one page with a picture of the layout and the key tables | tables only, no picture of the layout | specification, V |
 | Q2 source_diffusion / drain_diffusion | Magic Tcl, by abutment to a tap of the same well, with cases | not built | specification, Q |
 | Q5 routing_terminal | Magic Tcl: pin shrunk by half the minimum width, non-empty, two on-grid access points, with cases | not built (the template check's pin rule measures access points on li1, not this derived layer) | specification, Q |
-| Q6 floating_met | Magic Tcl, with cases | not built | specification, Q |
 | B2 trio block | og_sdfso_4, og_sedfso_4, og_sdfrso_4 routed with hd cells, every block check, beside the same block on kit flops | not built | specification, B |
 | B3 library block | all 14 cells routed, every block check, beside the same block on kit flops | not built | specification, B |
 | R like-for-like og_sdfso_4 vs sdfxtp_4 | the kit twin's own Magic R+C extraction characterised by the project's characteriser, same criteria | not built (the report compares with the kit's Liberty and LEF only) | specification, R |

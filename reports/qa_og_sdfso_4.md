@@ -7,6 +7,7 @@ Each check computes a derived layer of SKY130 design rules, Table C3 (Layers Def
 | Q1 | rows gate, nfet, pfet | PASS | gate regions 42: nfet 21 (schematic 21), pfet 21 (schematic 21) |
 | Q3 | row isolated_tap | PASS | isolated_tap in the cell: 0 (taps of the cell's own: 0) |
 | Q4 | row poly_licon1 | PASS | licon1 cuts 74: poly_licon1 16, of poly contacts 16; findings 0 |
+| Q6 | row floating_met* | PASS | metal regions 7 in 6 nets, floating 0, exceptions 0 |
 
 Findings and context:
 

@@ -64,3 +64,4 @@ check it is for and its expected end: fail with a named finding, pass, or error)
 | Q1 | gate, nfet, pfet | gate regions (one a finger) NOT / AND nwell, equal to the schematic's nfet and pfet counts; a gate beside diffusion of the other implant, or split by the well edge, is named |
 | Q3 | isolated_tap | tap regions sharing no edge with diff, in the tapped context; the kit's tap cells' taps are counted (their taps abut no diffusion, so all are isolated_tap) and not judged; one of the cell's own fails |
 | Q4 | poly_licon1 | licon1 cuts made as the kit's GDS style makes them (one grid over all contacts, so a cut can straddle a poly and a diffusion contact); a cut touching a poly contact must overlap no (diff or tap) NOT poly, and a poly_licon1 must lie on poly. Magic keeps one type a point of the active plane, so a contact drawn over diffusion replaces it: the miss that can be drawn is the straddling cut of the case |
+| Q6 | floating_met* | Magic's extraction of the cell (`extract`, no parasitics): each net with metal area and no area in a diffusion or tap resistance class of the technology is floating; a net named by a port is an exception, named. Magic's `select net` was tried first and rejected: it joined a met1 island one internal unit (5 nm) from a rail to the rail |
