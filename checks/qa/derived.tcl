@@ -9,6 +9,8 @@
 #       the kit's tap cells' taps are reported, not judged)
 #   Q4  poly_licon1: every poly contact's licon1 is one, and every poly_licon1 lies on poly
 #       (a licon1 is then either a poly contact or a diffusion contact, nothing else)
+#   Q2  source_diffusion, drain_diffusion (tapped context): each diffusion the schematic ties
+#       to a rail is a source_diffusion, and no other diffusion is one
 #   Q6  floating_met*: every metal net (Magic's extraction) reaches diffusion or tap through
 #       the metals, vias and contacts; a pin or rail (a net named by a port) that does not is
 #       an exception, named, not a failure
@@ -388,6 +390,64 @@ proc c3::q6 {cif mag tech} {
         [list "floating_met" "none but pin and rail shapes" "$float"]
 }
 
+# source_diffusion / drain_diffusion, in the tapped context: each region of diff NOT poly of
+# the cell, its well, and the taps sharing an edge with it; its net from Magic's "select net"
+# started on the region (the labels the net carries). A diffusion the schematic ties to a rail
+# (a rail of the template that the schematic puts on a device's source or drain) must be a
+# source_diffusion, and a source_diffusion must be such a diffusion.
+proc c3::q2 {cif frame mag devs} {
+    set railnames [lmap {n y} [og::r rails] {set n}]
+    set railsd {}
+    foreach d $devs {
+        lassign $d name model nets
+        foreach n [list [lindex $nets 0] [lindex $nets 2]] { if {$n in $railnames && $n ni $railsd} { lappend railsd $n } }
+    }
+    if {![llength $railsd]} { error "the schematic ties no device's source or drain to a rail ([join $railnames /])" }
+    set nw [rects $cif NWELL]
+    set taps [lmap t [regions [rects $cif TAP]] {list $t [any overlap $t $nw]}]
+    load $mag
+    set nsrc 0; set ndrn 0; set nrail 0; set nrailsrc 0; set bad 0; set n 0
+    foreach r [regions [rects $cif SDIFF]] {
+        if {![any overlap $r [list $frame]]} continue
+        incr n
+        set well [any overlap $r $nw]
+        set same 0; set opp 0
+        foreach t $taps {
+            lassign $t tr tw
+            if {[any touch $r $tr]} { if {$tw == $well} { set same 1 } else { set opp 1 } }
+        }
+        set src $same
+        set drn [expr {!$same || $opp}]
+        incr nsrc $src; incr ndrn $drn
+        # the net: from the middle of the region's first rectangle, on whatever type is there
+        lassign [lindex $r 0] x0 y0 x1 y1
+        set cx [expr {($x0 + $x1) / 2}]; set cy [expr {($y0 + $y1) / 2}]
+        box values $cx $cy [expr {$cx + 1}] [expr {$cy + 1}]
+        select clear; select area
+        set types [lmap t [lindex [what -list] 0] {expr {[regexp {diff} $t] ? $t : [continue]}}]
+        select clear
+        if {[llength $types] != 1} { error "no single diffusion type at ([um $cx],[um $cy]) of the region at [where $r]: $types" }
+        select net [lindex $types 0]
+        set labels [lsort -unique [lmap l [lindex [what -list] 1] {lindex $l 0}]]
+        select clear
+        set rail [lmap l $labels {expr {$l in $railsd ? $l : [continue]}}]
+        set net [expr {[llength $labels] ? [join $labels /] : "an unlabelled net"}]
+        set kind [expr {$src && $drn ? "both source_diffusion and drain_diffusion" : ($src ? "source_diffusion" : "drain_diffusion")}]
+        set why [expr {$src ? "abuts a tap of its well" : "abuts no tap of its well"}][expr {$opp ? " and one of the other well" : ""}]
+        if {[llength $rail]} {
+            incr nrail
+            if {$src && !$drn} { incr nrailsrc } else { incr bad; find Q2 "diffusion at [where $r] ([expr {$well ? "nwell" : "pwell"}]) on rail [join $rail /] is $kind: $why" }
+        } elseif {$src} {
+            incr bad; find Q2 "diffusion at [where $r] on $net, no rail, is $kind: $why"
+        }
+    }
+    if {!$n} { error "no diffusion of the cell's own in the tapped context" }
+    note Q2 "diffusion regions of the cell $n: source_diffusion $nsrc, drain_diffusion $ndrn; taps in the tapped context [llength $taps]"
+    verdict Q2 [expr {$bad == 0}] \
+        "rail diffusions that are source_diffusion: $nrailsrc of $nrail; source_diffusion off the rails: [expr {$nsrc - $nrailsrc}]; source $nsrc, drain $ndrn of $n" \
+        [list "source_diffusion on the rails" "every rail diffusion a source_diffusion, no other" "$nrailsrc of $nrail, [expr {$nsrc - $nrailsrc}] other"]
+}
+
 # --- main ----------------------------------------------------------------------------------
 
 if {[catch {
@@ -397,7 +457,7 @@ if {[catch {
     set cell $c3::cell
     file mkdir $c3::out
     # the checks wired into CI; a run of all of them also judges UNMET.md's rows for staleness
-    set built {Q1 Q3 Q4 Q6}
+    set built {Q1 Q3 Q4 Q6 Q2}
     set checks [expr {[info exists env(OG_CHECKS)] ? $env(OG_CHECKS) : $built}]
     if {[info exists env(OG_UNMET)]} { c3::read_unmet $env(OG_UNMET) }
     if {![file readable $env(OG_TECH)]} { error "no technology $env(OG_TECH) (make qa-tech builds it)" }
@@ -436,6 +496,7 @@ if {[catch {
             Q3 { c3::q3 $tapped $frame }
             Q4 { c3::q4 $alone }
             Q6 { c3::q6 $alone [file rootname $mag] $env(OG_TECH) }
+            Q2 { c3::q2 $tapped $frame [file rootname $mag] [c3::schematic $env(OG_SPICE) $cell] }
             default { error "unknown check '$q'" }
         }
     }

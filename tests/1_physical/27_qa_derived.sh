@@ -4,9 +4,9 @@
 # counting only while UNMET.md holds its row word for word; each cell's report
 # (reports/qa_<cell>.md) must be the one a run writes now; and each case of
 # tests/cases/qa_derived (a damaged copy made by magic/damage.tcl, or a damaged input named by
-# its "# input:" line) must end as its "# expect:" line says: fail (naming its "# finding:"),
-# pass (naming its "# finding:", if any, as an exception), or error (the check stops: a garbled
-# input never passes).
+# its "# input:" line) must end as its "# expect:" line says: fail, pass (either with the text
+# of its "# finding:" on a line of the check's), or error (the check stops: a garbled input
+# never passes).
 set -u
 . "$OG_ROOT/tests/lib.sh"
 TECH=$OG_BUILD/qa/table_c3.tech
@@ -23,7 +23,7 @@ derived() {
 field() { sed -n "s/^# $1: *//p" "$2" | head -1; }
 [ -s "$TECH" ] || bad "no $TECH: the technology with the table_c3 style is not built (make qa-tech)"
 # the checks built (derived.tcl's default list): each must give every cell a verdict
-all="Q1 Q3 Q4 Q6"
+all="Q1 Q3 Q4 Q6 Q2"
 # the definitions the output style implements read as the committed copy of Table C3 holds them
 fixture=$OG_ROOT/tests/fixtures/sky130_table_c3_layer_definitions.txt
 nd=0
@@ -40,6 +40,16 @@ for dir in "$OG_ROOT"/cells/*/; do
     cat "$out"
     [ $rc -eq 0 ] && ok "$CELL: derived-layer checks pass ($(tail -1 "$out"))" || bad "$CELL: derived-layer checks exit $rc"
     for q in $all; do grep -qE "^(PASS|UNMET) +$q " "$out" || bad "$CELL: no verdict of $q"; done
+    # UNMET.md excuses a miss only by its row word for word: without the check's rows, or with
+    # a measured value changed, the run must fail
+    if grep -q '| checks/qa/derived.tcl |$' "$OG_ROOT/UNMET.md"; then
+        grep -v "^| $CELL .*| checks/qa/derived.tcl |\$" "$OG_ROOT/UNMET.md" >"$OG_RUN/unmet_none.md"
+        sed "/^| $CELL .*| checks\/qa\/derived.tcl |\$/s/| \([^|]*\) | checks/| \1 (changed) | checks/" "$OG_ROOT/UNMET.md" >"$OG_RUN/unmet_changed.md"
+        for u in none changed; do
+            derived "$dir" "$dir/$CELL.spice" "$TECH" "$OG_RUN/$CELL.$u" "" "$OG_RUN/unmet_$u.md" >"$OG_RUN/$CELL.unmet_$u.txt"
+            r=$?; [ $r -eq 1 ] && ok "$CELL: UNMET.md rows $u: the run fails" || bad "$CELL: UNMET.md rows $u: exit $r, expected 1"
+        done
+    fi
     # the committed report is what this run writes
     if "$PYTHON_EXE" "$OG_ROOT/checks/qa/derived_report.py" "$CELL" "$out" >"$OG_RUN/qa_$CELL.md" \
         && cmp -s "$OG_RUN/qa_$CELL.md" "$OG_ROOT/reports/qa_$CELL.md"; then ok "$CELL: reports/qa_$CELL.md is current"
@@ -62,9 +72,9 @@ for dir in "$OG_ROOT"/cells/*/; do
         sed 's/^/    /' "$d.txt" | grep -v '^    INFO'
         got=$(case $rc in 0) echo pass ;; 1) echo fail ;; 2) echo error ;; *) echo "exit $rc" ;; esac)
         if [ "$got" != "$want" ]; then bad "$name: $got, expected $want"; continue; fi
-        # a "# finding:" line must be a FIND line of a failing case, a FIND or INFO line (an
-        # exception the check names) of a passing one
-        if [ -n "$finding" ] && ! grep -E '^(FIND|INFO) ' "$d.txt" | grep -qF -- "$finding"; then bad "$name: $got, but no line '$finding'"; continue; fi
+        # a "# finding:" must be on a line of the check's: a finding, a named exception or the
+        # verdict's figures
+        if [ -n "$finding" ] && ! grep -E '^(FIND|INFO|PASS|FAIL) ' "$d.txt" | grep -qF -- "$finding"; then bad "$name: $got, but no line '$finding'"; continue; fi
         if [ "$want" = fail ]; then ok "$name: fails ($(grep -c "^FIND" "$d.txt") findings)"; else ok "$name: $got"; fi
     done
 done

@@ -89,3 +89,77 @@ proc q::above_rail {s} {
     }
     error "no free place above the bottom rail"
 }
+
+# Diffusion regions (source/drain: diffusion tiles and their contacts, never a channel) of the
+# net of label NAME: a list of regions, each {type rects} (type: n or p).
+proc q::diff_regions {name} {
+    set tiles {}
+    dict for {type rects} [og::net $name] {
+        if {[regexp {^(n|p)diff} $type -> k]} { foreach r $rects { lappend tiles [list $k {*}$r] } }
+    }
+    set groups {}
+    foreach t $tiles {
+        set into {}
+        for {set i 0} {$i < [llength $groups]} {incr i} {
+            foreach u [lindex $groups $i 1] {
+                lassign [lrange $t 1 4] a0 b0 a1 b1; lassign $u c0 d0 c1 d1
+                if {min($a1,$c1) >= max($a0,$c0) && min($b1,$d1) >= max($b0,$d0)
+                    && (min($a1,$c1) > max($a0,$c0) || min($b1,$d1) > max($b0,$d0))} { lappend into $i; break }
+            }
+        }
+        set merged [list [lrange $t 1 4]]
+        foreach i [lsort -integer -decreasing $into] { lappend merged {*}[lindex $groups $i 1]; set groups [lreplace $groups $i $i] }
+        lappend groups [list [lindex $t 0] $merged]
+    }
+    return $groups
+}
+
+# A tap strip one internal unit thick along a free side of one of REGION's rectangles, GAP
+# units away from it (0: butted): {x0 y0 x1 y1}, the strip and one unit around it free of any
+# other diffusion or tap, the strip's own place free of anything on the active plane.
+proc q::strip {region gap} {
+    foreach r [lindex $region 1] {
+        lassign $r x0 y0 x1 y1
+        foreach s [list \
+            [list $x0 [expr {$y0 - $gap - 1}] $x1 [expr {$y0 - $gap}]] \
+            [list $x0 [expr {$y1 + $gap}] $x1 [expr {$y1 + $gap + 1}]] \
+            [list [expr {$x0 - $gap - 1}] $y0 [expr {$x0 - $gap}] $y1] \
+            [list [expr {$x1 + $gap}] $y0 [expr {$x1 + $gap + 1}] $y1]] {
+            lassign $s a0 b0 a1 b1
+            if {[llength [q::active $a0 $b0 $a1 $b1]]} continue
+            set near [q::active [expr {$a0 - 1}] [expr {$b0 - 1}] [expr {$a1 + 1}] [expr {$b1 + 1}]]
+            set other [lmap t $near {expr {[regexp {diff|subd|psd|nsd} $t] && $t ni {ndiff pdiff ndiffc pdiffc} ? $t : [continue]}}]
+            if {[llength $other]} continue
+            return $s
+        }
+    }
+    return ""
+}
+
+# Paint a tap of the region's well (p tap beside n diffusion, n tap beside p diffusion) on
+# a strip; an empty strip is an error: the case would not have its damage.
+proc q::tap {region s} {
+    if {$s eq ""} { error "no free side for a tap beside the diffusion [lindex $region 1]" }
+    box values {*}$s
+    paint [expr {[lindex $region 0] eq "n" ? "psubdiff" : "nsubdiff"}]
+}
+
+# Every diffusion of the rail nets (the template's rails) butted by a tap of its well, but
+# the first one listed in SKIP (a list of indexes into the rail regions, in order) drawn GAP
+# units away. Returns the number of regions.
+proc q::rail_taps {{skip {}} {gap 1}} {
+    set regions {}
+    foreach {net y} [og::r rails] {
+        if {$net in [lmap r $regions {set r}]} continue
+        foreach g [q::diff_regions $net] { lappend regions $g }
+    }
+    # the outer rails share one name: a region is listed once
+    set seen {}; set uniq {}
+    foreach g $regions { if {[lindex $g 1] ni $seen} { lappend seen [lindex $g 1]; lappend uniq $g } }
+    set i 0
+    foreach g $uniq {
+        q::tap $g [q::strip $g [expr {$i in $skip ? $gap : 0}]]
+        incr i
+    }
+    return [llength $uniq]
+}

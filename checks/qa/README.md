@@ -65,3 +65,4 @@ check it is for and its expected end: fail with a named finding, pass, or error)
 | Q3 | isolated_tap | tap regions sharing no edge with diff, in the tapped context; the kit's tap cells' taps are counted (their taps abut no diffusion, so all are isolated_tap) and not judged; one of the cell's own fails |
 | Q4 | poly_licon1 | licon1 cuts made as the kit's GDS style makes them (one grid over all contacts, so a cut can straddle a poly and a diffusion contact); a cut touching a poly contact must overlap no (diff or tap) NOT poly, and a poly_licon1 must lie on poly. Magic keeps one type a point of the active plane, so a contact drawn over diffusion replaces it: the miss that can be drawn is the straddling cut of the case |
 | Q6 | floating_met* | Magic's extraction of the cell (`extract`, no parasitics): each net with metal area and no area in a diffusion or tap resistance class of the technology is floating; a net named by a port is an exception, named. Magic's `select net` was tried first and rejected: it joined a met1 island one internal unit (5 nm) from a rail to the rail |
+| Q2 | source_diffusion, drain_diffusion | regions of diff NOT poly in the tapped context, each with its well and the taps sharing an edge with it; its net from Magic's `select net` started on it. A diffusion the schematic ties to a rail (a rail of the template on a device's source or drain) must be a source_diffusion, and a source_diffusion must be on a rail. The kit's tap cells stand apart from the cell's diffusion, so in its tapped context every diffusion of og_sdfso_4 is a drain_diffusion: its miss (0 of 16 rail diffusions) is a figure row of UNMET.md |
