@@ -11,6 +11,9 @@
 #       (a licon1 is then either a poly contact or a diffusion contact, nothing else)
 #   Q2  source_diffusion, drain_diffusion (tapped context): each diffusion the schematic ties
 #       to a rail is a source_diffusion, and no other diffusion is one
+#   Q5  routing_terminal: every signal pin's pin shapes (port label rectangles on li1 or met1)
+#       sized inside the drawing by half the minimum width: non-empty, covering at least
+#       pin_access_min crossings of the kit's hd tracks of that layer
 #   Q6  floating_met*: every metal net (Magic's extraction) reaches diffusion or tap through
 #       the metals, vias and contacts; a pin or rail (a net named by a port) that does not is
 #       an exception, named, not a failure
@@ -448,6 +451,94 @@ proc c3::q2 {cif frame mag devs} {
         [list "source_diffusion on the rails" "every rail diffusion a source_diffusion, no other" "$nrailsrc of $nrail, [expr {$nsrc - $nrailsrc}] other"]
 }
 
+# Signal ports of the schematic's .subckt: its ports less the template's rails and the
+# devices' body nets (their 4th terminals).
+proc c3::signal_ports {path cell devs} {
+    set f [open $path]; set text [read $f]; close $f
+    if {![regexp -line "^\\.subckt\\s+$cell\\s+(.*)$" $text -> ports]} { error "schematic $path has no .subckt $cell" }
+    set rails [lmap {n y} [og::r rails] {set n}]
+    set body [lsort -unique [lmap d $devs {lindex $d 2 3}]]
+    return [lmap p $ports {expr {$p in $rails || $p in $body ? [continue] : $p}}]
+}
+
+# Port labels of a .mag: list of {text layer x0 y0 x1 y1} (internal units: the file's own).
+proc c3::port_labels {mag} {
+    set f [open $mag]; set lines [split [read $f] \n]; close $f
+    if {![regexp {magscale 1 2} [join [lrange $lines 0 5] " "]]} { error "$mag: not in internal units (magscale 1 2)" }
+    set out {}
+    for {set i 0} {$i < [llength $lines]} {incr i} {
+        set l [lindex $lines $i]
+        if {[regexp {^[rf]label\s+(\S+)\s+(?:s\s+)?(-?\d+)\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)\s+-?\d+\s+(?:.*\s)?(\S+)$} $l -> layer a b c d text]
+            && [string match "port *" [lindex $lines [expr {$i + 1}]]]} {
+            lappend out [list $text $layer $a $b $c $d]
+        }
+    }
+    return $out
+}
+
+# routing_terminal of every signal pin: the pin shapes (port label rectangles) of each layer
+# painted as "comment" on the cell in memory, the terminal layer read back; a point is on the
+# terminal when the grid-step square around it lies in the layer (see table_c3.cifout), and
+# the access points are the crossings of the layer's hd tracks (the kit's tracks file) in the
+# frame that lie on it.
+proc c3::q5 {frame mag signals} {
+    set labels [port_labels $mag.mag]
+    set kit [og::kit]
+    set f [open [file join $kit [og::r tracks_file]]]; set tr [read $f]; close $f
+    set amin [og::r pin_access_min]
+    set g 1
+    lassign $frame fx0 fy0 fx1 fy1
+    set bad 0; set figs {}
+    foreach {mlayer layer term} {locali li1 LITERM metal1 met1 M1TERM} {
+        set mine [lmap l $labels {expr {[lindex $l 1] eq $mlayer && [lindex $l 0] in $signals ? $l : [continue]}}]
+        if {![llength $mine]} continue
+        foreach axis {X Y} {
+            if {![regexp -line "^$layer\\s+$axis\\s+(\\S+)\\s+(\\S+)\\s*$" $tr -> off pitch]} { error "no $layer $axis tracks in the kit's [og::r tracks_file]" }
+            set t($axis) {}
+            for {set v [og::u $off]} {$v <= ($axis eq "X" ? $fx1 : $fy1)} {incr v [og::u $pitch]} { lappend t($axis) $v }
+        }
+        load $mag
+        select top cell; erase comment
+        foreach l $mine { box values {*}[lrange $l 2 5]; paint comment }
+        set cif [derive q5_$layer]
+        select top cell; erase comment
+        set T [rects $cif $term]
+        foreach s $signals {
+            set pins [lmap l $mine {expr {[lindex $l 0] eq $s ? [lrange $l 2 5] : [continue]}}]
+            if {![llength $pins]} continue
+            set mt [lmap r $T {expr {[any overlap [list $r] $pins] ? $r : [continue]}}]
+            set nonempty 0
+            foreach r $mt {
+                lassign $r x0 y0 x1 y1
+                for {set x [expr {$x0 + $g}]} {$x <= $x1 - $g && !$nonempty} {incr x} {
+                    for {set y [expr {$y0 + $g}]} {$y <= $y1 - $g} {incr y} {
+                        if {[area [clip [list [expr {$x-$g}] [expr {$y-$g}] [expr {$x+$g}] [expr {$y+$g}]] $mt]] == 4*$g*$g} { set nonempty 1; break }
+                    }
+                }
+                if {$nonempty} break
+            }
+            set pts {}
+            foreach x $t(X) {
+                foreach y $t(Y) {
+                    if {[area [clip [list [expr {$x-$g}] [expr {$y-$g}] [expr {$x+$g}] [expr {$y+$g}]] $mt]] == 4*$g*$g} { lappend pts "([um $x],[um $y])" }
+                }
+            }
+            set ok [expr {$nonempty && [llength $pts] >= $amin}]
+            set text "$s on $layer: [llength $pins] pin shape(s), terminal [expr {$nonempty ? "non-empty" : "empty"}], [llength $pts] on-grid access point(s) [join $pts { }]"
+            lappend figs "$s [llength $pts]"
+            if {!$ok} {
+                incr bad
+                find Q5 $text
+                lappend ::c3::q5rows [list "routing_terminal $s" "non-empty, >= $amin on-grid access points (pin_access_min)" "[expr {$nonempty ? "" : "empty, "}][llength $pts]"]
+            } else { note Q5 $text }
+        }
+    }
+    set missing [lmap s $signals {expr {[lsearch -index 0 $labels $s] < 0 ? $s : [continue]}}]
+    foreach s $missing { incr bad; find Q5 "$s: no pin shape (no port label of that name)" }
+    if {![llength $signals]} { error "the schematic has no signal port" }
+    return [list $bad $figs $missing]
+}
+
 # --- main ----------------------------------------------------------------------------------
 
 if {[catch {
@@ -457,7 +548,7 @@ if {[catch {
     set cell $c3::cell
     file mkdir $c3::out
     # the checks wired into CI; a run of all of them also judges UNMET.md's rows for staleness
-    set built {Q1 Q3 Q4 Q6 Q2}
+    set built {Q1 Q3 Q4 Q6 Q2 Q5}
     set checks [expr {[info exists env(OG_CHECKS)] ? $env(OG_CHECKS) : $built}]
     if {[info exists env(OG_UNMET)]} { c3::read_unmet $env(OG_UNMET) }
     if {![file readable $env(OG_TECH)]} { error "no technology $env(OG_TECH) (make qa-tech builds it)" }
@@ -497,6 +588,15 @@ if {[catch {
             Q4 { c3::q4 $alone }
             Q6 { c3::q6 $alone [file rootname $mag] $env(OG_TECH) }
             Q2 { c3::q2 $tapped $frame [file rootname $mag] [c3::schematic $env(OG_SPICE) $cell] }
+            Q5 {
+                set devs [c3::schematic $env(OG_SPICE) $cell]
+                set c3::q5rows {}
+                lassign [c3::q5 $frame [file rootname $mag] [c3::signal_ports $env(OG_SPICE) $cell $devs]] bad figs missing
+                # one verdict a pin: each pin's miss is a row of its own in UNMET.md
+                foreach r $c3::q5rows { c3::verdict Q5 0 "[lindex $r 0]: [lindex $r 2] access points" $r }
+                foreach m $missing { c3::verdict Q5 0 "routing_terminal $m: no pin shape" }
+                if {![llength $c3::q5rows] && ![llength $missing]} { c3::verdict Q5 1 "every signal pin's routing_terminal non-empty with >= [og::r pin_access_min] on-grid access points: [join $figs {, }]" }
+            }
             default { error "unknown check '$q'" }
         }
     }
@@ -509,7 +609,7 @@ if {[catch {
             c3::verdict rows [expr {![llength $stale]}] "UNMET.md: [llength $c3::unmet_have] rows of $c3::source for $cell[expr {[llength $stale] ? "; stale: [join $stale { ; }]" : ""}]"
         }
     }
-    puts "derived_check $cell: $c3::count checks, [llength $c3::failed] failed[expr {[llength $c3::failed] ? ": [join $c3::failed]" : ""}][expr {$c3::n_unmet ? ", $c3::n_unmet unmet (recorded in UNMET.md)" : ""}]"
+    puts "derived_check $cell: $c3::count checks, [llength $c3::failed] failed[expr {[llength $c3::failed] ? ": [join [lsort -unique $c3::failed]]" : ""}][expr {$c3::n_unmet ? ", $c3::n_unmet unmet (recorded in UNMET.md)" : ""}]"
     if {[llength $c3::failed]} { exit 1 }
 } err]} {
     puts "ERROR $err"

@@ -35,9 +35,16 @@ QA_DERIVED = OG_CELL=$(1) $(2) OG_MAG=cells/$(1) OG_SPICE=cells/$(1)/$(1).spice 
 .PHONY: qa-tech qa-derived qa-derived-unmet qa-derived-report
 qa-tech: $(QA_TECH)
 stage1: $(QA_TECH)
-$(QA_TECH): checks/qa/table_c3.cifout $(KIT_TECH)
+# The routing terminal's shrink (half the layer's minimum width less one grid step, in nm) is
+# written into the style from template.rules and the kit's output grid (its gdsii gridlimit).
+$(QA_TECH): checks/qa/table_c3.cifout $(KIT_TECH) template.rules
 	@mkdir -p $(@D)
-	awk -v f=checks/qa/table_c3.cifout '{print} /^cifoutput[ \t]*$$/ && !d {while ((getline l < f) > 0) print l; print ""; d=1}' \
+	g=$$(awk '/^style gdsii/{f=1} f && $$1=="gridlimit"{print $$2; exit}' $(KIT_TECH)); \
+	[ -n "$$g" ] || { echo "no gdsii gridlimit in $(KIT_TECH)"; exit 1; }; \
+	li=$$(echo 'source common/rules.tcl; puts [expr {round([og::r li_width] * 500) - '$$g'}]' | tclsh); \
+	m1=$$(echo 'source common/rules.tcl; puts [expr {round([og::r m1_width] * 500) - '$$g'}]' | tclsh); \
+	sed "s/@LI_TERM_SHRINK@/$$li/; s/@M1_TERM_SHRINK@/$$m1/" checks/qa/table_c3.cifout >$@.style; \
+	awk -v f=$@.style '{print} /^cifoutput[ \t]*$$/ && !d {while ((getline l < f) > 0) print l; print ""; d=1}' \
 	  $(KIT_TECH) >$@.tmp
 	@grep -q '^style table_c3' $@.tmp || { echo "no cifoutput section in $(KIT_TECH)"; rm -f $@.tmp; exit 1; }
 	mv $@.tmp $@

@@ -23,7 +23,7 @@ derived() {
 field() { sed -n "s/^# $1: *//p" "$2" | head -1; }
 [ -s "$TECH" ] || bad "no $TECH: the technology with the table_c3 style is not built (make qa-tech)"
 # the checks built (derived.tcl's default list): each must give every cell a verdict
-all="Q1 Q3 Q4 Q6 Q2"
+all="Q1 Q3 Q4 Q6 Q2 Q5"
 # the definitions the output style implements read as the committed copy of Table C3 holds them
 fixture=$OG_ROOT/tests/fixtures/sky130_table_c3_layer_definitions.txt
 nd=0

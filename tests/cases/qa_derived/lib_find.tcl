@@ -163,3 +163,76 @@ proc q::rail_taps {{skip {}} {gap 1}} {
     }
     return [llength $uniq]
 }
+
+# The signal pins on li1 of the cell's committed .mag: {name ...} (port labels on locali whose
+# use is signal or clock).
+proc q::li_pins {} {
+    set f [open [file join $::env(OG_SRC) $::env(OG_CELL).mag]]; set lines [split [read $f] \n]; close $f
+    set out {}
+    for {set i 0} {$i < [llength $lines]} {incr i} {
+        if {[regexp {^[rf]label\s+locali\s.*\s(\S+)$} [lindex $lines $i] -> name]
+            && [regexp {^port\s+\d+\s+\S+\s+(signal|clock)} [lindex $lines [expr {$i + 1}]]] && $name ni $out} { lappend out $name }
+    }
+    if {![llength $out]} { error "no signal pin on li1" }
+    return $out
+}
+
+# Crossings of the kit's li1 tracks (tracks file of the template) where a square of the li1
+# width, centred on the crossing, lies in the li1 of NAME's net: list of {x y} (internal).
+proc q::li_access {name} {
+    set f [open [file join [og::kit] [og::r tracks_file]]]; set tr [read $f]; close $f
+    regexp -line {^li1\s+X\s+(\S+)\s+(\S+)} $tr -> xo xp
+    regexp -line {^li1\s+Y\s+(\S+)\s+(\S+)} $tr -> yo yp
+    set li {}
+    dict for {type rects} [og::net $name] { if {[regexp {locali|viali|cont|diffc} $type]} { lappend li {*}$rects } }
+    set h [expr {[og::u [og::r li_width]] / 2}]
+    lassign [property FIXED_BBOX] fx0 fy0 fx1 fy1
+    set out {}
+    for {set x [og::u $xo]} {$x <= $fx1} {incr x [og::u $xp]} {
+        for {set y [og::u $yo]} {$y <= $fy1} {incr y [og::u $yp]} {
+            set a 0
+            foreach r $li {
+                lassign $r c0 d0 c1 d1
+                set w [expr {min($x+$h,$c1) - max($x-$h,$c0)}]; set t [expr {min($y+$h,$d1) - max($y-$h,$d0)}]
+                if {$w > 0 && $t > 0} { incr a [expr {$w * $t}] }
+            }
+            if {$a == 4*$h*$h} { lappend out [list $x $y] }
+        }
+    }
+    return $out
+}
+
+# A second pin shape for NAME: a port label of the same port, a square of the li1 width
+# centred on an access crossing other than the one its label stands on, narrowed on its right
+# by NARROW internal units. Returns the square.
+proc q::second_pin {name {narrow 0}} {
+    og::at $name
+    lassign [box values] a0 b0 a1 b1
+    lassign [og::port_of $name] idx use class
+    set h [expr {[og::u [og::r li_width]] / 2}]
+    foreach p [q::li_access $name] {
+        lassign $p x y
+        if {$x - $h == $a0 && $y - $h == $b0} continue
+        set sq [list [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h - $narrow}] [expr {$y + $h}]]
+        box values {*}$sq
+        magic::label $name c locali
+        port make $idx
+        port class $class
+        port use $use
+        return $sq
+    }
+    error "$name has no second access crossing"
+}
+
+# NAME's own label narrowed on its right by NARROW internal units (the port kept).
+proc q::narrow_pin {name narrow} {
+    og::at $name
+    lassign [box values] a0 b0 a1 b1
+    lassign [og::port_of $name] idx use class
+    erase labels
+    box values $a0 $b0 [expr {$a1 - $narrow}] $b1
+    magic::label $name c locali
+    port make $idx
+    port class $class
+    port use $use
+}

@@ -17,6 +17,12 @@ One row a figure the library does not yet meet. CI prints this list; no release 
 | og_sdfso_4 vs sdfxtp_4: D setup rise, ss_100C_1v60, 0.2 ns | <= 0.2805 ns (sdfxtp_4) | 0.2823 ns | reports/og_sdfso_4_vs_sdfxtp_4.md |
 | og_sdfso_4 met1 outside the rails | none (met1 only in the rails) | 4 shapes, 1.1786 um2, length 5.925 um (longer sides) | checks/qa/template_check.py |
 | og_sdfso_4 Q2 source_diffusion on the rails | every rail diffusion a source_diffusion, no other | 0 of 16, 0 other | checks/qa/derived.tcl |
+| og_sdfso_4 Q5 routing_terminal CLK | non-empty, >= 2 on-grid access points (pin_access_min) | 1 | checks/qa/derived.tcl |
+| og_sdfso_4 Q5 routing_terminal D | non-empty, >= 2 on-grid access points (pin_access_min) | 1 | checks/qa/derived.tcl |
+| og_sdfso_4 Q5 routing_terminal SE | non-empty, >= 2 on-grid access points (pin_access_min) | 1 | checks/qa/derived.tcl |
+| og_sdfso_4 Q5 routing_terminal SI | non-empty, >= 2 on-grid access points (pin_access_min) | 1 | checks/qa/derived.tcl |
+| og_sdfso_4 Q5 routing_terminal Q | non-empty, >= 2 on-grid access points (pin_access_min) | 1 | checks/qa/derived.tcl |
+| og_sdfso_4 Q5 routing_terminal SO | non-empty, >= 2 on-grid access points (pin_access_min) | 1 | checks/qa/derived.tcl |
 
 ## Not yet built
 
@@ -43,9 +49,7 @@ One row an id of the specification that is not built and passing yet.
 | K3 ff_n40C_1v95 | Liberty, co-simulation and block STA at this corner, hold for every cell | not built (only K1 and K2 are characterised and timed) | specification, K |
 | L6 og_sdfso_4 internal power of every pin | internal_power on every input (D, SE, SI) as on CLK, Q and SO | none on D, SE, SI | specification, L |
 | L3 recovery and removal | recovery_rising and removal_rising of RESET_B and SET_B, their clear and preset arcs to Q and SO | not built: no cell with RESET_B or SET_B yet (C5-C9, C11), and the characteriser has no such arcs | specification, L |
-| G9 QA checks as gates | Q1-Q6 on every cell, each failing CI on a miss | Q1, Q3, Q4, Q6, Q2 built (test 27; og_sdfso_4 misses Q2, its figure row above); Q5 not (its row) | specification, G |
 | V7 og_sdfso_4 datasheet | one page with a picture of the layout and the key tables | tables only, no picture of the layout | specification, V |
-| Q5 routing_terminal | Magic Tcl: pin shrunk by half the minimum width, non-empty, two on-grid access points, with cases | not built (the template check's pin rule measures access points on li1, not this derived layer) | specification, Q |
 | B2 trio block | og_sdfso_4, og_sedfso_4, og_sdfrso_4 routed with hd cells, every block check, beside the same block on kit flops | not built | specification, B |
 | B3 library block | all 14 cells routed, every block check, beside the same block on kit flops | not built | specification, B |
 | R like-for-like og_sdfso_4 vs sdfxtp_4 | the kit twin's own Magic R+C extraction characterised by the project's characteriser, same criteria | not built (the report compares with the kit's Liberty and LEF only) | specification, R |

@@ -66,3 +66,6 @@ check it is for and its expected end: fail with a named finding, pass, or error)
 | Q4 | poly_licon1 | licon1 cuts made as the kit's GDS style makes them (one grid over all contacts, so a cut can straddle a poly and a diffusion contact); a cut touching a poly contact must overlap no (diff or tap) NOT poly, and a poly_licon1 must lie on poly. Magic keeps one type a point of the active plane, so a contact drawn over diffusion replaces it: the miss that can be drawn is the straddling cut of the case |
 | Q6 | floating_met* | Magic's extraction of the cell (`extract`, no parasitics): each net with metal area and no area in a diffusion or tap resistance class of the technology is floating; a net named by a port is an exception, named. Magic's `select net` was tried first and rejected: it joined a met1 island one internal unit (5 nm) from a rail to the rail |
 | Q2 | source_diffusion, drain_diffusion | regions of diff NOT poly in the tapped context, each with its well and the taps sharing an edge with it; its net from Magic's `select net` started on it. A diffusion the schematic ties to a rail (a rail of the template on a device's source or drain) must be a source_diffusion, and a source_diffusion must be on a rail. The kit's tap cells stand apart from the cell's diffusion, so in its tapped context every diffusion of og_sdfso_4 is a drain_diffusion: its miss (0 of 16 rail diffusions) is a figure row of UNMET.md |
+| Q5 | routing_terminal | the pin shapes of each signal pin, as the kit's GDS style writes them (li1.pin, met1.pin: its port label rectangles), AND the drawing, shrunk by half the layer's minimum width (li_width, m1_width): Magic's CIF generator makes no region of a label, so the label rectangles are painted as `comment` on the cell in memory (never saved). A point is on the terminal when a minimum-width square centred on it lies in the pin; the access points are the crossings of the layer's hd tracks (the kit's tracks file) on it. og_sdfso_4's pins are one label square each, centred on a crossing: every terminal is that point, one access point each (UNMET.md rows); a second label square per pin on another crossing inside its li1 meets it (case q5_pins_two_points). Template T3 measures access points on the pin's whole li1 net (the LEF pin), not on the pin shape |
+
+Grid: a terminal that is a line or a point (a pin exactly the minimum width) holds no area, so the style shrinks one grid step (the kit's gdsii gridlimit) less than half the width and a point counts when the grid-step square around it lies in that layer; the same test makes the narrow-pin cases exact to one grid step.
