@@ -36,14 +36,21 @@ QA_DERIVED = OG_CELL=$(1) $(2) OG_MAG=cells/$(1) OG_SPICE=cells/$(1)/$(1).spice 
 qa-tech: $(QA_TECH)
 stage1: $(QA_TECH)
 # The routing terminal's shrink (half the layer's minimum width less one grid step, in nm) is
-# written into the style from template.rules and the kit's output grid (its gdsii gridlimit).
+# written into the style from template.rules and the kit's output grid (its gdsii gridlimit),
+# the licon1 cut operation from the kit's gdsii style: the style file holds no number.
 $(QA_TECH): checks/qa/table_c3.cifout $(KIT_TECH) template.rules
 	@mkdir -p $(@D)
 	g=$$(awk '/^style gdsii/{f=1} f && $$1=="gridlimit"{print $$2; exit}' $(KIT_TECH)); \
 	[ -n "$$g" ] || { echo "no gdsii gridlimit in $(KIT_TECH)"; exit 1; }; \
 	li=$$(echo 'source common/rules.tcl; puts [expr {round([og::r li_width] * 500) - '$$g'}]' | tclsh); \
 	m1=$$(echo 'source common/rules.tcl; puts [expr {round([og::r m1_width] * 500) - '$$g'}]' | tclsh); \
-	sed "s/@LI_TERM_SHRINK@/$$li/; s/@M1_TERM_SHRINK@/$$m1/" checks/qa/table_c3.cifout >$@.style; \
+	sq=$$(awk '/^style gdsii/{f=1} f && /^ *layer CONT allcont *$$/{getline; sub(/^[ \t]+/, ""); print; exit}' $(KIT_TECH)); \
+	case "$$sq" in squares*) ;; *) echo "no licon1 cut operation (layer CONT allcont) in $(KIT_TECH)"; exit 1 ;; esac; \
+	sc=$$(awk '/^style gdsii/{f=1} f && $$1=="scalefactor"{sub(/^[ \t]+/, ""); print; exit}' $(KIT_TECH)); \
+	[ -n "$$sc" ] || { echo "no gdsii scalefactor in $(KIT_TECH)"; exit 1; }; \
+	sed "s/@LI_TERM_SHRINK@/$$li/; s/@M1_TERM_SHRINK@/$$m1/; s/@LICON_SQUARES@/$$sq/; s/@SCALEFACTOR@/$$sc/; s/@GRIDLIMIT@/$$g/" \
+	  checks/qa/table_c3.cifout >$@.style; \
+	! grep -n '@[A-Z_]*@' $@.style || { echo "a mark of checks/qa/table_c3.cifout left unfilled"; exit 1; }; \
 	awk -v f=$@.style '{print} /^cifoutput[ \t]*$$/ && !d {while ((getline l < f) > 0) print l; print ""; d=1}' \
 	  $(KIT_TECH) >$@.tmp
 	@grep -q '^style table_c3' $@.tmp || { echo "no cifoutput section in $(KIT_TECH)"; rm -f $@.tmp; exit 1; }

@@ -3,7 +3,7 @@
 # check: Q3
 # expect: pass
 source [file join [file dirname [info script]] lib_find.tcl]
-set s [og::u 0.1]
+set s [og::u [og::r diff_width]]
 lassign [q::under_ndiff $s] x y0
 box values $x [expr {$y0 - $s}] [expr {$x + $s}] $y0
 paint psubdiff
