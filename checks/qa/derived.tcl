@@ -166,7 +166,7 @@ proc c3::verdict {id ok text {row ""}} {
         lassign $row figure target measured
         set r "| $::c3::cell $id $figure | $target | $measured | $source |"
         lappend unmet_rows $r
-        if {[info exists ::env(OG_WRITE_UNMET)] || $r in $unmet_have} {
+        if {([info exists ::env(OG_WRITE_UNMET)] && [info exists ::env(OG_UNMET)]) || $r in $unmet_have} {
             set tag UNMET; set ok 1; incr n_unmet
         }
     }
@@ -551,6 +551,10 @@ if {[catch {
     set built {Q1 Q3 Q4 Q6 Q2 Q5}
     set checks [expr {[info exists env(OG_CHECKS)] ? $env(OG_CHECKS) : $built}]
     if {[info exists env(OG_UNMET)]} { c3::read_unmet $env(OG_UNMET) }
+    # rewriting the rows needs every check's rows: a run of some would drop the others'
+    if {[info exists env(OG_WRITE_UNMET)] && (![info exists env(OG_UNMET)] || $checks ne $built)} {
+        error "OG_WRITE_UNMET needs OG_UNMET and a run of every check ($built)"
+    }
     if {![file readable $env(OG_TECH)]} { error "no technology $env(OG_TECH) (make qa-tech builds it)" }
     tech load $env(OG_TECH) -noprompt
     if {"table_c3" ni [cif listall ostyle]} { error "technology $env(OG_TECH) has no table_c3 output style" }

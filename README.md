@@ -24,7 +24,8 @@ CI runs `.ci/run`, which installs what it needs, prints `UNMET.md` and calls `ma
 - `lef/ogle.lef` — the committed library LEF (site `ogle2h` and the macros).
 - `block/` — the test block: Yosys, OpenROAD (`initialize_floorplan -additional_sites`),
   OpenSTA, sign-off (merged GDS, KLayout DRC, Magic/netgen LVS, AR_met2).
-- `checks/` — QA checks (template, LEF, XOR against the kit), LVS and DRC wrappers,
+- `checks/` — QA checks (template, LEF, XOR against the kit, and the kit's derived layers of
+  SKY130 design rules, Table C3, computed by Magic), LVS and DRC wrappers,
   model/SPICE co-simulation, the independent cross-check bench and the comparison report.
 - `tests/` — the runner and its stages: `1_physical` (cells and routed block), then
   `2_timing` (Liberty arcs, model, cross-check); `tests/cases/` holds inputs the project

@@ -69,3 +69,12 @@ check it is for and its expected end: fail with a named finding, pass, or error)
 | Q5 | routing_terminal | the pin shapes of each signal pin, as the kit's GDS style writes them (li1.pin, met1.pin: its port label rectangles), AND the drawing, shrunk by half the layer's minimum width (li_width, m1_width): Magic's CIF generator makes no region of a label, so the label rectangles are painted as `comment` on the cell in memory (never saved). A point is on the terminal when a minimum-width square centred on it lies in the pin; the access points are the crossings of the layer's hd tracks (the kit's tracks file) on it. og_sdfso_4's pins are one label square each, centred on a crossing: every terminal is that point, one access point each (UNMET.md rows); a second label square per pin on another crossing inside its li1 meets it (case q5_pins_two_points). Template T3 measures access points on the pin's whole li1 net (the LEF pin), not on the pin shape |
 
 Grid: a terminal that is a line or a point (a pin exactly the minimum width) holds no area, so the style shrinks one grid step (the kit's gdsii gridlimit) less than half the width and a point counts when the grid-step square around it lies in that layer; the same test makes the narrow-pin cases exact to one grid step.
+
+Limits: Q2 takes a diffusion's net from Magic's `select net`, which joins two shapes of one
+plane one internal unit (5 nm) apart (seen on met1, the reason Q6 reads Magic's extraction
+instead); two diffusions that close are a diffusion spacing error of the DRC gate (G1). Q4 can
+only see what Magic can draw: one type a point of the active plane, so a contact painted over
+diffusion replaces it, and the miss that can be drawn is a cut straddling a poly and a
+diffusion contact. The cases are written for og_sdfso_4's layout through finders (by label,
+net and free space), and run on every cell of cells/; a finder that finds no place stops its
+case, which then fails.
