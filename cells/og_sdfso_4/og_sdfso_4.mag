@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797555475
+timestamp 1797557907
 << checkpaint >>
 rect -1260 2087 2456 2396
 rect -1298 -999 2494 2087
@@ -879,9 +879,15 @@ rect 0 -48 1196 -17
 << labels >>
 rlabel locali 305 221 339 255 0 D
 port 2 nsew signal input
+rlabel locali 305 289 339 323 0 D
+port 2 nsew signal input
 rlabel locali 489 221 523 255 0 SI
 port 4 nsew signal input
+rlabel locali 489 289 523 323 0 SI
+port 4 nsew signal input
 rlabel locali 213 85 247 119 0 SE
+port 3 nsew signal input
+rlabel locali 397 153 431 187 0 SE
 port 3 nsew signal input
 rlabel pwell 40 60 80 100 0 VNB
 port 6 nsew ground bidirectional
@@ -895,9 +901,15 @@ rlabel locali 834 180 834 180 0 m1
 rlabel locali 1060 316 1060 316 0 m2
 rlabel locali 1133 833 1167 867 0 CLK
 port 1 nsew clock input
+rlabel locali 1133 765 1167 799 0 CLK
+port 1 nsew clock input
 rlabel locali 213 833 247 867 0 Q
 port 9 nsew signal output
+rlabel locali 305 833 339 867 0 Q
+port 9 nsew signal output
 rlabel locali 29 969 63 1003 0 SO
+port 10 nsew signal output
+rlabel locali 29 833 63 867 0 SO
 port 10 nsew signal output
 rlabel pwell 40 988 80 1028 0 VNB
 port 6 nsew ground bidirectional

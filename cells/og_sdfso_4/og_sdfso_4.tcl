@@ -275,9 +275,15 @@ og::row b
 # ==================================================================================
 set W [expr {13 * [og::r site_width]}]
 og::row b
+# each signal pin has two pin shapes, one on each of two crossings of the hd li1 tracks
+# inside its li1, so that its routing_terminal (SKY130 design rules, Table C3 (Layers
+# Definitions), row routing_terminal) covers two on-grid access points
 og::pin D locali 1.525 1.105 1.695 1.275 input signal 2
+og::pin D locali 1.525 1.445 1.695 1.615 input signal 2
 og::pin SI locali 2.445 1.105 2.615 1.275 input signal 4
+og::pin SI locali 2.445 1.445 2.615 1.615 input signal 4
 og::pin SE locali 1.065 0.425 1.235 0.595 input signal 3
+og::pin SE locali 1.985 0.765 2.155 0.935 input signal 3
 og::paint_box pwell 0 0 $W 1.0
 og::pin VNB pwell 0.2 0.3 0.4 0.5 inout ground 6
 og::pin VGND metal1 0 -0.24 $W 0.24 inout ground 5
@@ -287,8 +293,11 @@ og::netlabel m1 locali 4.17 0.9
 og::netlabel m2 locali 5.3 1.58
 og::row t
 og::pin CLK locali 5.665 1.105 5.835 1.275 input clock 1
+og::pin CLK locali 5.665 1.445 5.835 1.615 input clock 1
 og::pin Q locali 1.065 1.105 1.235 1.275 output signal 9
+og::pin Q locali 1.525 1.105 1.695 1.275 output signal 9
 og::pin SO locali 0.145 0.425 0.315 0.595 output signal 10
+og::pin SO locali 0.145 1.105 0.315 1.275 output signal 10
 og::paint_box pwell 0 0 $W 1.0
 og::pin VNB pwell 0.2 0.3 0.4 0.5 inout ground 6
 og::pin VGND metal1 0 -0.24 $W 0.24 inout ground 5

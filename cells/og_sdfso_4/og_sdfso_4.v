@@ -84,7 +84,7 @@ module og_sdfso_4 (
     // Default corner tt_025C_1v80; `define OGLE_CORNER_<corner> selects another.
 `ifdef OGLE_CORNER_ss_100C_1v60
     // ss_100C_1v60 from lib/ogle__ss_100C_1v60.lib
-    specparam tpd_clk_q_r   = 0.591;
+    specparam tpd_clk_q_r   = 0.590;
     specparam tpd_clk_q_f   = 0.564;
     specparam tpd_clk_so_r  = 0.692;
     specparam tpd_clk_so_f  = 0.602;
@@ -112,12 +112,12 @@ module og_sdfso_4 (
     specparam tsu_d_f       = 0.257;
     specparam th_d_r        = -0.101;
     specparam th_d_f        = -0.150;
-    specparam tsu_si_r      = 0.226;
+    specparam tsu_si_r      = 0.225;
     specparam tsu_si_f      = 0.477;
     specparam th_si_r       = -0.160;
     specparam th_si_f       = -0.279;
     specparam tsu_se_r      = 0.463;
-    specparam tsu_se_f      = 0.273;
+    specparam tsu_se_f      = 0.274;
     specparam th_se_r       = -0.154;
     specparam th_se_f       = -0.164;
     specparam tw_clk_hi     = 0.322;

@@ -41,9 +41,9 @@ Magic, netgen, KLayout (with `$PYTHON_EXE` holding its Python module), ngspice 4
 OpenROAD, OpenSTA and Icarus Verilog are used where the machine has them; the kit is
 `$PDK_ROOT/$PDK` (sky130A). The cross-check bench also needs numpy in `$PYTHON_EXE`
 (`.ci/run` installs it from pip where it is missing). Nothing of theirs is copied into the repository. A run against
-any other kit stops with a message naming it `nokit`. The machine names where its tools are:
-`.ci/run` needs `PDK_ROOT`, `PYTHON_EXE` and `FLOW_HOME` (the ORFS flow scripts, whose sky130hd
-RC settings the block flow reads) set, and stops naming the one that is not.
+any other kit stops with a message naming it `nokit`. `.ci/run` reads `PDK_ROOT`, `PYTHON_EXE`
+and `FLOW_HOME` (the ORFS flow scripts, whose sky130hd RC settings the block flow reads) from
+the environment, and where one is not set falls back to where the `chip` machines keep it.
 
 ## Status
 See `UNMET.md`. The v1 layout of og_sdfso_4 is 13 sites wide (5.98 x 5.44 um), clean in DRC

@@ -7,7 +7,7 @@ One row a figure the library does not yet meet. CI prints this list; no release 
 | og_sdfso_4 vs sdfxtp_4: area | <= 30.03 um2 (sdfxtp_4) | 32.53 um2 | reports/og_sdfso_4_vs_sdfxtp_4.md |
 | og_sdfso_4 vs sdfxtp_4: CLK->Q rise, tt_025C_1v80, 0.05 ns, 0.005 pF | <= 0.3383 ns (sdfxtp_4) | 0.3610 ns | reports/og_sdfso_4_vs_sdfxtp_4.md |
 | og_sdfso_4 vs sdfxtp_4: CLK->Q fall, tt_025C_1v80, 0.05 ns, 0.005 pF | <= 0.3437 ns (sdfxtp_4) | 0.3456 ns | reports/og_sdfso_4_vs_sdfxtp_4.md |
-| og_sdfso_4 vs sdfxtp_4: CLK->Q rise, tt_025C_1v80, 0.2 ns, 0.05 pF | <= 0.4830 ns (sdfxtp_4) | 0.5073 ns | reports/og_sdfso_4_vs_sdfxtp_4.md |
+| og_sdfso_4 vs sdfxtp_4: CLK->Q rise, tt_025C_1v80, 0.2 ns, 0.05 pF | <= 0.4830 ns (sdfxtp_4) | 0.5071 ns | reports/og_sdfso_4_vs_sdfxtp_4.md |
 | og_sdfso_4 vs sdfxtp_4: D setup rise, tt_025C_1v80, 0.05 ns | <= 0.1160 ns (sdfxtp_4) | 0.1491 ns | reports/og_sdfso_4_vs_sdfxtp_4.md |
 | og_sdfso_4 vs sdfxtp_4: D setup fall, tt_025C_1v80, 0.05 ns | <= 0.2112 ns (sdfxtp_4) | 0.2467 ns | reports/og_sdfso_4_vs_sdfxtp_4.md |
 | og_sdfso_4 vs sdfxtp_4: D setup rise, tt_025C_1v80, 0.2 ns | <= 0.1305 ns (sdfxtp_4) | 0.1676 ns | reports/og_sdfso_4_vs_sdfxtp_4.md |
@@ -17,12 +17,6 @@ One row a figure the library does not yet meet. CI prints this list; no release 
 | og_sdfso_4 vs sdfxtp_4: D setup rise, ss_100C_1v60, 0.2 ns | <= 0.2805 ns (sdfxtp_4) | 0.2823 ns | reports/og_sdfso_4_vs_sdfxtp_4.md |
 | og_sdfso_4 met1 outside the rails | none (met1 only in the rails) | 4 shapes, 1.1786 um2, length 5.925 um (longer sides) | checks/qa/template_check.py |
 | og_sdfso_4 Q2 source_diffusion on the rails | every rail diffusion a source_diffusion, no other | 0 of 16, 0 other | checks/qa/derived.tcl |
-| og_sdfso_4 Q5 routing_terminal CLK | non-empty, >= 2 on-grid access points (pin_access_min) | 1 | checks/qa/derived.tcl |
-| og_sdfso_4 Q5 routing_terminal D | non-empty, >= 2 on-grid access points (pin_access_min) | 1 | checks/qa/derived.tcl |
-| og_sdfso_4 Q5 routing_terminal SE | non-empty, >= 2 on-grid access points (pin_access_min) | 1 | checks/qa/derived.tcl |
-| og_sdfso_4 Q5 routing_terminal SI | non-empty, >= 2 on-grid access points (pin_access_min) | 1 | checks/qa/derived.tcl |
-| og_sdfso_4 Q5 routing_terminal Q | non-empty, >= 2 on-grid access points (pin_access_min) | 1 | checks/qa/derived.tcl |
-| og_sdfso_4 Q5 routing_terminal SO | non-empty, >= 2 on-grid access points (pin_access_min) | 1 | checks/qa/derived.tcl |
 
 ## Not yet built
 

@@ -23,8 +23,8 @@ rows of UNMET.md that name it are exactly what the script writes. Do not edit by
 | internal met1 length | - | - | 8.42 | 13.28 | um | 0.63 | met | met1 area 1.1786 vs 1.8590 um2 |
 | CLK->Q rise | tt_025C_1v80 | 0.05 ns, 0.005 pF | 0.3610 | 0.3383 | ns | 1.07 | worse |  |
 | CLK->Q fall | tt_025C_1v80 | 0.05 ns, 0.005 pF | 0.3456 | 0.3437 | ns | 1.01 | worse |  |
-| CLK->Q rise | tt_025C_1v80 | 0.2 ns, 0.05 pF | 0.5073 | 0.4830 | ns | 1.05 | worse |  |
-| CLK->Q fall | tt_025C_1v80 | 0.2 ns, 0.05 pF | 0.4461 | 0.4564 | ns | 0.98 | met |  |
+| CLK->Q rise | tt_025C_1v80 | 0.2 ns, 0.05 pF | 0.5071 | 0.4830 | ns | 1.05 | worse |  |
+| CLK->Q fall | tt_025C_1v80 | 0.2 ns, 0.05 pF | 0.4459 | 0.4564 | ns | 0.98 | met |  |
 | D setup rise | tt_025C_1v80 | 0.05 ns | 0.1491 | 0.1160 | ns | 1.29 | worse |  |
 | D setup fall | tt_025C_1v80 | 0.05 ns | 0.2467 | 0.2112 | ns | 1.17 | worse |  |
 | D setup rise | tt_025C_1v80 | 0.2 ns | 0.1676 | 0.1305 | ns | 1.29 | worse |  |
@@ -32,10 +32,10 @@ rows of UNMET.md that name it are exactly what the script writes. Do not edit by
 | clock pin energy per cycle | tt_025C_1v80 | 0.05 ns | 31.15 | 39.76 | fJ | 0.78 | met |  |
 | clock pin energy per cycle | tt_025C_1v80 | 0.2 ns | 30.60 | 39.94 | fJ | 0.77 | met |  |
 | leakage | tt_025C_1v80 | - | 0.0232 | 0.0100 | nW | 2.31 | worse | og_sdfso_4: mean of 32 when-states; sdfxtp_4: mean of 32 when-states |
-| CLK->Q rise | ss_100C_1v60 | 0.05 ns, 0.005 pF | 0.5519 | 0.6855 | ns | 0.81 | met |  |
-| CLK->Q fall | ss_100C_1v60 | 0.05 ns, 0.005 pF | 0.5303 | 0.6574 | ns | 0.81 | met |  |
-| CLK->Q rise | ss_100C_1v60 | 0.2 ns, 0.05 pF | 0.7535 | 0.9112 | ns | 0.83 | met |  |
-| CLK->Q fall | ss_100C_1v60 | 0.2 ns, 0.05 pF | 0.6729 | 0.8314 | ns | 0.81 | met |  |
+| CLK->Q rise | ss_100C_1v60 | 0.05 ns, 0.005 pF | 0.5518 | 0.6855 | ns | 0.80 | met |  |
+| CLK->Q fall | ss_100C_1v60 | 0.05 ns, 0.005 pF | 0.5302 | 0.6574 | ns | 0.81 | met |  |
+| CLK->Q rise | ss_100C_1v60 | 0.2 ns, 0.05 pF | 0.7534 | 0.9112 | ns | 0.83 | met |  |
+| CLK->Q fall | ss_100C_1v60 | 0.2 ns, 0.05 pF | 0.6728 | 0.8314 | ns | 0.81 | met |  |
 | D setup rise | ss_100C_1v60 | 0.05 ns | 0.2649 | 0.2645 | ns | 1.00 | worse |  |
 | D setup fall | ss_100C_1v60 | 0.05 ns | 0.3927 | 0.4550 | ns | 0.86 | met |  |
 | D setup rise | ss_100C_1v60 | 0.2 ns | 0.2823 | 0.2805 | ns | 1.01 | worse |  |
@@ -56,7 +56,7 @@ rows of UNMET.md that name it are exactly what the script writes. Do not edit by
 | og_sdfso_4 vs sdfxtp_4: area | <= 30.03 um2 (sdfxtp_4) | 32.53 um2 | reports/og_sdfso_4_vs_sdfxtp_4.md |
 | og_sdfso_4 vs sdfxtp_4: CLK->Q rise, tt_025C_1v80, 0.05 ns, 0.005 pF | <= 0.3383 ns (sdfxtp_4) | 0.3610 ns | reports/og_sdfso_4_vs_sdfxtp_4.md |
 | og_sdfso_4 vs sdfxtp_4: CLK->Q fall, tt_025C_1v80, 0.05 ns, 0.005 pF | <= 0.3437 ns (sdfxtp_4) | 0.3456 ns | reports/og_sdfso_4_vs_sdfxtp_4.md |
-| og_sdfso_4 vs sdfxtp_4: CLK->Q rise, tt_025C_1v80, 0.2 ns, 0.05 pF | <= 0.4830 ns (sdfxtp_4) | 0.5073 ns | reports/og_sdfso_4_vs_sdfxtp_4.md |
+| og_sdfso_4 vs sdfxtp_4: CLK->Q rise, tt_025C_1v80, 0.2 ns, 0.05 pF | <= 0.4830 ns (sdfxtp_4) | 0.5071 ns | reports/og_sdfso_4_vs_sdfxtp_4.md |
 | og_sdfso_4 vs sdfxtp_4: D setup rise, tt_025C_1v80, 0.05 ns | <= 0.1160 ns (sdfxtp_4) | 0.1491 ns | reports/og_sdfso_4_vs_sdfxtp_4.md |
 | og_sdfso_4 vs sdfxtp_4: D setup fall, tt_025C_1v80, 0.05 ns | <= 0.2112 ns (sdfxtp_4) | 0.2467 ns | reports/og_sdfso_4_vs_sdfxtp_4.md |
 | og_sdfso_4 vs sdfxtp_4: D setup rise, tt_025C_1v80, 0.2 ns | <= 0.1305 ns (sdfxtp_4) | 0.1676 ns | reports/og_sdfso_4_vs_sdfxtp_4.md |

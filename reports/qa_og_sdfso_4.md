@@ -9,12 +9,7 @@ Each check computes a derived layer of SKY130 design rules, Table C3 (Layers Def
 | Q4 | row poly_licon1 | PASS | licon1 cuts 74: poly_licon1 16, of poly contacts 16; findings 0 |
 | Q6 | row floating_met* | PASS | metal regions 7 in 6 nets, floating 0, exceptions 0 |
 | Q2 | rows source_diffusion, drain_diffusion | UNMET | rail diffusions that are source_diffusion: 0 of 16; source_diffusion off the rails: 0; source 0, drain 50 of 50 |
-| Q5 | row routing_terminal | UNMET | routing_terminal CLK: 1 access points |
-| Q5 | row routing_terminal | UNMET | routing_terminal D: 1 access points |
-| Q5 | row routing_terminal | UNMET | routing_terminal SE: 1 access points |
-| Q5 | row routing_terminal | UNMET | routing_terminal SI: 1 access points |
-| Q5 | row routing_terminal | UNMET | routing_terminal Q: 1 access points |
-| Q5 | row routing_terminal | UNMET | routing_terminal SO: 1 access points |
+| Q5 | row routing_terminal | PASS | every signal pin's routing_terminal non-empty with >= 2 on-grid access points: CLK 2, D 2, SE 2, SI 2, Q 2, SO 2 |
 
 Findings and context:
 
@@ -36,9 +31,9 @@ Findings and context:
 - Q2 finding: diffusion at (3.175,4.555;3.515,5.205) (pwell) on rail VGND is drain_diffusion: abuts no tap of its well
 - Q2 finding: diffusion at (5.580,4.745;5.845,5.205) (pwell) on rail VGND is drain_diffusion: abuts no tap of its well
 - Q2 context: diffusion regions of the cell 50: source_diffusion 0, drain_diffusion 50; taps in the tapped context 8
-- Q5 finding: CLK on li1: 1 pin shape(s), terminal non-empty, 1 on-grid access point(s) (5.750,4.250)
-- Q5 finding: D on li1: 1 pin shape(s), terminal non-empty, 1 on-grid access point(s) (1.610,1.190)
-- Q5 finding: SE on li1: 1 pin shape(s), terminal non-empty, 1 on-grid access point(s) (1.150,0.510)
-- Q5 finding: SI on li1: 1 pin shape(s), terminal non-empty, 1 on-grid access point(s) (2.530,1.190)
-- Q5 finding: Q on li1: 1 pin shape(s), terminal non-empty, 1 on-grid access point(s) (1.150,4.250)
-- Q5 finding: SO on li1: 1 pin shape(s), terminal non-empty, 1 on-grid access point(s) (0.230,4.930)
+- Q5 context: CLK on li1: 2 pin shape(s), terminal non-empty, 2 on-grid access point(s) (5.750,3.910) (5.750,4.250)
+- Q5 context: D on li1: 2 pin shape(s), terminal non-empty, 2 on-grid access point(s) (1.610,1.190) (1.610,1.530)
+- Q5 context: SE on li1: 2 pin shape(s), terminal non-empty, 2 on-grid access point(s) (1.150,0.510) (2.070,0.850)
+- Q5 context: SI on li1: 2 pin shape(s), terminal non-empty, 2 on-grid access point(s) (2.530,1.190) (2.530,1.530)
+- Q5 context: Q on li1: 2 pin shape(s), terminal non-empty, 2 on-grid access point(s) (1.150,4.250) (1.610,4.250)
+- Q5 context: SO on li1: 2 pin shape(s), terminal non-empty, 2 on-grid access point(s) (0.230,4.250) (0.230,4.930)

@@ -29,40 +29,40 @@ Q and SO both show the stored state; SO is its own buffer, so a load on SO never
 
 | figure | slew 0.05 ns, load 0.005 pF | slew 0.2 ns, load 0.05 pF |
 |---|---|---|
-| CLK->Q cell_rise (ns) | 0.3610 | 0.5073 |
-| CLK->Q cell_fall (ns) | 0.3456 | 0.4461 |
-| CLK->SO cell_rise (ns) | 0.4705 | 1.3584 |
+| CLK->Q cell_rise (ns) | 0.3610 | 0.5071 |
+| CLK->Q cell_fall (ns) | 0.3456 | 0.4459 |
+| CLK->SO cell_rise (ns) | 0.4705 | 1.3580 |
 | CLK->SO cell_fall (ns) | 0.3911 | 0.6790 |
-| CLK->Q rise_transition (ns) | 0.0394 | 0.1719 |
-| CLK->Q fall_transition (ns) | 0.0292 | 0.0782 |
+| CLK->Q rise_transition (ns) | 0.0393 | 0.1715 |
+| CLK->Q fall_transition (ns) | 0.0292 | 0.0779 |
 | D setup_rising rise_constraint (ns) | 0.1491 | 0.1676 |
 | D setup_rising fall_constraint (ns) | 0.2467 | 0.2766 |
 | D hold_rising rise_constraint (ns) | -0.0919 | -0.1179 |
 | D hold_rising fall_constraint (ns) | -0.1377 | -0.1750 |
-| SI setup_rising rise_constraint (ns) | 0.2194 | 0.2376 |
-| SI setup_rising fall_constraint (ns) | 0.4703 | 0.4895 |
-| SE setup_rising rise_constraint (ns) | 0.4665 | 0.4566 |
-| SE setup_rising fall_constraint (ns) | 0.2639 | 0.2911 |
+| SI setup_rising rise_constraint (ns) | 0.2193 | 0.2376 |
+| SI setup_rising fall_constraint (ns) | 0.4700 | 0.4895 |
+| SE setup_rising rise_constraint (ns) | 0.4664 | 0.4566 |
+| SE setup_rising fall_constraint (ns) | 0.2647 | 0.2913 |
 
-input capacitance: CLK 1.92 fF, D 2.47 fF, SE 4.56 fF, SI 1.84 fF; leakage (cell_leakage_power): 0.0231608160 nW
+input capacitance: CLK 1.92 fF, D 2.47 fF, SE 4.56 fF, SI 1.84 fF; leakage (cell_leakage_power): 0.0231626447 nW
 
 ## ogle__ss_100C_1v60
 
 | figure | slew 0.05 ns, load 0.005 pF | slew 0.2 ns, load 0.05 pF |
 |---|---|---|
-| CLK->Q cell_rise (ns) | 0.5519 | 0.7535 |
-| CLK->Q cell_fall (ns) | 0.5303 | 0.6729 |
-| CLK->SO cell_rise (ns) | 0.7321 | 2.1260 |
+| CLK->Q cell_rise (ns) | 0.5518 | 0.7534 |
+| CLK->Q cell_fall (ns) | 0.5302 | 0.6728 |
+| CLK->SO cell_rise (ns) | 0.7320 | 2.1256 |
 | CLK->SO cell_fall (ns) | 0.6052 | 1.0658 |
-| CLK->Q rise_transition (ns) | 0.0548 | 0.2316 |
-| CLK->Q fall_transition (ns) | 0.0412 | 0.1151 |
+| CLK->Q rise_transition (ns) | 0.0547 | 0.2312 |
+| CLK->Q fall_transition (ns) | 0.0411 | 0.1148 |
 | D setup_rising rise_constraint (ns) | 0.2649 | 0.2823 |
 | D setup_rising fall_constraint (ns) | 0.3927 | 0.4198 |
 | D hold_rising rise_constraint (ns) | -0.1475 | -0.1648 |
 | D hold_rising fall_constraint (ns) | -0.1789 | -0.2029 |
-| SI setup_rising rise_constraint (ns) | 0.4120 | 0.4385 |
-| SI setup_rising fall_constraint (ns) | 0.8273 | 0.8498 |
-| SE setup_rising rise_constraint (ns) | 0.8102 | 0.8031 |
+| SI setup_rising rise_constraint (ns) | 0.4119 | 0.4384 |
+| SI setup_rising fall_constraint (ns) | 0.8272 | 0.8497 |
+| SE setup_rising rise_constraint (ns) | 0.8103 | 0.8031 |
 | SE setup_rising fall_constraint (ns) | 0.4189 | 0.4523 |
 
-input capacitance: CLK 1.88 fF, D 2.42 fF, SE 4.48 fF, SI 1.80 fF; leakage (cell_leakage_power): 0.0537822750 nW
+input capacitance: CLK 1.88 fF, D 2.42 fF, SE 4.48 fF, SI 1.80 fF; leakage (cell_leakage_power): 0.0537858650 nW
