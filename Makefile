@@ -33,9 +33,8 @@ clean:
 
 # Copies of the reference documents the project cites, into tests/fixtures/ (tests/fixtures.list
 # names each by title; the reference folder sits beside the repository, or OG_REFERENCE=DIR),
-# and of the specification (tests/fixtures/copy.sh).
+# and of the specification.
 fixtures:
 	tests/fixtures.sh
-	tests/fixtures/copy.sh
 
 include $(sort $(wildcard magic/*.mk char/*.mk block/*.mk checks/*.mk checks/*/*.mk))

@@ -4,7 +4,7 @@
 # the clock also from get_property; the RC of each corner as the sum of the wire
 # capacitance of all nets in that corner's parasitics (report_net), which the
 # tests match against fresh extractions with each rules deck.
-# Lines: "key value ..."; see tests/cases/block/spec_expected.txt for the keys.
+# Lines: "key value ..."; tests/spec_block.py writes the expected ones from the specification.
 #
 # As a script (sta -no_init -exit block/spec.tcl), env OG_SPEC_OUT = output file:
 #   default           load as sign-off does (sta.tcl og::sta_load) and read back all

@@ -23,6 +23,12 @@ rc=0; n=0
 while IFS=$'\t' read -r fixture title; do
     case $fixture in ''|\#*) continue ;; esac
     [ -n "$title" ] || { echo "fixtures: $fixture: no title in the list" >&2; exit 2; }
+    if [ "$title" = "the specification" ]; then
+        # the specification is no reference document: it sits in the shared folder itself,
+        # beside the reference folder, under the name the project's guide gives it
+        src=../SPEC.md
+        [ -s "$ref/$src" ] || { echo "fixtures: $fixture: no specification beside the reference folder" >&2; exit 2; }
+    else
     # the one index row that holds the title; its first backquoted field is the file name
     rows=$(grep -F -- "$title" "$ref/INDEX.md" | grep '^|')
     if [ "$(grep -c . <<<"$rows")" -ne 1 ]; then
@@ -30,6 +36,7 @@ while IFS=$'\t' read -r fixture title; do
     fi
     src=$(sed -n 's/^| *`\([^`]*\)`.*/\1/p' <<<"$rows")
     [ -n "$src" ] && [ -s "$ref/$src" ] || { echo "fixtures: $fixture: the index row names no readable file" >&2; exit 2; }
+    fi
     if [ "$mode" != --check ]; then
         mkdir -p "$root/tests/fixtures"
         # a fresh, writable copy (the reference folder's files may be read-only)

@@ -74,6 +74,8 @@ t=$OG_RUN/tree; r=$OG_RUN/reference
 rm -rf "$t" "$r"; mkdir -p "$t/tests/fixtures" "$r"
 cp "$OG_ROOT/tests/fixtures.sh" "$OG_ROOT/tests/fixtures.list" "$t/tests/"
 cp "$OG_ROOT"/tests/fixtures/* "$t/tests/fixtures/"
+# the specification sits beside the reference folder, as in the shared folder
+cp "$OG_ROOT/tests/fixtures/SPEC.md" "$OG_RUN/SPEC.md"
 # a reference folder whose index names each listed copy under a made-up file name
 { echo "| file | title and section | where |"; echo "| --- | --- | --- |"
   i=0

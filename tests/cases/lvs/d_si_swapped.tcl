@@ -4,26 +4,30 @@
 # reason: circuits do not match uniquely
 # The D and SI pins exchanged, each label with its own port number moved
 # onto the other's place (found by label): the mux now selects D on SE=1.
+# Each pin has two pin shapes (labels); all of them move.
 foreach p {D SI} {
-    set layer [og::at $p]
-    set at($p) [list $layer [box values]]
+    set layer($p) [og::at $p]
     set port($p) [og::port_of $p]
-}
-foreach p {D SI} {
-    og::at $p
-    erase labels
+    set at($p) {}
+    # every label of the pin, erased as it is found (goto then finds the next)
+    for {set k 0} {$k < 8} {incr k} {
+        if {[catch {og::at $p}]} break
+        lappend at($p) [box values]
+        erase labels
+    }
 }
 foreach {p to} {D SI SI D} {
-    lassign $at($to) layer b
     lassign $port($p) idx use class
-    box values {*}$b
-    magic::label $p c $layer
-    port make $idx
-    port class $class
-    port use $use
+    foreach b $at($to) {
+        box values {*}$b
+        magic::label $p c $layer($to)
+        port make $idx
+        port class $class
+        port use $use
+    }
 }
-# the damage must have taken: each name now stands on the other's place with its own port
+# the damage must have taken: each name now stands on the other's places with its own port
 foreach {p to} {D SI SI D} {
     og::at $p
-    if {[box values] ne [lindex $at($to) 1] || [og::port_of $p] ne $port($p)} { error "$p not moved onto $to's place" }
+    if {[box values] ni $at($to) || [og::port_of $p] ne $port($p)} { error "$p not moved onto $to's place" }
 }

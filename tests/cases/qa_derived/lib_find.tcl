@@ -236,3 +236,29 @@ proc q::narrow_pin {name narrow} {
     port class $class
     port use $use
 }
+
+# Every pin shape (port label) of NAME: list of boxes (internal units); the labels are left
+# erased when ERASE is 1. Stops after 16, so that a label that will not erase cannot loop.
+proc q::pin_boxes {name {erase 0}} {
+    set out {}
+    for {set k 0} {$k < 16} {incr k} {
+        if {[catch {og::at $name}]} break
+        set b [box values]
+        if {$b in $out} break
+        lappend out $b
+        if {$erase} { erase labels } else break
+    }
+    if {!$erase} { return [lrange $out 0 0] }
+    return $out
+}
+
+# NAME keeps its first pin shape only (the cell draws two a pin).
+proc q::only_pin {name} {
+    lassign [og::port_of $name] idx use class
+    set keep [lindex [q::pin_boxes $name 1] 0]
+    box values {*}$keep
+    magic::label $name c locali
+    port make $idx
+    port class $class
+    port use $use
+}

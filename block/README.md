@@ -16,8 +16,9 @@ hd rows plus the OGLE double rows, extracted per corner by OpenRCX, timed by Ope
 | STA | `sta.tcl`, `sta_gate.tcl` | `sta/<corner>.rpt`, `sta/summary.txt` |
 
 The spec is `og_block.sdc` (clock, I/O, derates, limits) with `corners.rules`.
-`spec.tcl` reads back what the tools hold; `spec_compare.tcl` compares it with
-`tests/cases/block/spec_expected.txt`.
+`spec.tcl` reads back what the tools hold; `spec_compare.tcl` compares it with what
+`tests/spec_block.py` reads from the specification's tables S and K (its copy in
+`tests/fixtures/`).
 
 Gates (`check.tcl` runs them on any database; tests 31-34): pin access (no DRT-0073,
 `#stdCellPinNoAp = 0`), detailed-routing violations (TritonRoute checker), rails (every
