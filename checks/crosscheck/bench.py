@@ -5,13 +5,59 @@ run only alters the sources and loads. Every waveform is written with wrdata and
 here (crossings, integrals), so the measuring code is plain Python and can be read.
 Units inside: seconds, farads, volts, joules, watts.
 """
+import math
 import os
+import re
 import subprocess
 import numpy as np
 
 PINS_IN = ("CLK", "D", "SE", "SI")
 SAVED = "v(clk) v(d) v(se) v(si) v(q) v(so) i(vpwr) i(vpb) i(vclk) i(vd) i(vse) i(vsi)"
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+# Time steps (README.md, "Run time: steps and run lengths"): ngspice's truncation-error control
+# sets the step wherever something moves, at a trtol far below its default of 7, instead of a
+# fixed cap of ~2 ps over the whole run; TMAX only bounds the step where nothing moves. Output
+# crossings are read on a cubic through the four points around them (linear interpolation
+# between these steps is off by up to 0.5 ps in a 30 ps transition). Against runs with the
+# step capped at 0.25 ps, delays and transitions at TRTOL are within 0.15 ps (0.25 ps at 0.1).
+# The trials of a constraint search only ask whether the delay is pushed out by 10%: at
+# TRTOL_SEARCH the boundary is within 0.8 ps (0.12%) of the one found with 2 ps steps.
+TRTOL = 0.05
+TRTOL_SEARCH = 0.1
+TMAX = 200e-12
+
+
+def model_lines(kit, section, netlist):
+    """The deck's model lines. The kit's section of sky130.lib.spice reads every device of the
+    kit (4 of the 4.5 CPU-s of an ngspice start go to its BJTs, diodes, resistors, capacitors
+    and legacy discrete cells); when every sky130_fd_pr device of the netlist is a subcircuit
+    of the section's FET model file, only the section's .param lines, its parameter files and
+    its global and FET model files are read (the same definitions: nothing else in the section
+    defines those devices). Otherwise the whole section."""
+    lib = os.path.join(kit, "libs.tech", "combined", "sky130.lib.spice")
+    whole = ".lib %s %s\n" % (lib, section)
+    body, inside = [], False
+    for line in open(lib):
+        w = line.split()
+        if w[:2] == [".lib", section]:
+            inside = True
+        elif inside and w[:1] == [".endl"]:
+            break
+        elif inside and w:
+            body.append(w)
+    keep = [" ".join(w) for w in body if w[0] == ".param"]
+    inc = [w[1] for w in body if w[0] == ".include" and len(w) == 2]
+    wanted = [f for f in inc if re.match(r"continuous/(parameters_\w+|models_global|models_fet)\.spice$", f)]
+    if not keep or not any(f.endswith("models_fet.spice") for f in wanted):
+        return whole
+    path = lambda f: os.path.join(os.path.dirname(lib), f)
+    with open(path("continuous/models_fet.spice")) as f:
+        fets = set(re.findall(r"^\.subckt\s+(\S+)", f.read(), re.M | re.I))
+    with open(netlist) as f:
+        used = set(re.findall(r"\b(sky130_fd_pr__\w+)", f.read()))
+    if not used or not used <= fets:
+        return whole
+    return "".join(l + "\n" for l in keep) + "".join(".include %s\n" % path(f) for f in wanted)
 
 
 class Spice:
@@ -24,12 +70,11 @@ class Spice:
             f.write(SPICEINIT)
         deck = os.path.join(work, "xc.cir")
         with open(deck, "w") as f:
-            f.write("* og_sdfso_4 cross-check bench\n"
-                    ".lib %s/libs.tech/combined/sky130.lib.spice %s\n"
+            f.write("* og_sdfso_4 cross-check bench\n%s"
                     ".include %s\n.temp %g\n"
-                    ".option reltol=1e-4 trtol=1\n"
+                    ".option reltol=1e-4 trtol=1 klu\n"
                     "Vpwr vpwr 0 %g\nVpb vpb 0 %g\nVgnd vgnd 0 0\nVnb vnb 0 0\n"
-                    % (kit, section, os.path.abspath(netlist), temp, vdd, vdd))
+                    % (model_lines(kit, section, netlist), os.path.abspath(netlist), temp, vdd, vdd))
             for p in PINS_IN:
                 f.write("V%s %s 0 pwl(0 0 1 0)\n" % (p.lower(), p.lower()))
             f.write("X1 clk d se si vgnd vnb vpb vpwr q so og_sdfso_4\n"
@@ -52,9 +97,9 @@ class Spice:
             out.append(line)
         raise RuntimeError("ngspice ended:\n" + "".join(out[-30:]))
 
-    def tran(self, waves, cq, cso, tstop, tmax, opts=()):
+    def tran(self, waves, cq, cso, tstop, tmax, opts=(), trtol=TRTOL):
         """waves: {pin: [(t, v), ...]}. Returns {vector: array}."""
-        lines = list(opts)
+        lines = list(opts) + ["option trtol=%g" % trtol]
         for p in PINS_IN:
             pts = waves[p]
             lines.append("alter @v%s[pwl] = [ %s ]" % (p.lower(), " ".join("%.6e %.6g" % tv for tv in pts)))
@@ -73,6 +118,15 @@ class Spice:
         names = ["time", "clk", "d", "se", "si", "q", "so", "ipwr", "ipb", "iclk", "id", "ise", "isi"]
         return {n: a[:, k] for k, n in enumerate(names)}
 
+    def cpu(self):
+        """CPU seconds of the ngspice process so far (Linux /proc; 0 where there is none)."""
+        try:
+            with open("/proc/%d/stat" % self.p.pid) as f:
+                w = f.read().rsplit(")", 1)[1].split()
+            return (int(w[11]) + int(w[12])) / os.sysconf("SC_CLK_TCK")
+        except (OSError, ValueError, IndexError):
+            return 0.0
+
     def close(self):
         try:
             self.p.stdin.write("quit\n")
@@ -83,12 +137,32 @@ class Spice:
 
 
 # --- waveform measurements --------------------------------------------------------------
-def cross(t, v, level, rising, after=0.0, before=None):
-    """First time after 'after' that v crosses level in the given direction (None if never)."""
+def _cubic_root(t, s, i):
+    """Where the cubic through the points i-1 .. i+2 of s crosses 0 between t[i] and t[i+1]
+    (s[i] and s[i+1] of opposite signs, so the cubic crosses there)."""
+    j = np.arange(max(i - 1, 0), min(i + 3, len(t)))
+    h = t[i + 1] - t[i]
+    c = np.polyfit((t[j] - t[i]) / h, s[j], len(j) - 1)
+    a, b, fa = 0.0, 1.0, s[i]
+    for _ in range(40):
+        m = (a + b) / 2
+        fm = np.polyval(c, m)
+        if (fm < 0) == (fa < 0):
+            a, fa = m, fm
+        else:
+            b = m
+    return t[i] + h * (a + b) / 2
+
+
+def cross(t, v, level, rising, after=0.0, before=None, smooth=False):
+    """First time after 'after' that v crosses level in the given direction (None if never).
+    smooth: v is a circuit node (not a piecewise-linear source), read on a cubic."""
     s = v - level
     k = np.nonzero((t[1:] > after) & ((s[:-1] < 0) & (s[1:] >= 0) if rising else (s[:-1] > 0) & (s[1:] <= 0)))[0]
     for i in k:
         tc = t[i] + (t[i + 1] - t[i]) * (0 - s[i]) / (s[i + 1] - s[i])
+        if smooth and s[i + 1] != 0:
+            tc = _cubic_root(t, s, i)
         if tc >= after and (before is None or tc <= before):
             return tc
         if before is not None and tc > before:
@@ -157,13 +231,18 @@ class Cell:
         self.sp, self.th, self.vdd = spice, th, vdd
         self.runs = 0
 
-    def _tmax(self, slews, c_out):
-        fastest = min([self.th.ramp(s, True) for s in slews] + [20e-12 + 2.5e-9 * c_out / 1e-12])
-        return min(max(fastest / 10, 0.5e-12), 10e-12)
-
-    def _run(self, waves, cq, cso, tstop, tmax):
+    def _run(self, waves, cq, cso, tstop, trtol=TRTOL, marks=()):
+        """marks: times at which an integral starts or ends. A steady input gets a PWL corner
+        (a breakpoint, its value unchanged) at each, so that ngspice steps on them: integrals
+        of a current then cover whole steps (a trapezoidal step conserves the charge, a part of
+        one interpolated from a 200 ps step does not: up to 1 fJ in a 0.2 ns window)."""
         self.runs += 1
-        return self.sp.tran(waves, cq, cso, tstop, tmax)
+        if marks:
+            steady = next(p for p in ("SE", "SI", "D", "CLK") if len(waves[p]) == 1)
+            v = waves[steady][0][1]
+            waves = dict(waves)
+            waves[steady] = [(0.0, v)] + [(t, v) for t in sorted(set(marks)) if 0 < t < tstop]
+        return self.sp.tran(waves, cq, cso, tstop, TMAX, trtol=trtol)
 
     def _supply_energy(self, r, t0, t1):
         """Energy drawn from VPWR and VPB over [t0, t1]. Leakage (tens of pW, under 1e-4 fJ in
@@ -174,14 +253,15 @@ class Cell:
 
     def _out_delay(self, r, t_edge, out, rising, before=None):
         th = self.th
-        t_o = cross(r["time"], r[out], (th.out_r if rising else th.out_f) * self.vdd, rising, t_edge, before)
+        t_o = cross(r["time"], r[out], (th.out_r if rising else th.out_f) * self.vdd, rising, t_edge, before,
+                    smooth=True)
         return None if t_o is None else t_o - t_edge
 
     def _out_slew(self, r, t_from, out, rising):
         th, t, v = self.th, r["time"], r[out]
         lo, hi = (th.lo_r, th.hi_r) if rising else (th.hi_f, th.lo_f)
-        a = cross(t, v, lo * self.vdd, rising, t_from)
-        b = cross(t, v, hi * self.vdd, rising, a if a else t_from)
+        a = cross(t, v, lo * self.vdd, rising, t_from, smooth=True)
+        b = cross(t, v, hi * self.vdd, rising, a if a else t_from, smooth=True)
         return None if a is None or b is None else (b - a) / th.derate
 
     def _clk_edge(self, r, t_nom, rising):
@@ -212,22 +292,27 @@ class Cell:
             # D moves just after the falling clock ramp, 'gap' before the next rising ramp
             d.to(e[k] + H + full / 2 + 0.3e-9, 1 if k == 0 else 0, tds)
             e.append(e[k] + H + L)
-        stop = e[2] + H + full
+        stop = e[2] + H - full / 2              # nothing is read after the last clock fall begins
+        win = [(e[k] - full / 2 - 0.05e-9, e[k] + H - full / 2 - 0.05e-9) for k in (1, 2)]
         r = self._run({"CLK": clk.pts, "D": d.pts, "SE": other["SE"].pts, "SI": other["SI"].pts},
-                      cq, cso, stop, self._tmax([slew], min(cq, cso)))
+                      cq, cso, stop, marks=_window_marks(win))
         res = {}
         for k, rising in ((1, True), (2, False)):
             t_e = self._clk_edge(r, e[k], True)
             t_fall = e[k] + H
+            # outputs at their rails before the clock falls: 'full' before its 50% point, or for a
+            # slow clock (whose ramp delays the outputs by up to half of it) 0.25 ns before it
+            # starts to fall
+            t_chk = max(t_fall - full, t_fall - full / 2 - 0.25e-9)
             for out in ("q", "so"):
                 dl = self._out_delay(r, t_e, out, rising, t_fall)
                 if dl is None:
                     raise RuntimeError("%s did not %s at edge %d" % (out, "rise" if rising else "fall", k + 1))
                 res["%s_%s_delay" % (out, "rise" if rising else "fall")] = dl
                 res["%s_%s_slew" % (out, "rise" if rising else "fall")] = self._out_slew(r, t_e, out, rising)
-                if abs(value_at(r["time"], r[out], t_fall - full) - (self.vdd if rising else 0)) > 0.01 * self.vdd:
+                if abs(value_at(r["time"], r[out], t_chk) - (self.vdd if rising else 0)) > 0.01 * self.vdd:
                     raise Unsettled(out)
-            w0, w1 = e[k] - full / 2 - 0.05e-9, t_fall - full / 2 - 0.05e-9
+            w0, w1 = win[k - 1]
             res["energy_%s" % ("rise" if rising else "fall")] = self._window_energy(r, w0, w1)
         return res
 
@@ -264,13 +349,13 @@ class Cell:
         waves = {"CLK": clk.pts}
         for p in ("D", "SE", "SI"):
             waves[p] = [(0.0, state[p] * self.vdd)]
-        r = self._run(waves, 1e-15, 1e-15, stop, self._tmax([slew], 1e-15))
+        w = [e2 - full / 2 - 0.05e-9, e2 + H - full / 2 - 0.05e-9, e2 + 2 * H - 0.05e-9]
+        r = self._run(waves, 1e-15, 1e-15, stop, marks=_window_marks([w[:2], w[1:]]))
         late = r["q"][r["time"] > e2 - full / 2 - 0.1e-9]    # quiet through the measured cycle
         if max(abs(late - q * self.vdd)) > 0.05 * self.vdd:
             raise RuntimeError("Q moved in the clock-only run")
         t = r["time"]
         res = {}
-        w = [e2 - full / 2 - 0.05e-9, e2 + H - full / 2 - 0.05e-9, e2 + 2 * H - 0.05e-9]
         res["energy_rise"] = self._window_energy(r, w[0], w[1])
         res["energy_fall"] = self._window_energy(r, w[1], w[2])
         res["charge_rise"] = integral(t, -r["iclk"], w[0], w[1])
@@ -286,12 +371,12 @@ class Cell:
         t1 = 0.5e-9 + full
         w.to(t1, 1, slew).to(t1 + H, 0, slew)
         waves[pin] = w.pts
-        r = self._run(waves, 1e-15, 1e-15, t1 + 2 * H, self._tmax([slew], 1e-15))
-        t, i = r["time"], -r["i" + pin.lower()]
         a, b, c = t1 - full / 2 - 0.05e-9, t1 + H - full / 2 - 0.05e-9, t1 + 2 * H - 0.05e-9
+        r = self._run(waves, 1e-15, 1e-15, t1 + 2 * H, marks=(a, b, c))
+        t, i = r["time"], -r["i" + pin.lower()]
         return {"charge_rise": integral(t, i, a, b), "charge_fall": -integral(t, i, b, c)}
 
-    # -- constraints by bisection on the 10% clock-to-output push-out -------------------
+    # -- constraints by a search on the 10% clock-to-output push-out ---------------------
     def _capture(self, kind, x, sclk, sdat, cq, push, ref=None, span=None):
         """One run. kind: setup_rise/setup_fall/hold_rise/hold_fall (the constrained D edge),
         mpw_high1/0, mpw_low1/0 (pulse width, capturing a 1 or a 0). x: setup, hold or pulse
@@ -316,8 +401,7 @@ class Cell:
                 d.to(f1 + 0.3e-9 + fck, d_new, sdat).to(e2 + x, d_old, sdat)
             f2 = e2 + fck + settle + max(x, 0) + fd
             clk.to(f2, 0, sclk)
-            stop = f2 + fck
-            t_end = f2 - fck / 2        # Q checked before the clock starts to fall
+            stop = t_end = f2 - fck / 2     # Q checked before the clock starts to fall
             waves = {"CLK": clk.pts, "D": d.pts, "SE": zero, "SI": zero}
             edge, want = e2, d_new
         else:                           # mpw_high1, mpw_high0, mpw_low1, mpw_low0
@@ -338,9 +422,7 @@ class Cell:
                 edge = f1 + x
             d.to(t_d, want, 0.05e-9)
             waves = {"CLK": clk.pts, "D": d.pts, "SE": zero, "SI": zero}
-        # a coarser step than for delays: the pass/fail verdicts moved by less than the
-        # bisection resolution between 0.25x and 10x this step
-        r = self._run(waves, cq, 1e-15, stop, min(4 * self._tmax([sclk, sdat], cq), 10e-12))
+        r = self._run(waves, cq, 1e-15, stop, TRTOL_SEARCH)
         t_e = self._clk_edge(r, edge, True)
         dl = self._out_delay(r, t_e, "q", want == 1)
         final = value_at(r["time"], r["q"], t_end)
@@ -349,7 +431,10 @@ class Cell:
         return ok, dl
 
     def constraint(self, kind, sclk, sdat, cq, push=0.10, lo=-0.5e-9, hi=1.0e-9, res=0.25e-12):
-        """Smallest setup/hold/width that passes: (value, reference delay, runs)."""
+        """Smallest setup/hold/width that passes: (value, reference delay, runs).
+        The boundary is bracketed by a passing and a failing run and the bracket narrowed to
+        'res' (the result is its passing end, as in a bisection), each trial where the runs so
+        far put the boundary (_next_trial) instead of at the middle of the bracket."""
         n0 = self.runs
         fck = self.th.ramp(sclk, True)
         mpw = kind.startswith("mpw")
@@ -361,27 +446,53 @@ class Cell:
         ok, ref = run(hi + 1.0e-9, None)
         if not ok:
             raise RuntimeError("%s: no capture with a long margin" % kind)
-        for _ in range(4):              # widen the bracket until it holds the boundary
-            if run(hi, ref)[0]:
-                break
-            lo, hi = hi, hi + 2 * (hi - lo)
-        else:
-            raise RuntimeError("%s: fails up to %g" % (kind, hi))
-        for _ in range(4):
-            if not run(lo, ref)[0]:
-                break
-            if mpw:
-                return fck, ref, self.runs - n0
-            lo, hi = lo - 2 * (hi - lo), lo
-        else:
-            raise RuntimeError("%s: passes down to %g" % (kind, lo))
-        while hi - lo > res:
-            mid = (hi + lo) / 2
-            if run(mid, ref)[0]:
-                hi = mid
+        tried = {}                      # x: push-out (delay / ref - 1), None without a delay
+        po = lambda dl: None if dl is None else dl / ref - 1
+        # The ends of the bracket are run only when the search needs them: when the trials put
+        # the boundary beyond one, when three trials in a row moved the other, or at the end if
+        # no trial moved them. An end that does not hold widens the bracket, as before.
+        hi_ok = lo_ok = False
+        moved, widths = [], [hi - lo]
+        for _ in range(60):
+            if hi - lo <= res and hi_ok and lo_ok:
+                return hi, ref, self.runs - n0
+            if hi - lo <= res:
+                x = hi if not hi_ok else lo
             else:
-                lo = mid
-        return hi, ref, self.runs - n0
+                # two trials that did not halve the bracket: the middle (as in Brent's method)
+                stalled = len(widths) >= 3 and widths[-1] > widths[-3] / 2
+                x = (hi + lo) / 2 if stalled else _next_trial(tried, lo, hi, push, res, ref)
+                one_way = moved[-3:] in (["hi"] * 3, ["lo"] * 3)
+                if x <= lo or (one_way and moved[-1] == "hi" and not lo_ok):
+                    x = (hi + lo) / 2 if lo_ok else lo
+                elif x >= hi or (one_way and moved[-1] == "lo" and not hi_ok):
+                    x = (hi + lo) / 2 if hi_ok else hi
+            ok, dl = run(x, ref)
+            tried[x] = po(dl)
+            if x == hi and not hi_ok:
+                if ok:
+                    hi_ok = True
+                    continue
+                lo, hi, lo_ok = hi, hi + 2 * max(hi - lo, 0.5e-9), True    # widen upward
+            elif x == lo and not lo_ok:
+                if not ok:
+                    lo_ok = True
+                    continue
+                if mpw:                 # a pulse as narrow as the clock ramp passes
+                    return fck, ref, self.runs - n0
+                lo, hi, hi_ok = lo - 2 * max(hi - lo, 0.5e-9), lo, True    # widen downward
+            elif ok:
+                hi, hi_ok = x, True
+                moved.append("hi")
+                widths.append(hi - lo)
+                continue
+            else:
+                lo, lo_ok = x, True
+                moved.append("lo")
+                widths.append(hi - lo)
+                continue
+            moved, widths = [], [hi - lo]                                 # after widening
+        raise RuntimeError("%s: no boundary found (last bracket %g .. %g)" % (kind, lo, hi))
 
     # -- leakage of one state ------------------------------------------------------------
     def leakage(self, state, settle=1e-3):
@@ -399,10 +510,51 @@ class Cell:
         si.to(2.7e-9, state["SI"], s)
         waves = {"CLK": clk.pts, "D": d.pts, "SE": se.pts, "SI": si.pts}
         self.runs += 1
-        r = self.sp.tran(waves, 1e-15, 1e-15, settle, settle / 20)
+        r = self.sp.tran(waves, 1e-15, 1e-15, settle, settle / 20, trtol=1)
         t = r["time"]
         q = value_at(t, r["q"], t[-1])
         if abs(q - state["Q"] * self.vdd) > 0.05 * self.vdd:
             raise RuntimeError("state %s: Q is %.3f V" % (state, q))
         p = -(r["ipwr"] + r["ipb"]) * self.vdd
         return float(p[-1]), float(p[-2]), len(t)
+
+
+def _window_marks(windows):
+    """Both ends of each energy window and the starts of its two 0.2 ns settling checks."""
+    return [t for w0, w1 in windows for t in (w0 - 0.2e-9, w0, w1 - 0.2e-9, w1)]
+
+
+def _next_trial(tried, lo, hi, push, res, ref):
+    """Next trial of a constraint search: hi passes, lo fails, tried maps every trial to its
+    push-out p (None: no delay). Near the boundary ln(p) is close to linear in the margin
+    (the push-out about doubles every 10-25 ps at tt); the boundary is where p = push. From
+    the two trials whose p is nearest to push (0.5% < p < 100%: far from the boundary p is
+    lost in the delay's own noise, past it the flop fails outright), a secant on ln(p) gives
+    the estimate, and the trial is placed 0.45 res from it toward the wider side of the
+    bracket, so that an estimate within res/2 closes the bracket in two runs. ln(p) steepens
+    toward the boundary, so a secant through two passing trials overshoots: kept within the
+    passing half of the bracket. With one such trial, on the passing side, a step of 1.5 x 5%
+    of the reference delay per e-fold of p (about the rate at tt), within the passing half;
+    with none, the middle. An estimate beyond an end returns that end: the caller runs it if
+    no trial has, and otherwise takes the middle."""
+    mid = (hi + lo) / 2
+    pts = sorted(((abs(math.log(p / push)), x, p) for x, p in tried.items()
+                  if p is not None and push / 20 < p < 10 * push))
+    if len(pts) >= 2 and pts[0][2] != pts[1][2]:
+        (_, x1, p1), (_, x2, p2) = pts[:2]
+        est = x1 + (math.log(push) - math.log(p1)) * (x2 - x1) / (math.log(p2) - math.log(p1))
+        if not lo - res <= est <= hi + res:
+            return lo if est < lo else hi   # beyond an end: the caller runs it or bisects
+        est = min(max(est, lo), hi)
+        if max(p1, p2) < push:          # extrapolated from the passing side: ln(p) steepens
+            est = max(est, mid)         # toward the boundary, so this overshoots
+        if hi - est > est - lo:         # toward hi, or up to lo + res if that is farther
+            x = max(est + 0.45 * res, min(lo + 0.95 * res, est + 0.9 * res))
+        else:
+            x = min(est - 0.45 * res, max(hi - 0.95 * res, est - 0.9 * res))
+        return min(max(x, lo + 0.05 * res), hi - 0.05 * res)
+    if len(pts) == 1 and pts[0][1] >= hi:
+        _, x1, p1 = pts[0]
+        x = max(x1 - 1.5 * 0.05 * ref * math.log(push / p1), (lo + x1) / 2)
+        return x if lo < x < hi else mid
+    return mid

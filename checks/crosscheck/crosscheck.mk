@@ -3,10 +3,11 @@
 # a corner (one core each), and writes build/crosscheck/<corner>/measured.json.
 #   XC_NETLIST  netlist simulated: the R+C extraction; for development the schematic,
 #               make XC_NETLIST=cells/og_sdfso_4/og_sdfso_4.spice ...
-#   XC_WHOLE    the corner simulated at every Q<-CLK table point; the others at 3x3 of them
-#               (first, middle, last index), to keep CI time down.
+#   XC_WHOLE    the corners simulated at every Q<-CLK table point (all of them: the
+#               specification asks for the whole arc at every corner, about 40 CPU-s a corner);
+#               a corner left out is simulated at 3x3 of them (first, middle, last index).
 XC_NETLIST ?= $(BUILD)/cells/og_sdfso_4/og_sdfso_4.rcx.spice
-XC_WHOLE   ?= tt_025C_1v80
+XC_WHOLE   ?= $(CORNERS)
 XC_DIR     := $(BUILD)/crosscheck
 # the tools' Python: the bench needs numpy, which a bare python3 may lack
 XC_PY      := $(or $(PYTHON_EXE),python3) $(ROOT)/checks/crosscheck

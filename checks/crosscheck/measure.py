@@ -3,10 +3,12 @@
 
 usage: measure.py CORNER NETLIST LIBERTY OUT.json [--sub] [--quick]
   --sub    Q <- CLK at the first, middle and last index of each axis (3x3) instead of all
+           (development only: the make target and the tests take every point at every corner)
 
 The Liberty only tells which points to simulate (its table indices, thresholds and units);
 every number in OUT.json comes from this bench. compare.py then reads any Liberty at those
-points. What is simulated (one ngspice session, one core):
+points. What is simulated (one ngspice session, one core; about 40 CPU-s a corner, the sections'
+seconds, CPU seconds and runs are written to OUT.json):
   Q  <- CLK  every point of cell_rise, cell_fall, rise_transition, fall_transition, and the
              event energy at every point of Q's internal_power (--sub: 3x3 of them)
   SO <- CLK  the four tables at their middle point
@@ -18,6 +20,7 @@ points. What is simulated (one ngspice session, one core):
 import itertools
 import json
 import os
+import resource
 import sys
 import time
 
@@ -53,11 +56,15 @@ def main():
     bc = bench.Cell(sp, th, vdd)
     checks = []
     sections = {}
-    lap = [time.time(), bc.runs]
+    own_cpu = lambda: sum(resource.getrusage(resource.RUSAGE_SELF)[:2])
+    cpu = lambda: own_cpu() + sp.cpu()         # this process and its ngspice
+    lap = [time.time(), bc.runs, cpu()]
 
     def section(name):
-        sections[name] = {"seconds": round(time.time() - lap[0], 1), "runs": bc.runs - lap[1]}
-        lap[:] = [time.time(), bc.runs]
+        c = cpu()
+        sections[name] = {"seconds": round(time.time() - lap[0], 1), "runs": bc.runs - lap[1],
+                          "cpu_seconds": round(c - lap[2], 1)}
+        lap[:] = [time.time(), bc.runs, c]
 
     def add(name, kind, loc, si_value, extra_abs=0.0):
         rel, ab = TOL[kind]
@@ -265,9 +272,11 @@ def main():
             sum(leak.values()) / len(leak))
     section("leakage")
     sp.close()
+    cpu_total = own_cpu() + sum(resource.getrusage(resource.RUSAGE_CHILDREN)[:2])
 
     res = {"corner": corner, "netlist": os.path.abspath(netlist), "liberty": os.path.abspath(libpath),
-           "cell": CELL, "runs": bc.runs, "seconds": round(time.time() - t_start, 1), "sections": sections,
+           "cell": CELL, "runs": bc.runs, "seconds": round(time.time() - t_start, 1),
+           "cpu_seconds": round(cpu_total, 1), "sections": sections,
            "settings": {"push_out": PUSH_OUT, "sub_grid": sub, "constraint_load": q_load_min, "so_load": so_load,
                         "cap_slew_s": CAP_SLEW, "tolerances": TOL},
            "constraints_si": cons, "caps_F": caps,
@@ -275,7 +284,8 @@ def main():
            "checks": checks}
     with open(out, "w") as f:
         json.dump(res, f, indent=1, sort_keys=True)
-    print("%s: %d checks from %d runs in %.0f s" % (corner, len(checks), bc.runs, time.time() - t_start))
+    print("%s: %d checks from %d runs in %.0f s (%.0f CPU-s)" % (corner, len(checks), bc.runs,
+                                                              time.time() - t_start, cpu_total))
 
 
 def _has(lib, cell, loc):

@@ -128,10 +128,18 @@ Liberty with lib_compare (1 % or 0.5 ps):
 | trtol 7 (from 1) for the constraints | 117.5 | 220.5 | 1 tt, 3 ss |
 | trtol 3 for the constraints | 118.4 | 220.3 | 0 tt, 5 ss |
 | trial step 1.0 of the transition, breakpoints every 0.3 of it where the output crosses | 163.2 | 271.1 | 5 tt, 10 ss |
+| trials with no step cap but 200 ps, trtol 0.1 (the cross-check's way): 191416 tt, 247990 ss time points | 155.5 | 191.8 | 2 tt, 12 ss |
+| the same with trtol 0.05: 215190 tt, 278664 ss time points | 182.8 | 223.1 | 1 tt, 7 ss |
 
 The time points follow the step cap (window over cap), not the error control: trtol moves
-them by 1-2 %, and breakpoints add points (ngspice restarts small after each one). A cheaper
-characterisation needs fewer or shorter trials, not a looser simulator.
+them by 1-2 %, and breakpoints add points (ngspice restarts small after each one). Letting
+the error control set the step instead (as the cross-check now does) halves the time points
+at ss, but moves up to 12 figures by more than 1 % (the trials read the output's crossing
+by linear interpolation on coarser points). The last two rows ran on the v1 of commit
+a076f75 while the machine was loaded (its own baseline there: 163 CPU-s at tt), so their
+seconds are not comparable with the first rows; the time points are. A cheaper
+characterisation needs fewer or shorter trials, or a crossing read that stays exact on
+coarse points, not a looser simulator.
 
 None keeps every figure within 1 %, so none is in the characteriser. (These runs shared the
 machine with each other, so their seconds are comparable only roughly; the counts are exact.)

@@ -41,14 +41,15 @@ measurement that was not made on `build/cells/og_sdfso_4/og_sdfso_4.rcx.spice`.
 
 - Thresholds, slew derating and units are read from the Liberty being checked. Inputs are linear
   ramps whose lower-to-upper threshold time is the table transition times the derate.
-- **Q <- CLK, every point** of cell_rise, cell_fall, rise_transition, fall_transition: one run a
-  (transition, load) point clocks Q up (edge 2) and down (edge 3); delay from CLK's input
-  threshold to Q's output threshold, transition between the slew thresholds / derate.
-  SO carries the smallest SO load. **SO <- CLK**: the four tables at their middle point.
+- **Q <- CLK, every point, at every corner** of cell_rise, cell_fall, rise_transition,
+  fall_transition: one run a (transition, load) point clocks Q up (edge 2) and down (edge 3);
+  delay from CLK's input threshold to Q's output threshold, transition between the slew
+  thresholds / derate. SO carries the smallest SO load. **SO <- CLK**: the four tables at their
+  middle point.
 - **Setup and hold** of D (rise and fall constraints) at the middle point of each table, Q load
-  = the smallest Q load of the delay table: bisection to 0.25 ps of the D-to-CLK separation at
-  which Q still reaches the captured value with CLK->Q no more than 10% above its value with
-  a long margin. Setup: D moves before the edge; hold: D moves back after the edge.
+  = the smallest Q load of the delay table: a search to 0.25 ps (below) of the D-to-CLK
+  separation at which Q still reaches the captured value with CLK->Q no more than 10% above its
+  value with a long margin. Setup: D moves before the edge; hold: D moves back after the edge.
 - **Minimum pulse width** high (rise_constraint) and low (fall_constraint) at the smallest CLK
   transition, same 10% push-out criterion, D settled before the pulse (high pulse: D moves
   while CLK is low; low pulse: while CLK is high), the larger of the widths that capture a 1
@@ -91,13 +92,93 @@ the pulse width may be a min_pulse_width table or the pin attributes min_pulse_w
 
 ## Run time (one core a corner)
 
+CPU seconds of the bench and its ngspice (`measured.json`: `cpu_seconds`, and `sections` with
+seconds, CPU seconds and runs of each part; "before": the `seconds` of the unchanged bench, one
+busy core); on a shared machine they move with its load, by up to 20% (40 to 49 s a corner
+now, 573 to 700 s before for the whole ss arc). Each run: `$PYTHON_EXE
+checks/crosscheck/measure.py CORNER build/cells/og_sdfso_4/og_sdfso_4.rcx.spice
+lib/ogle__CORNER.lib OUT.json` on the extraction and Liberty of commit a076f75, with the bench
+of that commit (before) and of the commit that adds this section (now).
+
 | netlist, points | tt | ss |
 | --- | --- | --- |
-| schematic, stand-in indices (7x7 up to 1.5 ns, 0.5 pF) | 143 s, 215 runs | 145 s |
-| R+C extraction of layout v0, committed Liberty indices | 304 s, 245 runs: Q<-CLK 49 points 199 s, constraints 59 s, capacitance 24 s | 279 s, 216 runs: Q<-CLK 3x3 points 115 s, constraints 113 s |
+| R+C extraction (layout v1), committed Liberty, before | 284 s, 245 runs: Q<-CLK 49 points 185 s, constraints 56 s (124 runs), capacitance 22 s, clock pin and SO 14 s, leakage 3.5 s | 309 s, 210 runs with Q<-CLK at 3x3 (118 s, 11 runs), constraints 135 s (126 runs); with all 49 points 573 s, 254 runs (Q<-CLK 390 s) |
+| same, now: all 49 Q<-CLK points at both corners | 41 s, 193 runs: Q<-CLK 19 s, constraints 13 s (72 runs), capacitance 3.7 s, leakage 2.7 s, clock pin and SO 1.7 s | 41 s, 201 runs: Q<-CLK 18.5 s, constraints 14 s (79 runs), capacitance 3.4 s, leakage 2.6 s, clock pin and SO 2.0 s |
+| schematic, stand-in indices (7x7 up to 1.5 ns, 0.5 pF), now | 26 s, 202 runs (before: 143 s, 215 runs) | 26 s, 196 runs (before: 145 s) |
 
-`make -j2 crosscheck` runs the two corners side by side: about 5 minutes. The tests themselves
+`make -j2 crosscheck` runs the two corners side by side: under a minute. The tests themselves
 (compare, cases, report) take a few seconds.
+
+### Which points, and why they are enough
+
+The specification asks for one point of every Liberty entry type and one whole arc at every
+corner, close enough to catch a factor of 2, a swapped edge or sense, and min for max. No point
+was dropped to reach the time (321 figures a corner, as before at tt; ss had 117 with 3x3):
+
+- the whole arc is Q<-CLK, all 7x7 points of cell_rise, cell_fall, rise_transition and
+  fall_transition at both corners; one run a point gives the four, and Q's event energy at
+  every point of its power table comes from the same runs;
+- one point or more of every other entry type: SO<-CLK's four tables, setup and hold rise and
+  fall of D (the middle point), pulse width high and low (the smallest clock transition), CLK
+  internal power at each of its 7 slews (1.7 s: the swap of rise and fall is caught where they
+  differ), capacitance of the 4 pins as the largest over the 8 states of the other inputs
+  (the largest is the definition, and the min-for-max case needs the state that sets it), and
+  leakage of the 32 states (2.7 s: each `when` group is a mean over its states).
+
+The time came from the steps, the search and the simulator's set-up, not from the points.
+
+### Steps and run lengths
+
+- **Step.** Before, the step was capped at a tenth of the fastest ramp, about 2 ps, over runs of
+  10 to 55 ns: 5,700 to 30,000 steps a run, most of them where nothing moves. Now ngspice's
+  truncation-error control sets the step (trtol 0.05, far below its default of 7; 0.1 for the
+  trials of a constraint search), capped at 200 ps where nothing moves: 300 to 1,300 steps a
+  run (`TRTOL`, `TRTOL_SEARCH`, `TMAX` in bench.py).
+- **Is it enough.** Against runs with the step capped at 0.25 ps (tt and ss, the fastest and
+  slowest clock, the smallest and a middle load): delays and transitions within 0.15 ps at
+  trtol 0.05, once output crossings are read on a cubic through the four points around them
+  (linear interpolation between these steps is off by up to 0.5 ps in a 30 ps transition;
+  clock crossings stay linear, the source is piecewise linear). The 2 ps-step bench was itself
+  0.02 to 0.09 ps from the 0.25 ps runs. At trtol 0.1 transitions were within 0.25 ps, and the
+  clock pin's energy at a 1.5 ns clock 0.8% from the 2 ps runs (0.34% at 0.05); at trtol 1 a
+  setup moved by 2 ps and a hold by 4 ps, so the search keeps 0.1 (its results are within
+  0.8 ps, 0.12%, of the 2 ps bench's).
+- **Integrals.** An energy or charge window, and each 0.2 ns settling check, begins and ends on
+  a step: a steady input gets a PWL corner (its value unchanged) there, a breakpoint. Part of a
+  200 ps step, interpolated, carries the step-to-step swing of a current under the trapezoidal
+  rule: up to 1 fJ in a 0.2 ns check, which failed the settling check on the schematic.
+- **Run lengths.** With these steps a quiet nanosecond costs 5 steps and an event (a clock ramp,
+  a D move, with the settling after it) 60 to 280: the time goes to the events, not to the
+  length. So the three clock cycles and the settle times stay as they were (the energy windows
+  with them: a longer first clock-high time was tried and moved the large-load event energy at
+  ss by 1%). A run now
+  stops where the last clock fall begins, after which nothing is read, and the arc's check that
+  Q and SO have settled is, for a slow clock, 0.25 ns before the clock starts to fall (it was a
+  whole ramp before its midpoint: with a 5 ns clock at ss, before Q had moved, and 6 points
+  were run again with twice the settle time).
+- **Constraint search.** The resolution stays 0.25 ps (the result is the passing end of a
+  bracket no wider than that, as with the bisection). Each trial is placed where the push-out
+  (delay over the long-margin delay, less 1) reaches 10%, on a secant of its logarithm through
+  the two trials nearest to 10%, then 0.45 of the resolution beyond, so that two trials close
+  the bracket; the middle when the trials say nothing (push-out under 0.5% or no capture), or
+  when two trials did not halve the bracket. The bracket's ends (-0.5 and 1 ns; for a pulse,
+  its ramp and 1 ns) are run only when the trials need them. 124 runs became 72 at tt, 126
+  became 79 at ss.
+- **Simulator.** KLU instead of ngspice's default sparse solver (the same results to 1e-20 s,
+  a quarter less CPU), and only the kit's FET models: the corner's `.param` lines, parameter
+  files and global and FET model files instead of its whole section (4 of the 4.5 CPU-s of a
+  start went to BJTs, diodes, resistors, capacitors and legacy cells; nothing else in the
+  section defines nfet_01v8 or pfet_01v8_hvt, and the results are bit for bit the same). A
+  netlist with any other device gets the whole section.
+- **Waveform output** (wrdata of 12 vectors, read with numpy) is under 3% of a run at these
+  step counts, and was left as it is.
+
+Against the 2 ps bench on the same netlist and Liberty, every figure at both corners is within
+0.34% or 0.8 ps, at most 4.6% of its tolerance: delays and transitions 0.24% (0.09 ps of a 38 ps
+transition at ss) or 0.56 ps (0.04% of a 1.4 ns delay), setup, hold and pulse width 0.78 ps
+(0.12%, ss hold fall), energy 0.34% (CLK rise_power at a 1.5 ns clock, tt), capacitance 0.05%,
+leakage 0.16%. compare.py passes at both corners and every case of tests/2_timing/32 fails or
+passes as before.
 
 ## Results on layout v0 (committed Liberty, R+C extraction)
 
