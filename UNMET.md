@@ -17,6 +17,7 @@ One row a figure the library does not yet meet. CI prints this list; no release 
 | og_sdfso_4 vs sdfxtp_4: D setup rise, ss_100C_1v60, 0.2 ns | <= 0.2805 ns (sdfxtp_4) | 0.2823 ns | reports/og_sdfso_4_vs_sdfxtp_4.md |
 | og_sdfso_4 met1 outside the rails | none (met1 only in the rails) | 4 shapes, 1.1786 um2, length 5.925 um (longer sides) | checks/qa/template_check.py |
 | og_sdfso_4 Q2 source_diffusion on the rails | every rail diffusion a source_diffusion, no other | 0 of 16, 0 other | checks/qa/derived.tcl |
+| og_sdfso_4 characterisation cost, one cell at one corner | <= 60 CPU-s (what keeps CI within 60 minutes on 2 cores (P1) with 14 cells at three corners) | 121 CPU-s at tt_025C_1v80, 232 at ss_100C_1v60 (v1 at commit 9b5519d; constraints are 63-75 %) | char/README.md (make char-bench) |
 
 ## Not yet built
 
