@@ -3,24 +3,26 @@
 # whatever layout the cell has, so that no case depends on one draft's coordinates.
 namespace eval q {}
 
-# Types on the active plane (diffusion, tap, poly, their contacts and channels) under a box.
-proc q::active {x0 y0 x1 y1} {
+# Types matching PATTERN under a box (internal units).
+proc q::types_under {pattern x0 y0 x1 y1} {
     box values $x0 $y0 $x1 $y1
     select clear
     select area
     set t [lindex [what -list] 0]
     select clear
-    return [lmap x $t {expr {[regexp {diff|poly|mos|cont|subd|psd|nsd} $x] ? $x : [continue]}}]
+    return [lmap x $t {expr {[regexp $pattern $x] ? $x : [continue]}}]
 }
-
+# Types on the active plane (diffusion, tap, poly, their contacts and channels) under a box.
+proc q::active {args} { q::types_under {diff|poly|mos|cont|subd|psd|nsd} {*}$args }
 # Types on the metal1 plane (metal1, mcon, via1) under a box.
-proc q::met1 {x0 y0 x1 y1} {
-    box values $x0 $y0 $x1 $y1
-    select clear
-    select area
-    set t [lindex [what -list] 0]
-    select clear
-    return [lmap x $t {expr {[regexp {metal1|viali|mcon|via1|m2c} $x] ? $x : [continue]}}]
+proc q::met1 {args} { q::types_under {metal1|viali|mcon|via1|m2c} {*}$args }
+
+# A port label NAME on li1 over the box, with the port's index, use and class.
+proc q::port_label {name idx use class} {
+    magic::label $name c locali
+    port make $idx
+    port class $class
+    port use $use
 }
 
 # The rects of TYPE in the cell, sorted by TYPE's key (a proc taking a rect).
@@ -215,10 +217,7 @@ proc q::second_pin {name {narrow 0}} {
         if {$x - $h == $a0 && $y - $h == $b0} continue
         set sq [list [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h - $narrow}] [expr {$y + $h}]]
         box values {*}$sq
-        magic::label $name c locali
-        port make $idx
-        port class $class
-        port use $use
+        q::port_label $name $idx $use $class
         return $sq
     }
     error "$name has no second access crossing"
@@ -231,10 +230,7 @@ proc q::narrow_pin {name narrow} {
     lassign [og::port_of $name] idx use class
     erase labels
     box values $a0 $b0 [expr {$a1 - $narrow}] $b1
-    magic::label $name c locali
-    port make $idx
-    port class $class
-    port use $use
+    q::port_label $name $idx $use $class
 }
 
 # Every pin shape (port label) of NAME: list of boxes (internal units); the labels are left
@@ -257,8 +253,5 @@ proc q::only_pin {name} {
     lassign [og::port_of $name] idx use class
     set keep [lindex [q::pin_boxes $name 1] 0]
     box values {*}$keep
-    magic::label $name c locali
-    port make $idx
-    port class $class
-    port use $use
+    q::port_label $name $idx $use $class
 }
